@@ -1,0 +1,34 @@
+# check.tcl CELL CORNERS ?-sim DIR? ?-report FILE?
+# Reads the RESULT lines that the benches of sim.tcl printed and holds each
+# figure of CELL against its limit in spec/spec.tcl, worst over the corners.
+# The judged view is the extracted layout (pex); schematic figures are printed
+# beside. Exit 0 only if every run ran clean, every expected figure was read
+# and every judged figure meets its limit. A missing run, folder or corner, a
+# non-zero exit, an ngspice error or abort, an unparsed RESULT line, a figure
+# missing or given twice: each is a failure, never a pass or a zero.
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] judge.tcl]
+load_spec
+
+set args $argv; set simdir ""; set report ""
+while {[set i [lsearch -glob $args -*]] >= 0} {
+    set opt [lindex $args $i]; set val [lindex $args $i+1]
+    set args [lreplace $args $i $i+1]
+    switch -- $opt { -sim { set simdir $val } -report { set report $val } default { puts stderr "unknown option $opt"; exit 2 } }
+}
+lassign $args cell cornerset
+if {$cell eq "" || $cornerset eq ""} { puts stderr "usage: check.tcl CELL CORNERS ?-sim DIR? ?-report FILE?"; exit 2 }
+if {$simdir eq ""} { set simdir [file join $ROOT build $cell sim] }
+if {$report eq ""} { set report [file join $ROOT build $cell check.rpt] }
+
+set figs [cell_figures $cell]
+if {![llength $figs]} { puts stderr "no figures for cell $cell in spec/spec.tcl"; exit 1 }
+set corners [corner_set $cornerset]
+
+set res [judge_cell $cell $figs $VIEWS $JUDGED_VIEW $corners $simdir]
+set text [format_judgement $cell $res $JUDGED_VIEW $corners]
+puts -nonewline $text
+write_file $report $text
+# the figures, for the unmet list and the datasheet
+write_file [file join [file dirname $report] figures.tcl] [list set FIGURES($cell) $res]\n
+exit [expr {[dict get $res pass] ? 0 : 1}]

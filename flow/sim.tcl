@@ -1,0 +1,98 @@
+# sim.tcl CELL VIEWS CORNERS ?-out DIR? ?-jobs N?
+# Runs every bench deck of cells/CELL/bench/ for each view (sch: the schematic
+# netlist cells/CELL/CELL.spice; pex: the extracted build/CELL/CELL_pex.spice)
+# at each corner (a corner set of spec/spec.tcl: ci, all, or tt_27,ss_85,...).
+# One run folder a worker and one thread a run (.spiceinit sets num_threads=1);
+# the runs are fanned out over the cores. Each run leaves deck.spice, out.txt
+# (all that ngspice printed) and rc (its exit code) in
+# build/CELL/sim/VIEW/CORNER/BENCH/. Judging is check.tcl's job.
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+load_spec
+
+set args $argv
+set outdir ""; set jobs 0
+while {[set i [lsearch -glob $args -*]] >= 0} {
+    set opt [lindex $args $i]; set val [lindex $args $i+1]
+    set args [lreplace $args $i $i+1]
+    switch -- $opt { -out { set outdir $val } -jobs { set jobs $val } default { puts stderr "unknown option $opt"; exit 2 } }
+}
+lassign $args cell views cornerset
+if {$cell eq "" || $views eq "" || $cornerset eq ""} { puts stderr "usage: sim.tcl CELL VIEWS CORNERS ?-out DIR? ?-jobs N?"; exit 2 }
+if {$outdir eq ""} { set outdir [file join $ROOT build $cell sim] }
+if {$jobs <= 0} {
+    if {[info exists env(JOBS)]} { set jobs $env(JOBS) } else { set jobs [exec nproc] }
+}
+if {![info exists env(PDK_ROOT)]} { puts stderr "PDK_ROOT is not set"; exit 1 }
+set pdk [file join $env(PDK_ROOT) sky130A]
+set models [file join $pdk libs.tech combined sky130.lib.spice]
+set hdlib  [file join $pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set spinit [file join $pdk libs.tech combined spinit]
+foreach f [list $models $hdlib $spinit] { if {![file exists $f]} { puts stderr "missing kit file $f"; exit 1 } }
+if {[catch {exec which ngspice}]} { puts stderr "ngspice not found"; exit 1 }
+
+set benchdir [file join $ROOT cells $cell bench]
+set benches [lsort [glob -nocomplain -directory $benchdir *.spice]]
+if {![llength $benches]} { puts stderr "no benches in $benchdir"; exit 1 }
+
+proc dut_netlist {cell view} {
+    switch -- $view {
+        sch { return [file join $::ROOT cells $cell $cell.spice] }
+        pex { return [file join $::ROOT build $cell ${cell}_pex.spice] }
+        default { error "unknown view $view" }
+    }
+}
+
+# one job = one deck in its own folder
+set queue {}
+foreach view $views {
+    set dut [dut_netlist $cell $view]
+    if {![file exists $dut]} { puts stderr "missing netlist for view $view: $dut"; exit 1 }
+    foreach corner [corner_set $cornerset] {
+        if {![regexp {^(tt|ss|ff)_(-?[0-9]+)$} $corner -> proc temp]} { puts stderr "bad corner $corner"; exit 2 }
+        foreach b $benches {
+            set bench [file rootname [file tail $b]]
+            set dir [file join $outdir $view $corner $bench]
+            file delete -force $dir; file mkdir $dir
+            set body [read_file $b]
+            set vdd [dict get $SPEC_GLOBAL vdd]
+            set vref [dict get $DESIGN vref]
+            set body [string map [list @VDD@ $vdd @VREF@ $vref @T0@ $T0 @VMID@ [expr {$vdd / 2.0}]] $body]
+            if {[regexp {@[A-Z0-9_]+@} $body tok]} { puts stderr "$b: unknown token $tok"; exit 1 }
+            set head "* $bench for $cell, view $view, corner $corner: written by flow/sim.tcl\n"
+            append head ".lib \"$models\" $proc\n.include \"$hdlib\"\n.include \"$dut\"\n.temp $temp\n"
+            # the bench's own title line goes after the header, as a comment
+            write_file [file join $dir deck.spice] "$head*[string range $body 1 end]"
+            file copy -force $spinit [file join $dir .spiceinit]
+            set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
+            lappend queue $dir
+        }
+    }
+}
+
+# fan out: at most $jobs ngspice runs at once
+set running 0; set failed 0
+proc start {dir} {
+    global running
+    # rc is written by the shell after ngspice exits; a time-out (timeout's 124) is a failure
+    exec sh -c "cd '$dir' && timeout 1200 ngspice -b deck.spice > out.txt 2>&1; echo \$? > rc" &
+    incr running
+}
+set pending $queue; set active {}
+while {[llength $pending] || [llength $active]} {
+    while {[llength $active] < $jobs && [llength $pending]} {
+        set d [lindex $pending 0]; set pending [lrange $pending 1 end]
+        start $d; lappend active $d
+    }
+    after 200
+    set still {}
+    foreach d $active {
+        if {[file exists [file join $d rc]] && [string trim [read_file [file join $d rc]]] ne ""} {
+            set rc [string trim [read_file [file join $d rc]]]
+            if {$rc != 0} { incr failed }
+            puts "ran [file join {*}[lrange [file split $d] end-2 end]] rc=$rc"
+        } else { lappend still $d }
+    }
+    set active $still
+}
+puts "sim: [llength $queue] runs, $failed with non-zero exit"
+exit [expr {$failed ? 1 : 0}]
