@@ -109,3 +109,7 @@ proc corner_set {name} {
         default { return [split $name ,] }
     }
 }
+foreach od {5 10 20 50 100} {
+    lappend CELL_FIGURES comparator od_delay_${od}mV overdrive report {} s "DNL" \
+        "Delay after a step to ${od} mV above the threshold: reported (the request's bench of delay against overdrive)."
+}

@@ -1,0 +1,59 @@
+# unmet.tcl ?-build DIR?
+# Prints the one list of unmet figures: every row of the specification not yet
+# met, with its best figure or 'not built', and every item of the request
+# (spec/items.tcl) not yet built. It also prints the cell checks' verdicts and
+# the fault table when the build folder has them. Exit 0 always: it reports,
+# the gates are elsewhere; its last line is 'unmet: N'.
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+load_spec
+source -encoding utf-8 [file join $ROOT spec items.tcl]
+set build [file join $ROOT build]
+if {[set i [lsearch $argv -build]] >= 0} { set build [lindex $argv $i+1] }
+
+# converter-level figures that meet a row; none exists until the converter is
+# built. A row counts as met only through such a figure.
+set ROW_FIGURES {}
+set n 0
+puts "== Unmet list"
+puts "-- rows of the specification not yet met (status, limit: best figure)"
+foreach r $SPEC_ROWS {
+    lassign $r row limit status
+    set best "not built: no converter-level figure yet"
+    if {$row eq "Idle supply current"} {
+        set f [file join $build comparator figures.tcl]
+        if {[file exists $f] && ![catch {source $f}] && [info exists FIGURES(comparator)]} {
+            foreach e [dict get $FIGURES(comparator) figures] {
+                if {[dict get $e figure] eq "idle_current_inp_low" && [llength [dict get $e worst pex]]} {
+                    lassign [dict get $e worst pex] c v
+                    append best " (the comparator cell alone, extracted: [format %.3g $v] A at $c)"
+                }
+            }
+        }
+    }
+    if {$row eq "Done edge"} { append best " (comparator cell: see its ramp_delay_k0; input pair at half width recorded in the fault table)" }
+    puts "  UNMET row '$row' ($status, $limit): $best"
+    incr n
+}
+puts "-- items of the request not yet built"
+foreach {group item evidence note} $ITEMS {
+    set missing {}
+    foreach e $evidence { if {![file exists [file join $ROOT $e]]} { lappend missing $e } }
+    if {[llength $missing]} {
+        puts "  UNMET $group: $item: not built[expr {$note ne {} ? " ($note)" : {}}]"
+        incr n
+    }
+}
+# cell verdicts of this build
+foreach rpt [lsort [glob -nocomplain -directory $build */check.rpt]] {
+    set last [lindex [split [string trim [read_file $rpt]] \n] end]
+    if {![string match "CHECK * PASS" $last]} { puts "  UNMET cell check: $last ($rpt)"; incr n }
+}
+set ft [file join $build faults table.txt]
+if {[file exists $ft]} {
+    puts "-- fault table (from the test run)"
+    foreach l [split [string trim [read_file $ft]] \n] {
+        puts "  $l"
+        if {[string match "*MISS*" $l]} { incr n }
+    }
+}
+puts "unmet: $n"
