@@ -106,18 +106,23 @@ proc judge_cell {cell figs views judged corners simdir} {
                 dict set entry worst $view {}
             }
         }
-        set w [dict get $entry worst $judged]
-        if {$kind eq "report"} {
-            set verdict [expr {[llength $w] ? "reported" : "MISSING"}]
-        } elseif {![llength $w]} {
-            set verdict "MISSING"
-        } else {
-            set verdict [expr {[meets $kind [lindex $w 1] $limit] ? "PASS" : "FAIL"}]
-            # every corner is judged too: the worst is only what is printed
-            foreach corner $corners {
-                if {![meets $kind [dict get $entry values $judged $corner] $limit]} { set verdict FAIL }
+        # a verdict for each view; only the judged view's gates
+        foreach view $views {
+            set w [dict get $entry worst $view]
+            if {$kind eq "report"} {
+                set v [expr {[llength $w] ? "reported" : "MISSING"}]
+            } elseif {![llength $w]} {
+                set v "MISSING"
+            } else {
+                set v PASS
+                # every corner is judged: the worst is only what is printed
+                foreach corner $corners {
+                    if {![meets $kind [dict get $entry values $view $corner] $limit]} { set v FAIL }
+                }
             }
+            dict set entry view_verdict $view $v
         }
+        set verdict [dict get $entry view_verdict $judged]
         if {$verdict in {FAIL MISSING}} { set pass 0 }
         dict set entry verdict $verdict
         lappend out $entry
@@ -146,16 +151,18 @@ proc limit_text {kind limit unit} {
 proc format_judgement {cell res judged corners} {
     set t "== $cell: figures against the specification, worst over corners [join $corners {, }]\n"
     append t "   judged: extracted layout ($judged); schematic (sch) beside\n"
-    append t [format "%-24s %-14s %-9s %-14s %-9s %-14s %-9s %s\n" figure limit "" "$judged worst" corner "sch worst" corner verdict]
+    append t [format "%-24s %-24s %-14s %-9s %-14s %-9s %-12s %s\n" figure limit "$judged worst" corner "sch worst" corner "sch verdict" verdict]
     foreach e [dict get $res figures] {
         set u [dict get $e unit]
         set wj [dict get $e worst $judged]; set ws {}
         if {[dict exists $e worst sch]} { set ws [dict get $e worst sch] }
-        append t [format "%-24s %-24s %-14s %-9s %-14s %-9s %s\n" [dict get $e figure] \
+        set sv "-"
+        if {[dict exists $e view_verdict sch]} { set sv "sch [dict get $e view_verdict sch]" }
+        append t [format "%-24s %-24s %-14s %-9s %-14s %-9s %-12s %s\n" [dict get $e figure] \
             [limit_text [dict get $e kind] [dict get $e limit] $u] \
             [expr {[llength $wj] ? [eng [lindex $wj 1] $u] : "-"}] [lindex $wj 0] \
             [expr {[llength $ws] ? [eng [lindex $ws 1] $u] : "-"}] [lindex $ws 0] \
-            [dict get $e verdict]]
+            $sv [dict get $e verdict]]
     }
     append t "-- per corner ($judged / sch)\n"
     foreach e [dict get $res figures] {

@@ -60,3 +60,45 @@ proc load_spec {} {
     uplevel #0 [list source -encoding utf-8 [file join $::ROOT spec spec.tcl]]
 }
 catch { fconfigure stdout -encoding utf-8 }
+
+# Differences between the specification table of a request text and a copied
+# table (the lines of spec/request-table.md after its comment line), and
+# between each row and its reading in SPEC_READING. Returns a list of
+# differences; empty when all agree.
+proc spec_differences {request_text copy_lines readings} {
+    set diffs {}
+    set req [spec_table_rows [spec_table_lines $request_text]]
+    set cpy [spec_table_rows $copy_lines]
+    if {[llength $req] != [llength $cpy]} { lappend diffs "request has [llength $req] rows, copy has [llength $cpy]" }
+    foreach r $req c $cpy {
+        foreach what {row limit status} a $r b $c {
+            if {$a ne $b} { lappend diffs "$what differs: request '$a', copy '$b'" }
+        }
+    }
+    foreach r $req {
+        lassign $r row limit status
+        if {![dict exists $readings $row]} { lappend diffs "no reading for row '$row'"; continue }
+        set rd [dict get $readings $row]
+        set nums [numbers_in "$row $limit"]
+        set want [dict get $rd numbers]
+        if {[llength $nums] != [llength $want]} { lappend diffs "row '$row': numbers [list $nums] in the table, [list $want] in the reading"; continue }
+        foreach n $nums w $want { if {$n != $w} { lappend diffs "row '$row': number $n in the table, $w in the reading" } }
+        set num [dict get $rd number]
+        if {$num ne "" && $num ni $nums} { lappend diffs "row '$row': limit number $num is not in the table's text" }
+        # the reading's sense must be the one written: ≤ and 'within ±' and 'by' are upper limits, ≥ a lower one
+        set kind [dict get $rd kind]
+        switch -glob -- $limit {
+            "≤ ±*" - "within ±*" { set k abs_le }
+            "≤*" { set k le }
+            "≥*" { set k ge }
+            "by *" { set k done_edge }
+            "meets *" { set k pattern }
+            default { set k unknown }
+        }
+        if {$k ne $kind} { lappend diffs "row '$row': limit '$limit' reads as $k, the reading says $kind" }
+    }
+    foreach row [dict keys $readings] {
+        if {$row ni [lmap r $req {lindex $r 0}]} { lappend diffs "reading for a row the request does not have: '$row'" }
+    }
+    return $diffs
+}

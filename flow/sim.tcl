@@ -23,7 +23,8 @@ if {$jobs <= 0} {
     if {[info exists env(JOBS)]} { set jobs $env(JOBS) } else { set jobs [exec nproc] }
 }
 if {![info exists env(PDK_ROOT)]} { puts stderr "PDK_ROOT is not set"; exit 1 }
-set pdk [file join $env(PDK_ROOT) sky130A]
+set pdkname [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+set pdk [file join $env(PDK_ROOT) $pdkname]
 set models [file join $pdk libs.tech combined sky130.lib.spice]
 set hdlib  [file join $pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set spinit [file join $pdk libs.tech combined spinit]

@@ -1,0 +1,59 @@
+#!/usr/bin/env tclsh
+# flow/gds.tcl CELL
+# Runs Magic in batch on cells/CELL/layout.tcl and writes
+# build/CELL/CELL.gds and build/CELL/CELL.mag.
+# Exit 1 if Magic printed an error or the GDS is missing.
+# Paths are relative to the repo root (the folder above flow/).
+
+source [file join [file dirname [file normalize [info script]]] magic batch.tcl]
+
+if {[llength $argv] != 1} { puts stderr "usage: tclsh flow/gds.tcl CELL"; exit 2 }
+set cell [lindex $argv 0]
+set root [flow::root]
+set src  [file join $root cells $cell layout.tcl]
+set out  [file join $root build $cell]
+if {![file exists $src]} { flow::fail "gds: no layout script $src" }
+file mkdir $out
+set gds [file join $out $cell.gds]
+set mag [file join $out $cell.mag]
+file delete -force $gds $mag
+
+set drv [file join $out gds_run.tcl]
+flow::write_file $drv [string map [list @CELL@ $cell @SRC@ $src @GDS@ $gds @OUT@ $out] {
+drc off
+cd {@OUT@}
+load @CELL@ -silent
+if {[catch {source {@SRC@}} msg]} {
+    puts "LAYOUT ERROR: $msg"
+    puts $::errorInfo
+    quit -noprompt
+}
+select top cell
+puts "BBOX [box values]"
+save @CELL@
+gds write {@GDS@}
+puts "GDS_WRITTEN"
+quit -noprompt
+}]
+
+set t0 [clock milliseconds]
+set log [file join $out gds.log]
+lassign [flow::run_magic $drv $log] rc text
+set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+set errs {}
+foreach line [split $text \n] {
+    if {[regexp -nocase {error|cannot|can't|not found|unknown|invalid} $line]} {
+        lappend errs $line
+    }
+}
+if {[llength $errs]} {
+    puts stderr [join [lrange $errs 0 20] \n]
+    flow::fail "gds: Magic reported errors (see $log)"
+}
+if {![string match *GDS_WRITTEN* $text]} { flow::fail "gds: Magic did not finish (see $log)" }
+if {![file exists $gds] || [file size $gds] == 0} { flow::fail "gds: $gds missing or empty" }
+if {![file exists $mag]} { flow::fail "gds: $mag missing" }
+foreach line [split $text \n] { if {[string match layout:* $line]} { puts $line } }
+puts [format "gds: wrote %s (%.1f s)" [flow::rel $gds] $dt]
+exit 0

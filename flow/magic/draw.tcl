@@ -1,0 +1,272 @@
+# Drawing procs for hand-drawn sky130A cells in Magic (Tcl).
+# Every coordinate is in µm; every size comes from flow/magic/rules.tcl.
+# Nothing here uses a kit cell or Magic's device generator: shapes are
+# painted box by box.
+#
+# Procs:
+#   rect LAYER X1 Y1 X2 Y2          paint one box
+#   contact TYPE X1 Y1 X2 Y2        paint a contact area (ndc pdc psc nsc pc mcon via1)
+#   via1 X Y                        one met1-met2 via centred on X Y
+#   via_stack X Y FROM TO           contacts stacked from layer FROM up to TO (li met1 met2)
+#   wire LAYER X1 Y1 X2 Y2 W        straight wire of width W on a centre line
+#   strap X Y1 Y2                   vertical met1 strap (width [strap_w])
+#   track Y X1 X2                   horizontal met2 track (width [track_w])
+#   pin NAME LAYER X1 Y1 X2 Y2 IDX  label + `port make IDX`
+#   draw_mos TYPE X0 Y0 W L NF SDGAP PADDIR
+#                                   contacted nfet/pfet, returns terminals
+#   guard_ring TYPE X1 Y1 X2 Y2     contacted p+ (psub) or n+ (nsub) tap ring
+#   tap_rail X1 Y1 X2 Y2            mcon strip + met1 over a ring segment
+
+source [file join [file dirname [info script]] rules.tcl]
+
+# ---------------------------------------------------------------- basics
+proc fmt {x} { return [format %.3f [snap $x]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x2 < $x1} { lassign [list $x2 $x1] x1 x2 }
+    if {$y2 < $y1} { lassign [list $y2 $y1] y1 y2 }
+    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    paint $layer
+}
+
+# A contact area: Magic turns a contact box into an array of cuts in GDS
+# (cut size and spacing from its tech file, same values as licon_1/licon_2,
+# mcon_1/mcon_2, via_1a/via_2).
+proc contact {type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+}
+
+# derived sizes used by several procs
+proc via1_size {} { return [expr {[r via_1a] + 2 * [r via_4a]}] }
+proc strap_w {} {
+    # a met1 strap must hold a via1 (with via.4a) and an mcon (with met1.4)
+    set a [via1_size]
+    set b [expr {[r mcon_1] + 2 * [r met1_4]}]
+    return [snapup [expr {max($a, $b, [r met1_1])}]]
+}
+proc strap_pitch {} { return [snapup [expr {[strap_w] + [r met1_2]}]] }
+# met1 / met2 run past a via1 by this much along the wire (via.5a, met2.5
+# less the via.4a / met2.4 already in the via box)
+proc via1_end_ext {} {
+    return [snapup [expr {max([r via_5a] - [r via_4a], [r met2_5] - [r met2_4])}]]
+}
+proc track_w {} { return [snapup [expr {max([via1_size], [r met2_1])}]] }
+proc track_pitch {} { return [snapup [expr {[track_w] + [r met2_2]}]] }
+# width of a contacted tap ring: licon with licon.7 on both sides
+proc ring_w {} { return [snapup [expr {[r licon_1] + 2 * [r licon_7]}]] }
+
+proc via1 {x y} {
+    set h [expr {[via1_size] / 2.0}]
+    contact via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# contacts stacked at X Y from FROM (li|met1) up to TO (met1|met2), with
+# enough metal around them
+proc via_stack {x y from to} {
+    set levels {li met1 met2}
+    set i [lsearch $levels $from]
+    set j [lsearch $levels $to]
+    if {$i < 0 || $j < 0 || $j <= $i} { error "via_stack: bad levels $from $to" }
+    for {set k $i} {$k < $j} {incr k} {
+        switch [lindex $levels $k] {
+            li {
+                set h [expr {[r mcon_1] / 2.0}]
+                set e [expr {$h + [r met1_5]}]
+                contact mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+                rect met1 [expr {$x - $h - [r met1_5]}] [expr {$y - $h - [r met1_4]}] \
+                          [expr {$x + $h + [r met1_5]}] [expr {$y + $h + [r met1_4]}]
+            }
+            met1 {
+                via1 $x $y
+                set h [expr {[via1_size] / 2.0 + [via1_end_ext]}]
+                rect met1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+                rect met2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+            }
+        }
+    }
+}
+
+proc wire {layer x1 y1 x2 y2 w} {
+    set h [expr {$w / 2.0}]
+    if {abs($y2 - $y1) < 1e-9} {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
+    } elseif {abs($x2 - $x1) < 1e-9} {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
+    } else {
+        error "wire: only straight wires ($x1,$y1)-($x2,$y2)"
+    }
+}
+
+proc strap {x y1 y2} { wire met1 $x $y1 $x $y2 [strap_w] }
+proc track {y x1 x2} { wire met2 $x1 $y $x2 $y [track_w] }
+
+# Pin: a label on LAYER over the box, made a port with an explicit index.
+proc pin {name layer x1 y1 x2 y2 idx {class ""}} {
+    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    label $name c $layer
+    port make $idx
+    if {$class ne ""} { port class $class }
+    if {$name in {VDD}} { port use power } elseif {$name in {VSS}} { port use ground } else { port use signal }
+}
+
+# ---------------------------------------------------------------- MOSFET
+# draw_mos TYPE X0 Y0 W L NF SDGAP PADDIR
+#   TYPE   nfet | pfet
+#   X0 Y0  lower-left corner of the diffusion
+#   W      width of one finger (vertical), L gate length (horizontal)
+#   NF     number of fingers (gates); S/D columns alternate S D S D ...
+#   SDGAP  distance from a S/D contact to the gate (>= licon.11)
+#   PADDIR up | down: side of the diffusion where the gate pads sit
+# Draws diffusion, gates, contacted S/D columns with li and mcon strips,
+# contacted poly pads with li and mcon (one per gate; gates of a multi-finger
+# device are joined by a poly bar through the pads).
+# Returns a dict:
+#   S, D  lists of {x ylo yhi}: column centre and the mcon strip extent
+#   G     list of {x ylo yhi}: pad centre and its mcon extent
+#   bbox  {x1 y1 x2 y2} of everything drawn (poly, li, diff)
+#   diff  {x1 y1 x2 y2}
+proc draw_mos {type x0 y0 W L nf sdgap paddir} {
+    if {$W < [r difftap_2] - 1e-9} { error "draw_mos: W=$W below difftap.2 [r difftap_2]" }
+    if {$L < [r poly_1a] - 1e-9}   { error "draw_mos: L=$L below poly.1a [r poly_1a]" }
+    if {$sdgap < [r licon_11] - 1e-9} { error "draw_mos: S/D gap $sdgap below licon.11" }
+    switch $type {
+        nfet { set dl ndiff; set gl nfet; set cl ndc; set pcsp [r licon_14] }
+        pfet { set dl pdiff; set gl pfet; set cl pdc; set pcsp [r licon_9] }
+        default { error "draw_mos: type $type" }
+    }
+    set c   [r licon_1]
+    set e5c [r licon_5c]
+    set x1 $x0
+    set y1 $y0
+    set y2 [expr {$y0 + $W}]
+    set xw [expr {2 * $e5c + ($nf + 1) * $c + $nf * ($L + 2 * $sdgap)}]
+    set x2 [expr {$x0 + $xw}]
+    rect $dl $x1 $y1 $x2 $y2
+
+    # S/D columns: contact, li strip (li.5 beyond the contact ends), mcon strip
+    set cy1 [expr {$y1 + [r licon_5a]}]
+    set cy2 [expr {$y2 - [r licon_5a]}]
+    set S {}; set D {}; set G {}
+    set gates {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx1 [expr {$x1 + $e5c + $k * ($c + 2 * $sdgap + $L)}]
+        set cx2 [expr {$cx1 + $c}]
+        set xc  [expr {($cx1 + $cx2) / 2.0}]
+        contact $cl $cx1 $cy1 $cx2 $cy2
+        rect li $cx1 [expr {$cy1 - [r li_5]}] $cx2 [expr {$cy2 + [r li_5]}]
+        contact mcon $cx1 $cy1 $cx2 $cy2
+        rect met1 [expr {$xc - [strap_w] / 2.0}] [expr {$cy1 - [r met1_5]}] \
+                  [expr {$xc + [strap_w] / 2.0}] [expr {$cy2 + [r met1_5]}]
+        if {$k % 2 == 0} { lappend S [list $xc $cy1 $cy2] } else { lappend D [list $xc $cy1 $cy2] }
+        if {$k < $nf} {
+            lappend gates [expr {$cx2 + $sdgap + $L / 2.0}]
+        }
+    }
+
+    # gates and contacted pads
+    set h [expr {$c / 2.0}]
+    set lie [snapup [expr {max([r li_5], ([r li_6] / [r li_1] - $c) / 2.0) + [r grid]}]]
+    if {$paddir eq "up"} {
+        set pc1 [expr {$y2 + $pcsp}]
+        set pc2 [expr {$pc1 + $c}]
+        set gy1 [expr {$y1 - [r poly_8]}]
+        set gy2 [expr {$pc2 + [r licon_8]}]
+    } else {
+        set pc2 [expr {$y1 - $pcsp}]
+        set pc1 [expr {$pc2 - $c}]
+        set gy1 [expr {$pc1 - [r licon_8]}]
+        set gy2 [expr {$y2 + [r poly_8]}]
+    }
+    set padx [expr {$h + [r licon_8a]}]
+    foreach gx $gates {
+        rect poly [expr {$gx - $L / 2.0}] $gy1 [expr {$gx + $L / 2.0}] $gy2
+        rect poly [expr {$gx - $padx}] [expr {$pc1 - [r licon_8]}] \
+                  [expr {$gx + $padx}] [expr {$pc2 + [r licon_8]}]
+        contact pc [expr {$gx - $h}] $pc1 [expr {$gx + $h}] $pc2
+        rect li [expr {$gx - $h}] [expr {$pc1 - $lie}] [expr {$gx + $h}] [expr {$pc2 + $lie}]
+        contact mcon [expr {$gx - $h}] $pc1 [expr {$gx + $h}] $pc2
+        rect met1 [expr {$gx - [strap_w] / 2.0}] [expr {$pc1 - [r met1_5]}] \
+                  [expr {$gx + [strap_w] / 2.0}] [expr {$pc2 + [r met1_5]}]
+        lappend G [list $gx $pc1 $pc2]
+    }
+    # poly bar joining the pads of a multi-finger device
+    if {$nf > 1} {
+        rect poly [expr {[lindex $gates 0] - $padx}] [expr {$pc1 - [r licon_8]}] \
+                  [expr {[lindex $gates end] + $padx}] [expr {$pc2 + [r licon_8]}]
+    }
+    # painting poly across the diffusion made the channel: repaint the gate
+    # region as the transistor type (Magic does this itself; kept explicit)
+    foreach gx $gates {
+        rect $gl [expr {$gx - $L / 2.0}] $y1 [expr {$gx + $L / 2.0}] $y2
+    }
+    set by1 [expr {min($y1 - [r li_5], $gy1, $pc1 - $lie)}]
+    set by2 [expr {max($y2 + [r li_5], $gy2, $pc2 + $lie)}]
+    set bx1 [expr {min($x1, [lindex $gates 0] - $padx)}]
+    set bx2 [expr {max($x2, [lindex $gates end] + $padx)}]
+    return [dict create S $S D $D G $G bbox [list $bx1 $by1 $bx2 $by2] \
+                diff [list $x1 $y1 $x2 $y2]]
+}
+
+# Width of the diffusion draw_mos makes (for placement before drawing).
+proc mos_width {L nf sdgap} {
+    return [expr {2 * [r licon_5c] + ($nf + 1) * [r licon_1] + $nf * ($L + 2 * $sdgap)}]
+}
+# S/D contact-to-gate gap that puts S, G and D straps one strap pitch apart.
+proc mos_sdgap {L} {
+    return [snapup [expr {max([r licon_11], [strap_pitch] - [r licon_1] / 2.0 - $L / 2.0)}]]
+}
+
+# ---------------------------------------------------------------- taps
+# guard_ring TYPE X1 Y1 X2 Y2: a closed tap ring whose OUTER edge is the box.
+#   TYPE psub: p+ tap (psd) for the p-substrate; nsub: n+ tap (nsd) in n-well.
+# The tap is licon_1 + 2*licon_7 wide; on each side a contact strip runs
+# along the middle and stops short of the corners (so the strips of two
+# sides keep licon.2 apart); li covers the whole ring.
+# Returns {inner_x1 inner_y1 inner_x2 inner_y2}, the hole of the ring.
+proc guard_ring {type x1 y1 x2 y2} {
+    switch $type {
+        psub { set tl psd; set cl psc }
+        nsub { set tl nsd; set cl nsc }
+        default { error "guard_ring: type $type" }
+    }
+    set w  [ring_w]
+    set c  [r licon_1]
+    set e7 [r licon_7]
+    # strip end inset from the outer corner: past the crossing strip by licon.2
+    set inset [snapup [expr {$e7 + $c + [r licon_2]}]]
+    set ix1 [expr {$x1 + $w}]; set iy1 [expr {$y1 + $w}]
+    set ix2 [expr {$x2 - $w}]; set iy2 [expr {$y2 - $w}]
+    if {$ix2 - $ix1 < [r difftap_1] || $iy2 - $iy1 < [r difftap_1]} {
+        error "guard_ring: box too small"
+    }
+    # tap diffusion
+    rect $tl $x1 $y1 $x2 $iy1
+    rect $tl $x1 $iy2 $x2 $y2
+    rect $tl $x1 $iy1 $ix1 $iy2
+    rect $tl $ix2 $iy1 $x2 $iy2
+    # li over the centre line of the ring (li.1 wide = licon_1)
+    set lo [expr {$e7}]
+    rect li $x1 [expr {$y1 + $lo}] $x2 [expr {$y1 + $lo + $c}]
+    rect li $x1 [expr {$y2 - $lo - $c}] $x2 [expr {$y2 - $lo}]
+    rect li [expr {$x1 + $lo}] $y1 [expr {$x1 + $lo + $c}] $y2
+    rect li [expr {$x2 - $lo - $c}] $y1 [expr {$x2 - $lo}] $y2
+    # contact strips
+    contact $cl [expr {$x1 + $inset}] [expr {$y1 + $lo}] [expr {$x2 - $inset}] [expr {$y1 + $lo + $c}]
+    contact $cl [expr {$x1 + $inset}] [expr {$y2 - $lo - $c}] [expr {$x2 - $inset}] [expr {$y2 - $lo}]
+    contact $cl [expr {$x1 + $lo}] [expr {$y1 + $inset}] [expr {$x1 + $lo + $c}] [expr {$y2 - $inset}]
+    contact $cl [expr {$x2 - $lo - $c}] [expr {$y1 + $inset}] [expr {$x2 - $lo}] [expr {$y2 - $inset}]
+    return [list $ix1 $iy1 $ix2 $iy2]
+}
+
+# tap_rail X1 Y1 X2 Y2: a met1 rail over a horizontal ring segment (the
+# segment's outer box), tied to the ring's li by an mcon strip that keeps
+# the same corner inset as the licon strip.
+proc tap_rail {x1 y1 x2 y2 {mx1 ""} {mx2 ""}} {
+    set c  [r licon_1]
+    set lo [r licon_7]
+    set inset [snapup [expr {$lo + $c + [r licon_2]}]]
+    if {$mx1 eq ""} { set mx1 $x1 }
+    if {$mx2 eq ""} { set mx2 $x2 }
+    contact mcon [expr {$x1 + $inset}] [expr {$y1 + $lo}] [expr {$x2 - $inset}] [expr {$y1 + $lo + $c}]
+    rect met1 $mx1 $y1 $mx2 $y2
+}

@@ -1,0 +1,67 @@
+# tests/lib.tcl: the test procs. Each test file runs in its own tclsh and
+# prints one line a case: PASS name, FAIL name: why, or MISS name: why (a case
+# that fails and is kept as a listed miss; it does not fail CI).
+set ::TESTS_DIR [file dirname [file normalize [info script]]]
+source [file join $::TESTS_DIR .. flow lib.tcl]
+source [file join $::TESTS_DIR .. flow judge.tcl]
+load_spec
+
+proc test {name body} {
+    if {[catch {uplevel #0 $body} err]} {
+        puts "FAIL $name: [string map {\n { | }} $err]"
+    } else {
+        puts "PASS $name"
+    }
+    flush stdout
+}
+# A case known to fail, kept as a listed miss. If it starts passing it reports
+# PASS and should be turned into a plain test.
+proc known_miss {name reason body} {
+    if {[catch {uplevel #0 $body} err]} {
+        puts "MISS $name: $reason ([string map {\n { | }} $err])"
+    } else {
+        puts "PASS $name (listed as a miss, now passes: make it a plain test)"
+    }
+    flush stdout
+}
+proc assert {cond {msg ""}} {
+    if {![uplevel 1 [list expr $cond]]} { error "assertion failed: $cond $msg" }
+}
+proc assert_eq {a b {msg ""}} {
+    if {$a ne $b} { error "expected '$b', got '$a' $msg" }
+}
+# Runs a command line (list) in dir; returns {rc output}. Never raises.
+proc run_in {dir cmd} {
+    set rc [catch {exec sh -c "cd '$dir' && [join $cmd { }] 2>&1"} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2] } else { set rc 1 }
+    }
+    return [list $rc $out]
+}
+# A fresh temp folder
+proc tmpdir {tag} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set d [file join $base "uxbal-$tag-[pid]-[clock clicks]"]
+    file mkdir $d
+    return $d
+}
+# A copy of the repository's tracked files (and the shared/ folder beside it
+# stays where it is: the copy is made next to nothing, so paths to ../shared
+# are given absolutely where a test needs them).
+proc repo_copy {tag} {
+    set d [tmpdir $tag]
+    set files [split [string trim [exec git -C $::ROOT ls-files]] \n]
+    foreach f $files {
+        set src [file join $::ROOT $f]
+        if {![file exists $src]} { continue }
+        file mkdir [file join $d [file dirname $f]]
+        file copy -force $src [file join $d $f]
+    }
+    return $d
+}
+# Applies a fault patch to a copy; fails the test if it does not apply.
+proc apply_patch {dir patch} {
+    lassign [run_in $dir [list patch -p1 --no-backup-if-mismatch -i [file join $::ROOT $patch]]] rc out
+    if {$rc != 0} { error "patch $patch does not apply: $out" }
+}
