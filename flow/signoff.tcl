@@ -1,0 +1,22 @@
+# signoff.tcl CELL...: the main job. For each cell: layout, DRC, LVS,
+# extraction, every bench at the CI corners (schematic and extracted) and the
+# check against the specification; then the unmet list. Every step runs even
+# after a failure, so that all verdicts are printed; exit 1 if any failed.
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+set cells $argv
+if {![llength $cells]} { puts stderr "usage: signoff.tcl CELL..."; exit 2 }
+set failed {}
+proc step {cell name cmd} {
+    puts "==== $cell: $name"; flush stdout
+    set rc [catch {exec {*}$cmd >@stdout 2>@stderr}]
+    if {$rc} { lappend ::failed "$cell $name" ; puts "==== $cell: $name FAILED" } else { puts "==== $cell: $name ok" }
+}
+cd $ROOT
+foreach cell $cells {
+    foreach s {gds drc lvs pex} { step $cell $s [list tclsh flow/$s.tcl $cell] }
+    step $cell sim [list tclsh flow/sim.tcl $cell "sch pex" ci]
+    step $cell check [list tclsh flow/check.tcl $cell ci]
+}
+catch {exec tclsh flow/unmet.tcl >@stdout 2>@stderr}
+if {[llength $failed]} { puts "signoff FAILED: [join $failed {, }]"; exit 1 }
+puts "signoff passed for: [join $cells {, }]"
