@@ -2,7 +2,7 @@
 # a few at once), counts the PASS, FAIL and MISS lines, prints the listed
 # misses, the fault table and the unmet list, and ends with the line
 # 'N passed, N failed'. A test file that exits non-zero, or prints a line that
-# is none of these, counts as a failure. Exit 1 if anything failed.
+# is none of these, is printed as it is. Exit 1 if anything failed.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 catch { fconfigure stdout -encoding utf-8 }
