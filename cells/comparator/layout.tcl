@@ -47,11 +47,11 @@ set devices {
 set ports {INP 1 INN 2 EN 3 OUT 4 VDD 5 VSS 6}
 
 # rows, left to right
-set prow {MEP M3 M4 MPU M5 MI1 MI3 MR}
-set nrow {MEN MOFF MD MT M1 M2 M6 MPD MI2 MI4}
+set prow {M3 M4 MPU M5 MEP MI1 MI3 MR}
+set nrow {M1 M2 MT MD MOFF MEN M6 MPD MI2 MI4}
 
 # channel tracks, bottom (next to the NMOS row) to top
-set tracks {tail INN INP nb enb EN a o1 o2 o3 OUT}
+set tracks {INN tail INP nb enb o2 o3 OUT EN a o1}
 # nets whose track runs out to the left / right edge as a pin
 set left_pins  {INP INN EN}
 set right_pins {OUT}
@@ -172,7 +172,10 @@ set x_prow_end [expr {$x - $dev_gap}]
 
 # NMOS row: abutted at dev_gap, each device moved right (by grid steps)
 # until none of its channel straps comes within a strap pitch of a pfet
-# channel strap of another net.
+# channel strap that it would meet: an nfet strap runs up to
+# its track, a pfet strap down to its own, so the two only meet when the
+# nfet's track is not at least a via and a met1 space below the pfet's.
+# Strap x and track y do not depend on any W: resizing keeps this legal.
 set x $x_n0
 foreach n $nrow {
     lassign $dev($n) type W L nf
@@ -182,7 +185,10 @@ foreach n $nrow {
             lassign $t tx net
             if {[dest nfet $net] ne "track"} continue
             foreach {px pnet} $pchan {
-                if {$pnet ne $net && abs($px - $tx) < $sp - 1e-9} { set clash 1; break }
+                set dx [expr {abs($px - $tx)}]
+                if {$pnet eq $net && $dx < 1e-9} continue   ;# one strap, one via
+                if {$dx < $sp - 1e-9 &&
+                    $ty($net) + 2 * $vh + [r met1_2] > $ty($pnet) - 1e-9} { set clash 1; break }
             }
             if {$clash} break
         }

@@ -1,0 +1,217 @@
+#!/usr/bin/env tclsh
+# flow/pex.tcl CELL [c|rc]
+# Parasitic extraction of build/CELL/CELL.mag with Magic into
+# build/CELL/CELL_pex.spice:
+#   c (default) : extract all; ext2spice lvs; ext2spice cthresh 0
+#   rc          : extract do resistance; extract all; extresist tolerance 10;
+#                 extresist all; ext2spice lvs; ext2spice cthresh 0;
+#                 ext2spice extresist on
+#                 Not the default: with Magic 8.3.629 the resistance pass
+#                 writes each net's substrate capacitance again on its
+#                 resistor nodes (INP to VSS 1.67 fF against 0.35 fF without
+#                 it), so the capacitance it gives is not trusted.
+# The netlist holds `.subckt CELL` with the ports in the schematic's order
+# (checked against cells/CELL/CELL.spice) and the devices as
+# sky130_fd_pr__ X calls.  It is then simulated in a tiny ngspice deck with
+# the kit's combined models (tt) to show it runs.
+# Writes build/CELL/pex.rpt (per-net total capacitance in fF, counts, the
+# simulation result, final `PEX PASS` / `PEX FAIL: reason`).
+# Exit 1 if the netlist is missing, has no devices, has the wrong ports, or
+# does not simulate.
+
+source [file join [file dirname [file normalize [info script]]] magic batch.tcl]
+
+if {[llength $argv] < 1 || [llength $argv] > 2} { puts stderr "usage: tclsh flow/pex.tcl CELL \[c|rc\]"; exit 2 }
+set cell [lindex $argv 0]
+set mode [expr {[llength $argv] > 1 ? [lindex $argv 1] : "c"}]
+if {$mode ni {rc c}} { puts stderr "pex: mode must be rc or c"; exit 2 }
+set root [flow::root]
+set out  [file join $root build $cell]
+file mkdir $out
+set net  [file join $out ${cell}_pex.spice]
+set rpt  [file join $out pex.rpt]
+file delete -force $net $rpt
+set mag  [file join $out $cell.mag]
+set sch  [file join $root cells $cell $cell.spice]
+
+set lines {}
+set reasons {}
+proc finish {} {
+    global lines reasons rpt
+    if {[llength $reasons] == 0} { lappend lines "PEX PASS" } else { lappend lines "PEX FAIL: [join $reasons {; }]" }
+    flow::write_file $rpt "[join $lines \n]\n"
+    puts [join $lines \n]
+    puts "pex: report [flow::rel $rpt]"
+    exit [expr {[llength $reasons] == 0 ? 0 : 1}]
+}
+lappend lines "pex_mode $mode"
+if {![file exists $mag]} { lappend reasons "no Magic view [flow::rel $mag] (run flow/gds.tcl first)"; finish }
+set pdk [flow::pdk]
+
+# ------------------------------------------------------------ extraction
+set t0 [clock milliseconds]
+if {$mode eq "rc"} {
+    set steps {
+extract do resistance
+extract all
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+}
+} else {
+    set steps {
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+}
+}
+file delete -force [file join $out $cell.res.ext]
+set drv [file join $out pex_extract.tcl]
+flow::write_file $drv [string map [list @CELL@ $cell @OUT@ $out @NET@ $net @STEPS@ $steps] {
+cd {@OUT@}
+load @CELL@
+select top cell
+@STEPS@
+ext2spice -o {@NET@}
+puts "PEX_DONE"
+quit -noprompt
+}]
+if {[auto_execok magic] eq ""} { lappend reasons "magic not found"; finish }
+lassign [flow::run_magic $drv [file join $out pex_extract.log]] rc text
+if {![string match *PEX_DONE* $text]} { lappend reasons "magic extraction did not finish"; finish }
+if {[regexp -line {^.*(?:Error|error:).*$} $text m]} { lappend reasons "magic: [string trim $m]"; finish }
+puts "pex: extracted [flow::rel $net] ($mode) in [flow::since $t0] s"
+if {![file exists $net] || [file size $net] == 0} { lappend reasons "netlist missing or empty"; finish }
+
+# ------------------------------------------------------------ netlist contents
+set text [flow::read_file $net]
+regsub -all {\n\+} $text { } text
+set ports {}
+set found 0
+set ndev 0; set ncap 0; set nres 0
+array set ctot {}
+proc base {n} { regsub {\.[tn][0-9]+$} $n {} n; return $n }
+proc fF {v} {
+    # SPICE value with suffix -> fF
+    if {![regexp -nocase {^([-+0-9.eE]+)([a-z]*)$} $v -> x s]} { return 0 }
+    switch -nocase -- [string range $s 0 0] {
+        f { return [expr {$x}] }
+        p { return [expr {$x * 1e3}] }
+        n { return [expr {$x * 1e6}] }
+        a { return [expr {$x * 1e-3}] }
+        u { return [expr {$x * 1e9}] }
+        "" { return [expr {$x * 1e15}] }
+        default { return 0 }
+    }
+}
+set insub 0
+foreach line [split $text \n] {
+    set l [string trim $line]
+    if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> name rest]} {
+        if {[string equal -nocase $name $cell]} {
+            set found 1; set insub 1
+            foreach w $rest { if {[string first = $w] >= 0} break; lappend ports $w }
+        }
+        continue
+    }
+    if {[regexp -nocase {^\.ends} $l]} { set insub 0; continue }
+    if {!$insub} continue
+    if {[regexp -nocase {^X\S*\s.*\msky130_fd_pr__\S+} $l]} { incr ndev }
+    if {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b v]} {
+        incr ncap
+        set f [fF $v]
+        foreach n [list [base $a] [base $b]] {
+            if {![info exists ctot($n)]} { set ctot($n) 0.0 }
+            set ctot($n) [expr {$ctot($n) + $f}]
+        }
+    }
+    if {[regexp -nocase {^R\S*\s} $l]} { incr nres }
+}
+lappend lines "subckt_ports $ports" "devices $ndev" "capacitors $ncap" "resistors $nres"
+# cap_total_fF NET: sum of every capacitor on NET (to VSS and coupling to
+# all other nets), device capacitances not included
+foreach n [lsort -dictionary [array names ctot]] {
+    lappend lines [format "cap_total_fF %s %.3f" $n $ctot($n)]
+}
+if {!$found} { lappend reasons "no .subckt $cell in the netlist"; finish }
+if {$ndev == 0} { lappend reasons "no sky130_fd_pr__ devices in the netlist"; finish }
+if {[file exists $sch]} {
+    set st [flow::read_file $sch]
+    regsub -all {\n\+} $st { } st
+    if {[regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(\[^\n\]*)$" $st -> rest]} {
+        set sp {}
+        foreach w $rest { if {[string first = $w] >= 0} break; lappend sp $w }
+        if {$sp ne $ports} { lappend reasons "port order differs from the schematic ($ports vs $sp)" }
+    }
+}
+
+# ------------------------------------------------------------ simulation check
+# A tiny deck: supplies on the power ports; for the comparator a slow ramp of
+# INP through INN, which must switch OUT; for other cells an operating point.
+set t0 [clock milliseconds]
+if {[auto_execok ngspice] eq ""} { lappend reasons "ngspice not found"; finish }
+set sdir [file join $out pex_sim]
+file mkdir $sdir
+set spinit [file join $pdk libs.tech combined spinit]
+if {![file exists $spinit]} { lappend reasons "kit spinit missing"; finish }
+flow::write_file [file join $sdir .spiceinit] "[flow::read_file $spinit]\nset num_threads=1\n"
+set lib [file join $pdk libs.tech combined sky130.lib.spice]
+set src {}
+set ok_meas {}
+foreach p $ports {
+    switch -regexp -- $p {
+        {^(VDD|VPWR|VCC)$}  { lappend src "V$p $p 0 1.8" }
+        {^(VSS|VGND|GND)$}  { lappend src "V$p $p 0 0" }
+    }
+}
+if {$cell eq "comparator"} {
+    lappend src "VEN EN 0 1.8" "VINN INN 0 0.9" "VINP INP 0 PWL(0 0.85 0.5u 0.85 2.5u 0.95)" "CL OUT 0 10f"
+    set ana ".tran 5n 3u"
+    set ctl "meas tran vout_lo find v(OUT) at=0.4u\nmeas tran vout_hi find v(OUT) at=2.9u\nmeas tran tsw when v(OUT)=0.9 rise=1\nmeas tran vinp_sw find v(INP) when v(OUT)=0.9 rise=1"
+    set ok_meas {vout_lo vout_hi tsw vinp_sw}
+} else {
+    foreach p $ports {
+        if {![regexp {^(VDD|VPWR|VCC|VSS|VGND|GND)$} $p]} { lappend src "R$p $p mid 1meg" }
+    }
+    lappend src "VMID mid 0 0.9"
+    set ana ".op"
+    set ctl "print all"
+}
+set deck [file join $sdir pex_check.spice]
+flow::write_file $deck "* pex check of $cell ($mode)
+.lib $lib tt
+.include [file join .. [file tail $net]]
+X1 $ports $cell
+[join $src \n]
+$ana
+.control
+run
+$ctl
+.endc
+.end
+"
+set here [pwd]
+cd $sdir
+lassign [flow::run [list [flow::need ngspice] -b pex_check.spice] [file join $sdir pex_check.log]] rc stext
+cd $here
+set simok 1
+if {[regexp -line {^.*(?:[Ee]rror|could not find|aborted|Timestep too small|singular matrix).*$} $stext m]} {
+    set simok 0; lappend reasons "ngspice: [string trim $m]"
+}
+foreach m $ok_meas {
+    if {[regexp -line "^$m\\s*=\\s*(\\S+)" $stext -> v]} {
+        lappend lines "sim_$m $v"
+    } else {
+        set simok 0; lappend reasons "ngspice: measurement $m failed"
+    }
+}
+if {$cell eq "comparator" && $simok} {
+    regexp -line {^vout_lo\s*=\s*(\S+)} $stext -> lo
+    regexp -line {^vout_hi\s*=\s*(\S+)} $stext -> hi
+    if {!($lo < 0.2 && $hi > 1.6)} { set simok 0; lappend reasons "comparator did not switch (OUT $lo -> $hi)" }
+}
+if {$rc != 0} { set simok 0; lappend reasons "ngspice exit $rc" }
+lappend lines "sim [expr {$simok ? {ok} : {fail}}] ([flow::since $t0] s)"
+finish
