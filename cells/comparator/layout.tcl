@@ -101,9 +101,9 @@ proc dest {type net} {
 # y = 0: outer bottom edge of the p+ guard ring
 set y_nrow [snapup [expr {$rw + $tap_gap}]]
 set wmax_n 0
-foreach n $nrow { set wmax_n [expr {max($wmax_n, [lindex $dev($n) 1])}] }
+foreach n $nrow { set wmax_n [expr {max($wmax_n, [lindex $dev($n) 1] / double([lindex $dev($n) 3]))}] }
 set wmax_p 0
-foreach n $prow { set wmax_p [expr {max($wmax_p, [lindex $dev($n) 1])}] }
+foreach n $prow { set wmax_p [expr {max($wmax_p, [lindex $dev($n) 1] / double([lindex $dev($n) 3]))}] }
 # channel: above the highest nfet pad, clear by one strap pitch
 set y_ch0 [snapup [expr {$y_nrow + $wmax_n + [pad_depth [r licon_14]] + $sp}]]
 set ntr [llength $tracks]
@@ -237,7 +237,10 @@ proc to_dest {type net x ylo yhi} {
 foreach n [concat $nrow $prow] {
     lassign $dev($n) type W L nf d g s
     if {$type eq "nfet"} { set y0 $y_nrow; set pd up } else { set y0 $y_prow; set pd down }
-    set t [draw_mos $type $xpos($n) $y0 $W $L $nf [mos_sdgap $L] $pd]
+    # W in the table is the total width (as in SPICE): W/nf per finger
+    set wf [expr {$W / double($nf)}]
+    if {abs([snap $wf] - $wf) > 1e-9} { error "layout: $n W/nf = $wf is off the grid" }
+    set t [draw_mos $type $xpos($n) $y0 [snap $wf] $L $nf [mos_sdgap $L] $pd]
     foreach term [dict get $t S] { lassign $term x ylo yhi; to_dest $type $s $x $ylo $yhi }
     foreach term [dict get $t D] { lassign $term x ylo yhi; to_dest $type $d $x $ylo $yhi }
     lassign [lindex [dict get $t G] 0] x ylo yhi

@@ -122,7 +122,8 @@ proc pin {name layer x1 y1 x2 y2 idx {class ""}} {
 # device are joined by a poly bar through the pads).
 # Returns a dict:
 #   S, D  lists of {x ylo yhi}: column centre and the mcon strip extent
-#   G     list of {x ylo yhi}: pad centre and its mcon extent
+#   G     list of {x ylo yhi}: pad centre and its pc extent (the first pad
+#         carries the mcon and met1 landing)
 #   bbox  {x1 y1 x2 y2} of everything drawn (poly, li, diff)
 #   diff  {x1 y1 x2 y2}
 proc draw_mos {type x0 y0 W L nf sdgap paddir} {
@@ -184,9 +185,12 @@ proc draw_mos {type x0 y0 W L nf sdgap paddir} {
                   [expr {$gx + $padx}] [expr {$pc2 + [r licon_8]}]
         contact pc [expr {$gx - $h}] $pc1 [expr {$gx + $h}] $pc2
         rect li [expr {$gx - $h}] [expr {$pc1 - $lie}] [expr {$gx + $h}] [expr {$pc2 + $lie}]
-        contact mcon [expr {$gx - $h}] $pc1 [expr {$gx + $h}] $pc2
-        rect met1 [expr {$gx - [strap_w] / 2.0}] [expr {$pc1 - [r met1_5]}] \
-                  [expr {$gx + [strap_w] / 2.0}] [expr {$pc2 + [r met1_5]}]
+        # met1 landing on the first pad only: the poly bar joins the others
+        if {[llength $G] == 0} {
+            contact mcon [expr {$gx - $h}] $pc1 [expr {$gx + $h}] $pc2
+            rect met1 [expr {$gx - [strap_w] / 2.0}] [expr {$pc1 - [r met1_5]}] \
+                      [expr {$gx + [strap_w] / 2.0}] [expr {$pc2 + [r met1_5]}]
+        }
         lappend G [list $gx $pc1 $pc2]
     }
     # poly bar joining the pads of a multi-finger device
