@@ -109,7 +109,7 @@ puts "MAGIC_DRC_TOTAL $n"
 quit -noprompt
 }]
 if {[auto_execok magic] eq ""} {
-    lappend reasons "magic not found"
+    lappend reasons "magic: not found on PATH"
 } else {
     lassign [flow::run_magic $drv [file join $out drc_magic.log]] rc text
     if {[regexp -line {^MAGIC_DRC_TOTAL (\d+)\s*$} $text -> n]} {
@@ -132,7 +132,7 @@ set deck [file join $pdk libs.tech klayout drc sky130A_mr.drc]
 set kdb  [file join $out ${cell}_klayout.lyrdb]
 file delete -force $kdb
 if {[auto_execok klayout] eq ""} {
-    lappend reasons "klayout not found"
+    lappend reasons "klayout: not found on PATH"
 } elseif {![file exists $deck]} {
     lappend reasons "kit deck missing: $deck"
 } else {
@@ -158,7 +158,7 @@ set gdeck [file join $root flow guard_ring.drc]
 set gdb   [file join $out ${cell}_guard_ring.lyrdb]
 file delete -force $gdb
 if {[auto_execok klayout] eq ""} {
-    lappend reasons "klayout not found"
+    lappend reasons "guard: klayout not found on PATH"
 } elseif {![file exists $gdeck]} {
     lappend reasons "guard-ring deck missing"
 } else {

@@ -8,7 +8,6 @@
 #   gr.2  every p-diffusion lies inside the hole of a closed, contacted n+ tap
 #         ring that sits inside an n-well
 #   gr.3  every p-diffusion lies inside an n-well
-#   gr.4  a cell with transistors has at least one closed contacted p+ ring
 # sky130 GDS layers (as Magic writes them)
 
 source($input, $top_cell)
@@ -50,9 +49,6 @@ pdiff = diff.and(psdm)
 tdiff.not_inside(phole).output("gr.1", "gr.1 : transistor diffusion not inside a closed contacted p+ tap ring")
 pdiff.not_inside(nhole).output("gr.2", "gr.2 : p-diffusion not inside a closed contacted n+ tap ring in n-well")
 pdiff.not_inside(nwell).output("gr.3", "gr.3 : p-diffusion not inside n-well")
-if prings.is_empty? && !tdiff.is_empty?
-  tdiff.output("gr.4", "gr.4 : no closed contacted p+ tap ring in a cell with transistors")
-end
 
 # counts for the calling script (flow/drc.tcl reads this line)
 puts "GR_COUNTS diff=#{diff.data.count} tdiff=#{tdiff.data.count} pdiff=#{pdiff.data.count} prings=#{prings.data.count} nrings=#{nrings.data.count}"
