@@ -1,4 +1,4 @@
-# check.tcl CELL CORNERS ?-sim DIR? ?-report FILE?
+# check.tcl CELL CORNERS ?-sim DIR? ?-report FILE? ?-views "sch pex"? ?-judged pex?
 # Reads the RESULT lines that the benches of sim.tcl printed and holds each
 # figure of CELL against its limit in spec/spec.tcl, worst over the corners.
 # The judged view is the extracted layout (pex); schematic figures are printed
@@ -11,16 +11,23 @@ source [file join [file dirname [file normalize [info script]]] judge.tcl]
 load_spec
 
 set args $argv; set simdir ""; set report ""
+# -views/-judged: a schematic-only run (a fault planted in the schematic) is
+# judged on the schematic; the sign-off judges the extracted layout.
 while {[set i [lsearch -glob $args -*]] >= 0} {
     set opt [lindex $args $i]; set val [lindex $args $i+1]
     set args [lreplace $args $i $i+1]
-    switch -- $opt { -sim { set simdir $val } -report { set report $val } default { puts stderr "unknown option $opt"; exit 2 } }
+    switch -- $opt {
+        -sim { set simdir $val } -report { set report $val }
+        -views { set VIEWS $val } -judged { set JUDGED_VIEW $val }
+        default { puts stderr "unknown option $opt"; exit 2 }
+    }
 }
 lassign $args cell cornerset
 if {$cell eq "" || $cornerset eq ""} { puts stderr "usage: check.tcl CELL CORNERS ?-sim DIR? ?-report FILE?"; exit 2 }
 if {$simdir eq ""} { set simdir [file join $ROOT build $cell sim] }
 if {$report eq ""} { set report [file join $ROOT build $cell check.rpt] }
 
+if {$JUDGED_VIEW ni $VIEWS} { puts stderr "judged view $JUDGED_VIEW is not among the views $VIEWS"; exit 2 }
 set figs [cell_figures $cell]
 if {![llength $figs]} { puts stderr "no figures for cell $cell in spec/spec.tcl"; exit 1 }
 set corners [corner_set $cornerset]

@@ -150,7 +150,7 @@ proc limit_text {kind limit unit} {
 
 proc format_judgement {cell res judged corners} {
     set t "== $cell: figures against the specification, worst over corners [join $corners {, }]\n"
-    append t "   judged: extracted layout ($judged); schematic (sch) beside\n"
+    append t "   judged view: $judged[expr {$judged eq {pex} ? { (extracted layout)} : { (schematic)}}]; schematic (sch) figures beside\n"
     append t [format "%-24s %-24s %-14s %-9s %-14s %-9s %-12s %s\n" figure limit "$judged worst" corner "sch worst" corner "sch verdict" verdict]
     foreach e [dict get $res figures] {
         set u [dict get $e unit]

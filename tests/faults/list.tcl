@@ -1,0 +1,20 @@
+# The one fixed list of planted faults, run on every CI run in this order.
+# Each: patch (under tests/faults), cell, the gate that must catch it, what the
+# gate must show, and the expectation:
+#   must   the named gate must fail (a FAIL of the test if it does not)
+#   miss   the named gate is expected to catch it but is known not to: kept as
+#          a listed miss (MISS line), never removed, never hidden
+#   record run every cell-level gate and record which ones fail
+# gates: sim_sch (benches on the patched schematic, judged on the schematic),
+#        lvs, drc. "shows" names the report line or figure that must fail.
+set FAULTS {
+    comparator_bias_gate_on      comparator sim_sch {idle_current_inp_low idle_current_inp_high} must
+    comparator_bias_ref_gate_on  comparator sim_sch {idle_current_inp_low idle_current_inp_high} miss
+    comparator_pair_half_width   comparator record  {}                                           record
+    comparator_w_past_tolerance  comparator lvs     {netgen_result property_errors}              must
+    comparator_ports_swapped     comparator lvs     {port_order differs}                         must
+    comparator_layout_short      comparator lvs     {netgen_result}                              must
+    comparator_layout_open       comparator lvs     {netgen_result}                              must
+    comparator_spacing_cut       comparator drc     {drc_errors}                                 must
+    comparator_no_guard_ring     comparator drc     {guard_ring_errors}                          must
+}

@@ -1,0 +1,106 @@
+# test_faults.tcl: every planted fault of tests/faults/list.tcl, each applied
+# as a patch to a fresh copy of the repository and run through the gate that
+# must catch it. Writes the fault table to build/faults/table.txt (printed by
+# the unmet list). A gate that did not run to a verdict (a crash, a missing
+# report) is never counted as catching the fault.
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join $TESTS_DIR faults list.tcl]
+
+set TABLE {}
+proc note {line} { lappend ::TABLE $line }
+
+# ---- the gates, run in a copy; each returns {ran caught detail}
+proc gate_sim_sch {dir cell shows} {
+    lassign [run_in $dir [list tclsh flow/sim.tcl $cell sch ci]] rc out
+    if {$rc} { return [list 0 0 "sim did not finish: [string range $out end-400 end]"] }
+    lassign [run_in $dir [list tclsh flow/check.tcl $cell ci -views sch -judged sch]] rc out
+    if {[regexp -line {^PROBLEM (.*)$} $out -> p]} { return [list 0 0 "check could not read the runs: $p"] }
+    if {![regexp -line {^CHECK \S+ (PASS|FAIL)$} $out -> v]} { return [list 0 0 "no verdict line from check"] }
+    set ff [file join $dir build $cell figures.tcl]
+    if {![file exists $ff]} { return [list 0 0 "check wrote no figures"] }
+    source $ff
+    set failing {}; set vals {}
+    foreach e [dict get $FIGURES($cell) figures] {
+        if {[dict get $e verdict] in {FAIL MISSING}} { lappend failing [dict get $e figure] }
+        if {[dict get $e figure] in $shows} {
+            lassign [dict get $e worst sch] c val
+            lappend vals "[dict get $e figure] [eng $val [dict get $e unit]] at $c"
+        }
+    }
+    set hit 0
+    foreach f $shows { if {$f in $failing} { set hit 1 } }
+    if {$shows eq {}} { set hit [expr {[llength $failing] > 0}] }
+    return [list 1 $hit "check $v; failing: [expr {[llength $failing] ? [join $failing {, }] : {none}}]; [join $vals {; }]"]
+}
+proc gate_lvs {dir cell shows} {
+    lassign [run_in $dir [list tclsh flow/gds.tcl $cell]] rc out
+    if {$rc} { return [list 0 0 "gds did not finish: [string range $out end-400 end]"] }
+    lassign [run_in $dir [list tclsh flow/lvs.tcl $cell]] rc out
+    set rpt [file join $dir build $cell lvs.rpt]
+    if {![file exists $rpt]} { return [list 0 0 "no lvs.rpt"] }
+    set t [read_file $rpt]
+    if {![regexp -line {^netgen_result (\S+)} $t -> res] || $res eq "missing"} { return [list 0 0 "netgen gave no result"] }
+    if {![regexp -line {^port_order (.*)$} $t -> po]} { return [list 0 0 "no port_order line"] }
+    if {![regexp -line {^LVS (PASS|FAIL)} $t -> v]} { return [list 0 0 "no LVS verdict"] }
+    set caught 0
+    switch -- [lindex $shows 0] {
+        netgen_result { set want [lindex $shows 1]; set caught [expr {$v eq "FAIL" && $res ne "match" && ($want eq "" || $res eq $want)}] }
+        port_order    { set caught [expr {$v eq "FAIL" && [string match differs* $po]}] }
+    }
+    if {$rc == 0 && $v eq "FAIL"} { return [list 0 0 "lvs.tcl exited 0 on a FAIL report"] }
+    return [list 1 $caught "LVS $v; netgen_result $res; port_order $po"]
+}
+proc gate_drc {dir cell shows} {
+    lassign [run_in $dir [list tclsh flow/gds.tcl $cell]] rc out
+    if {$rc} { return [list 0 0 "gds did not finish: [string range $out end-400 end]"] }
+    lassign [run_in $dir [list tclsh flow/drc.tcl $cell]] rc out
+    set rpt [file join $dir build $cell drc.rpt]
+    if {![file exists $rpt]} { return [list 0 0 "no drc.rpt"] }
+    set t [read_file $rpt]
+    foreach k {magic_drc_errors klayout_drc_errors guard_ring_errors} {
+        if {![regexp -line "^$k (\[0-9\]+)\$" $t -> n($k)]} { return [list 0 0 "no count for $k"] }
+    }
+    if {![regexp -line {^DRC (PASS|FAIL)} $t -> v]} { return [list 0 0 "no DRC verdict"] }
+    if {$rc == 0 && $v eq "FAIL"} { return [list 0 0 "drc.tcl exited 0 on a FAIL report"] }
+    switch -- [lindex $shows 0] {
+        drc_errors        { set caught [expr {$v eq "FAIL" && ($n(magic_drc_errors) > 0 || $n(klayout_drc_errors) > 0)}] }
+        guard_ring_errors { set caught [expr {$v eq "FAIL" && $n(guard_ring_errors) > 0}] }
+    }
+    return [list 1 $caught "DRC $v; magic $n(magic_drc_errors), klayout $n(klayout_drc_errors), guard ring $n(guard_ring_errors)"]
+}
+
+foreach {patch cell gate shows expect} $FAULTS {
+    set body [list apply {{patch cell gate shows expect} {
+        set pf [file join tests faults $patch.patch]
+        set first [lindex [split [read_file [file join $::ROOT $pf]] \n] 0]
+        if {![string match "DELIBERATE TEST BUG*" $first]} { error "$pf does not say in its first line that it is a deliberate test bug" }
+        set dir [repo_copy fault]
+        apply_patch $dir $pf
+        if {$gate eq "record"} {
+            set parts {}
+            foreach g {sim_sch lvs drc} s {{} {netgen_result} {drc_errors}} {
+                lassign [gate_$g $dir $cell [expr {$g eq "sim_sch" ? {ramp_delay_k0 od_delay_5mV} : $s}]] ran caught detail
+                if {!$ran} { note "$patch | record | $g did not run: $detail | ERROR"; error "$g did not run: $detail" }
+                lappend parts "$g: $detail"
+            }
+            note "$patch | record | [join $parts { || }] | RECORDED"
+        } else {
+            lassign [gate_$gate $dir $cell $shows] ran caught detail
+            if {!$ran} { note "$patch | $gate | did not run: $detail | ERROR"; error "gate $gate did not run: $detail" }
+            if {$caught} {
+                note "$patch | $gate | $detail | CAUGHT"
+            } else {
+                note "$patch | $gate | $detail | [expr {$expect eq {miss} ? {MISS (listed)} : {MISS}}]"
+                error "not caught by $gate: $detail"
+            }
+        }
+        file delete -force $dir
+    }} $patch $cell $gate $shows $expect]
+    if {$expect eq "miss"} {
+        known_miss "fault_$patch" "the $gate gate does not catch it" $body
+    } else {
+        test "fault_$patch" $body
+    }
+}
+set ft [file join $ROOT build faults table.txt]
+write_file $ft "fault | gate | what the gate printed | verdict\n[join $TABLE \n]\n"
