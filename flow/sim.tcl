@@ -1,4 +1,4 @@
-# sim.tcl CELL VIEWS CORNERS ?-out DIR? ?-jobs N?
+# sim.tcl CELL VIEWS CORNERS ?-out DIR? ?-jobs N? ?-benches DIR?
 # Runs every bench deck of cells/CELL/bench/ for each view (sch: the schematic
 # netlist cells/CELL/CELL.spice; pex: the extracted build/CELL/CELL_pex.spice)
 # at each corner (a corner set of spec/spec.tcl: ci, all, or tt_27,ss_85,...).
@@ -10,11 +10,11 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 load_spec
 
 set args $argv
-set outdir ""; set jobs 0
+set outdir ""; set jobs 0; set benchdir ""
 while {[set i [lsearch -glob $args -*]] >= 0} {
     set opt [lindex $args $i]; set val [lindex $args $i+1]
     set args [lreplace $args $i $i+1]
-    switch -- $opt { -out { set outdir $val } -jobs { set jobs $val } default { puts stderr "unknown option $opt"; exit 2 } }
+    switch -- $opt { -out { set outdir $val } -jobs { set jobs $val } -benches { set benchdir [file normalize $val] } default { puts stderr "unknown option $opt"; exit 2 } }
 }
 lassign $args cell views cornerset
 if {$cell eq "" || $views eq "" || $cornerset eq ""} { puts stderr "usage: sim.tcl CELL VIEWS CORNERS ?-out DIR? ?-jobs N?"; exit 2 }
@@ -31,7 +31,7 @@ set spinit [file join $pdk libs.tech combined spinit]
 foreach f [list $models $hdlib $spinit] { if {![file exists $f]} { puts stderr "missing kit file $f"; exit 1 } }
 if {[catch {exec which ngspice}]} { puts stderr "ngspice not found"; exit 1 }
 
-set benchdir [file join $ROOT cells $cell bench]
+if {$benchdir eq ""} { set benchdir [file join $ROOT cells $cell bench] }
 set benches [lsort [glob -nocomplain -directory $benchdir *.spice]]
 if {![llength $benches]} { puts stderr "no benches in $benchdir"; exit 1 }
 
