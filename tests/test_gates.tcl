@@ -126,3 +126,54 @@ test sim_with_crashing_ngspice_fails {
     lassign [run_in $d [list tclsh flow/check.tcl comparator tt_27 -views sch -judged sch]] rc out
     assert {$rc != 0} "check passed on crashed runs"
 }
+
+# ---- DRC: one grid step past diff/tap.3 fails
+test drc_spacing_one_grid_step_past_fails {
+    set d [repo_copy gate]
+    lassign [run_in $d [list patch -p1 -i [file join $ROOT tests cases drc difftap_just_past.patch]]] rc out
+    assert {$rc == 0} $out
+    lassign [step $d gds] rc out; assert {$rc == 0} $out
+    lassign [step $d drc] rc out
+    assert {$rc != 0} "DRC passed with diffusions 0.265 um apart"
+}
+
+# ---- DRC: each term of the verdict alone. A stand-in KLayout writes a well
+# formed report with K items for the kit deck and G items for the guard-ring
+# deck (and prints what the real decks print), so that one term fails while
+# the others pass; Magic is the real one.
+proc fake_klayout {k g} {
+    set item {<item><category>x</category><cell>comparator</cell><visited>false</visited><multiplicity>1</multiplicity><values/></item>}
+    set kitems [string repeat $item $k]; set gitems [string repeat $item $g]
+    fake_bin klayout [string map [list @K@ $kitems @G@ $gitems @GN@ $g] {
+rep=""; guard=0
+for a in "$@"; do case "$a" in report=*) rep="${a#report=}";; *guard_ring.drc) guard=1;; esac; done
+if [ $guard = 1 ]; then items='@G@'; echo "GR_COUNTS diff=18 tdiff=18 pdiff=8 prings=1 nrings=1"
+else items='@K@'; echo "FEOL section"; echo "BEOL section"; fi
+printf '<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n<categories><category><name>x</name></category></categories>\n<cells><cell><name>comparator</name></cell></cells>\n<items>%s</items>\n</report-database>\n' "$items" > "$rep"
+exit 0}]
+}
+foreach {name k g patch want} {
+    drc_stand_in_all_clean_passes        0 0 {}                          pass
+    drc_kit_deck_term_alone_fails        1 0 {}                          fail
+    drc_guard_ring_term_alone_fails      0 1 {}                          fail
+    drc_magic_term_alone_fails           0 0 comparator_no_guard_ring    fail
+} {
+    test $name [list apply {{k g patch want} {
+        set d [repo_copy gate]
+        if {$patch ne ""} { apply_patch $d [file join tests faults $patch.patch] }
+        lassign [step $d gds] rc out; assert {$rc == 0} $out
+        set b [fake_klayout $k $g]
+        lassign [with_path $b { step $d drc }] rc out
+        set rpt [read_file [file join $d build comparator drc.rpt]]
+        if {$want eq "pass"} {
+            assert {$rc == 0} "DRC failed with every term clean: $rpt"
+        } else {
+            assert {$rc != 0} "DRC passed with one term failing: $rpt"
+        }
+        if {$patch ne ""} {
+            # the term under test: Magic's own count must be the one that fails
+            assert {[regexp -line {^magic_drc_errors ([1-9][0-9]*)$} $rpt]} $rpt
+            assert {[regexp -line {^klayout_drc_errors 0$} $rpt] && [regexp -line {^guard_ring_errors 0$} $rpt]} $rpt
+        }
+    }} $k $g $patch $want]
+}

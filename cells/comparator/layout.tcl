@@ -28,7 +28,7 @@ set devices {
     MR    pfet  0.42  16    1   nb    enb   VDD   VDD
     MD    nfet  1     1     1   nb    nb    VSS   VSS
     MOFF  nfet  0.42  0.15  1   nb    enb   VSS   VSS
-    MT    nfet  3     1     1   tail  nb    VSS   VSS
+    MT    nfet  4.5   1     1   tail  nb    VSS   VSS
     M1    nfet  2     0.5   1   a     INN   tail  VSS
     M2    nfet  2     0.5   1   o1    INP   tail  VSS
     M3    pfet  1     0.5   1   a     a     VDD   VDD
