@@ -18,7 +18,7 @@ proc start {f} {
     global chan active
     set c [open "|tclsh [list $f] 2>@1" r]
     fconfigure $c -blocking 1 -encoding utf-8
-    set chan($c) $f; set ::outbuf($c) ""
+    set chan($c) $f; set ::outbuf($c) ""; set ::started($c) [clock seconds]
     fileevent $c readable [list collect $c]
     lappend active $c
 }
@@ -28,7 +28,7 @@ proc collect {c} {
     fileevent $c readable {}
     set f [file tail $chan($c)]
     set rc [catch {close $c} err]
-    puts "---- $f"
+    puts "---- $f ([expr {[clock seconds] - $::started($c)}] s)"
     foreach l [split [string trimright $::outbuf($c)] \n] {
         puts "  $l"
         if {[string match "PASS *" $l]} { incr pass } \
@@ -39,6 +39,7 @@ proc collect {c} {
     set active [lsearch -all -inline -not -exact $active $c]
     set ::done_one 1
 }
+set t_start [clock seconds]
 set queue $files
 while {[llength $queue] || [llength $active]} {
     while {[llength $active] < $jobs && [llength $queue]} {
@@ -52,5 +53,6 @@ puts "==== failures: [llength $fails]"
 foreach m $fails { puts "  $m" }
 # the unmet list, from this run's build folder
 if {[catch {exec tclsh [file join $root flow unmet.tcl] 2>@1} u]} { puts $u; incr fail; puts "unmet list could not be printed" } else { puts $u }
+puts "test run: [expr {[clock seconds] - $t_start}] s, [llength $files] files"
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

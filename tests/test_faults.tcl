@@ -33,9 +33,8 @@ proc gate_sim_sch {dir cell shows} {
     return [list 1 $hit "check $v; failing: [expr {[llength $failing] ? [join $failing {, }] : {none}}]; [join $vals {; }]"]
 }
 proc gate_lvs {dir cell shows} {
-    lassign [run_in $dir [list tclsh flow/gds.tcl $cell]] rc out
-    if {$rc} { return [list 0 0 "gds did not finish: [string range $out end-400 end]"] }
-    lassign [run_in $dir [list tclsh flow/lvs.tcl $cell]] rc out
+    # the make target, as a designer runs it (it draws the layout first)
+    lassign [run_in $dir [list make -s lvs CELL=$cell]] rc out
     set rpt [file join $dir build $cell lvs.rpt]
     if {![file exists $rpt]} { return [list 0 0 "no lvs.rpt"] }
     set t [read_file $rpt]
@@ -47,13 +46,11 @@ proc gate_lvs {dir cell shows} {
         netgen_result { set want [lindex $shows 1]; set caught [expr {$v eq "FAIL" && $res ne "match" && ($want eq "" || $res eq $want)}] }
         port_order    { set caught [expr {$v eq "FAIL" && [string match differs* $po]}] }
     }
-    if {$rc == 0 && $v eq "FAIL"} { return [list 0 0 "lvs.tcl exited 0 on a FAIL report"] }
+    if {$rc == 0 && $v eq "FAIL"} { return [list 0 0 "make lvs exited 0 on a FAIL report"] }
     return [list 1 $caught "LVS $v; netgen_result $res; port_order $po"]
 }
 proc gate_drc {dir cell shows} {
-    lassign [run_in $dir [list tclsh flow/gds.tcl $cell]] rc out
-    if {$rc} { return [list 0 0 "gds did not finish: [string range $out end-400 end]"] }
-    lassign [run_in $dir [list tclsh flow/drc.tcl $cell]] rc out
+    lassign [run_in $dir [list make -s drc CELL=$cell]] rc out
     set rpt [file join $dir build $cell drc.rpt]
     if {![file exists $rpt]} { return [list 0 0 "no drc.rpt"] }
     set t [read_file $rpt]
@@ -61,7 +58,7 @@ proc gate_drc {dir cell shows} {
         if {![regexp -line "^$k (\[0-9\]+)\$" $t -> n($k)]} { return [list 0 0 "no count for $k"] }
     }
     if {![regexp -line {^DRC (PASS|FAIL)} $t -> v]} { return [list 0 0 "no DRC verdict"] }
-    if {$rc == 0 && $v eq "FAIL"} { return [list 0 0 "drc.tcl exited 0 on a FAIL report"] }
+    if {$rc == 0 && $v eq "FAIL"} { return [list 0 0 "make drc exited 0 on a FAIL report"] }
     switch -- [lindex $shows 0] {
         drc_errors        { set caught [expr {$v eq "FAIL" && ($n(magic_drc_errors) > 0 || $n(klayout_drc_errors) > 0)}] }
         guard_ring_errors { set caught [expr {$v eq "FAIL" && $n(guard_ring_errors) > 0}] }

@@ -20,6 +20,13 @@ proc with_path {dir body} {
     return $r
 }
 proc step {dir script} { run_in $dir [list tclsh flow/$script.tcl comparator] }
+# a fresh copy with its layout drawn
+proc copy_with_gds {} {
+    set d [repo_copy gate]
+    lassign [step $d gds] rc out
+    if {$rc} { error "gds failed in the copy: $out" }
+    return $d
+}
 proc report_line {dir file pattern} {
     set f [file join $dir build comparator $file]
     if {![file exists $f]} { return "" }
@@ -37,23 +44,20 @@ test lvs_width_just_inside_tolerance_passes {
     assert_eq [report_line $d lvs.rpt {^LVS PASS$}] "LVS PASS"
 }
 test lvs_with_silent_netgen_fails {
-    set d [repo_copy gate]
-    lassign [step $d gds] rc out; assert {$rc == 0} $out
+    set d [copy_with_gds]
     set b [fake_bin netgen "exit 0"]
     lassign [with_path $b { step $d lvs }] rc out
     assert {$rc != 0} "LVS passed with a netgen that printed nothing"
     assert {[report_line $d lvs.rpt {^LVS FAIL.*$}] ne ""}
 }
 test lvs_with_missing_schematic_fails {
-    set d [repo_copy gate]
-    lassign [step $d gds] rc out; assert {$rc == 0} $out
+    set d [copy_with_gds]
     file delete [file join $d cells comparator comparator.spice]
     lassign [step $d lvs] rc out
     assert {$rc != 0} "LVS passed without a schematic"
 }
 test lvs_with_empty_schematic_fails {
-    set d [repo_copy gate]
-    lassign [step $d gds] rc out; assert {$rc == 0} $out
+    set d [copy_with_gds]
     write_file [file join $d cells comparator comparator.spice] ""
     lassign [step $d lvs] rc out
     assert {$rc != 0} "LVS passed with an empty schematic"
@@ -64,24 +68,21 @@ test drc_without_gds_fails {
     assert {$rc != 0} "DRC passed with no layout"
 }
 test drc_with_silent_klayout_fails {
-    set d [repo_copy gate]
-    lassign [step $d gds] rc out; assert {$rc == 0} $out
+    set d [copy_with_gds]
     set b [fake_bin klayout "exit 0"]
     lassign [with_path $b { step $d drc }] rc out
     assert {$rc != 0} "DRC passed with a KLayout that wrote no report"
     assert {[report_line $d drc.rpt {^DRC FAIL.*$}] ne ""}
 }
 test drc_with_garbled_klayout_report_fails {
-    set d [repo_copy gate]
-    lassign [step $d gds] rc out; assert {$rc == 0} $out
+    set d [copy_with_gds]
     # writes a report that is not a report database, wherever it was asked to
     set b [fake_bin klayout {for a in "$@"; do case "$a" in report=*) echo "garbage <item" > "${a#report=}";; esac; done; exit 0}]
     lassign [with_path $b { step $d drc }] rc out
     assert {$rc != 0} "DRC passed on a garbled KLayout report"
 }
 test drc_with_silent_magic_fails {
-    set d [repo_copy gate]
-    lassign [step $d gds] rc out; assert {$rc == 0} $out
+    set d [copy_with_gds]
     set b [fake_bin magic "exit 0"]
     lassign [with_path $b { step $d drc }] rc out
     assert {$rc != 0} "DRC passed with a Magic that printed nothing"
@@ -100,8 +101,7 @@ test gds_with_broken_drawing_script_fails {
     assert {$rc != 0} "gds passed with a drawing script that errs"
 }
 test pex_with_silent_magic_fails {
-    set d [repo_copy gate]
-    lassign [step $d gds] rc out; assert {$rc == 0} $out
+    set d [copy_with_gds]
     set b [fake_bin magic "exit 0"]
     lassign [with_path $b { step $d pex }] rc out
     assert {$rc != 0} "pex passed with a Magic that extracted nothing"

@@ -1,5 +1,103 @@
 # comparator
 
+The continuous-time comparator that becomes KS and KR of the converter: OUT
+rises when the bus input INP ramps above the threshold INN (VREF, 0.9 V, a
+design value of `spec/spec.tcl`). EN high biases it; EN low turns every bias
+branch off, so between conversions it draws only leakage. Devices:
+`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` only.
+
+Files: `comparator.spice` (schematic netlist), `layout.tcl` (Magic drawing
+script), `bench/` (ngspice decks: `ramp`, `supply`, `overdrive`).
+
+## Schematic
+
+`.subckt comparator INP INN EN OUT VDD VSS`, 18 devices.
+
+- Enable inverter MEP/MEN makes `enb`.
+- Bias: a 16 µm long pfet XMR, switched on by `enb` low, feeds the nfet diode
+  XMD (`nb`, about 0.7 µA at tt); XMOFF pulls `nb` to VSS when EN is low. The
+  bias is made inside the cell: the cell has no bias pin, and its idle figure
+  is the current of its only supply pin, VDD.
+- First stage: nfet pair XM1 (INN) / XM2 (INP) on the tail XMT (4.5/1, about
+  3.1 µA at tt), pfet mirror XM3/XM4; its output `o1` rests at VDD while the
+  bus is below the threshold and falls when it crosses. XMPU holds `o1` at
+  VDD when EN is low.
+- Second stage: pfet XM5 (gate `o1`) against the nfet sink XM6 (mirror of
+  `nb`); XMPD holds `o2` low when EN is low.
+- Output: two inverters (XMI1/XMI2, XMI3/XMI4), rail to rail; OUT is low
+  while EN is low.
+- AD/AS/PD/PS carry the usual 0.29 µm pre-layout estimate; the extracted
+  netlist has the drawn values.
+
+## Limits and benches
+
+The limits come from `spec/spec.tcl`, each with the row it serves and why:
+
+| figure | bench | limit | row of the specification |
+|---|---|---|---|
+| `ramp_delay_k0` | `ramp` | < T0 = 3.906 ns | Done edge |
+| `idle_current_inp_low`, `idle_current_inp_high` | `supply` | ≤ 1 µA | Idle supply current |
+| `ramp_delay_k1` .. `k7` | `ramp` | reported | Done edge |
+| `active_current_below`, `active_current_above` | `supply` | reported | Energy per full-scale conversion at tt |
+| `od_delay_5mV` .. `100mV` | `overdrive` | reported | DNL |
+
+- `ramp`: eight instances, input k ramping from 0 V through the threshold in
+  2^k T0 (k = 0..7); delay from the threshold crossing to OUT at VDD/2. OUT
+  drives two `sky130_fd_sc_hd__inv_1` inputs (on a supply of their own).
+- `supply`: VDD current at four operating points: EN low with the bus at 0 V
+  and at VDD (idle), EN high with the bus below and above the threshold.
+- `overdrive`: steps from 50 mV below the threshold to 5, 10, 20, 50 and
+  100 mV above it.
+
+The judged figures are those of the extracted layout; the schematic's are
+printed beside them. Every reported figure is compared with an independent
+simulation in `tests/test_independent.tcl` (other decks, the current read at
+the VSS pin, DC sweep and transient instead of operating points).
+
+## Figures
+
+Made by `tclsh tests/run.tcl` (test_design: `flow/sim.tcl comparator "sch pex"
+ci`, then `flow/check.tcl comparator ci`) at commit 7823bb4, 1.8 V. Extracted
+layout / schematic:
+
+| figure | tt 27 °C | ss -40 °C | ss 85 °C | ff -40 °C | ff 85 °C | limit |
+|---|---|---|---|---|---|---|
+| ramp_delay_k0 | 2.364 / 1.275 ns | 2.353 / 1.220 ns | 2.695 / 1.463 ns | 2.055 / 1.080 ns | 2.140 / 1.160 ns | < 3.906 ns |
+| ramp_delay_k7 | 9.525 / 3.774 ns | 9.896 / 4.399 ns | 11.673 / 5.243 ns | 7.283 / 2.186 ns | 6.852 / 1.429 ns | reported |
+| idle_current_inp_low | 0.720 / 0.720 nA | 0.016 / 0.016 nA | 2.332 / 2.331 nA | 0.101 / 0.101 nA | 94.15 / 94.15 nA | ≤ 1 µA |
+| active_current_below | 3.856 µA | 4.559 µA | 3.249 µA | 4.630 µA | 3.875 µA | reported |
+| active_current_above | 4.676 µA | 5.404 µA | 3.930 µA | 5.611 µA | 4.711 µA | reported |
+| od_delay_20mV | 7.847 / 3.337 ns | 7.794 / 3.314 ns | 9.891 / 4.280 ns | 6.017 / 2.494 ns | 6.203 / 2.590 ns | reported |
+
+The extracted delays are about twice the schematic's: the wiring adds
+3.8 fF to `o1` and 7.6 fF to `o2` (with 1.9 fF of it to `o3`, which swings the
+other way). The k = 0 delay keeps 31 % margin at its worst corner (ss 85 °C).
+`make corners CELL=comparator` (all nine corners, both views, same commit)
+found the same worst corners: the k = 0 delay 2.695 ns at ss 85 °C (2.203 to
+2.695 ns over the nine) and the idle current 94.15 nA at ff 85 °C (18.6 pA to
+94.15 nA); both corners are in the CI set.
+
+Not run yet: mismatch (Monte Carlo), supply corners (the rows hold at 1.8 V;
+1.62 to 1.98 V is for the full-scale row), kickback on the ramp node, noise.
+The enable settling time is not measured: the benches enable the cell 100 ns
+before the first ramp.
+
+## Faults
+
+From the fault table of the test run (`tests/faults/list.tcl`):
+
+- bias gate shorted on (XMR and XMOFF held in their enabled state): idle
+  current 4.6 µA, caught by the idle gate;
+- only XMR's gate held on (XMOFF still shunts `nb`): idle 0.86 µA at ff 85 °C,
+  under the 1 µA row; not caught, kept as a listed miss;
+- input pair at half width (schematic only): the cell's figure gates pass
+  (the k = 0 delay is 1.35 ns at ss 85 °C, faster, from the smaller drain
+  capacitance); LVS catches it as a property error; the request's verdict, on
+  the done-edge row, needs the converter and stays on the unmet list;
+- one W 1.1 % past the netgen tolerance, two ports swapped, a met2 short, an
+  opened OUT track: LVS fails; diffusion spacing cut to 0.20 µm: DRC fails;
+  guard ring not drawn: the guard-ring check (and Magic's LU.2) fails.
+
 ## Layout
 
 Hand-drawn Magic layout, produced by `cells/comparator/layout.tcl`. The script
@@ -12,7 +110,7 @@ and no Magic device generator is used. The script has its own device table
 If the schematic is resized, update the table. A table W is the total width;
 each finger gets W/nf.
 
-Floorplan, from bottom to top (28.89 × 13.45 µm with the present table):
+Floorplan, from bottom to top (28.89 × 14.95 µm with the present table, after MT went to 4.5 µm):
 
 - The bottom segment of the p+ guard ring, with the **VSS** met1 rail on it
   running the full cell width.
@@ -97,10 +195,12 @@ What was run:
 - With the present table, all four steps pass:
   - DRC: Magic 0, KLayout 0, guard ring 0.
   - LVS: "Circuits match uniquely", port order ok.
-  - PEX: 18 devices and 70 capacitors. Total capacitance is INP 1.67 fF and
-    o1 3.50 fF. OUT switches when INP = 0.8975 V.
-- Fault checks were run on throw-away copies of the repo, and each one failed
-  the gate named:
+  - PEX: 18 devices and 70 capacitors. Total capacitance (with MT at
+    4.5 µm) is INP 2.03 fF, o1 3.82 fF, o2 7.58 fF. OUT switches when
+    INP = 0.8968 V (tt).
+- While the layout was drawn, these damaged copies were tried by hand in
+  throw-away copies (the fixed list that CI runs is `tests/faults/list.tcl`;
+  its table is in the Faults section above); each failed the gate named:
 
   | fault | failed gate |
   |-------|-------------|
