@@ -1,6 +1,6 @@
 # spec_copy.tcl REQUEST OUT
 # Copies the specification table of the team's request, line for line and
-# unchanged, into OUT. The rows, limits and statuses are never typed by hand:
+# unchanged, into OUT. The rows, limits and statuses are never retyped:
 # `make spec-copy` makes spec/request-table.md, and tests/test_spec.tcl checks
 # that the copy and the request still agree.
 source [file join [file dirname [info script]] lib.tcl]

@@ -2,7 +2,7 @@
 # the files whose presence marks it built. flow/unmet.tcl prints each one not
 # yet built; the list is empty only when all are built (and the rows met).
 # Fields: group, item, evidence (paths relative to the repo root; all must
-# exist), note. An item is never marked built by hand: only its files do it.
+# exist), note. An item is never marked built in this file: only its files do it.
 set ITEMS {
     model   "behavioural Tcl model of the balancing algorithm (eq. 4.13 and the (T + TIn)/2 bound, agreement within 1 % from 7 bits)" {model/stb.tcl tests/test_model.tcl} "requirement 1"
     cell    "comparator KS/KR (guard ring, gated bias)" {cells/comparator/comparator.spice cells/comparator/layout.tcl cells/comparator/bench/ramp.spice cells/comparator/bench/supply.spice} ""

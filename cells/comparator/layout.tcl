@@ -1,4 +1,4 @@
-# Hand-drawn layout of the cell `comparator` (sky130A, Magic Tcl).
+# Full-custom layout of the cell `comparator` (sky130A, Magic Tcl).
 # Sourced by flow/gds.tcl inside Magic with the (empty) cell `comparator`
 # loaded for editing.  Everything is in µm and built from the named rules of
 # flow/magic/rules.tcl through the procs of flow/magic/draw.tcl.

@@ -1,4 +1,4 @@
-# Drawing procs for hand-drawn sky130A cells in Magic (Tcl).
+# Drawing procs for full-custom sky130A cells in Magic (Tcl).
 # Every coordinate is in µm; every size comes from flow/magic/rules.tcl.
 # Nothing here uses a kit cell or Magic's device generator: shapes are
 # painted box by box.

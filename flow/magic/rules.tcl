@@ -1,4 +1,4 @@
-# sky130A layout rules used by the hand-drawn cells, in µm.
+# sky130A layout rules used by the full-custom cells, in µm.
 # Names follow the SkyWater sky130 periphery rule table (diff/tap.N -> difftap_N,
 # licon.N -> licon_N, ...).  Values are the kit's minima; the drawing procs
 # add nothing but what they derive from these names.  Sourced by

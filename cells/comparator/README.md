@@ -100,12 +100,12 @@ From the fault table of the test run (`tests/faults/list.tcl`):
 
 ## Layout
 
-Hand-drawn Magic layout, produced by `cells/comparator/layout.tcl`. The script
+Full-custom Magic layout (no generator, no kit cell), produced by `cells/comparator/layout.tcl`. The script
 paints every shape itself through the procs of `flow/magic/draw.tcl`
 (`draw_mos`, `guard_ring`, `tap_rail`, `via1`, `strap`, `track`, `pin`). Every
 size comes from a named sky130 rule value in `flow/magic/rules.tcl`. No kit cell
 and no Magic device generator is used. The script has its own device table
-(name, type, total W, L, nf, D G S B), typed in by hand. It does not read
+(name, type, total W, L, nf, D G S B), written out in the script. It does not read
 `comparator.spice`: LVS is the check that the table and the schematic agree.
 If the schematic is resized, update the table. A table W is the total width;
 each finger gets W/nf.
@@ -198,7 +198,7 @@ What was run:
   - PEX: 18 devices and 70 capacitors. Total capacitance (with MT at
     4.5 µm) is INP 2.03 fF, o1 3.82 fF, o2 7.58 fF. OUT switches when
     INP = 0.8968 V (tt).
-- While the layout was drawn, these damaged copies were tried by hand in
+- While the layout was drawn, these damaged copies were tried once, outside the test suite, in
   throw-away copies (the fixed list that CI runs is `tests/faults/list.tcl`;
   its table is in the Faults section above); each failed the gate named:
 
