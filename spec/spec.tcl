@@ -91,6 +91,12 @@ lappend CELL_FIGURES comparator active_current_below supply report {} A "Energy 
 lappend CELL_FIGURES comparator active_current_above supply report {} A "Energy per full-scale conversion at tt" \
     "Supply current with EN high and the bus above the threshold."
 
+set T64 [expr {64 * $T0}]
+lappend CELL_FIGURES comparator enable_settle enable lt $T64 s "Done edge" \
+    "The first interval a comparator ends can come 64 T0 after EN rises (bus S charging C6 right after a short TIn); a bias still settling then would change the delay of that interval. Settling (supply current within 90 % of its final value) must be done by then: 64 T0 = 250 ns."
+lappend CELL_FIGURES comparator ramp_delay_k0_after_enable enable lt $T0 s "Done edge" \
+    "The k = 0 delay, with the threshold crossed 64 T0 after EN rises: the same reason and limit as ramp_delay_k0, for a comparator just enabled."
+
 # the views a cell is simulated in; the judged one is the extracted layout
 set VIEWS {sch pex}
 set JUDGED_VIEW pex

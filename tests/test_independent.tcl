@@ -1,6 +1,7 @@
 # test_independent.tcl: every reported figure of the comparator against an
 # independent simulation (tests/cases/independent: other decks, other sources,
-# another measuring method, the current read at the other pin), in both views
+# another measuring method, the current read at the other pin; one deck for the
+# ramp and overdrive benches, one for supply, one for enable), in both views
 # at tt 27 °C and at ff 85 °C. The tolerances catch a factor of 2, a swapped
 # edge or sense: 5 % (at least 20 ps) for delays, 5 % (at least 0.3 nA) for
 # currents. The tolerance test itself is checked on planted values.
@@ -40,7 +41,7 @@ if {$ok} {
                 test "independent_${fig}_${view}_$c" [list apply {{D view c fig bench unit} {
                     set a [read_run [file join $D sim $view $c $bench]]
                     assert {[dict get $a ok]} [dict get $a why]
-                    set ib [expr {$unit eq "s" ? "indep_delay" : "indep_current"}]
+                    set ib [dict get {ramp indep_delay overdrive indep_delay supply indep_current enable indep_enable} $bench]
                     set b [read_run [file join $D indep $view $c $ib]]
                     assert {[dict get $b ok]} [dict get $b why]
                     set va [dict get [dict get $a values] $fig]

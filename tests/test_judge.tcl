@@ -64,7 +64,7 @@ foreach {kind a b want} {le 1.0 5.0 5.0  lt 2.0 -1.0 2.0  report 3.0 7.0 7.0  ge
         assert_eq [lindex [worst_of $kind [list [list y $b] [list x $a]]] 1] $want
     }} $kind $a $b $want]
 }
-foreach fig {ramp_delay_k0 idle_current_inp_low} bench {ramp supply} {
+foreach fig {ramp_delay_k0 idle_current_inp_low enable_settle} bench {ramp supply enable} {
     test "${fig}_worst_corner_named_in_both_orders" [list apply {{fig bench} {
         foreach {c1 v1 c2 v2} {tt_27 1e-10 ff_85 2e-10  tt_27 2e-10 ff_85 1e-10} {
             set d [fresh]

@@ -1,0 +1,37 @@
+* indep_enable: an independent measurement of the enable bench's figures
+* (tests/test_independent.tcl). The current is read at the VSS pin, settled
+* value from 600 to 700 ns, and the settle time found by walking the samples
+* back from the end to the last one outside ±10 % of the settled value
+* (the bench: the last crossing of 90 % at the VDD pin). The k = 0 ramp
+* starts at 10 ns + 63 T0, as in the bench, and its edges are found with
+* 'when' and subtracted.
+VDD  vdd 0 @VDD@
+VDDL vddl 0 @VDD@
+VREF inn 0 @VREF@
+VSSS vsss 0 0
+VEN  en 0 PWL(0 0 10n 0 10.1n @VDD@)
+VINS ins 0 0
+VINK ink 0 PWL(0 0 {10.05n+63*@T0@} 0 {10.05n+63*@T0@+2*@T0@} {2*@VREF@})
+XS ins inn en outs vdd vsss comparator
+XK ink inn en outk vdd 0 comparator
+XLSa outs 0 0 vddl vddl lsa sky130_fd_sc_hd__inv_1
+XLSb outs 0 0 vddl vddl lsb sky130_fd_sc_hd__inv_1
+XLKa outk 0 0 vddl vddl lka sky130_fd_sc_hd__inv_1
+XLKb outk 0 0 vddl vddl lkb sky130_fd_sc_hd__inv_1
+.control
+tran 50p 700n 0 50p
+meas tran ifin avg i(VSSS) from=600n to=700n
+meas tran ten when v(en)=@VMID@ rise=1
+let iv = i(VSSS)
+let k = length(time) - 1
+while abs(iv[k] - ifin) <= 0.1 * abs(ifin)
+  let k = k - 1
+end
+let dset = time[k] - ten
+meas tran tki when v(ink)=@VREF@ rise=1
+meas tran tko when v(outk)=@VMID@ rise=1
+let dk = tko - tki
+echo "RESULT indep_enable_settle $&dset"
+echo "RESULT indep_ramp_delay_k0_after_enable $&dk"
+.endc
+.end

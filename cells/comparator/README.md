@@ -7,7 +7,7 @@ branch off, so between conversions it draws only leakage. Devices:
 `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` only.
 
 Files: `comparator.spice` (schematic netlist), `layout.tcl` (Magic drawing
-script), `bench/` (ngspice decks: `ramp`, `supply`, `overdrive`).
+script), `bench/` (ngspice decks: `ramp`, `supply`, `overdrive`, `enable`).
 
 ## Schematic
 
@@ -37,6 +37,8 @@ The limits come from `spec/spec.tcl`, each with the row it serves and why:
 |---|---|---|---|
 | `ramp_delay_k0` | `ramp` | < T0 = 3.906 ns | Done edge |
 | `idle_current_inp_low`, `idle_current_inp_high` | `supply` | ≤ 1 µA | Idle supply current |
+| `enable_settle` | `enable` | < 64 T0 = 250 ns | Done edge |
+| `ramp_delay_k0_after_enable` | `enable` | < T0 = 3.906 ns | Done edge |
 | `ramp_delay_k1` .. `k7` | `ramp` | reported | Done edge |
 | `active_current_below`, `active_current_above` | `supply` | reported | Energy per full-scale conversion at tt |
 | `od_delay_5mV` .. `100mV` | `overdrive` | reported | DNL |
@@ -48,6 +50,10 @@ The limits come from `spec/spec.tcl`, each with the row it serves and why:
   and at VDD (idle), EN high with the bus below and above the threshold.
 - `overdrive`: steps from 50 mV below the threshold to 5, 10, 20, 50 and
   100 mV above it.
+- `enable`: EN rises at 10 ns; the time for the supply current to come within
+  90 % of its settled value, and the k = 0 delay of a ramp whose threshold
+  crossing comes 64 T0 after EN, the earliest a comparator answers in a
+  conversion (bus S charging C6 after a short TIn).
 
 The judged figures are those of the extracted layout; the schematic's are
 printed beside them. Every reported figure is compared with an independent
@@ -79,8 +85,8 @@ found the same worst corners: the k = 0 delay 2.695 ns at ss 85 °C (2.203 to
 
 Not run yet: mismatch (Monte Carlo), supply corners (the rows hold at 1.8 V;
 1.62 to 1.98 V is for the full-scale row), kickback on the ramp node, noise.
-The enable settling time is not measured: the benches enable the cell 100 ns
-before the first ramp.
+The other benches enable the cell 100 ns before their first ramp; the enable
+bench covers a comparator just enabled.
 
 ## Faults
 
