@@ -1,8 +1,9 @@
 # unmet.tcl ?-build DIR?
 # Prints the one list of unmet figures: every row of the specification not yet
 # met, with its best figure or 'not built', and every item of the request
-# (spec/items.tcl) not yet built. It also prints the cell checks' verdicts and
-# the fault table when the build folder has them. Exit 0 always: it reports,
+# (spec/items.tcl) not yet built. It also prints the cell checks' verdicts,
+# the faults known not to be caught (listed misses of tests/faults/list.tcl)
+# and the fault table when the build folder has one. Exit 0 always: it reports,
 # the gates are elsewhere; its last line is 'unmet: N'.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 load_spec
@@ -48,12 +49,24 @@ foreach rpt [lsort [glob -nocomplain -directory $build */check.rpt]] {
     set last [lindex [split [string trim [read_file $rpt]] \n] end]
     if {![string match "CHECK * PASS" $last]} { puts "  UNMET cell check: $last ($rpt)"; incr n }
 }
+# faults that the gates are known not to catch (listed misses of the fixed
+# fault list), whether or not this job ran the faults
+source [file join $ROOT tests faults list.tcl]
+foreach {patch cell gate shows expect} $FAULTS {
+    if {$expect eq "miss"} {
+        puts "  UNMET fault $patch: the $gate gate does not catch it (a listed miss of tests/faults/list.tcl)"
+        incr n
+    }
+}
 set ft [file join $build faults table.txt]
 if {[file exists $ft]} {
     puts "-- fault table (from the test run)"
     foreach l [split [string trim [read_file $ft]] \n] {
         puts "  $l"
-        if {[string match "*MISS*" $l]} { incr n }
+        # a fault that must be caught and was not (the test run fails too)
+        if {[string match "*| MISS" $l]} { incr n }
     }
+} else {
+    puts "-- fault table: not run in this job (tclsh tests/run.tcl runs it)"
 }
 puts "unmet: $n"
