@@ -46,9 +46,9 @@ proc tmpdir {tag} {
     file mkdir $d
     return $d
 }
-# A copy of the repository's tracked files (and the shared/ folder beside it
-# stays where it is: the copy is made next to nothing, so paths to ../shared
-# are given absolutely where a test needs them).
+# A copy of the repository's tracked files in a fresh temp folder (the work
+# tree's build/ is not copied; ../shared is not beside the copy, so a test
+# that needs the request reads it beside the work tree).
 proc repo_copy {tag} {
     set d [tmpdir $tag]
     set files [split [string trim [exec git -C $::ROOT ls-files]] \n]
