@@ -1,4 +1,4 @@
-# check.tcl CELL CORNERS ?-sim DIR? ?-report FILE? ?-views "sch pex"? ?-judged pex?
+# check.tcl CELL CORNERS ?-sim DIR? ?-report FILE? ?-views "sch pex"? ?-judged pex? ?-only B1,B2?
 # Reads the RESULT lines that the benches of sim.tcl printed and holds each
 # figure of CELL against its limit in spec/spec.tcl, worst over the corners.
 # The judged view is the extracted layout (pex); schematic figures are printed
@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] judge.tcl]
 load_spec
 
-set args $argv; set simdir ""; set report ""
+set args $argv; set simdir ""; set report ""; set only ""
 # -views/-judged: a schematic-only run (a fault planted in the schematic) is
 # judged on the schematic; the sign-off judges the extracted layout.
 while {[set i [lsearch -glob $args -*]] >= 0} {
@@ -19,6 +19,7 @@ while {[set i [lsearch -glob $args -*]] >= 0} {
     switch -- $opt {
         -sim { set simdir $val } -report { set report $val }
         -views { set VIEWS $val } -judged { set JUDGED_VIEW $val }
+        -only { set only [split $val ,] }
         default { puts stderr "unknown option $opt"; exit 2 }
     }
 }
@@ -29,6 +30,9 @@ if {$report eq ""} { set report [file join $ROOT build $cell check.rpt] }
 
 if {$JUDGED_VIEW ni $VIEWS} { puts stderr "judged view $JUDGED_VIEW is not among the views $VIEWS"; exit 2 }
 set figs [cell_figures $cell]
+# -only: the figures of these benches alone (a fault run of one bench); the
+# sign-off never uses it
+if {[llength $only]} { set figs [lmap f $figs { expr {[dict get $f bench] in $only ? $f : [continue]} }] }
 if {![llength $figs]} { puts stderr "no figures for cell $cell in spec/spec.tcl"; exit 1 }
 set corners [corner_set $cornerset]
 

@@ -1,4 +1,4 @@
-# sim.tcl CELL VIEWS CORNERS ?-out DIR? ?-jobs N? ?-benches DIR?
+# sim.tcl CELL VIEWS CORNERS ?-out DIR? ?-jobs N? ?-benches DIR? ?-only B1,B2?
 # Runs every bench deck of cells/CELL/bench/ for each view (sch: the schematic
 # netlist cells/CELL/CELL.spice; pex: the extracted build/CELL/CELL_pex.spice)
 # at each corner (a corner set of spec/spec.tcl: ci, all, or tt_27,ss_85,...).
@@ -10,11 +10,11 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 load_spec
 
 set args $argv
-set outdir ""; set jobs 0; set benchdir ""
+set outdir ""; set jobs 0; set benchdir ""; set only ""
 while {[set i [lsearch -glob $args -*]] >= 0} {
     set opt [lindex $args $i]; set val [lindex $args $i+1]
     set args [lreplace $args $i $i+1]
-    switch -- $opt { -out { set outdir $val } -jobs { set jobs $val } -benches { set benchdir [file normalize $val] } default { puts stderr "unknown option $opt"; exit 2 } }
+    switch -- $opt { -out { set outdir $val } -jobs { set jobs $val } -benches { set benchdir [file normalize $val] } -only { set only [split $val ,] } default { puts stderr "unknown option $opt"; exit 2 } }
 }
 lassign $args cell views cornerset
 if {$cell eq "" || $views eq "" || $cornerset eq ""} { puts stderr "usage: sim.tcl CELL VIEWS CORNERS ?-out DIR? ?-jobs N?"; exit 2 }
@@ -33,6 +33,11 @@ if {[catch {exec which ngspice}]} { puts stderr "ngspice not found"; exit 1 }
 
 if {$benchdir eq ""} { set benchdir [file join $ROOT cells $cell bench] }
 set benches [lsort [glob -nocomplain -directory $benchdir *.spice]]
+# -only: run these benches alone (a fault that concerns one bench)
+if {[llength $only]} {
+    foreach o $only { if {[file join $benchdir $o.spice] ni $benches} { puts stderr "no bench $o in $benchdir"; exit 1 } }
+    set benches [lmap b $benches { expr {[file rootname [file tail $b]] in $only ? $b : [continue]} }]
+}
 if {![llength $benches]} { puts stderr "no benches in $benchdir"; exit 1 }
 
 proc dut_netlist {cell view} {

@@ -52,7 +52,7 @@ foreach rpt [lsort [glob -nocomplain -directory $build */check.rpt]] {
 # faults that the gates are known not to catch (listed misses of the fixed
 # fault list), whether or not this job ran the faults
 source [file join $ROOT tests faults list.tcl]
-foreach {patch cell gate shows expect} $FAULTS {
+foreach {patch cell gate shows expect benches} $FAULTS {
     if {$expect eq "miss"} {
         puts "  UNMET fault $patch: the $gate gate does not catch it (a listed miss of tests/faults/list.tcl)"
         incr n

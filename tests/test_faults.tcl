@@ -10,10 +10,10 @@ set TABLE {}
 proc note {line} { lappend ::TABLE $line }
 
 # ---- the gates, run in a copy; each returns {ran caught detail}
-proc gate_sim_sch {dir cell shows} {
-    lassign [run_in $dir [list tclsh flow/sim.tcl $cell sch ci]] rc out
+proc gate_sim_sch {dir cell shows only} {
+    lassign [run_in $dir [list tclsh flow/sim.tcl $cell sch ci -only $only]] rc out
     if {$rc} { return [list 0 0 "sim did not finish: [string range $out end-400 end]"] }
-    lassign [run_in $dir [list tclsh flow/check.tcl $cell ci -views sch -judged sch]] rc out
+    lassign [run_in $dir [list tclsh flow/check.tcl $cell ci -views sch -judged sch -only $only]] rc out
     if {[regexp -line {^PROBLEM (.*)$} $out -> p]} { return [list 0 0 "check could not read the runs: $p"] }
     if {![regexp -line {^CHECK \S+ (PASS|FAIL)$} $out -> v]} { return [list 0 0 "no verdict line from check"] }
     set ff [file join $dir build $cell figures.tcl]
@@ -32,7 +32,7 @@ proc gate_sim_sch {dir cell shows} {
     if {$shows eq {}} { set hit [expr {[llength $failing] > 0}] }
     return [list 1 $hit "check $v; failing: [expr {[llength $failing] ? [join $failing {, }] : {none}}]; [join $vals {; }]"]
 }
-proc gate_lvs {dir cell shows} {
+proc gate_lvs {dir cell shows only} {
     # the make target, as a designer runs it (it draws the layout first)
     lassign [run_in $dir [list make -s lvs CELL=$cell]] rc out
     set rpt [file join $dir build $cell lvs.rpt]
@@ -49,7 +49,7 @@ proc gate_lvs {dir cell shows} {
     if {$rc == 0 && $v eq "FAIL"} { return [list 0 0 "make lvs exited 0 on a FAIL report"] }
     return [list 1 $caught "LVS $v; netgen_result $res; port_order $po"]
 }
-proc gate_drc {dir cell shows} {
+proc gate_drc {dir cell shows only} {
     lassign [run_in $dir [list make -s drc CELL=$cell]] rc out
     set rpt [file join $dir build $cell drc.rpt]
     if {![file exists $rpt]} { return [list 0 0 "no drc.rpt"] }
@@ -66,8 +66,8 @@ proc gate_drc {dir cell shows} {
     return [list 1 $caught "DRC $v; magic $n(magic_drc_errors), klayout $n(klayout_drc_errors), guard ring $n(guard_ring_errors)"]
 }
 
-foreach {patch cell gate shows expect} $FAULTS {
-    set body [list apply {{patch cell gate shows expect} {
+foreach {patch cell gate shows expect benches} $FAULTS {
+    set body [list apply {{patch cell gate shows expect benches} {
         set pf [file join tests faults $patch.patch]
         set first [lindex [split [read_file [file join $::ROOT $pf]] \n] 0]
         if {![string match "DELIBERATE TEST BUG*" $first]} { error "$pf does not say in its first line that it is a deliberate test bug" }
@@ -76,13 +76,13 @@ foreach {patch cell gate shows expect} $FAULTS {
         if {$gate eq "record"} {
             set parts {}
             foreach g {sim_sch lvs drc} s {{} {netgen_result} {drc_errors}} {
-                lassign [gate_$g $dir $cell [expr {$g eq "sim_sch" ? {ramp_delay_k0 od_delay_5mV} : $s}]] ran caught detail
+                lassign [gate_$g $dir $cell [expr {$g eq "sim_sch" ? {ramp_delay_k0 od_delay_5mV} : $s}] $benches] ran caught detail
                 if {!$ran} { note "$patch | record | $g did not run: $detail | ERROR"; error "$g did not run: $detail" }
                 lappend parts "$g: $detail"
             }
             note "$patch | record | [join $parts { || }] | RECORDED"
         } else {
-            lassign [gate_$gate $dir $cell $shows] ran caught detail
+            lassign [gate_$gate $dir $cell $shows $benches] ran caught detail
             if {!$ran} { note "$patch | $gate | did not run: $detail | ERROR"; error "gate $gate did not run: $detail" }
             if {$caught} {
                 note "$patch | $gate | $detail | CAUGHT"
@@ -92,7 +92,7 @@ foreach {patch cell gate shows expect} $FAULTS {
             }
         }
         file delete -force $dir
-    }} $patch $cell $gate $shows $expect]
+    }} $patch $cell $gate $shows $expect $benches]
     if {$expect eq "miss"} {
         known_miss "fault_$patch" "the $gate gate does not catch it" $body
     } else {

@@ -118,3 +118,20 @@ test check_script_exit_codes {
     set r3 [catch {exec tclsh [file join $ROOT flow check.tcl] comparator ci -sim $d -report [file join [tmpdir j] r.txt]} o3]
     assert {$r3 != 0} "missing results passed"
 }
+
+# ---- -only (fault runs of one bench): the named benches' figures alone, and
+# an unknown bench name is an error, not an empty pass
+test check_only_judges_the_named_bench {
+    set d [fresh]
+    file delete -force {*}[glob [file join $d * * ramp]]
+    set ck [file join $ROOT flow check.tcl]
+    assert {[catch {exec tclsh $ck comparator ci -sim $d -report [file join $d r.txt]}]} "full check passed without ramp runs"
+    set rc [catch {exec tclsh $ck comparator ci -sim $d -report [file join $d r.txt] -only supply} o]
+    assert {$rc == 0} $o
+    plant $d pex ff_85 supply idle_current_inp_high 1.000001e-6
+    assert {[catch {exec tclsh $ck comparator ci -sim $d -report [file join $d r.txt] -only supply}]} "a failing supply figure passed under -only supply"
+    assert {[catch {exec tclsh $ck comparator ci -sim $d -report [file join $d r.txt] -only nosuchbench}]} "an unknown bench passed"
+}
+test sim_only_unknown_bench_fails {
+    assert {[catch {exec tclsh [file join $ROOT flow sim.tcl] comparator sch tt_27 -out [tmpdir only] -only nosuchbench 2>@1}]}
+}

@@ -6,15 +6,17 @@
 #          a listed miss (MISS line), never removed, never hidden
 #   record run every cell-level gate and record which ones fail
 # gates: sim_sch (benches on the patched schematic, judged on the schematic),
-#        lvs, drc. "shows" names the report line or figure that must fail.
+#        lvs, drc. "shows" names the report line or figure that must fail;
+# benches: the benches a sim_sch gate runs (those whose figures the fault is
+#        about), "-" for the layout gates.
 set FAULTS {
-    comparator_bias_gate_on      comparator sim_sch {idle_current_inp_low idle_current_inp_high} must
-    comparator_bias_ref_gate_on  comparator sim_sch {idle_current_inp_low idle_current_inp_high} miss
-    comparator_pair_half_width   comparator record  {}                                           record
-    comparator_w_past_tolerance  comparator lvs     {netgen_result property_errors}              must
-    comparator_ports_swapped     comparator lvs     {port_order differs}                         must
-    comparator_layout_short      comparator lvs     {netgen_result}                              must
-    comparator_layout_open       comparator lvs     {netgen_result}                              must
-    comparator_spacing_cut       comparator drc     {drc_errors}                                 must
-    comparator_no_guard_ring     comparator drc     {guard_ring_errors}                          must
+    comparator_bias_gate_on      comparator sim_sch {idle_current_inp_low idle_current_inp_high} must   supply
+    comparator_bias_ref_gate_on  comparator sim_sch {idle_current_inp_low idle_current_inp_high} miss   supply
+    comparator_pair_half_width   comparator record  {}                                           record ramp,overdrive,supply
+    comparator_w_past_tolerance  comparator lvs     {netgen_result property_errors}              must   -
+    comparator_ports_swapped     comparator lvs     {port_order differs}                         must   -
+    comparator_layout_short      comparator lvs     {netgen_result}                              must   -
+    comparator_layout_open       comparator lvs     {netgen_result}                              must   -
+    comparator_spacing_cut       comparator drc     {drc_errors}                                 must   -
+    comparator_no_guard_ring     comparator drc     {guard_ring_errors}                          must   -
 }

@@ -22,7 +22,7 @@ XLSb outs 0 0 vddl vddl lsb sky130_fd_sc_hd__inv_1
 XLKa outk 0 0 vddl vddl lka sky130_fd_sc_hd__inv_1
 XLKb outk 0 0 vddl vddl lkb sky130_fd_sc_hd__inv_1
 .control
-tran 20p 500n
+tran 100p 500n
 let isup = -i(VDDS)
 meas tran ifin avg isup from=400n to=500n
 let lvl = 0.9*ifin

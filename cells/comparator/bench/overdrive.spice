@@ -29,7 +29,7 @@ XL50b  o50  0 0 vddl vddl l50b  sky130_fd_sc_hd__inv_1
 XL100a o100 0 0 vddl vddl l100a sky130_fd_sc_hd__inv_1
 XL100b o100 0 0 vddl vddl l100b sky130_fd_sc_hd__inv_1
 .control
-tran 10p 400n
+tran 50p 400n
 meas tran d5   trig v(in5)   val=@VREF@ rise=1 targ v(o5)   val=@VMID@ rise=1
 meas tran d10  trig v(in10)  val=@VREF@ rise=1 targ v(o10)  val=@VMID@ rise=1
 meas tran d20  trig v(in20)  val=@VREF@ rise=1 targ v(o20)  val=@VMID@ rise=1

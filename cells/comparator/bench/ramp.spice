@@ -43,7 +43,7 @@ XL6b out6 0 0 vddl vddl l6b sky130_fd_sc_hd__inv_1
 XL7a out7 0 0 vddl vddl l7a sky130_fd_sc_hd__inv_1
 XL7b out7 0 0 vddl vddl l7b sky130_fd_sc_hd__inv_1
 .control
-tran 20p 700n
+tran 100p 700n
 meas tran d0 trig v(inp0) val=@VREF@ rise=1 targ v(out0) val=@VMID@ rise=1
 meas tran d1 trig v(inp1) val=@VREF@ rise=1 targ v(out1) val=@VMID@ rise=1
 meas tran d2 trig v(inp2) val=@VREF@ rise=1 targ v(out2) val=@VMID@ rise=1

@@ -61,7 +61,7 @@ Xo100 s100 inn en oo100 vdd 0 comparator
 XLo100a oo100 0 0 vddl vddl lo100a sky130_fd_sc_hd__inv_1
 XLo100b oo100 0 0 vddl vddl lo100b sky130_fd_sc_hd__inv_1
 .control
-tran 10p 800n 0 10p
+tran 50p 800n 0 50p
 meas tran tr0i when v(r0)=@VREF@ rise=1
 meas tran tr0o when v(or0)=@VMID@ rise=1
 let dr0 = tr0o - tr0i
