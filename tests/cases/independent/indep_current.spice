@@ -1,5 +1,5 @@
 * indep_current: an independent measurement of the comparator's supply
-* current, to compare with the supply bench (tests/test_independent.tcl).
+* current, to compare with the supply bench (tests/test_design.tcl).
 * The current is read at the VSS pin (through a 0 V source), not the VDD pin,
 * and by other analyses than the bench's operating points:
 *  - idle (EN low): a DC sweep of the bus input, 0 V and VDD (a transient run

@@ -1,5 +1,5 @@
 * indep_delay: an independent measurement of the comparator's delays, to
-* compare with the ramp and overdrive benches (tests/test_independent.tcl).
+* compare with the ramp and overdrive benches (tests/test_design.tcl).
 * One instance per case with its own sources, ramps started at 150 ns and run
 * on to 2 vref (the benches: 100 ns, 1.5 vref), a finer time step, and each
 * edge found with 'when' and the delay taken as a difference, instead of the

@@ -1,5 +1,5 @@
 * indep_enable: an independent measurement of the enable bench's figures
-* (tests/test_independent.tcl). The current is read at the VSS pin, settled
+* (tests/test_design.tcl). The current is read at the VSS pin, settled
 * value from 600 to 700 ns, and the settle time found by walking the samples
 * back from the end to the last one outside ±10 % of the settled value
 * (the bench: the last crossing of 90 % at the VDD pin). The k = 0 ramp

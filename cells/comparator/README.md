@@ -57,7 +57,7 @@ The limits come from `spec/spec.tcl`, each with the row it serves and why:
 
 The judged figures are those of the extracted layout; the schematic's are
 printed beside them. Every reported figure is compared with an independent
-simulation in `tests/test_independent.tcl` (other decks, the current read at
+simulation in `tests/test_design.tcl` (other decks, the current read at
 the VSS pin, DC sweep and transient instead of operating points).
 
 ## Figures
