@@ -62,23 +62,30 @@ the VSS pin, DC sweep and transient instead of operating points).
 
 ## Figures
 
-Made by `tclsh tests/run.tcl` (test_design: `flow/sim.tcl comparator "sch pex"
-ci`, then `flow/check.tcl comparator ci`) at commit 7823bb4, 1.8 V. Extracted
-layout / schematic:
+Made by `.ci/run` on a clean clone (test_design: `make sim CELL=comparator`,
+then `make check CELL=comparator`, CI corners) at commit 7be5a3c, 1.8 V.
+Extracted layout / schematic:
 
 | figure | tt 27 °C | ss -40 °C | ss 85 °C | ff -40 °C | ff 85 °C | limit |
 |---|---|---|---|---|---|---|
-| ramp_delay_k0 | 2.364 / 1.275 ns | 2.353 / 1.220 ns | 2.695 / 1.463 ns | 2.055 / 1.080 ns | 2.140 / 1.160 ns | < 3.906 ns |
-| ramp_delay_k7 | 9.525 / 3.774 ns | 9.896 / 4.399 ns | 11.673 / 5.243 ns | 7.283 / 2.186 ns | 6.852 / 1.429 ns | reported |
+| ramp_delay_k0 | 2.365 / 1.275 ns | 2.357 / 1.219 ns | 2.698 / 1.457 ns | 2.059 / 1.079 ns | 2.143 / 1.142 ns | < 3.906 ns |
+| ramp_delay_k0_after_enable | 2.365 / 1.275 ns | 2.357 / 1.219 ns | 2.698 / 1.457 ns | 2.059 / 1.079 ns | 2.143 / 1.142 ns | < 3.906 ns |
+| enable_settle | 63.9 / 47.1 ns | 72.8 / 53.1 ns | 74.2 / 55.5 ns | 62.3 / 39.3 ns | 51.3 / 38.7 ns | < 250 ns |
 | idle_current_inp_low | 0.720 / 0.720 nA | 0.016 / 0.016 nA | 2.332 / 2.331 nA | 0.101 / 0.101 nA | 94.15 / 94.15 nA | ≤ 1 µA |
+| ramp_delay_k7 | 9.526 / 3.773 ns | 9.894 / 4.401 ns | 11.671 / 5.243 ns | 7.277 / 2.184 ns | 6.851 / 1.430 ns | reported |
 | active_current_below | 3.856 µA | 4.559 µA | 3.249 µA | 4.630 µA | 3.875 µA | reported |
 | active_current_above | 4.676 µA | 5.404 µA | 3.930 µA | 5.611 µA | 4.711 µA | reported |
-| od_delay_20mV | 7.847 / 3.337 ns | 7.794 / 3.314 ns | 9.891 / 4.280 ns | 6.017 / 2.494 ns | 6.203 / 2.590 ns | reported |
+| od_delay_20mV | 7.848 / 3.336 ns | 7.795 / 3.317 ns | 9.891 / 4.280 ns | 6.015 / 2.494 ns | 6.203 / 2.589 ns | reported |
+
+The active currents are the same in both views (operating points). The
+other delays (k1..k6, the other overdrives) are in the check's table.
 
 The extracted delays are about twice the schematic's: the wiring adds
 3.8 fF to `o1` and 7.6 fF to `o2` (with 1.9 fF of it to `o3`, which swings the
 other way). The k = 0 delay keeps 31 % margin at its worst corner (ss 85 °C).
-`make corners CELL=comparator` (all nine corners, both views, same commit)
+`make corners CELL=comparator` (all nine corners, both views, commit 7823bb4,
+before the benches' time steps were made coarser, which moved the delays at
+the CI corners by at most 1.6 %, the schematic's k = 0 delay at ff 85 °C)
 found the same worst corners: the k = 0 delay 2.695 ns at ss 85 °C (2.203 to
 2.695 ns over the nine) and the idle current 94.15 nA at ff 85 °C (18.6 pA to
 94.15 nA); both corners are in the CI set.
