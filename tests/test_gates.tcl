@@ -43,13 +43,6 @@ test lvs_width_just_inside_tolerance_passes {
     assert {$rc == 0} "LVS failed at 0.9 %: $out"
     assert_eq [report_line $d lvs.rpt {^LVS PASS$}] "LVS PASS"
 }
-test lvs_with_silent_netgen_fails {
-    set d [copy_with_gds]
-    set b [fake_bin netgen "exit 0"]
-    lassign [with_path $b { step $d lvs }] rc out
-    assert {$rc != 0} "LVS passed with a netgen that printed nothing"
-    assert {[report_line $d lvs.rpt {^LVS FAIL.*$}] ne ""}
-}
 test lvs_with_missing_schematic_fails {
     set d [copy_with_gds]
     file delete [file join $d cells comparator comparator.spice]
@@ -67,32 +60,6 @@ test drc_without_gds_fails {
     lassign [step $d drc] rc out
     assert {$rc != 0} "DRC passed with no layout"
 }
-test drc_with_silent_klayout_fails {
-    set d [copy_with_gds]
-    set b [fake_bin klayout "exit 0"]
-    lassign [with_path $b { step $d drc }] rc out
-    assert {$rc != 0} "DRC passed with a KLayout that wrote no report"
-    assert {[report_line $d drc.rpt {^DRC FAIL.*$}] ne ""}
-}
-test drc_with_garbled_klayout_report_fails {
-    set d [copy_with_gds]
-    # writes a report that is not a report database, wherever it was asked to
-    set b [fake_bin klayout {for a in "$@"; do case "$a" in report=*) echo "garbage <item" > "${a#report=}";; esac; done; exit 0}]
-    lassign [with_path $b { step $d drc }] rc out
-    assert {$rc != 0} "DRC passed on a garbled KLayout report"
-}
-test drc_with_silent_magic_fails {
-    set d [copy_with_gds]
-    set b [fake_bin magic "exit 0"]
-    lassign [with_path $b { step $d drc }] rc out
-    assert {$rc != 0} "DRC passed with a Magic that printed nothing"
-}
-test gds_with_silent_magic_fails {
-    set d [repo_copy gate]
-    set b [fake_bin magic "exit 0"]
-    lassign [with_path $b { step $d gds }] rc out
-    assert {$rc != 0} "gds passed with a Magic that drew nothing"
-}
 test gds_with_broken_drawing_script_fails {
     set d [repo_copy gate]
     set f [file join $d cells comparator layout.tcl]
@@ -100,11 +67,27 @@ test gds_with_broken_drawing_script_fails {
     lassign [step $d gds] rc out
     assert {$rc != 0} "gds passed with a drawing script that errs"
 }
-test pex_with_silent_magic_fails {
-    set d [copy_with_gds]
-    set b [fake_bin magic "exit 0"]
-    lassign [with_path $b { step $d pex }] rc out
-    assert {$rc != 0} "pex passed with a Magic that extracted nothing"
+# ---- a step run with a stand-in tool that does nothing (or writes garbage)
+# must fail, and where it writes a report, the report must say FAIL.
+# name, tool, stand-in script, step, layout drawn first, report to read
+foreach {name tool script stp gds rpt} {
+    lvs_with_silent_netgen_fails          netgen  {exit 0} lvs 1 lvs.rpt
+    drc_with_silent_klayout_fails         klayout {exit 0} drc 1 drc.rpt
+    drc_with_garbled_klayout_report_fails klayout {for a in "$@"; do case "$a" in report=*) echo "garbage <item" > "${a#report=}";; esac; done; exit 0} drc 1 drc.rpt
+    drc_with_silent_magic_fails           magic   {exit 0} drc 1 drc.rpt
+    gds_with_silent_magic_fails           magic   {exit 0} gds 0 {}
+    pex_with_silent_magic_fails           magic   {exit 0} pex 1 {}
+} {
+    test $name [list apply {{tool script stp gds rpt} {
+        set d [expr {$gds ? [copy_with_gds] : [repo_copy gate]}]
+        set b [fake_bin $tool $script]
+        lassign [with_path $b { step $d $stp }] rc out
+        assert {$rc != 0} "$stp passed with a stand-in $tool: $out"
+        if {$rpt ne ""} {
+            set pat [expr {$stp eq "lvs" ? {^LVS FAIL.*$} : {^DRC FAIL.*$}}]
+            assert {[report_line $d $rpt $pat] ne ""} "$rpt does not say FAIL"
+        }
+    }} $tool $script $stp $gds $rpt]
 }
 test sim_without_pex_netlist_fails {
     set d [repo_copy gate]
