@@ -4,6 +4,9 @@
 #   make corners CELL=comparator   all nine corners, schematic and extracted
 #   make signoff                   the main job: every cell, then the unmet list
 #   make test                      the test suite (what .ci/run calls)
+#   make model ?WEIGHTS=file?      the behavioural loop on a weights file (default: ideal 8-bit)
+#   make facts                     the facts of section 4.1 recomputed (build/model/facts.txt)
+#   make model-readme              regenerates model/README.md (facts, loop cases, benchmark)
 CELL    ?= comparator
 CELLS   ?= comparator
 TCLSH   ?= tclsh
@@ -11,7 +14,10 @@ TCLSH   ?= tclsh
 CORNERS ?= ci
 VIEWS   ?= sch pex
 
-.PHONY: gds drc lvs pex sim check corners signoff unmet test spec-copy clean
+# the weights file of `make model`
+WEIGHTS ?= build/model/ideal8.txt
+
+.PHONY: gds drc lvs pex sim check corners signoff unmet test spec-copy fixtures model facts model-readme model-cases clean
 
 gds:
 	$(TCLSH) flow/gds.tcl $(CELL)
@@ -35,6 +41,20 @@ unmet:
 	$(TCLSH) flow/unmet.tcl
 test:
 	$(TCLSH) tests/run.tcl
+build/model/ideal8.txt: model/mkweights.tcl model/weights.tcl model/stb.tcl
+	$(TCLSH) model/mkweights.tcl -o $@ -comment "ideal 8-bit weights, T = 1000 ns (the default of make model)"
+model: build/model/ideal8.txt
+	$(TCLSH) model/loop.tcl $(WEIGHTS) -out build/model/loop.txt
+facts:
+	$(TCLSH) model/facts.tcl -out build/model/facts.txt
+model-readme: facts
+	$(TCLSH) model/report.tcl build/model/facts.txt model/README.md
+# the weights files of tests/cases/model (committed; rewritten only by this)
+model-cases:
+	$(TCLSH) tests/cases/model/make_cases.tcl
+# copy table 5.5 of the dissertation into tests/fixtures, unchanged
+fixtures:
+	$(TCLSH) flow/fixture_copy.tcl ../shared/references/clockless-stb-tdc-dissertation.txt tests/fixtures/dissertation-table-5-5.txt
 # copy the specification table out of the request, unchanged
 spec-copy:
 	$(TCLSH) flow/spec_copy.tcl ../shared/references/readout-request.md spec/request-table.md

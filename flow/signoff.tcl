@@ -1,4 +1,6 @@
-# signoff.tcl CELL...: the main job. For each cell: layout, DRC, LVS,
+# signoff.tcl CELL...: the main job. First the behavioural model: the facts
+# of the dissertation's section 4.1 (build/model/facts.txt, read by the unmet
+# list) and the loop on ideal 8-bit weights. For each cell: layout, DRC, LVS,
 # extraction, every bench at the CI corners (schematic and extracted) and the
 # check against the specification; then the unmet list. Every step runs even
 # after a failure, so that all verdicts are printed; exit 1 if any failed.
@@ -12,6 +14,8 @@ proc step {cell name cmd} {
     if {$rc} { lappend ::failed "$cell $name" ; puts "==== $cell: $name FAILED" } else { puts "==== $cell: $name ok" }
 }
 cd $ROOT
+step model facts [list tclsh model/facts.tcl -out build/model/facts.txt]
+step model loop [list make -s model]
 foreach cell $cells {
     foreach s {gds drc lvs pex} { step $cell $s [list tclsh flow/$s.tcl $cell] }
     step $cell sim [list tclsh flow/sim.tcl $cell "sch pex" ci]

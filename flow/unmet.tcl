@@ -35,12 +35,32 @@ foreach r $SPEC_ROWS {
     puts "  UNMET row '$row' ($status, $limit): $best"
     incr n
 }
+# The behavioural model's requirement is met only when the facts of section
+# 4.1 (2a to 2e) all pass in this build: build/model/facts.txt, newer than
+# every model source, with one PASS line for each. Returns "" or the reason.
+proc model_facts_unmet {build} {
+    set f [file join $build model facts.txt]
+    if {![file exists $f]} { return "the facts of section 4.1 were not run in this job (make facts)" }
+    foreach src [glob -directory [file join $::ROOT model] *.tcl] {
+        if {[file mtime $src] > [file mtime $f]} { return "$f is older than model/[file tail $src] (make facts)" }
+    }
+    set t [read_file $f]
+    foreach id {2a 2b 2c 2d 2e} {
+        set l [regexp -all -inline -line "^fact $id (\\S+) .*$" $t]
+        if {[llength $l] != 2} { return "no single line for fact $id in $f" }
+        if {[lindex $l 1] ne "PASS"} { return [lindex $l 0] }
+    }
+    return ""
+}
 puts "-- items of the request not yet built"
 foreach {group item evidence note} $ITEMS {
     set missing {}
     foreach e $evidence { if {![file exists [file join $ROOT $e]]} { lappend missing $e } }
     if {[llength $missing]} {
         puts "  UNMET $group: $item: not built[expr {$note ne {} ? " ($note)" : {}}]"
+        incr n
+    } elseif {$group eq "model" && [set why [model_facts_unmet $build]] ne ""} {
+        puts "  UNMET $group: $item: $why"
         incr n
     }
 }

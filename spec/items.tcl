@@ -2,9 +2,10 @@
 # the files whose presence marks it built. flow/unmet.tcl prints each one not
 # yet built; the list is empty only when all are built (and the rows met).
 # Fields: group, item, evidence (paths relative to the repo root; all must
-# exist), note. An item is never marked built in this file: only its files do it.
+# exist), note. An item is never marked built in this file: only its files do
+# it (and, for the model, the facts that flow/unmet.tcl reads from the build).
 set ITEMS {
-    model   "behavioural Tcl model of the balancing algorithm (eq. 4.13 and the (T + TIn)/2 bound, agreement within 1 % from 7 bits)" {model/stb.tcl tests/test_model.tcl} "requirement 1"
+    model   "behavioural Tcl model of the balancing algorithm (eq. 4.13 and the (T + TIn)/2 bound, agreement within 1 % from 7 bits)" {model/stb.tcl model/loop.tcl model/facts.tcl tests/test_model.tcl tests/test_model_loop.tcl} "requirement 1; met only when the facts 2a to 2e of build/model/facts.txt all pass"
     cell    "comparator KS/KR (guard ring, gated bias)" {cells/comparator/comparator.spice cells/comparator/layout.tcl cells/comparator/bench/ramp.spice cells/comparator/bench/supply.spice} ""
     cell    "capacitor bank: common-centroid unit cap_mim_m3_1 array with a dummy ring" {cells/capbank/layout.tcl} ""
     cell    "current sources IS and IR" {cells/isource/layout.tcl} ""

@@ -66,6 +66,27 @@ proc gate_drc {dir cell shows only} {
     return [list 1 $caught "DRC $v; magic $n(magic_drc_errors), klayout $n(klayout_drc_errors), guard ring $n(guard_ring_errors)"]
 }
 
+# The behavioural model's gate: one of its test files, run in the copy; every
+# test named in "shows" must print FAIL (a test that does not print at all
+# did not run).
+proc gate_model {dir cell shows file} {
+    lassign [run_in $dir [list tclsh [file join tests $file]]] rc out
+    set failing {}; set seen {}
+    foreach l [split $out \n] {
+        if {[regexp {^(PASS|FAIL|MISS) ([^ :]+)} $l -> v name]} {
+            lappend seen $name
+            if {$v eq "FAIL"} { lappend failing $name }
+        }
+    }
+    if {![llength $seen]} { return [list 0 0 "$file printed no test lines: [string range $out 0 300]"] }
+    set caught 1; set notrun {}
+    foreach t $shows {
+        if {$t ni $seen} { lappend notrun $t; set caught 0 } elseif {$t ni $failing} { set caught 0 }
+    }
+    if {[llength $notrun]} { return [list 0 0 "$file did not run [join $notrun {, }]"] }
+    return [list 1 $caught "$file: [llength $failing] of [llength $seen] tests fail; named: [join [lmap t $shows {expr {$t in $failing ? "$t FAIL" : "$t PASS"}}] {, }]"]
+}
+
 foreach {patch cell gate shows expect benches} $FAULTS {
     set body [list apply {{patch cell gate shows expect benches} {
         set pf [file join tests faults $patch.patch]

@@ -6,9 +6,10 @@
 #          a listed miss (MISS line), never removed, never hidden
 #   record run every cell-level gate and record which ones fail
 # gates: sim_sch (benches on the patched schematic, judged on the schematic),
-#        lvs, drc. "shows" names the report line or figure that must fail;
+#        lvs, drc, model (a test file of the behavioural model, run in the
+#        patched copy: the tests named in "shows" must fail). "shows" names the report line or figure that must fail;
 # benches: the benches a sim_sch gate runs (those whose figures the fault is
-#        about), "-" for the layout gates.
+#        about), "-" for the layout gates, the test file for the model gate.
 set FAULTS {
     comparator_bias_gate_on      comparator sim_sch {idle_current_inp_low idle_current_inp_high} must   supply
     comparator_bias_ref_gate_on  comparator sim_sch {idle_current_inp_low idle_current_inp_high} miss   supply
@@ -19,4 +20,9 @@ set FAULTS {
     comparator_layout_open       comparator lvs     {netgen_result}                              must   -
     comparator_spacing_cut       comparator drc     {drc_errors}                                 must   -
     comparator_no_guard_ring     comparator drc     {guard_ring_errors}                          must   -
+    model_tie_to_s               model      model   {model_fact_2a}                              must   test_model.tcl
+    model_ideal_c3_long          model      model   {model_fact_2a model_fact_2b}                must   test_model.tcl
+    model_overhead_dropped       model      model   {indep_agrees_on_cmp_overhead}               must   test_model_loop.tcl
+    model_extremes_swapped       model      model   {loop_extremes_both_orders}                  must   test_model_loop.tcl
+    model_done_edge_least        model      model   {loop_done_edge_greatest_early loop_done_edge_greatest_late} must test_model_loop.tcl
 }

@@ -21,10 +21,22 @@ Tests (what `.ci/run` calls; the last line is `N passed, N failed`):
     tclsh tests/run.tcl
 
 `.ci/run` installs what the tests use (Debian packages tcl, make, patch, git,
-ngspice, netgen-lvs, klayout where a command is missing) and runs the test
-command. Magic is not packaged by Debian 13: it is part of this kind of
+ngspice, netgen-lvs, klayout, python3 where a command is missing, and the
+Python package numpy for the behavioural loop's independent check) and runs
+the test command. SciPy, which the request allows for figure checks, is not
+installed: no check imports it. Magic is not packaged by Debian 13: it is part of this kind of
 machine, with the kit in `$PDK_ROOT` (sky130A); the run fails if either is
 missing.
+
+## Behavioural model
+
+    tclsh model/stb.tcl -bits 8 -tin 31.9   # one conversion: the code, each bit's deciding event, TR, TS, TC, the trace
+    make model WEIGHTS=file.txt              # the loop: transitions, DNL, INL (terminal-based), missing codes, done edge
+    make facts                               # the facts of the dissertation's section 4.1, recomputed
+    make model-readme                        # regenerates model/README.md (facts, loop cases, benchmark)
+
+model/README.md gives the model's rules, the weights file format and the
+figures of the run that generated it.
 
 ## Per-cell flow
 
@@ -46,13 +58,19 @@ ngspice thread a run and one run folder a worker, fanned out over the cores
   cell-level limits with the row each serves and why), `items.tcl` (what the
   request asks for, for the unmet list).
 - `cells/<cell>/`: schematic netlist, Magic drawing script, benches, README.
+- `model/`: the behavioural model of the balancing algorithm (`stb.tcl`), its
+  weights file (`weights.tcl`, `mkweights.tcl`), the loop (`loop.tcl`), the
+  facts (`facts.tcl`) and the report (`report.tcl`, writing `README.md`).
 - `flow/`: the Tcl scripts behind the make targets.
 - `tests/`: `run.tcl` and the `test_*.tcl` files; `cases/` holds test inputs
   the project wrote, `fixtures/` files from elsewhere, `faults/` the planted
-  faults (patches applied to a copy of the repository by the tests).
+  faults (patches applied to a copy of the repository by the tests),
+  `indep/` the independent checks (the loop's histogram check in Python with
+  numpy).
 
 ## Status
 
 See the unmet list printed at the end of `make signoff` and of the test run:
 the converter, the SRAM and the views are not built yet; the comparator cell
-is the first signed-off block.
+is the first signed-off block, and the behavioural model with its loop is
+in model/.
