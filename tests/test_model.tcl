@@ -175,3 +175,55 @@ test unmet_model_item_stays_with_stale_facts {
     file mtime [file join $b model facts.txt] [expr {[file mtime [file join $ROOT model stb.tcl]] - 10}]
     assert {[llength [unmet_model_line $b]] == 1}
 }
+
+# ---- the bit rules as sections 3.2 and 3.3 word them, applied to the trace ---------
+# Ck on S: bk = 1 if a capacitor started on R while Ck charged; Ck on R:
+# bk = 1 if none started on S while Ck charged; b0 as if C-1 existed and
+# started on the bus that finished first. Read off the model's own trace on
+# 300 random weight sets (intervals within ±20 % of binary, overheads up to
+# 0.3 T0, edge delays up to T0, fixed seed) and compared with the word the
+# model prints, which it forms by the rule 'bk = 1 when C(k-1) goes to R'.
+# "A capacitor started" is read as the sections word it, a next capacitor:
+# one handed out after Ck (a smaller one, or C-1). R's first capacitor, handed
+# out at the leading edge, can start after S's first when R's edge delay is
+# longer than TIn plus S's: it is not a next capacitor of S's. A start at the
+# very end of Ck's charging counts on R (R is served first on a tie) and not
+# on S.
+proc literal_bits {W r} {
+    set n [dict get $W bits]
+    foreach e [dict get $r trace] {
+        lassign $e t bus ev
+        if {[regexp {start C([0-9]+)$} $ev -> k]} { set st($k) $t; set on($k) $bus }
+        if {[string match "*no capacitor left*" $ev]} { set st(-1) $t; set on(-1) $bus }
+    }
+    set word ""
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set X $on($k); set Y [expr {$X eq "R" ? "S" : "R"}]
+        set end [expr {$st($k) + [lindex [dict get $W i$X] $k] + [lindex [dict get $W o$X] $k]}]
+        set started 0
+        foreach j [array names st] {
+            if {$on($j) ne $Y || $j >= $k || $st($j) <= $st($k)} { continue }
+            if {$st($j) < $end || ($st($j) == $end && $Y eq "R")} { set started 1 }
+        }
+        append word [expr {$X eq "S" ? $started : !$started}]
+    }
+    return $word
+}
+test model_bit_rules_as_worded_in_sections_3_2_3_3 {
+    set n 6; set t0 [expr {[stb::ns_to_ticks 1000] >> $n}]
+    expr {srand(11)}
+    set bad {}
+    for {set i 0} {$i < 300} {incr i} {
+        set W [stb::ideal_weights $n $t0]
+        foreach key {iS iR} { dict set W $key [lmap x [dict get $W $key] {expr {$x + int((rand() * 0.4 - 0.2) * $x)}}] }
+        foreach key {oS oR} { dict set W $key [lmap x [dict get $W $key] {expr {int(rand() * 0.3 * $t0)}}] }
+        dict set W dS [expr {int(rand() * $t0)}]; dict set W dR [expr {int(rand() * $t0)}]
+        set tin [expr {int(rand() * ($t0 << $n))}]
+        set r [stb::convert $W $tin 1]
+        set lw [literal_bits $W $r]
+        if {$lw ne [dict get $r bits]} { lappend bad "TIn $tin: rules give $lw, model [dict get $r bits]" }
+        if {[stb::code $W $tin] != [dict get $r code]} { lappend bad "TIn $tin: stb::code [stb::code $W $tin], convert [dict get $r code]" }
+        if {[dict get $r TC] != min([dict get $r TR], [dict get $r TS])} { lappend bad "TIn $tin: TC is not min(TR, TS)" }
+    }
+    if {[llength $bad]} { error "[llength $bad] of 300 differ, first: [lindex $bad 0]" }
+}
