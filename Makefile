@@ -52,11 +52,17 @@ model-readme: facts
 # the weights files of tests/cases/model (committed; rewritten only by this)
 model-cases:
 	$(TCLSH) tests/cases/model/make_cases.tcl
-# copy table 5.5 of the dissertation into tests/fixtures, unchanged
+# the reference documents the tests read, copied unchanged from the shared
+# folder into tests/fixtures/references (so that a clone alone runs the
+# tests), then table 5.5 of the dissertation out of its copy
+REFS ?= ../shared/references
+FIXREFS = tests/fixtures/references
 fixtures:
-	$(TCLSH) flow/fixture_copy.tcl ../shared/references/clockless-stb-tdc-dissertation.txt tests/fixtures/dissertation-table-5-5.txt
-# copy the specification table out of the request, unchanged
+	mkdir -p $(FIXREFS)
+	install -m 644 $(REFS)/readout-request.md $(REFS)/clockless-stb-tdc-dissertation.txt $(FIXREFS)/
+	$(TCLSH) flow/fixture_copy.tcl $(FIXREFS)/clockless-stb-tdc-dissertation.txt tests/fixtures/dissertation-table-5-5.txt
+# copy the specification table out of the request (its copy in tests/fixtures), unchanged
 spec-copy:
-	$(TCLSH) flow/spec_copy.tcl ../shared/references/readout-request.md spec/request-table.md
+	$(TCLSH) flow/spec_copy.tcl $(FIXREFS)/readout-request.md spec/request-table.md
 clean:
 	rm -rf build

@@ -41,6 +41,12 @@ proc facts::lcg_draw {m} {
 
 proc facts::floordiv {a b} { return [expr {$a / $b}] }   ;# Tcl's / floors for integers
 
+# The criteria, exact. 2d: a gap (in doubled ticks) under 1 % of T, the
+# request's requirement 1. 2e: x within one T0 below lim, lim - t0 <= x <= lim
+# (all three in the same scale).
+proc facts::under_one_percent {gap2 FS} { expr {100 * $gap2 < 2 * $FS} }
+proc facts::within_one_below {x lim t0} { expr {$x <= $lim && $x >= $lim - $t0} }
+
 # The points of one n: centres, edges and one tick either side (kind, tin).
 proc facts::points {N t0 FS} {
     set pts {}
@@ -105,8 +111,8 @@ proc facts::run {bitsl nrand seed} {
         set frac_eq [expr {double($gap_eq) / (2.0 * $FS)}]
         set frac_mod [expr {double($gap_mod) / (2.0 * $FS)}]
         # exact: under 1 % <=> 100 * gap2 < 2 T
-        set under_eq [expr {100 * $gap_eq < 2 * $FS}]
-        set under_mod [expr {100 * $gap_mod < 2 * $FS}]
+        set under_eq [under_one_percent $gap_eq $FS]
+        set under_mod [under_one_percent $gap_mod $FS]
         set want_under [expr {$n >= 7}]
         if {$under_eq != $want_under || $under_mod != $want_under} {
             dict lappend bad 2d "n=$n: largest gap [format %.4f [expr {100 * $frac_eq}]] % of T (eq. 4.13), [format %.4f [expr {100 * $frac_mod}]] % (model): [expr {$want_under ? {not under} : {not over}}] 1 %"
@@ -139,9 +145,9 @@ proc facts::run {bitsl nrand seed} {
         set dmax [expr {double($tcmax - $FS) / $t0}]
         set dmean [expr {double(2 * $sum2 - 3 * $FS * $FS) / (4.0 * $FS * $t0)}]
         # within one T0 below each limit, exactly
-        set ok_min [expr {2 * $tcmin <= $FS && 2 * $tcmin >= $FS - 2 * $t0}]
-        set ok_max [expr {$tcmax <= $FS && $tcmax >= $FS - $t0}]
-        set ok_mean [expr {2 * $sum2 <= 3 * $FS * $FS && 2 * $sum2 >= 3 * $FS * $FS - 4 * $FS * $t0}]
+        set ok_min [within_one_below [expr {2 * $tcmin}] $FS [expr {2 * $t0}]]
+        set ok_max [within_one_below $tcmax $FS $t0]
+        set ok_mean [within_one_below [expr {2 * $sum2}] [expr {3 * $FS * $FS}] [expr {4 * $FS * $t0}]]
         if {!($ok_min && $ok_max && $ok_mean)} {
             dict lappend bad 2e "n=$n: TC_min [format %+.4f $dmin] T0, TC_max [format %+.4f $dmax] T0, mean [format %+.4f $dmean] T0 from eqs. 4.28-4.30"
         }

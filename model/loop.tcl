@@ -141,7 +141,7 @@ proc loop::monotonic {T nonmono {badbins {}}} {
 proc loop::done_edge {W T} {
     set FS [dict get $W full_scale]
     set N [expr {[llength $T] + 1}]
-    set best {}; set best_t {}
+    set e2s {}; set tins {}
     for {set c 0} {$c < $N} {incr c} {
         set a [expr {$c == 0 ? 0 : max(0, [lindex $T $c-1])}]
         set b [expr {$c == $N - 1 ? $FS : min($FS, [lindex $T $c] - 1)}]
@@ -157,14 +157,11 @@ proc loop::done_edge {W T} {
         if {$ts > $a && $ts < $b} { lappend cand $ts }
         foreach t $cand {
             set tc [expr {min($t + $off, $TR)}]
-            set e2 [expr {2 * $tc - $FS - $t}]
-            if {$best eq {}} { set best $e2; set best_t $t } else {
-                lassign [extremes [list $best $e2]] - - mx imx
-                if {$imx == 1} { set best $e2; set best_t $t }
-            }
+            lappend e2s [expr {2 * $tc - $FS - $t}]; lappend tins $t
         }
     }
-    return [list $best $best_t]
+    lassign [extremes $e2s] - - best i
+    return [list $best [lindex $tins $i]]
 }
 
 # ---- the whole analysis -----------------------------------------------------------

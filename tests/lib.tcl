@@ -47,8 +47,8 @@ proc tmpdir {tag} {
     return $d
 }
 # A copy of the repository's tracked files in a fresh temp folder (the work
-# tree's build/ is not copied; ../shared is not beside the copy, so a test
-# that needs the request reads it beside the work tree).
+# tree's build/ is not copied; the reference documents the tests read are in
+# tests/fixtures/references, so they come with it).
 proc repo_copy {tag} {
     set d [tmpdir $tag]
     set files [split [string trim [exec git -C $::ROOT ls-files]] \n]
@@ -64,4 +64,16 @@ proc repo_copy {tag} {
 proc apply_patch {dir patch} {
     lassign [run_in $dir [list patch -p1 --no-backup-if-mismatch -i [file join $::ROOT $patch]]] rc out
     if {$rc != 0} { error "patch $patch does not apply: $out" }
+}
+# Bisection over an integer x in [lo, hi]: ok(lo) true, ok(hi) false; returns
+# the greatest x with ok(x) true (ok: a command prefix taking x). Used to put
+# test cases one step either side of a limit.
+proc boundary {ok lo hi} {
+    if {![{*}$ok $lo]} { error "boundary: the low end $lo does not pass" }
+    if {[{*}$ok $hi]} { error "boundary: the high end $hi passes" }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[{*}$ok $mid]} { set lo $mid } else { set hi $mid }
+    }
+    return $lo
 }

@@ -6,7 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $ROOT model stb.tcl]
 set FACTS [file join $ROOT build model facts.txt]
-set DISS [file normalize [file join $ROOT .. shared references clockless-stb-tdc-dissertation.txt]]
+set DISS [file join $ROOT tests fixtures references clockless-stb-tdc-dissertation.txt]
 
 # ---- the facts, through the make target (it leaves build/model/facts.txt for
 # the unmet list) ---------------------------------------------------------------
@@ -33,6 +33,18 @@ test model_fact_2d_table {
         assert_eq $uo [expr {$n >= 7 ? "under" : "over"}]
     }
 }
+# the criteria of 2d and 2e, one step either side of each limit
+source [file join $ROOT model facts.tcl]
+test model_fact_criteria_just_past {
+    # 2d: a gap of 1 % of T (T = 100000 ticks, doubled gap 2000) is not under 1 %
+    assert {[facts::under_one_percent 1999 100000]}
+    assert {![facts::under_one_percent 2000 100000]}
+    # 2e: within one T0 (10) below a limit of 500, each side
+    assert {[facts::within_one_below 500 500 10] && [facts::within_one_below 490 500 10]}
+    assert {![facts::within_one_below 501 500 10]} "one above the limit passed"
+    assert {![facts::within_one_below 489 500 10]} "one more than T0 below passed"
+}
+
 # (Planted faults in the model, tests/faults/model_*.patch, are run by
 # tests/test_faults.tcl from the one fixed fault list.)
 

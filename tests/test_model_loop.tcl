@@ -133,11 +133,6 @@ proc bow {T h} {
     foreach t $T { incr k; lappend out [expr {$t + ($h * $k * ($::N - $k)) / (($::N / 2) * ($::N / 2))}] }
     return $out
 }
-proc boundary {ok lo hi} {
-    if {![{*}$ok $lo] || [{*}$ok $hi]} { error "boundary not bracketed by $lo, $hi" }
-    while {$hi - $lo > 1} { set m [expr {($lo + $hi) / 2}]; if {[{*}$ok $m]} { set lo $m } else { set hi $m } }
-    return $lo
-}
 foreach {term make} {
     dnl_high {apply {{x} {widen [ideal_T] 250 $x}}}
     dnl_low  {apply {{x} {widen [ideal_T] 250 [expr {-$x}]}}}

@@ -1,7 +1,7 @@
 # test_spec.tcl: the specification file against the team's request.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-set REQUEST [file normalize [file join $ROOT .. shared references readout-request.md]]
+set REQUEST [file join $ROOT tests fixtures references readout-request.md]
 set COPY [file join $ROOT spec request-table.md]
 proc copy_lines {} { lrange [split [string trim [read_file $::COPY]] \n] 1 end }
 

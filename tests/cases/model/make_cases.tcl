@@ -25,6 +25,7 @@
 # which terms of the verdict fail; this script only writes the files.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. .. ..]]
+source [file join $root tests lib.tcl]   ;# boundary
 source [file join $root model loop.tcl]
 source [file join $root model mkweights.tcl]
 set LIM [loop::spec_limits]
@@ -38,17 +39,6 @@ proc failing_terms {W} {
     set bad {}
     foreach {k v} [dict get $R verdict] { if {!$v} { lappend bad $k } }
     return $bad
-}
-# Bisection over an integer x in [lo, hi]: ok(lo) true, ok(hi) false; returns
-# the greatest x with ok(x) true (ok is a command prefix taking x).
-proc boundary {ok lo hi} {
-    if {![{*}$ok $lo]} { error "boundary: the low end $lo does not pass" }
-    if {[{*}$ok $hi]} { error "boundary: the high end $hi passes" }
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[{*}$ok $mid]} { set lo $mid } else { set hi $mid }
-    }
-    return $lo
 }
 proc with_interval {W bus k delta} {
     set l [dict get $W i$bus]
@@ -130,6 +120,6 @@ foreach {name with_delay} {cmp_table55.txt 1 cmp_table55_charging_only.txt 0} {
         : "dissertation, section 5.1.3, table 5.5: intervals = charging times, no overhead (the delays fully compensated); full scale twice C7"}]
 }
 
-foreach f [lsort [glob -directory $here *.txt]] {
+foreach f [lsort [glob -directory $here cmp_*.txt gate_*.txt]] {
     puts "[file tail $f]: fails [failing_terms [weights::read_file $f]]"
 }

@@ -63,7 +63,9 @@ ngspice thread a run and one run folder a worker, fanned out over the cores
   facts (`facts.tcl`) and the report (`report.tcl`, writing `README.md`).
 - `flow/`: the Tcl scripts behind the make targets.
 - `tests/`: `run.tcl` and the `test_*.tcl` files; `cases/` holds test inputs
-  the project wrote, `fixtures/` files from elsewhere, `faults/` the planted
+  the project wrote, `fixtures/` files from elsewhere (among them copies of
+  the request and the dissertation, made by `make fixtures`, so that a clone
+  alone runs the tests), `faults/` the planted
   faults (patches applied to a copy of the repository by the tests),
   `indep/` the independent checks (the loop's histogram check in Python with
   numpy).
