@@ -7,6 +7,8 @@
 #   make model ?WEIGHTS=file?      the behavioural loop on a weights file (default: ideal 8-bit)
 #   make facts                     the facts of section 4.1 recomputed (build/model/facts.txt)
 #   make model-readme              regenerates model/README.md (facts, loop cases, benchmark)
+#   make budget                    the converter's budget: doc/budget.md (and build/budget/derived.tcl)
+#   make readme CELL=comparator    the figures section of the cell's README, from its last check
 CELL    ?= comparator
 CELLS   ?= comparator
 TCLSH   ?= tclsh
@@ -17,7 +19,7 @@ VIEWS   ?= sch pex
 # the weights file of `make model`
 WEIGHTS ?= build/model/ideal8.txt
 
-.PHONY: gds drc lvs pex sim check corners signoff unmet test spec-copy fixtures model facts model-readme model-cases clean
+.PHONY: gds drc lvs pex sim check corners signoff unmet test spec-copy fixtures model facts model-readme model-cases budget readme clean
 
 gds:
 	$(TCLSH) flow/gds.tcl $(CELL)
@@ -29,12 +31,17 @@ pex: gds
 	$(TCLSH) flow/pex.tcl $(CELL)
 sim:
 	$(TCLSH) flow/sim.tcl $(CELL) "$(VIEWS)" $(CORNERS)
+# the check, then the cell's per-step delays through the behavioural loop
 check:
 	$(TCLSH) flow/check.tcl $(CELL) $(CORNERS)
+	$(TCLSH) model/cell_loop.tcl $(CELL)
 corners:
 	$(MAKE) pex CELL=$(CELL)
 	$(TCLSH) flow/sim.tcl $(CELL) "$(VIEWS)" all
 	$(TCLSH) flow/check.tcl $(CELL) all
+	$(TCLSH) model/cell_loop.tcl $(CELL)
+readme:
+	$(TCLSH) flow/cell_readme.tcl $(CELL)
 signoff:
 	$(TCLSH) flow/signoff.tcl $(CELLS)
 unmet:
@@ -47,6 +54,8 @@ model: build/model/ideal8.txt
 	$(TCLSH) model/loop.tcl $(WEIGHTS) -out build/model/loop.txt
 facts:
 	$(TCLSH) model/facts.tcl -out build/model/facts.txt
+budget:
+	$(TCLSH) model/budget.tcl -out doc/budget.md -derived build/budget/derived.tcl
 model-readme: facts
 	$(TCLSH) model/report.tcl build/model/facts.txt model/README.md
 # the weights files of tests/cases/model (committed; rewritten only by this)

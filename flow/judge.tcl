@@ -68,12 +68,50 @@ proc meets {kind value limit} {
     }
 }
 
+# The corners of a list at which a figure is judged: those matching one of
+# its -corners globs (all when it has none).
+proc figure_corners {f corners} {
+    set g [expr {[dict exists $f at_corners] ? [dict get $f at_corners] : {}}]
+    if {![llength $g]} { return $corners }
+    set out {}
+    foreach c $corners { foreach p $g { if {[string match $p $c]} { lappend out $c; break } } }
+    return $out
+}
+# A derived figure's value at one corner from the values of a run set:
+# {residual PREFIX KMIN KMAX REF}: the greatest |PREFIXk(corner) -
+# PREFIXk(REF)| over k. vals: a dict corner -> dict figure -> value. Error
+# when a value is missing.
+proc derived_value {spec vals corner} {
+    lassign $spec how prefix kmin kmax ref
+    switch -- $how {
+        residual {
+            if {![dict exists $vals $ref]} { error "no run at $ref, the corner the residual is taken from" }
+            set worst {}
+            for {set k $kmin} {$k <= $kmax} {incr k} {
+                foreach c [list $corner $ref] {
+                    if {![dict exists $vals $c $prefix$k]} { error "figure $prefix$k missing at $c" }
+                }
+                set d [expr {abs([dict get $vals $corner $prefix$k] - [dict get $vals $ref $prefix$k])}]
+                if {$worst eq {} || $d > $worst} { set worst $d }
+            }
+            return $worst
+        }
+        default { error "unknown derivation '$how'" }
+    }
+}
+
 # Judges every figure of a cell over views and corners. Returns a dict:
-# pass, problems (list), figures (list of dicts with per-view worst and
-# per-corner values and a verdict).
+# pass (every gate figure met and every run read), signed_off (pass, and no
+# figure of status unmet failing, none unmeasured), problems (list), unmet
+# (figures of status unmet that fail, and unmeasured ones), figures (list of
+# dicts with per-view worst and per-corner values and a verdict).
 proc judge_cell {cell figs views judged corners simdir} {
     set problems {}
-    set benches [lsort -unique [lmap f $figs {dict get $f bench}]]
+    set benches {}
+    foreach f $figs {
+        set st [expr {[dict exists $f status] ? [dict get $f status] : "gate"}]
+        if {$st ne "unmeasured" && [dict get $f bench] ni $benches} { lappend benches [dict get $f bench] }
+    }
     # read every run
     foreach view $views {
         foreach corner $corners {
@@ -84,28 +122,51 @@ proc judge_cell {cell figs views judged corners simdir} {
             }
         }
     }
-    set out {}; set pass [expr {[llength $problems] == 0}]
+    set out {}; set pass [expr {[llength $problems] == 0}]; set unmet {}
     foreach f $figs {
+        set status gate; set derive {}
         dict with f {}
-        set entry [dict create figure $figure kind $kind limit $limit unit $unit row $row bench $bench]
+        set entry [dict create figure $figure kind $kind limit $limit unit $unit row $row bench $bench status $status]
+        if {$status eq "unmeasured"} {
+            dict set entry verdict "NOT MEASURED"
+            foreach view $views { dict set entry worst $view {}; dict set entry view_verdict $view "NOT MEASURED" }
+            lappend unmet $figure
+            lappend out $entry
+            continue
+        }
+        set jc [figure_corners $f $corners]
+        dict set entry judged_corners $jc
         foreach view $views {
-            set pairs {}
+            set pairs {}; set jpairs {}
+            set vals {}
             foreach corner $corners {
                 set r $RUN($view,$corner,$bench)
-                if {![dict get $r ok]} { continue }
-                if {![dict exists [dict get $r values] $figure]} {
-                    lappend problems "$view $corner $bench: figure $figure not printed"; set pass 0; continue
+                if {[dict get $r ok]} { dict set vals $corner [dict get $r values] }
+            }
+            foreach corner $corners {
+                if {![dict exists $vals $corner]} { continue }
+                if {$derive ne {}} {
+                    if {[catch {derived_value $derive $vals $corner} v]} {
+                        lappend problems "$view $corner $bench: figure $figure: $v"; set pass 0; continue
+                    }
+                } else {
+                    if {![dict exists $vals $corner $figure]} {
+                        lappend problems "$view $corner $bench: figure $figure not printed"; set pass 0; continue
+                    }
+                    set v [dict get $vals $corner $figure]
                 }
-                set v [dict get [dict get $r values] $figure]
                 lappend pairs [list $corner $v]
+                if {$corner in $jc} { lappend jpairs [list $corner $v] }
                 dict set entry values $view $corner $v
             }
-            if {[llength $pairs] == [llength $corners]} {
-                dict set entry worst $view [worst_of $kind $pairs]
+            # the worst is taken over the corners the figure is judged at
+            if {[llength $pairs] == [llength $corners] && [llength $jc]} {
+                dict set entry worst $view [worst_of $kind $jpairs]
             } else {
                 dict set entry worst $view {}
             }
         }
+        if {![llength $jc]} { lappend problems "figure $figure: none of the corners [join $corners {, }] is one it is judged at ([dict get $f at_corners])"; set pass 0 }
         # a verdict for each view; only the judged view's gates
         foreach view $views {
             set w [dict get $entry worst $view]
@@ -115,19 +176,23 @@ proc judge_cell {cell figs views judged corners simdir} {
                 set v "MISSING"
             } else {
                 set v PASS
-                # every corner is judged: the worst is only what is printed
-                foreach corner $corners {
+                # every judged corner is judged: the worst is only what is printed
+                foreach corner $jc {
                     if {![meets $kind [dict get $entry values $view $corner] $limit]} { set v FAIL }
                 }
             }
             dict set entry view_verdict $view $v
         }
         set verdict [dict get $entry view_verdict $judged]
-        if {$verdict in {FAIL MISSING}} { set pass 0 }
+        # a figure that could not be read fails whatever its status; a listed
+        # unmet figure that fails leaves the cell unsigned, not the check failed
+        if {$verdict eq "MISSING"} { set pass 0 }
+        if {$verdict eq "FAIL"} { if {$status eq "unmet"} { lappend unmet $figure } else { set pass 0 } }
         dict set entry verdict $verdict
         lappend out $entry
     }
-    return [dict create pass $pass problems $problems figures $out]
+    set signed [expr {$pass && ![llength $unmet]}]
+    return [dict create pass $pass signed_off $signed problems $problems unmet $unmet figures $out]
 }
 
 proc eng {v unit} {
@@ -151,23 +216,26 @@ proc limit_text {kind limit unit} {
 proc format_judgement {cell res judged corners} {
     set t "== $cell: figures against the specification, worst over corners [join $corners {, }]\n"
     append t "   judged view: $judged[expr {$judged eq {pex} ? { (extracted layout)} : { (schematic)}}]; schematic (sch) figures beside\n"
-    append t [format "%-24s %-24s %-14s %-9s %-14s %-9s %-12s %s\n" figure limit "$judged worst" corner "sch worst" corner "sch verdict" verdict]
+    append t [format "%-26s %-24s %-14s %-9s %-14s %-9s %-14s %-12s %s\n" figure limit "$judged worst" corner "sch worst" corner "sch verdict" status verdict]
     foreach e [dict get $res figures] {
         set u [dict get $e unit]
         set wj [dict get $e worst $judged]; set ws {}
         if {[dict exists $e worst sch]} { set ws [dict get $e worst sch] }
         set sv "-"
         if {[dict exists $e view_verdict sch]} { set sv "sch [dict get $e view_verdict sch]" }
-        append t [format "%-24s %-24s %-14s %-9s %-14s %-9s %-12s %s\n" [dict get $e figure] \
-            [limit_text [dict get $e kind] [dict get $e limit] $u] \
+        set st [dict get $e status]
+        set lt [limit_text [dict get $e kind] [dict get $e limit] $u]
+        if {[dict exists $e judged_corners] && [dict get $e judged_corners] ne $corners} { append lt " at [join [dict get $e judged_corners] ,]" }
+        append t [format "%-26s %-24s %-14s %-9s %-14s %-9s %-14s %-12s %s\n" [dict get $e figure] $lt \
             [expr {[llength $wj] ? [eng [lindex $wj 1] $u] : "-"}] [lindex $wj 0] \
             [expr {[llength $ws] ? [eng [lindex $ws 1] $u] : "-"}] [lindex $ws 0] \
-            $sv [dict get $e verdict]]
+            $sv [expr {$st eq "gate" ? "gate" : "listed $st"}] [dict get $e verdict]]
     }
     append t "-- per corner ($judged / sch)\n"
     foreach e [dict get $res figures] {
         set u [dict get $e unit]
-        set line [format "%-24s" [dict get $e figure]]
+        if {[dict get $e status] eq "unmeasured"} { continue }
+        set line [format "%-26s" [dict get $e figure]]
         foreach c $corners {
             set a "-"; set b "-"
             if {[dict exists $e values $judged $c]} { set a [eng [dict get $e values $judged $c] $u] }
@@ -177,6 +245,13 @@ proc format_judgement {cell res judged corners} {
         append t "$line\n"
     }
     foreach p [dict get $res problems] { append t "PROBLEM $p\n" }
-    append t "CHECK $cell [expr {[dict get $res pass] ? {PASS} : {FAIL}}]\n"
+    foreach f [dict get $res unmet] { append t "UNMET $cell $f\n" }
+    if {![dict get $res pass]} {
+        append t "CHECK $cell FAIL\n"
+    } elseif {![dict get $res signed_off]} {
+        append t "CHECK $cell NOT SIGNED OFF: [llength [dict get $res unmet]] listed limit(s) not met: [join [dict get $res unmet] {, }]\n"
+    } else {
+        append t "CHECK $cell PASS\n"
+    }
     return $t
 }

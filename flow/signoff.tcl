@@ -1,6 +1,9 @@
 # signoff.tcl CELL...: the main job. First the behavioural model: the facts
 # of the dissertation's section 4.1 (build/model/facts.txt, read by the unmet
-# list) and the loop on ideal 8-bit weights. For each cell: layout, DRC, LVS,
+# list), the loop on ideal 8-bit weights and the converter's budget
+# (doc/budget.md). A cell whose check ends "NOT SIGNED OFF" (listed limits it
+# does not meet) leaves the step green and the cell off the signed-off list
+# that the unmet list prints. For each cell: layout, DRC, LVS,
 # extraction, every bench at the CI corners (schematic and extracted) and the
 # check against the specification; then the unmet list. Every step runs even
 # after a failure, so that all verdicts are printed; exit 1 if any failed.
@@ -16,10 +19,12 @@ proc step {cell name cmd} {
 cd $ROOT
 step model facts [list tclsh model/facts.tcl -out build/model/facts.txt]
 step model loop [list make -s model]
+step model budget [list make -s budget]
 foreach cell $cells {
     foreach s {gds drc lvs pex} { step $cell $s [list tclsh flow/$s.tcl $cell] }
     step $cell sim [list tclsh flow/sim.tcl $cell "sch pex" ci]
     step $cell check [list tclsh flow/check.tcl $cell ci]
+    if {$cell eq "comparator"} { step $cell loop [list tclsh model/cell_loop.tcl $cell] }
 }
 catch {exec tclsh flow/unmet.tcl >@stdout 2>@stderr}
 if {[llength $failed]} { puts "signoff FAILED: [join $failed {, }]"; exit 1 }

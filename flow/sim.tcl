@@ -62,7 +62,7 @@ foreach view $views {
             set body [read_file $b]
             set vdd [dict get $SPEC_GLOBAL vdd]
             set vref [dict get $DESIGN vref]
-            set body [string map [list @VDD@ $vdd @VREF@ $vref @T0@ $T0 @VMID@ [expr {$vdd / 2.0}]] $body]
+            set body [string map [list @VDD@ $vdd @VREF@ $vref @T0@ $T0 @VMID@ [expr {$vdd / 2.0}] @V90@ [expr {0.9 * $vdd}] @V10@ [expr {0.1 * $vdd}]] $body]
             if {[regexp {@[A-Z0-9_]+@} $body tok]} { puts stderr "$b: unknown token $tok"; exit 1 }
             set head "* $bench for $cell, view $view, corner $corner: written by flow/sim.tcl\n"
             append head ".lib \"$models\" $proc\n.include \"$hdlib\"\n.include \"$dut\"\n.temp $temp\n"

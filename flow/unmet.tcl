@@ -8,6 +8,7 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 load_spec
 source -encoding utf-8 [file join $ROOT spec items.tcl]
+source -encoding utf-8 [file join $ROOT spec budget.tcl]
 set build [file join $ROOT build]
 if {[set i [lsearch $argv -build]] >= 0} { set build [lindex $argv $i+1] }
 
@@ -31,7 +32,8 @@ foreach r $SPEC_ROWS {
             }
         }
     }
-    if {$row eq "Done edge"} { append best " (comparator cell: see its ramp_delay_k0; input pair at half width recorded in the fault table)" }
+    if {$row eq "Done edge"} { append best " (input pair at half width recorded in the fault table)" }
+    if {[lsearch -exact [lmap {r d} $::BUDGET_SPLIT {set r}] $row] >= 0} { append best "; split between the blocks in doc/budget.md" }
     puts "  UNMET row '$row' ($status, $limit): $best"
     incr n
 }
@@ -52,6 +54,18 @@ proc model_facts_unmet {build} {
     }
     return ""
 }
+# The budget is met when make budget ran in this job, after the last change
+# to its inputs, and closed. Returns "" or the reason.
+proc budget_unmet {build} {
+    set f [file join $build budget derived.tcl]
+    if {![file exists $f]} { return "make budget was not run in this job" }
+    foreach src [concat [glob -directory [file join $::ROOT spec] *.tcl] [glob -directory [file join $::ROOT spec cells] *.tcl] [list [file join $::ROOT model budget.tcl]]] {
+        if {[file mtime $src] > [file mtime $f]} { return "$f is older than [file tail $src] (make budget)" }
+    }
+    if {[catch {source $f}] || ![info exists BUDGET_CLOSES]} { return "$f does not parse" }
+    if {!$BUDGET_CLOSES} { return "the budget does not close (doc/budget.md, its verdict)" }
+    return ""
+}
 puts "-- items of the request not yet built"
 foreach {group item evidence note} $ITEMS {
     set missing {}
@@ -62,13 +76,34 @@ foreach {group item evidence note} $ITEMS {
     } elseif {$group eq "model" && [set why [model_facts_unmet $build]] ne ""} {
         puts "  UNMET $group: $item: $why"
         incr n
+    } elseif {$group eq "budget" && [set why [budget_unmet $build]] ne ""} {
+        puts "  UNMET $group: $item: $why"
+        incr n
     }
 }
-# cell verdicts of this build
+# cell verdicts of this build: a cell is signed off only when its check
+# passes every limit; each listed limit it does not meet is printed with its
+# figure (from the check's figures file)
+set signed {}
 foreach rpt [lsort [glob -nocomplain -directory $build */check.rpt]] {
+    set cell [file tail [file dirname $rpt]]
     set last [lindex [split [string trim [read_file $rpt]] \n] end]
-    if {![string match "CHECK * PASS" $last]} { puts "  UNMET cell check: $last ($rpt)"; incr n }
+    if {$last eq "CHECK $cell PASS"} { lappend signed $cell; continue }
+    puts "  UNMET cell check: $last ($rpt)"
+    incr n
+    set ff [file join [file dirname $rpt] figures.tcl]
+    if {[file exists $ff] && ![catch {source $ff}] && [info exists FIGURES($cell)]} {
+        foreach e [dict get $FIGURES($cell) figures] {
+            if {[dict get $e verdict] ni {FAIL MISSING {NOT MEASURED}}} { continue }
+            set u [dict get $e unit]
+            set w [expr {[dict exists $e worst pex] ? [dict get $e worst pex] : {}}]
+            set fig [expr {[llength $w] ? "[format %.4g [lindex $w 1]] $u at [lindex $w 0] (extracted)" : "no figure: its bench is not built"}]
+            puts "    UNMET cell limit $cell [dict get $e figure] ([dict get $e kind] [format %.4g [dict get $e limit]] $u, row [dict get $e row]): [dict get $e verdict]: $fig"
+            incr n
+        }
+    }
 }
+puts "-- signed-off blocks: [expr {[llength $signed] ? [join $signed {, }] : {none}}]"
 # faults that the gates are known not to catch (listed misses of the fixed
 # fault list), whether or not this job ran the faults
 source [file join $ROOT tests faults list.tcl]

@@ -6,8 +6,10 @@
 # it (and, for the model, the facts that flow/unmet.tcl reads from the build).
 set ITEMS {
     model   "behavioural Tcl model of the balancing algorithm (eq. 4.13 and the (T + TIn)/2 bound, agreement within 1 % from 7 bits)" {model/stb.tcl model/loop.tcl model/facts.tcl tests/test_model.tcl tests/test_model_loop.tcl} "requirement 1; met only when the facts 2a to 2e of build/model/facts.txt all pass"
+    budget  "the converter's budget: each binding row split between the blocks, cell limits derived from it" {spec/budget.tcl model/budget.tcl doc/budget.md} "met only when make budget ran in this job and the budget closes (build/budget/derived.tcl)"
     cell    "comparator KS/KR (guard ring, gated bias)" {cells/comparator/comparator.spice cells/comparator/layout.tcl cells/comparator/bench/ramp.spice cells/comparator/bench/supply.spice} ""
     cell    "capacitor bank: common-centroid unit cap_mim_m3_1 array with a dummy ring" {cells/capbank/layout.tcl} ""
+    cell    "threshold and bias reference (VREF, the charge currents of IS and IR, the comparators' bias; gated by EN)" {cells/reference/layout.tcl} "its limits are in spec/cells/reference.tcl, from the budget (doc/budget.md)"
     cell    "current sources IS and IR" {cells/isource/layout.tcl} ""
     cell    "analog switches SW7..SW0" {cells/switch/layout.tcl} ""
     cell    "asynchronous control (sky130_fd_sc_hd cells, XSPICE or d_cosim co-simulation)" {cells/control/control.v} ""

@@ -71,31 +71,39 @@ set DESIGN {
 }
 
 # ---- cell-level limits derived from the rows -------------------------------
-# Each: cell figure bench kind limit unit row why. kind lt = strictly below.
-# None is looser than the row it serves. Figures with kind "report" are printed
-# and not judged (a missing value still fails: a check that can't run fails).
-set CELL_FIGURES [list \
-    comparator ramp_delay_k0 ramp lt $T0 s "Done edge" \
-        "An interval Tk ends when its comparator answers. At the steepest ramp (k = 0, the threshold reached in T0) a comparator slower than T0 stretches the shortest interval by more than one LSB, which the 0.1T margin of the done edge and the ±0.9 LSB of the DNL row cannot absorb once the converter adds its own delays; T0 = 1 µs / 2^8." \
-    comparator idle_current_inp_low supply le 1e-6 A "Idle supply current" \
-        "With EN low the converter must draw at most 1 µA in all; this cell is part of it, so alone it must draw no more (bus at 0 V, the idle state)." \
-    comparator idle_current_inp_high supply le 1e-6 A "Idle supply current" \
-        "The same with the bus input left at VDD, the other state an idle bus can be in." \
-]
-foreach k {1 2 3 4 5 6 7} {
-    lappend CELL_FIGURES comparator ramp_delay_k$k ramp report {} s "Done edge" \
-        "Delay at ramp k (threshold over 2^k T0): reported, it sets the binary ratio of the intervals (dissertation, section 5.1.3, condition b)."
+# Each cell has its own limits file, spec/cells/CELL.tcl, read here; each
+# limit names the row it serves, why, and (where the budget derives it) the
+# key of doc/budget.md it comes from. None is looser than the row it serves
+# or than the budget's figure (tests/test_spec.tcl, tests/test_budget.tcl).
+#
+# cell_limit CELL FIGURE BENCH KIND LIMIT UNIT ROW WHY ?options?
+#   KIND: lt, le (an upper limit), gt, ge, report (printed, not judged; a
+#         missing value still fails)
+#   -derived KEY    the budget key (doc/budget.md, "Derived cell limits")
+#   -corners GLOBS  judged at these corners only (for example tt_*: the
+#                   energy row is at tt); the others are printed
+#   -status S       gate: must be met (the default); unmet: judged and
+#                   printed, a failure puts the cell on the unmet list and
+#                   off the signed-off list without failing the check's exit
+#                   code (a limit the cell is known not to meet yet, listed);
+#                   unmeasured: its bench does not exist yet, listed unmet
+#   -derive SPEC    a figure computed from other figures of the same runs:
+#                   {residual PREFIX KMIN KMAX REFCORNER}, per corner the
+#                   greatest |PREFIXk(corner) - PREFIXk(REFCORNER)| over k
+set CELL_FIGURES {}
+proc cell_limit {cell figure bench kind limit unit row why args} {
+    set o [dict merge {-derived {} -corners {} -status gate -derive {}} $args]
+    foreach k [dict keys $o] { if {$k ni {-derived -corners -status -derive}} { error "cell_limit $cell $figure: unknown option $k" } }
+    if {[dict get $o -status] ni {gate unmet unmeasured}} { error "cell_limit $cell $figure: unknown status [dict get $o -status]" }
+    if {$kind ni {lt le gt ge report}} { error "cell_limit $cell $figure: unknown kind $kind" }
+    foreach f $::CELL_FIGURES { if {[dict get $f cell] eq $cell && [dict get $f figure] eq $figure} { error "cell_limit: $cell $figure given twice" } }
+    lappend ::CELL_FIGURES [dict create cell $cell figure $figure bench $bench kind $kind limit $limit unit $unit row $row why $why \
+        derived [dict get $o -derived] at_corners [dict get $o -corners] status [dict get $o -status] derive [dict get $o -derive]]
 }
-lappend CELL_FIGURES comparator active_current_below supply report {} A "Energy per full-scale conversion at tt" \
-    "Supply current with EN high and the bus below the threshold: the largest share of the energy row."
-lappend CELL_FIGURES comparator active_current_above supply report {} A "Energy per full-scale conversion at tt" \
-    "Supply current with EN high and the bus above the threshold."
-
-set T64 [expr {64 * $T0}]
-lappend CELL_FIGURES comparator enable_settle enable lt $T64 s "Done edge" \
-    "The first interval a comparator ends can come 64 T0 after EN rises (bus S charging C6 right after a short TIn); a bias still settling then would change the delay of that interval. Settling (supply current within 90 % of its final value) must be done by then: 64 T0 = 250 ns."
-lappend CELL_FIGURES comparator ramp_delay_k0_after_enable enable lt $T0 s "Done edge" \
-    "The k = 0 delay, with the threshold crossed 64 T0 after EN rises: the same reason and limit as ramp_delay_k0, for a comparator just enabled."
+foreach _f [lsort [glob -nocomplain -directory [file join $_here cells] *.tcl]] {
+    source -encoding utf-8 $_f
+}
+if {![llength $CELL_FIGURES]} { error "no cell limits under spec/cells" }
 
 # the views a cell is simulated in; the judged one is the extracted layout
 set VIEWS {sch pex}
@@ -103,9 +111,7 @@ set JUDGED_VIEW pex
 
 proc cell_figures {cell} {
     set out {}
-    foreach {c fig bench kind limit unit row why} $::CELL_FIGURES {
-        if {$c eq $cell} { lappend out [dict create figure $fig bench $bench kind $kind limit $limit unit $unit row $row why $why] }
-    }
+    foreach f $::CELL_FIGURES { if {[dict get $f cell] eq $cell} { lappend out $f } }
     return $out
 }
 proc corner_set {name} {
@@ -114,8 +120,4 @@ proc corner_set {name} {
         all { return $::CORNERS_ALL }
         default { return [split $name ,] }
     }
-}
-foreach od {5 10 20 50 100} {
-    lappend CELL_FIGURES comparator od_delay_${od}mV overdrive report {} s "DNL" \
-        "Delay after a step to ${od} mV above the threshold: reported (the request's bench of delay against overdrive)."
 }

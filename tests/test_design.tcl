@@ -43,10 +43,12 @@ foreach view {sch pex} {
     foreach c $CORN {
         foreach f [cell_figures $CELL] {
             set fig [dict get $f figure]; set bench [dict get $f bench]; set unit [dict get $f unit]
+            # an unmeasured figure has no bench yet; a derived one is compared below
+            if {[dict get $f status] eq "unmeasured" || [dict get $f derive] ne {}} { continue }
             test "independent_${fig}_${view}_$c" [list apply {{view c fig bench unit} {
                 set a [read_run [file join $::SIM $view $c $bench]]
                 assert {[dict get $a ok]} [dict get $a why]
-                set ib [dict get {ramp indep_delay overdrive indep_delay supply indep_current enable indep_enable} $bench]
+                set ib [dict get {ramp indep_delay overdrive indep_delay supply indep_current enable indep_enable recovery indep_recovery} $bench]
                 set b [read_run [file join $::IND $view $c $ib]]
                 assert {[dict get $b ok]} [dict get $b why]
                 set va [dict get [dict get $a values] $fig]
@@ -55,4 +57,26 @@ foreach view {sch pex} {
             }} $view $c $fig $bench $unit]
         }
     }
+}
+
+# the derived residual (the checker's greatest |delay_k(c) - delay_k(tt 27)|
+# over k) against the same taken here from the independent delays
+foreach view {sch pex} {
+    test "independent_ramp_delay_residual_$view" [list apply {{view} {
+        set ff [file join $::ROOT build $::CELL figures.tcl]
+        source $ff
+        set e [lsearch -inline -index 1 [lmap x [dict get $FIGURES($::CELL) figures] {list $x [dict get $x figure]}] ramp_delay_residual]
+        set e [lindex $e 0]
+        set ref [read_run [file join $::IND $view tt_27 indep_delay]]
+        set c ff_85
+        set run [read_run [file join $::IND $view $c indep_delay]]
+        assert {[dict get $ref ok] && [dict get $run ok]}
+        set worst 0
+        for {set k 0} {$k < 8} {incr k} {
+            set d [expr {abs([dict get [dict get $run values] indep_ramp_delay_k$k] - [dict get [dict get $ref values] indep_ramp_delay_k$k])}]
+            set worst [expr {max($worst, $d)}]
+        }
+        set mine [dict get $e values $view $c]
+        assert {[close_enough s $mine $worst]} "checker $mine, independent $worst"
+    }} $view]
 }

@@ -10,28 +10,59 @@ set TABLE {}
 proc note {line} { lappend ::TABLE $line }
 
 # ---- the gates, run in a copy; each returns {ran caught detail}
-proc gate_sim_sch {dir cell shows only} {
-    lassign [run_in $dir [list tclsh flow/sim.tcl $cell sch ci -only $only]] rc out
-    if {$rc} { return [list 0 0 "sim did not finish: [string range $out end-400 end]"] }
-    lassign [run_in $dir [list tclsh flow/check.tcl $cell ci -views sch -judged sch -only $only]] rc out
-    if {[regexp -line {^PROBLEM (.*)$} $out -> p]} { return [list 0 0 "check could not read the runs: $p"] }
-    if {![regexp -line {^CHECK \S+ (PASS|FAIL)$} $out -> v]} { return [list 0 0 "no verdict line from check"] }
-    set ff [file join $dir build $cell figures.tcl]
-    if {![file exists $ff]} { return [list 0 0 "check wrote no figures"] }
-    source $ff
-    set failing {}; set vals {}
-    foreach e [dict get $FIGURES($cell) figures] {
-        if {[dict get $e verdict] in {FAIL MISSING}} { lappend failing [dict get $e figure] }
-        if {[dict get $e figure] in $shows} {
-            lassign [dict get $e worst sch] c val
-            lappend vals "[dict get $e figure] [eng $val [dict get $e unit]] at $c"
-        }
+# The figure gates: the benches named in "only", at the CI corners, on the
+# patched schematic (sim_sch) or on the patched layout's extraction (sim_pex:
+# make pex first), judged in that view. A named figure catches the fault only
+# if it fails in the patched copy and passes in an unpatched copy run the
+# same way (a limit the design already misses cannot tell a fault apart).
+proc sim_figures {dir cell view only} {
+    if {$view eq "pex"} {
+        lassign [run_in $dir [list make -s pex CELL=$cell]] rc out
+        if {$rc} { return [list 0 "make pex failed: [string range $out end-400 end]" {}] }
     }
-    set hit 0
-    foreach f $shows { if {$f in $failing} { set hit 1 } }
-    if {$shows eq {}} { set hit [expr {[llength $failing] > 0}] }
-    return [list 1 $hit "check $v; failing: [expr {[llength $failing] ? [join $failing {, }] : {none}}]; [join $vals {; }]"]
+    lassign [run_in $dir [list tclsh flow/sim.tcl $cell $view ci -only $only]] rc out
+    if {$rc} { return [list 0 "sim did not finish: [string range $out end-400 end]" {}] }
+    lassign [run_in $dir [list tclsh flow/check.tcl $cell ci -views $view -judged $view -only $only]] rc out
+    if {[regexp -line {^PROBLEM (.*)$} $out -> p]} { return [list 0 "check could not read the runs: $p" {}] }
+    if {![regexp -line {^CHECK \S+ (PASS|FAIL|NOT SIGNED OFF)} $out -> v]} { return [list 0 "no verdict line from check" {}] }
+    set ff [file join $dir build $cell figures.tcl]
+    if {![file exists $ff]} { return [list 0 "check wrote no figures" {}] }
+    source $ff
+    set figs {}
+    foreach e [dict get $FIGURES($cell) figures] {
+        set w [dict get $e worst $view]
+        dict set figs [dict get $e figure] [list [dict get $e verdict] $w [dict get $e unit]]
+    }
+    return [list 1 "check $v" $figs]
 }
+array set BASELINE {}
+proc baseline {cell view only} {
+    if {![info exists ::BASELINE($cell,$view,$only)]} {
+        set d [repo_copy base]
+        set ::BASELINE($cell,$view,$only) [sim_figures $d $cell $view $only]
+        file delete -force $d
+    }
+    return $::BASELINE($cell,$view,$only)
+}
+proc sim_gate {view dir cell shows only} {
+    lassign [sim_figures $dir $cell $view $only] ran what figs
+    if {!$ran} { return [list 0 0 $what] }
+    lassign [baseline $cell $view $only] bran bwhat bfigs
+    if {!$bran} { return [list 0 0 "the unpatched copy did not run: $bwhat"] }
+    set hit 0; set vals {}
+    foreach f $shows {
+        if {![dict exists $figs $f] || ![dict exists $bfigs $f]} { return [list 0 0 "no figure $f"] }
+        lassign [dict get $figs $f] v w u
+        lassign [dict get $bfigs $f] bv bw
+        lappend vals "$f [eng [lindex $w 1] $u] at [lindex $w 0] ($v; unpatched [eng [lindex $bw 1] $u], $bv)"
+        if {$v in {FAIL MISSING} && $bv eq "PASS"} { set hit 1 }
+    }
+    set failing [lmap {f x} $figs { expr {[lindex $x 0] in {FAIL MISSING} ? $f : [continue]} }]
+    if {$shows eq {}} { set hit [expr {[llength $failing] > 0}] }
+    return [list 1 $hit "$what; failing: [expr {[llength $failing] ? [join $failing {, }] : {none}}]; [join $vals {; }]"]
+}
+proc gate_sim_sch {dir cell shows only} { sim_gate sch $dir $cell $shows $only }
+proc gate_sim_pex {dir cell shows only} { sim_gate pex $dir $cell $shows $only }
 proc gate_lvs {dir cell shows only} {
     # the make target, as a designer runs it (it draws the layout first)
     lassign [run_in $dir [list make -s lvs CELL=$cell]] rc out

@@ -29,32 +29,156 @@ proc must_fail {dir} { set r [judge $dir]; if {[dict get $r pass]} { error "gate
 
 test judge_base_passes { must_pass [fresh] }
 
-# ---- each gated figure just past and just inside its limit, one corner at a time
-foreach f $FIGS {
-    set fig [dict get $f figure]; set kind [dict get $f kind]; set lim [dict get $f limit]; set bench [dict get $f bench]
-    if {$kind eq "report"} { continue }
+# ---- each judged figure just past and just inside its limit, one corner at
+# a time (the corners it is judged at). A gate figure just past fails the
+# check; a listed unmet one fails its own verdict and takes the cell off the
+# signed-off list while the check's pass holds.
+proc past_inside {kind lim} {
     switch -- $kind {
-        lt { set past $lim;                     set inside [expr {$lim * (1 - 1e-6)}] }
-        le { set past [expr {$lim * (1 + 1e-6)}]; set inside $lim }
+        lt { return [list $lim [expr {$lim * (1 - 1e-6)}]] }
+        le { return [list [expr {$lim * (1 + 1e-6)}] $lim] }
         default { error "no case for kind $kind" }
     }
+}
+foreach f $FIGS {
+    set fig [dict get $f figure]; set kind [dict get $f kind]; set lim [dict get $f limit]; set bench [dict get $f bench]
+    set status [dict get $f status]
+    if {$kind eq "report" || $status eq "unmeasured" || [dict get $f derive] ne {}} { continue }
+    lassign [past_inside $kind $lim] past inside
+    set jc [figure_corners $f $CORN]
+    foreach c $jc {
+        if {$status eq "gate"} {
+            test "${fig}_just_past_at_${c}_fails" [list apply {{fig bench c past} {
+                set d [fresh]; plant $d pex $c $bench $fig $past
+                set r [must_fail $d]; assert_eq [verdict_of $r $fig] FAIL
+            }} $fig $bench $c $past]
+            test "${fig}_just_inside_at_${c}_passes" [list apply {{fig bench c inside} {
+                set d [fresh]; plant $d pex $c $bench $fig $inside; must_pass $d
+            }} $fig $bench $c $inside]
+        } else {
+            test "${fig}_listed_just_past_at_${c}_fails_its_verdict" [list apply {{fig bench c past inside jc} {
+                set d [fresh]
+                foreach x $jc { plant $d pex $x $bench $fig $inside }
+                set r [must_pass $d]; assert_eq [verdict_of $r $fig] PASS
+                plant $d pex $c $bench $fig $past
+                set r [must_pass $d]; assert_eq [verdict_of $r $fig] FAIL
+                assert {$fig in [dict get $r unmet]} "not on the cell's unmet list"
+                assert {![dict get $r signed_off]} "signed off with a listed limit failing"
+            }} $fig $bench $c $past $inside $jc]
+        }
+    }
+    # a corner the figure is not judged at is printed, not judged
     foreach c $CORN {
-        test "${fig}_just_past_at_${c}_fails" [list apply {{fig bench c past} {
-            set d [fresh]; plant $d pex $c $bench $fig $past
-            set r [must_fail $d]; assert_eq [verdict_of $r $fig] FAIL
-        }} $fig $bench $c $past]
-        test "${fig}_just_inside_at_${c}_passes" [list apply {{fig bench c inside} {
-            set d [fresh]; plant $d pex $c $bench $fig $inside; must_pass $d
-        }} $fig $bench $c $inside]
+        if {$c in $jc} { continue }
+        test "${fig}_far_past_at_unjudged_${c}_is_not_judged" [list apply {{fig bench c lim} {
+            set d [fresh]; plant $d pex $c $bench $fig [expr {10 * $lim}]
+            set r [judge $d]
+            assert_eq [verdict_of $r $fig] PASS
+        }} $fig $bench $c $lim]
     }
     # the schematic is printed, not judged: a schematic figure past the limit
     # leaves the gate to the extracted one, and the report shows it
-    test "${fig}_past_in_schematic_only_is_printed" [list apply {{fig bench past} {
-        set d [fresh]; plant $d sch ss_85 $bench $fig $past
-        set r [must_pass $d]
-        set t [format_judgement comparator $r pex $::CORN]
-        assert {[string match "*sch FAIL*" $t]} "report does not flag the schematic figure"
-    }} $fig $bench $past]
+    if {$status eq "gate"} {
+        test "${fig}_past_in_schematic_only_is_printed" [list apply {{fig bench past c} {
+            set d [fresh]; plant $d sch $c $bench $fig $past
+            set r [must_pass $d]
+            set t [format_judgement comparator $r pex $::CORN]
+            assert {[string match "*sch FAIL*" $t]} "report does not flag the schematic figure"
+        }} $fig $bench $past [lindex $jc end]]
+    }
+}
+# a figure judged at tt only, with no tt corner in the set: it cannot be judged
+test figure_with_no_judged_corner_fails {
+    set d [fresh]
+    set r [judge_cell comparator $::FIGS {sch pex} pex {ss_85 ff_85} $d]
+    assert {![dict get $r pass]} "passed with no corner to judge the energy share at"
+}
+
+# ---- the derived residual: each corner and each side, one item at a time
+proc flatten_ramp {d} {
+    foreach v {sch pex} {
+        foreach c $::CORN {
+            for {set k 0} {$k < 8} {incr k} { plant $d $v $c ramp ramp_delay_k$k [expr {(1 + $k) * 1e-9}] }
+        }
+    }
+}
+set RES [lindex [lmap f $FIGS { expr {[dict get $f figure] eq "ramp_delay_residual" ? $f : [continue]} }] 0]
+set RLIM [dict get $RES limit]
+test residual_zero_when_every_corner_equals_the_reference {
+    set d [fresh]; flatten_ramp $d
+    set r [judge $d]; assert_eq [verdict_of $r ramp_delay_residual] PASS
+}
+foreach c $CORN {
+    if {$c eq "tt_27"} { continue }
+    foreach side {1 -1} {
+        set sname [expr {$side > 0 ? "slower" : "faster"}]
+        test "residual_just_past_${sname}_at_${c}_fails" [list apply {{c side} {
+            set d [fresh]; flatten_ramp $d
+            plant $d pex $c ramp ramp_delay_k3 [expr {4e-9 + $side * $::RLIM * (1 + 1e-5)}]
+            set r [must_pass $d]; assert_eq [verdict_of $r ramp_delay_residual] FAIL
+            assert {![dict get $r signed_off]}
+        }} $c $side]
+        test "residual_just_inside_${sname}_at_${c}_passes" [list apply {{c side} {
+            set d [fresh]; flatten_ramp $d
+            plant $d pex $c ramp ramp_delay_k3 [expr {4e-9 + $side * $::RLIM * (1 - 1e-5)}]
+            set r [judge $d]; assert_eq [verdict_of $r ramp_delay_residual] PASS
+        }} $c $side]
+    }
+}
+test residual_reference_corner_moved_fails {
+    set d [fresh]; flatten_ramp $d
+    plant $d pex tt_27 ramp ramp_delay_k5 [expr {6e-9 + $RLIM * 1.01}]
+    set r [judge $d]; assert_eq [verdict_of $r ramp_delay_residual] FAIL
+}
+test residual_without_the_reference_corner_cannot_be_judged {
+    set d [fresh]
+    set r [judge_cell comparator $::FIGS {sch pex} pex {ss_85 ff_85} $d]
+    assert {![dict get $r pass]}
+    foreach e [dict get $r figures] { if {[dict get $e figure] eq "ramp_delay_residual"} { assert_eq [dict get $e verdict] MISSING } }
+}
+# the greatest over k, and over corners, in both orders
+test residual_greatest_over_k_both_orders {
+    foreach {ka va kb vb} {1 5e-11 6 1e-10  1 1e-10 6 5e-11} {
+        set vals [dict create tt_27 [dict create] ss_85 [dict create]]
+        for {set k 0} {$k < 8} {incr k} { dict set vals tt_27 ramp_delay_k$k 1e-9; dict set vals ss_85 ramp_delay_k$k 1e-9 }
+        dict set vals ss_85 ramp_delay_k$ka [expr {1e-9 + $va}]
+        dict set vals ss_85 ramp_delay_k$kb [expr {1e-9 - $vb}]
+        set got [derived_value {residual ramp_delay_k 0 7 tt_27} $vals ss_85]
+        assert {abs($got - max($va, $vb)) < 1e-15} "got $got"
+    }
+}
+test residual_worst_corner_named_both_orders {
+    foreach {c1 v1 c2 v2} {ss_85 1e-10 ff_85 2e-10  ss_85 2e-10 ff_85 1e-10} {
+        set d [fresh]; flatten_ramp $d
+        plant $d pex $c1 ramp ramp_delay_k2 [expr {3e-9 + $v1}]
+        plant $d pex $c2 ramp ramp_delay_k6 [expr {7e-9 - $v2}]
+        set r [judge $d]
+        foreach e [dict get $r figures] {
+            if {[dict get $e figure] ne "ramp_delay_residual"} continue
+            set w [dict get $e worst pex]
+            assert_eq [lindex $w 0] [expr {$v1 > $v2 ? $c1 : $c2}]
+            assert {abs([lindex $w 1] - max($v1, $v2)) < 1e-15}
+        }
+    }
+}
+# the final line: listed limits failing -> NOT SIGNED OFF (exit 0), a gate
+# failing -> FAIL; unmeasured figures keep the cell off the signed-off list
+test verdict_line_not_signed_off_and_fail {
+    set d [fresh]
+    set r [judge $d]
+    set last [lindex [split [string trim [format_judgement comparator $r pex $::CORN]] \n] end]
+    assert {[string match "CHECK comparator NOT SIGNED OFF:*offset_sigma*" $last]} $last
+    plant $d pex tt_27 supply active_current_below 1e-5
+    set r [judge $d]
+    set last [lindex [split [string trim [format_judgement comparator $r pex $::CORN]] \n] end]
+    assert_eq $last "CHECK comparator FAIL"
+}
+test unmeasured_figures_are_listed_not_passed {
+    set r [judge [fresh]]
+    foreach fig {offset_sigma ramp_delay_residual_supply} {
+        assert_eq [verdict_of $r $fig] "NOT MEASURED"
+        assert {$fig in [dict get $r unmet]}
+    }
 }
 
 # ---- worst over corners: unequal inputs in both orders

@@ -55,18 +55,39 @@ test spec_missing_request_fails {
 test spec_garbled_table_fails {
     assert {[catch {spec_table_rows [list "| Row | Limit |" "|---|---|" "| DNL | x |"]}]}
 }
-# derived cell limits: none looser than its row, each names a row and a reason
+# derived cell limits (every cell's file): each names a row of the
+# specification and a reason, and none is looser than its row where the two
+# are in the same unit (the budget's keys are held by tests/test_budget.tcl)
 test cell_limits_not_looser_than_rows {
-    foreach f [cell_figures comparator] {
+    assert {[llength $CELL_FIGURES] > 0}
+    foreach f $CELL_FIGURES {
         dict with f {}
-        assert {$row in [lmap r $SPEC_ROWS {lindex $r 0}]} "figure $figure names no row of the specification"
-        assert {[string length $why] > 20} "figure $figure gives no reason"
-        if {$row eq "Idle supply current" && $kind ne "report"} {
-            set rowlim [expr {[dict get $SPEC_READING $row number] * [dict get $SPEC_READING $row scale]}]
-            assert {$kind in {le lt} && $limit <= $rowlim} "figure $figure is looser than its row"
+        assert {$row in [lmap r $SPEC_ROWS {lindex $r 0}]} "$cell $figure names no row of the specification"
+        assert {[string length $why] > 20} "$cell $figure gives no reason"
+        if {$kind eq "report"} { continue }
+        set rd [dict get $SPEC_READING $row]
+        set rowlim [expr {[dict get $rd number] * [dict get $rd scale]}]
+        if {$unit eq [dict get $rd unit]} {
+            assert {$kind in {le lt} && $limit <= $rowlim} "$cell $figure ($kind $limit $unit) is looser than its row ($rowlim)"
         }
         if {$figure eq "ramp_delay_k0"} { assert {$kind eq "lt" && $limit <= $T0} }
     }
+}
+# the cell limits files: one a cell, each read by spec/spec.tcl
+test cell_limit_files_one_a_cell {
+    set files [lsort [glob -directory [file join $ROOT spec cells] *.tcl]]
+    assert {[llength $files] >= 6}
+    foreach f $files {
+        set cell [file rootname [file tail $f]]
+        assert {[llength [cell_figures $cell]] > 0} "spec/cells/[file tail $f] gives no limit of cell $cell"
+        foreach l [cell_figures $cell] { assert_eq [dict get $l cell] $cell }
+    }
+}
+test cell_limit_garbled_fails {
+    assert {[catch {cell_limit comparator x ramp lt 1 s DNL "a reason long enough here" -status maybe}]} "unknown status accepted"
+    assert {[catch {cell_limit comparator x ramp within 1 s DNL "a reason long enough here"}]} "unknown kind accepted"
+    assert {[catch {cell_limit comparator ramp_delay_k0 ramp lt 1 s DNL "a reason long enough here"}]} "a figure given twice accepted"
+    assert {[catch {cell_limit comparator y ramp lt 1 s DNL "a reason long enough here" -nosuch 1}]} "unknown option accepted"
 }
 test corners_and_supply_are_the_specification_s {
     assert_eq [llength $CORNERS_ALL] 9

@@ -6,13 +6,18 @@
 #          a listed miss (MISS line), never removed, never hidden
 #   record run every cell-level gate and record which ones fail
 # gates: sim_sch (benches on the patched schematic, judged on the schematic),
+#        sim_pex (the patched layout drawn, extracted, its benches judged on
+#        the extraction; for faults patched in both schematic and drawing
+#        script, so that LVS agrees and only the figures can catch them),
 #        lvs, drc, model (a test file of the behavioural model, run in the
 #        patched copy: the tests named in "shows" must fail). "shows" names the report line or figure that must fail;
 # benches: the benches a sim_sch gate runs (those whose figures the fault is
 #        about), "-" for the layout gates, the test file for the model gate.
 set FAULTS {
     comparator_bias_gate_on      comparator sim_sch {idle_current_inp_low idle_current_inp_high} must   supply
-    comparator_bias_ref_gate_on  comparator sim_sch {idle_current_inp_low idle_current_inp_high} miss   supply
+    comparator_bias_ref_gate_on  comparator sim_sch {idle_current_inp_low idle_current_inp_high} must   supply
+    comparator_bias_diode_half   comparator sim_pex {active_current_below}                      must   supply
+    comparator_output_nfet_half  comparator sim_pex {recovery_delay_k1 recovery_delay_k7}          miss   recovery
     comparator_pair_half_width   comparator record  {}                                           record ramp,overdrive,supply
     comparator_w_past_tolerance  comparator lvs     {netgen_result property_errors}              must   -
     comparator_ports_swapped     comparator lvs     {port_order differs}                         must   -

@@ -1,0 +1,67 @@
+# comparator.tcl: the limits of the comparator cell (KS and KR), read by
+# spec/spec.tcl. Each names the row it serves and why; a limit marked
+# -derived comes from that key of doc/budget.md (make budget) and may not be
+# looser than it (tests/test_budget.tcl). T0 = 1 µs / 2^8.
+
+# ---- delay: the per-step overhead that the weights are compensated for
+cell_limit comparator ramp_delay_k0 ramp lt [expr {0.5 * $T0}] s "DNL" \
+    "The comparator's part of the k = 0 per-step overhead (budget: 0.75 T0 in all, 0.5 T0 of it the comparator's), at every corner: the compensated C0 interval must keep T0 less that overhead to charge in, and the comparator must have recovered within it." \
+    -derived cmp_k0_delay -status unmet
+foreach k {1 2 3 4 5 6 7} {
+    cell_limit comparator ramp_delay_k$k ramp report {} s "DNL" \
+        "Delay at ramp k (threshold over 2^k T0): the per-step overhead the weights are compensated for (dissertation, section 5.1.3, condition b); its movement over corners is judged as ramp_delay_residual."
+}
+cell_limit comparator ramp_delay_residual ramp le 1.33e-10 s "DNL" \
+    "Each k's delay within ± this of its value at tt 27 °C, where the weights are compensated, with T0 held at its nominal value: the budget's comparator share of DNL (0.24 LSB) and INL (0.35 LSB) over the step patterns of the behavioural loop. Greatest over k = 0..7 of |delay_k(corner) - delay_k(tt 27 °C)|." \
+    -derived cmp_residual -status unmet -derive {residual ramp_delay_k 0 7 tt_27}
+cell_limit comparator ramp_delay_residual_supply supply_ramp le 1.33e-10 s "DNL" \
+    "The same residual over 1.62 to 1.98 V (the budget's share covers corners and supply together). Its bench, the ramp bench at 1.62 and 1.98 V, is not built yet (the comparator's redesign issue)." \
+    -derived cmp_residual -status unmeasured
+
+# ---- recovery: the falling edge when the bus restarts from its reset level
+cell_limit comparator recovery_delay_k1 recovery lt [expr {0.25 * $T0}] s "DNL" \
+    "After a k = 1 interval (the steepest one that another interval on the same bus can follow), the bus reset to 0 V: OUT must be low again before the compensated C0 interval (T0 less the 0.75 T0 of k = 0 overhead) can end, or the next completion is missed." \
+    -derived recovery -status unmet
+cell_limit comparator recovery_delay_k7 recovery lt [expr {0.25 * $T0}] s "DNL" \
+    "The same after a k = 7 interval (the slowest ramp, the longest time above the threshold before the reset)." \
+    -derived recovery -status unmet
+cell_limit comparator out_fall_time recovery report {} s "DNL" \
+    "OUT's falling transition (90 % to 10 % of VDD) in the recovery after k = 1: printed beside the recovery delay."
+
+# ---- supply current
+cell_limit comparator idle_current_inp_low supply le 150e-9 A "Idle supply current" \
+    "The comparators' share of the idle row is 300 nA for two (budget): 150 nA each with EN low and the bus at 0 V (the idle state), at every corner." \
+    -derived cmp_idle
+cell_limit comparator idle_current_inp_high supply le 150e-9 A "Idle supply current" \
+    "The same with the bus input left at VDD, the other state an idle bus can be in." \
+    -derived cmp_idle
+cell_limit comparator active_current_below supply le 5e-6 A "Energy per full-scale conversion at tt" \
+    "The comparators' share of the energy row is 24.3 pJ for two over the active time (enable set-up time, T and 0.1 T: 1.35 µs) at 1.8 V: 5 µA each. Judged with the bus below the threshold, where a comparator spends all but the per-step overheads of a conversion; at tt (the row's corners), the others printed." \
+    -derived cmp_active -corners {tt_*}
+cell_limit comparator active_current_above supply report {} A "Energy per full-scale conversion at tt" \
+    "Supply current with EN high and the bus above the threshold (from each crossing to the bus's reset only)."
+
+# ---- enable
+cell_limit comparator enable_settle enable lt 250e-9 s "DNL" \
+    "EN rises the enable set-up time (64 T0 = 250 ns, budget) before the leading edge of TIn: the comparator's bias must have settled (supply current within 10 % of its final value) by then, or the first intervals move." \
+    -derived enable_settle
+cell_limit comparator ramp_delay_k0_after_enable enable lt [expr {0.5 * $T0}] s "DNL" \
+    "The k = 0 delay of a comparator just enabled (the threshold crossed 64 T0 after EN rises): the same limit as ramp_delay_k0." \
+    -derived cmp_k0_delay -status unmet
+
+# ---- mismatch
+cell_limit comparator offset_sigma mc le 1.75e-3 V "Monte Carlo samples with no missing code" \
+    "Input offset, one sigma over the kit's mismatch models: the comparators' part of the random S/R share of DNL (0.20 LSB at one sigma, with 0.15 % to the sources), which also keeps 36 of 40 Monte Carlo samples free of missing codes in the budget's sampled run. Its bench (a fixed-seed 40-sample run, make mc) is the comparator's redesign issue's." \
+    -derived cmp_offset_sigma -status unmeasured
+
+# ---- the request's bench of delay against overdrive (printed)
+foreach od {5 10 20 50 100} {
+    cell_limit comparator od_delay_${od}mV overdrive report {} s "DNL" \
+        "Delay after a step to ${od} mV above the threshold: reported (the request's bench of delay against overdrive)."
+}
+
+# ---- validity of the recovery cases: OUT must have risen before the reset
+cell_limit comparator rise_before_reset_k1 recovery lt [expr {2 * $T0}] s "DNL" \
+    "The k = 1 recovery case holds only if OUT rose before the bench resets the bus (2 T0 after the crossing)."
+cell_limit comparator rise_before_reset_k7 recovery lt [expr {4 * $T0}] s "DNL" \
+    "The k = 7 recovery case holds only if OUT rose before the bench resets the bus (4 T0 after the crossing)."
