@@ -55,8 +55,11 @@ proc looser_limits {figs derived {tol 1e-9}} {
     return $bad
 }
 
-# ---- the budget runs, closes, and its table is the committed one
-set BUD [tmpdir budget]
+# ---- the budget runs, closes, and its table is the committed one. It runs
+# into build/budget (what make budget writes besides doc/budget.md), so that
+# the unmet list of this run reads its verdict.
+set BUD [file join $ROOT build budget]
+file mkdir $BUD
 lassign [run_in $ROOT [list tclsh model/budget.tcl -out [file join $BUD budget.md] -derived [file join $BUD derived.tcl]]] RC OUT
 test budget_runs_and_closes {
     assert {$RC == 0} "exit $RC: [string range $OUT end-600 end]"
@@ -248,4 +251,3 @@ test corners_and_supply_against_the_request {
         foreach g [dict get $f at_corners] { assert {[llength [lsearch -all -glob $CORNERS_ALL $g]] > 0} "[dict get $f figure]: corner glob $g matches no corner" }
     }
 }
-file delete -force $BUD

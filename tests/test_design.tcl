@@ -80,3 +80,38 @@ foreach view {sch pex} {
         assert {[close_enough s $mine $worst]} "checker $mine, independent $worst"
     }} $view]
 }
+
+# the comparator's delays through the loop (model/cell_loop.tcl, run by make
+# check) against the independent histogram check on the same weights, built
+# here from the check's figures: interval 2^k T0 - delay_k(tt 27 °C) and
+# overhead delay_k(corner), both buses, T0 nominal
+source -encoding utf-8 [file join $ROOT spec budget.tcl]
+source [file join $ROOT model weights.tcl]
+source [file join $ROOT model mkweights.tcl]
+foreach {view c} {pex ff_85 pex ss_85 sch ff_-40} {
+    test "independent_cell_loop_${view}_$c" [list apply {{view c} {
+        source [file join $::ROOT build $::CELL figures.tcl]
+        set d {}
+        foreach e [dict get $FIGURES($::CELL) figures] {
+            if {[regexp {^ramp_delay_k([0-9])$} [dict get $e figure] -> k]} {
+                dict set d $k [list [dict get $e values $view tt_27] [dict get $e values $view $c]]
+            }
+        }
+        set w {}; set ov {}
+        for {set k 0} {$k < 8} {incr k} {
+            lassign [dict get $d $k] ref here
+            set x [format %.6f [expr {-$ref * 1e9}]]
+            lappend w S $k $x R $k $x
+            lappend ov [format %.6f [expr {$here * 1e9}]]
+        }
+        set f [file join [tmpdir cloop] w.txt]
+        weights::write_file $f [mkweights::make [list -weight $w -overhead_k $ov]] "comparator $view $c (tests/test_design.tcl)"
+        set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+        set out [exec $py [file join $::TESTS_DIR indep stb_hist.py] $f]
+        foreach k {dnl_min dnl_max inl_min inl_max done_max} { regexp -line "^$k (\\S+)" $out -> b($k) }
+        set rpt [read_file [file join $::ROOT build $::CELL loop.rpt]]
+        assert {[regexp -line "^$view +$c +(\\S+) +(\\S+) +(\\S+) +(\\S+) +(\\d+) +(\\S+)\$" $rpt -> a(dnl_min) a(dnl_max) a(inl_min) a(inl_max) miss a(done_max)]} "no line for $view $c in loop.rpt"
+        foreach k {dnl_min dnl_max inl_min inl_max} { assert {abs($a($k) - $b($k)) <= 0.02} "$k: loop $a($k), independent $b($k)" }
+        assert {abs($a(done_max) - $b(done_max)) <= 0.001} "done edge: loop $a(done_max), independent $b(done_max)"
+    }} $view $c]
+}
