@@ -1,7 +1,7 @@
 * indep_recovery: an independent measurement of the comparator's recovery, to
 * compare with the recovery bench (tests/test_design.tcl). The same bus
 * shapes, started at 150 ns (the bench: 100 ns) and written as separate
-* segments, a finer time step with a 0.1 ns ceiling, and each edge found with 'when' and the delay
+* segments, a finer time step with a 20 ps ceiling, and each edge found with 'when' and the delay
 * taken as a difference, instead of the bench's trig/targ.
 VDD  vdd 0 @VDD@
 VDDL vddl 0 @VDD@
@@ -19,7 +19,7 @@ X7 b7 inn en o7 vdd 0 comparator
 XL7a o7 0 0 vddl vddl l7a sky130_fd_sc_hd__inv_1
 XL7b o7 0 0 vddl vddl l7b sky130_fd_sc_hd__inv_1
 .control
-tran 10p 800n 0 0.1n
+tran 10p 800n 0 20p
 meas tran c1u when v(b1)=@VREF@ rise=1
 meas tran c1d when v(b1)=@VREF@ fall=1
 meas tran o1u when v(o1)=@VMID@ rise=1
