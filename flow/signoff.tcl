@@ -28,4 +28,10 @@ foreach cell $cells {
 }
 catch {exec tclsh flow/unmet.tcl >@stdout 2>@stderr}
 if {[llength $failed]} { puts "signoff FAILED: [join $failed {, }]"; exit 1 }
-puts "signoff passed for: [join $cells {, }]"
+# every step ran; a cell is signed off only when its check passed every limit
+set signed {}
+foreach cell $cells {
+    set rpt [file join $ROOT build $cell check.rpt]
+    if {[file exists $rpt] && [lindex [split [string trim [read_file $rpt]] \n] end] eq "CHECK $cell PASS"} { lappend signed $cell }
+}
+puts "signoff: every step ran for: [join $cells {, }]; signed off: [expr {[llength $signed] ? [join $signed {, }] : {none}}] (the unmet list above says what is missing)"
