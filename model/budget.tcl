@@ -125,8 +125,8 @@ set budget::HEAD "| case | DNL least | DNL greatest | INL least | INL greatest |
 # The step patterns: the first m capacitors (k < m) moved by +x, the rest by
 # -x, and the opposite, m = 0 .. 8 (m = 0 and 8: all the same way). Over all
 # 256 sign patterns at 0.1 ns the worst DNL and INL were step patterns (run
-# once while this file was written; `tclsh model/budget.tcl -all_signs`
-# repeats it); the derivations use the step patterns.
+# once, by a throw-away script, while this file was written; not kept as a
+# test); the derivations use the step patterns.
 proc budget::step_patterns {x} {
     set out {}
     for {set m 0} {$m <= $::bits} {incr m} {
