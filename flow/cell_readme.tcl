@@ -34,12 +34,7 @@ foreach e [dict get $res figures] {
     if {[dict exists $e judged_corners] && [dict get $e judged_corners] ne $corners} { append lt " at [join [dict get $e judged_corners] {, }]" }
     set st [expr {[dict get $e kind] eq "report" ? "-" : [dict get $e status]}]
     set row "| `[dict get $e figure]` | $lt | $st |"
-    foreach c $corners {
-        set a "-"; set b "-"
-        if {[dict exists $e values $judged $c]} { set a [eng [dict get $e values $judged $c] $u] }
-        if {[dict exists $e values sch $c]} { set b [eng [dict get $e values sch $c] $u] }
-        append row " $a / $b |"
-    }
+    foreach c $corners { append row " [view_pair $e $judged $c] |" }
     append row " [dict get $e verdict] |"
     lappend t $row
 }

@@ -213,6 +213,16 @@ proc limit_text {kind limit unit} {
     }
 }
 
+# A figure's value at one corner in the judged view and in the schematic,
+# as "a / b" ("-" where a view has none).
+proc view_pair {e judged c} {
+    set u [dict get $e unit]
+    set a "-"; set b "-"
+    if {[dict exists $e values $judged $c]} { set a [eng [dict get $e values $judged $c] $u] }
+    if {[dict exists $e values sch $c]} { set b [eng [dict get $e values sch $c] $u] }
+    return "$a / $b"
+}
+
 proc format_judgement {cell res judged corners} {
     set t "== $cell: figures against the specification, worst over corners [join $corners {, }]\n"
     append t "   judged view: $judged[expr {$judged eq {pex} ? { (extracted layout)} : { (schematic)}}]; schematic (sch) figures beside\n"
@@ -233,15 +243,9 @@ proc format_judgement {cell res judged corners} {
     }
     append t "-- per corner ($judged / sch)\n"
     foreach e [dict get $res figures] {
-        set u [dict get $e unit]
         if {[dict get $e status] eq "unmeasured"} { continue }
         set line [format "%-26s" [dict get $e figure]]
-        foreach c $corners {
-            set a "-"; set b "-"
-            if {[dict exists $e values $judged $c]} { set a [eng [dict get $e values $judged $c] $u] }
-            if {[dict exists $e values sch $c]} { set b [eng [dict get $e values sch $c] $u] }
-            append line " $c: $a / $b;"
-        }
+        foreach c $corners { append line " $c: [view_pair $e $judged $c];" }
         append t "$line\n"
     }
     foreach p [dict get $res problems] { append t "PROBLEM $p\n" }

@@ -97,18 +97,12 @@ proc budget::W_res {r {extra {}}} {
 # 0 <= TIn <= T, the done edge (in T) and the first and last transitions (LSB).
 proc budget::fig {W} {
     set R [loop::analyse $W]
-    set lin [dict get $R lin]; set span [dict get $lin span]
-    set f [dict create]
-    foreach x {dnl_min dnl_max inl_min inl_max} { dict set f $x [expr {double([lindex [dict get $R extremes $x] 0]) / $span}] }
-    dict set f dnl [expr {max(abs([dict get $f dnl_min]), abs([dict get $f dnl_max]))}]
-    dict set f inl [expr {max(abs([dict get $f inl_min]), abs([dict get $f inl_max]))}]
+    set f [loop::figures $R]
     set T [dict get $R T]
-    dict set f missing [llength [dict get $lin missing]]
     # code 0 is there when TIn = 0 gives it; the top code when TIn = T does
     dict set f code0 [expr {[lindex $T 0] > 0}]
     dict set f codetop [expr {[lindex $T end] <= [dict get $W full_scale]}]
     dict set f allcodes [expr {[dict get $f missing] == 0 && [dict get $f code0] && [dict get $f codetop]}]
-    dict set f done [expr {double([dict get $R done_e2]) / (2.0 * [dict get $R full_scale])}]
     set t0 [expr {[dict get $W full_scale] >> $::bits}]
     dict set f t1 [expr {double([lindex $T 0]) / $t0}]
     dict set f ttop [expr {double([lindex $T end]) / $t0}]

@@ -37,13 +37,7 @@ proc cell_loop::run {delays ref bits fs_ns} {
         }
         set ov [lmap x $d { format %.6f [expr {$x * 1e9}] }]
         set W [mkweights::make [list -bits $bits -full_scale [format %.6f $fs_ns] -weight $w -overhead_k $ov]]
-        set R [loop::analyse $W]
-        set lin [dict get $R lin]; set span [dict get $lin span]
-        set f [dict create]
-        foreach x {dnl_min dnl_max inl_min inl_max} { dict set f $x [expr {double([lindex [dict get $R extremes $x] 0]) / $span}] }
-        dict set f missing [llength [dict get $lin missing]]
-        dict set f done [expr {double([dict get $R done_e2]) / (2.0 * [dict get $R full_scale])}]
-        lappend out [list $corner $f]
+        lappend out [list $corner [loop::figures [loop::analyse $W]]]
     }
     return $out
 }

@@ -262,6 +262,20 @@ proc loop::report_lines {R} {
     return $out
 }
 
+# The figures of an analysis as numbers: DNL and INL extremes in LSB, the
+# greater magnitude of each (dnl, inl), the count of missing codes and the
+# done edge in T. Used by the budget and by a cell's loop.
+proc loop::figures {R} {
+    set lin [dict get $R lin]; set span [dict get $lin span]
+    set f [dict create]
+    foreach x {dnl_min dnl_max inl_min inl_max} { dict set f $x [expr {double([lindex [dict get $R extremes $x] 0]) / $span}] }
+    dict set f dnl [expr {max(abs([dict get $f dnl_min]), abs([dict get $f dnl_max]))}]
+    dict set f inl [expr {max(abs([dict get $f inl_min]), abs([dict get $f inl_max]))}]
+    dict set f missing [llength [dict get $lin missing]]
+    dict set f done [expr {double([dict get $R done_e2]) / (2.0 * [dict get $R full_scale])}]
+    return $f
+}
+
 # A short summary for people.
 proc loop::summary {R} {
     set lin [dict get $R lin]; set span [dict get $lin span]

@@ -60,6 +60,21 @@ proc repo_copy {tag} {
     }
     return $d
 }
+# The figure lines of the behavioural loop's report and of the independent
+# check (tests/indep/stb_hist.py) as a dict: transition,K dnl,K inl,K, the
+# extremes, done_max, q_ns, bits, and missing (the list of missing codes).
+proc read_figs {text} {
+    set d [dict create]
+    foreach l [split [string trim $text] \n] {
+        set f [regexp -all -inline {\S+} $l]
+        switch -- [lindex $f 0] {
+            transition - dnl - inl { dict set d [lindex $f 0],[lindex $f 1] [lindex $f 2] }
+            dnl_min - dnl_max - inl_min - inl_max - done_max - q_ns - bits { dict set d [lindex $f 0] [lindex $f 1] }
+            missing { dict set d missing [lrange $f 2 end] }
+        }
+    }
+    return $d
+}
 # Applies a fault patch to a copy; fails the test if it does not apply.
 proc apply_patch {dir patch} {
     lassign [run_in $dir [list patch -p1 --no-backup-if-mismatch -i [file join $::ROOT $patch]]] rc out

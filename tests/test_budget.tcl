@@ -202,11 +202,7 @@ test mc_draw_is_fixed_by_its_seed {
 
 # ---- three budget cases against the independent histogram check
 proc py_figs {text} {
-    set out {}
-    foreach l [split $text \n] {
-        if {[regexp {^(dnl_min|dnl_max|inl_min|inl_max|done_max) (\S+)} $l -> k v]} { dict set out $k $v }
-        if {[regexp {^missing (\d+)} $l -> v]} { dict set out missing $v }
-    }
+    set out [read_figs $text]
     foreach k {dnl_min dnl_max inl_min inl_max done_max missing} { if {![dict exists $out $k]} { error "the independent check printed no $k" } }
     return $out
 }
@@ -230,7 +226,7 @@ foreach {case opts} {
             assert {abs([dict get $a $k] - [dict get $b $k]) <= 0.02} "$k: budget [dict get $a $k], independent [dict get $b $k]"
         }
         assert {abs([dict get $a done] - [dict get $b done_max]) <= 0.001} "done edge: budget [dict get $a done], independent [dict get $b done_max]"
-        assert_eq [dict get $a missing] [dict get $b missing]
+        assert_eq [dict get $a missing] [llength [dict get $b missing]]
     }} $case $opts]
 }
 

@@ -108,7 +108,11 @@ foreach {view c} {pex ff_85 pex ss_85 sch ff_-40} {
         weights::write_file $f [mkweights::make [list -weight $w -overhead_k $ov]] "comparator $view $c (tests/test_design.tcl)"
         set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
         set out [exec $py [file join $::TESTS_DIR indep stb_hist.py] $f]
-        foreach k {dnl_min dnl_max inl_min inl_max done_max} { regexp -line "^$k (\\S+)" $out -> b($k) }
+        set bf [read_figs $out]
+        foreach k {dnl_min dnl_max inl_min inl_max done_max} {
+            if {![dict exists $bf $k]} { error "the independent check printed no $k" }
+            set b($k) [dict get $bf $k]
+        }
         set rpt [read_file [file join $::ROOT build $::CELL loop.rpt]]
         assert {[regexp -line "^$view +$c +(\\S+) +(\\S+) +(\\S+) +(\\S+) +(\\d+) +(\\S+)\$" $rpt -> a(dnl_min) a(dnl_max) a(inl_min) a(inl_max) miss a(done_max)]} "no line for $view $c in loop.rpt"
         foreach k {dnl_min dnl_max inl_min inl_max} { assert {abs($a($k) - $b($k)) <= 0.02} "$k: loop $a($k), independent $b($k)" }

@@ -234,19 +234,7 @@ foreach {name opts where} {early {} low late {-gain_s -0.05} high} {
 }
 
 # ---- against the independent histogram check -------------------------------------------
-# Reads figure lines: transition/dnl/inl by code, the extremes, done_max, missing.
-proc read_figs {text} {
-    set d [dict create]
-    foreach l [split [string trim $text] \n] {
-        set f [regexp -all -inline {\S+} $l]
-        switch -- [lindex $f 0] {
-            transition - dnl - inl { dict set d [lindex $f 0],[lindex $f 1] [lindex $f 2] }
-            dnl_min - dnl_max - inl_min - inl_max - done_max - q_ns - bits { dict set d [lindex $f 0] [lindex $f 1] }
-            missing { dict set d missing [lrange $f 2 end] }
-        }
-    }
-    return $d
-}
+# (read_figs, the reader of figure lines, is in tests/lib.tcl.)
 # Compares the loop's figures (a) with the check's (b); returns the problems.
 # DNL, INL and transitions (in LSB of the loop's Q) within 0.02 LSB, the
 # missing codes the same, each extreme within 0.02 LSB, the done edge within

@@ -157,9 +157,9 @@ From the fault table of the test run (`tests/faults/list.tcl`):
 - bias gate shorted on (XMR and XMOFF held in their enabled state): idle
   current 4.6 µA, caught by the idle gate;
 - only XMR's gate held on (XMOFF still shunts `nb`): idle current about
-  0.86 µA at ff 85 °C; listed as a miss while the idle limit was the row's
-  1 µA, it is judged now against the comparator's 150 nA share (the fault
-  table says whether it is caught);
+  0.86 µA at ff 85 °C, under the row's 1 µA (a listed miss while that was
+  the cell's limit), over the comparator's 150 nA share: caught by the idle
+  gate;
 - bias diode XMD at half width in the schematic and the drawing script (LVS
   agrees): the active current roughly doubles; the active-current limit (the
   energy share, 5 µA at tt) must catch it on the extracted layout;
