@@ -79,8 +79,10 @@ proc figure_corners {f corners} {
 }
 # A derived figure's value at one corner from the values of a run set:
 # {residual PREFIX KMIN KMAX REF}: the greatest |PREFIXk(corner) -
-# PREFIXk(REF)| over k. vals: a dict corner -> dict figure -> value. Error
-# when a value is missing.
+# PREFIXk(REF)| over k; {relsigma PREFIX KMIN KMAX}: the sample standard
+# deviation of PREFIXk over k, relative to their mean (a mismatch run's
+# samples). vals: a dict corner -> dict figure -> value. Error when a value
+# is missing.
 proc derived_value {spec vals corner} {
     lassign $spec how prefix kmin kmax ref
     switch -- $how {
@@ -95,6 +97,22 @@ proc derived_value {spec vals corner} {
                 if {$worst eq {} || $d > $worst} { set worst $d }
             }
             return $worst
+        }
+        relsigma {
+            # the sample standard deviation (n - 1) of PREFIXk over k, over
+            # the magnitude of their mean: the samples of a mismatch run
+            set xs {}
+            for {set k $kmin} {$k <= $kmax} {incr k} {
+                if {![dict exists $vals $corner $prefix$k]} { error "figure $prefix$k missing at $corner" }
+                lappend xs [dict get $vals $corner $prefix$k]
+            }
+            set n [llength $xs]
+            if {$n < 2} { error "relsigma of $prefix: fewer than two samples" }
+            set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+            if {$m == 0} { error "relsigma of $prefix: mean is zero" }
+            set ss 0.0
+            foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+            return [expr {sqrt($ss / ($n - 1)) / abs($m)}]
         }
         default { error "unknown derivation '$how'" }
     }

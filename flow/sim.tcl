@@ -6,6 +6,13 @@
 # the runs are fanned out over the cores. Each run leaves deck.spice, out.txt
 # (all that ngspice printed) and rc (its exit code) in
 # build/CELL/sim/VIEW/CORNER/BENCH/. Judging is check.tcl's job.
+# Tokens a bench may hold: @VDD@ @VREF@ @CU@ @T0@ @VMID@ @V90@ @V10@ (values of
+# spec/spec.tcl; @CU@ the unit capacitor), @CELLS@ and @BUILD@ (the folders cells/ and build/, for a
+# bench that includes another cell's netlist: a missing one fails the run).
+# A bench whose text holds the line '*@mismatch' is run with the kit's
+# mismatch section of its corner (tt_mm, ss_mm, ff_mm) instead of tt, ss, ff.
+# Corners hh_T and ll_T (the kit's high and low capacitor sections, FETs at
+# tt) are accepted for figures that are printed, not judged.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 load_spec
 
@@ -54,7 +61,7 @@ foreach view $views {
     set dut [dut_netlist $cell $view]
     if {![file exists $dut]} { puts stderr "missing netlist for view $view: $dut"; exit 1 }
     foreach corner [corner_set $cornerset] {
-        if {![regexp {^(tt|ss|ff)_(-?[0-9]+)$} $corner -> proc temp]} { puts stderr "bad corner $corner"; exit 2 }
+        if {![regexp {^(tt|ss|ff|hh|ll)_(-?[0-9]+)$} $corner -> proc temp]} { puts stderr "bad corner $corner"; exit 2 }
         foreach b $benches {
             set bench [file rootname [file tail $b]]
             set dir [file join $outdir $view $corner $bench]
@@ -62,10 +69,16 @@ foreach view $views {
             set body [read_file $b]
             set vdd [dict get $SPEC_GLOBAL vdd]
             set vref [dict get $DESIGN vref]
-            set body [string map [list @VDD@ $vdd @VREF@ $vref @T0@ $T0 @VMID@ [expr {$vdd / 2.0}] @V90@ [expr {0.9 * $vdd}] @V10@ [expr {0.1 * $vdd}]] $body]
+            set body [string map [list @VDD@ $vdd @VREF@ $vref @CU@ [dict get $DESIGN unit_cap] @T0@ $T0 @VMID@ [expr {$vdd / 2.0}] @V90@ [expr {0.9 * $vdd}] @V10@ [expr {0.1 * $vdd}] \
+                @CELLS@ [file join $ROOT cells] @BUILD@ [file join $ROOT build]] $body]
             if {[regexp {@[A-Z0-9_]+@} $body tok]} { puts stderr "$b: unknown token $tok"; exit 1 }
+            set section $proc
+            if {[regexp -line {^\*@mismatch\s*$} $body]} {
+                if {$proc ni {tt ss ff}} { puts stderr "$b: no mismatch section for corner $corner"; exit 1 }
+                set section ${proc}_mm
+            }
             set head "* $bench for $cell, view $view, corner $corner: written by flow/sim.tcl\n"
-            append head ".lib \"$models\" $proc\n.include \"$hdlib\"\n.include \"$dut\"\n.temp $temp\n"
+            append head ".lib \"$models\" $section\n.include \"$hdlib\"\n.include \"$dut\"\n.temp $temp\n"
             # the bench's own title line goes after the header, as a comment
             write_file [file join $dir deck.spice] "$head*[string range $body 1 end]"
             file copy -force $spinit [file join $dir .spiceinit]

@@ -66,8 +66,12 @@ set CORNERS_CI {tt_27 ss_-40 ss_85 ff_-40 ff_85}
 # vref: the threshold of KS and KR; 0.9 V keeps the nfet input pair of the
 # comparator in saturation at ss -40 °C and leaves the bus current sources
 # 0.7 V of headroom at 1.62 V.
+# unit_cap: the unit capacitor the budget assumes (doc/budget.md,
+# unit_cap_max: each source's 2 µA charging it to vref in T0); the
+# reference's T0 figure is vref x unit_cap / the charge current.
 set DESIGN {
     vref 0.9
+    unit_cap 8.68e-15
 }
 
 # ---- cell-level limits derived from the rows -------------------------------
@@ -90,6 +94,8 @@ set DESIGN {
 #   -derive SPEC    a figure computed from other figures of the same runs:
 #                   {residual PREFIX KMIN KMAX REFCORNER}, per corner the
 #                   greatest |PREFIXk(corner) - PREFIXk(REFCORNER)| over k
+#                   {relsigma PREFIX KMIN KMAX}: per corner the standard
+#                   deviation of PREFIXk over k (n - 1) over their mean
 set CELL_FIGURES {}
 proc cell_limit {cell figure bench kind limit unit row why args} {
     set o [dict merge {-derived {} -corners {} -status gate -derive {}} $args]

@@ -1,0 +1,72 @@
+* dc: the reference's outputs at the corner, at 1.62, 1.8 and 1.98 V.
+* EN rises at 10 ns; each figure is read 2 us later, in a transient run (so
+* that a state the reference cannot start into from EN is never read).
+* Loads: each comparator leg IBK1, IBK2 into the comparator's bias diode (an
+* nfet W=1 L=1, as in the comparator cell); PB and PBC drive a source
+* stand-in (bench/standin.inc) whose output is held at half the threshold.
+* Figures, for S = 1v62, 1v80, 1v98:
+*   vref_S       VREF
+*   ichg_S       the stand-in's current (the bus charge current)
+*   icmp1_S, icmp2_S  the two comparator bias currents
+*   t0_S         T0 = VREF x Cu / ichg, Cu the budget's unit capacitor (8.68 fF)
+*   t0_high_S    T0 / T0nom - 1; t0_low_S  1 - T0 / T0nom  (T0nom = 1 us / 256)
+*   ratio_S      icmp1 / ichg
+*   supply_S     the reference's own supply current (its two comparator legs
+*                included, the stand-in's current not: it has its own supply)
+* active_current = supply_1v80; idle_current: EN low, 1.8 V (operating point).
+.option method=gear
+VDD  vdd  0 @VDD@
+VDDS vdds 0 @VDD@
+VENX enx 0 PWL(0 0 10n 0 10.1n 1)
+BEN  en 0 V = v(vdd) * v(enx)
+XREF en vref pb pbc ibk1 ibk2 vdd 0 reference
+V1 ibk1 k1 0
+XD1 k1 k1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+V2 ibk2 k2 0
+XD2 k2 k2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+.include @CELLS@/reference/bench/standin.inc
+VSRC vdds vs 0
+VBUS bus 0 {@VREF@/2}
+VDUM dum 0 {@VREF@/2}
+VSEL sel 0 0
+XS pb pbc sel vdds bus dum vs vdds standin
+.control
+op
+let idle = -i(VDD)
+echo "RESULT idle_current $&idle"
+foreach s 1v62 1v80 1v98
+  if $s eq 1v62
+    alter VDD dc=1.62
+    alter VDDS dc=1.62
+  end
+  if $s eq 1v80
+    alter VDD dc=1.8
+    alter VDDS dc=1.8
+  end
+  if $s eq 1v98
+    alter VDD dc=1.98
+    alter VDDS dc=1.98
+  end
+  tran 1n 2.01u 0 2n
+  meas tran vr find v(vref) at=2u
+  meas tran ic find i(VSRC) at=2u
+  meas tran i1 find i(V1) at=2u
+  meas tran i2 find i(V2) at=2u
+  meas tran is find i(VDD) at=2u
+  let t0 = vr * @CU@ / ic
+  let hi = t0 / @T0@ - 1
+  let lo = 1 - t0 / @T0@
+  let ra = i1 / ic
+  let su = -is
+  echo "RESULT vref_$s $&vr"
+  echo "RESULT ichg_$s $&ic"
+  echo "RESULT icmp1_$s $&i1"
+  echo "RESULT icmp2_$s $&i2"
+  echo "RESULT t0_$s $&t0"
+  echo "RESULT t0_high_$s $&hi"
+  echo "RESULT t0_low_$s $&lo"
+  echo "RESULT ratio_$s $&ra"
+  echo "RESULT supply_$s $&su"
+end
+.endc
+.end
