@@ -1,19 +1,26 @@
 # Drawing procs for full-custom sky130A cells in Magic (Tcl).
 # Every coordinate is in µm; every size comes from flow/magic/rules.tcl.
+# The two-row cell engine that places them is flow/magic/rows.tcl.
 # Nothing here uses a kit cell or Magic's device generator: shapes are
 # painted box by box.
 #
 # Procs:
 #   rect LAYER X1 Y1 X2 Y2          paint one box
-#   contact TYPE X1 Y1 X2 Y2        paint a contact area (ndc pdc psc nsc pc mcon via1)
+#   contact TYPE X1 Y1 X2 Y2        paint a contact area (ndc pdc psc nsc pc mcon via1
+#                                   via2 via3 mimcc)
 #   via1 X Y                        one met1-met2 via centred on X Y
+#   via2 X Y, via3 X Y              one met2-met3 / met3-met4 via centred on X Y
 #   via_stack X Y FROM TO           contacts stacked from layer FROM up to TO (li met1 met2)
 #   wire LAYER X1 Y1 X2 Y2 W        straight wire of width W on a centre line
 #   strap X Y1 Y2                   vertical met1 strap (width [strap_w])
 #   track Y X1 X2                   horizontal met2 track (width [track_w])
-#   pin NAME LAYER X1 Y1 X2 Y2 IDX  label + `port make IDX`
+#   pin NAME LAYER X1 Y1 X2 Y2 IDX ?CLASS?
+#                                   label + `port make IDX` (+ `port class`)
 #   draw_mos TYPE X0 Y0 W L NF SDGAP PADDIR
 #                                   contacted nfet/pfet, returns terminals
+#   mim_cap X0 Y0 W L YB YT         one cap_mim_m3_1 with its plates brought
+#                                   to YB (bottom) and YT (top) on metal3,
+#                                   returns the two via2 points
 #   guard_ring TYPE X1 Y1 X2 Y2     contacted p+ (psub) or n+ (nsub) tap ring
 #   tap_rail X1 Y1 X2 Y2            mcon strip + met1 over a ring segment
 
@@ -31,7 +38,8 @@ proc rect {layer x1 y1 x2 y2} {
 
 # A contact area: Magic turns a contact box into an array of cuts in GDS
 # (cut size and spacing from its tech file, same values as licon_1/licon_2,
-# mcon_1/mcon_2, via_1a/via_2).
+# mcon_1/mcon_2, via_1a/via_2; via2 and via3 / mimcc cuts are 0.2 at 0.2,
+# via2.1a/via2.2 and via3.1/via3.2 of the rule table).
 proc contact {type x1 y1 x2 y2} {
     rect $type $x1 $y1 $x2 $y2
 }
@@ -58,6 +66,22 @@ proc ring_w {} { return [snapup [expr {[r licon_1] + 2 * [r licon_7]}]] }
 proc via1 {x y} {
     set h [expr {[via1_size] / 2.0}]
     contact via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via2 and via3: the Magic contact box is the cut with the lower metal's
+# all-round enclosure (via2.4 of met2, via3.4 of met3); Magic puts the cut
+# in its middle in GDS
+proc via2_size {} { return [expr {[r via2_1a] + 2 * [r via2_4]}] }
+proc via3_size {} { return [expr {[r via3_1] + 2 * [r via3_4]}] }
+# met2 past a via2 box along a wire (via2.5 less the via2.4 in the box)
+proc via2_end_ext {} { return [snapup [expr {[r via2_5] - [r via2_4]}]] }
+proc via2 {x y} {
+    set h [expr {[via2_size] / 2.0}]
+    contact via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc via3 {x y} {
+    set h [expr {[via3_size] / 2.0}]
+    contact via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # contacts stacked at X Y from FROM (li|met1) up to TO (met1|met2), with
@@ -218,6 +242,76 @@ proc mos_width {L nf sdgap} {
 # S/D contact-to-gate gap that puts S, G and D straps one strap pitch apart.
 proc mos_sdgap {L} {
     return [snapup [expr {max([r licon_11], [strap_pitch] - [r licon_1] / 2.0 - $L / 2.0)}]]
+}
+
+# ---------------------------------------------------------------- MIM cap
+# mim_cap X0 Y0 W L YB YT
+#   One sky130_fd_pr__cap_mim_m3_1 (top plate: Magic's mimcap, c0; bottom
+#   plate: metal3, c1) of W along x by L along y.  From left to right:
+#     a metal3 tab mim_tab_w wide from X0, part of the bottom plate, running
+#       from the plate to YB (where a via2 lands: met3.4 round its cut, the
+#       cut met3.4 + capm.3 >= capm.8 off the mimcap)
+#     the bottom plate: metal3, the mimcap grown by capm.3; its lower edge
+#       at Y0
+#     the mimcap; mimcc over it inset by capm.4 less via3.4 (Magic cuts it
+#       into via3 cuts); metal4 over the mimcc by met4.3 less via3.4
+#     a metal4 arm to the right, as tall as the metal4 plate, out to a
+#       column mim_island_w wide whose left edge is capm.2b + capm.3 past
+#       the mimcap (Magic checks unrelated metal3 against a mimcap at that
+#       distance: capm.2b from the plate grown by capm.3); the column runs
+#       to YT, where a via3 drops to a metal3 island (via3.5 along y, met3.6
+#       area) for a via2
+#   Returns a dict: bottom {x YB} and top {x YT}, the two points where a
+#   via2 must drop from metal3 to metal2 (the caller draws it), box {x1 y1
+#   x2 y2} the mimcap.  Extraction gives `X.. top bottom
+#   sky130_fd_pr__cap_mim_m3_1 l=L w=W`, and with parasitics a metal4 over
+#   metal3 capacitor between the same two nets (the metal4 plate over the
+#   bottom plate: about 4.5 % of the device on 10 to 20 µm squares).
+proc mim_tab_w {} {
+    return [snapup [expr {max([r via2_1a] + 2 * [r met3_4], [r met3_1])}]]
+}
+proc mim_island_w {} {
+    return [snapup [expr {max([r via2_1a] + 2 * [r met3_4], [r via3_1] + 2 * [r via3_4], \
+                              [r via3_1] + 2 * [r met4_3], [r met3_1], [r met4_1])}]]
+}
+# x from the left edge of a cap's tab to that of the next cap's tab, for
+# caps in a row (their metal3 capm.2b apart)
+proc mim_cap_pitch {W} {
+    return [expr {[mim_tab_w] + 2 * [r capm_3] + $W + [r capm_2b] + [mim_island_w] + [r capm_2b]}]
+}
+proc mim_cap {x0 y0 W L yb yt} {
+    if {$W < [r capm_1] - 1e-9 || $L < [r capm_1] - 1e-9} { error "mim_cap: ${W}x$L below capm.1 [r capm_1]" }
+    if {max($W, $L) / min($W, $L) > [r capm_6] + 1e-9} { error "mim_cap: ${W}x$L past the capm.6 aspect ratio [r capm_6]" }
+    if {abs([snap $W] - $W) > 1e-9 || abs([snap $L] - $L) > 1e-9} { error "mim_cap: ${W}x$L off the grid" }
+    if {[r met3_4] + [r capm_3] < [r capm_8] - 1e-9} { error "mim_cap: the tab's via2 would break capm.8" }
+    set c3  [r capm_3]
+    set tab [mim_tab_w]
+    set hv  [expr {[mim_island_w] / 2.0}]
+    # bottom plate and mimcap
+    set px1 [expr {$x0 + $tab}]
+    set px2 [expr {$px1 + $W + 2 * $c3}]
+    set py2 [expr {$y0 + $L + 2 * $c3}]
+    set mx1 [expr {$px1 + $c3}]; set mx2 [expr {$mx1 + $W}]
+    set my1 [expr {$y0 + $c3}];  set my2 [expr {$my1 + $L}]
+    rect metal3 $px1 $y0 $px2 $py2
+    rect mimcap $mx1 $my1 $mx2 $my2
+    set ci [expr {[r capm_4] - [r via3_4]}]
+    contact mimcc [expr {$mx1 + $ci}] [expr {$my1 + $ci}] [expr {$mx2 - $ci}] [expr {$my2 - $ci}]
+    # the bottom plate's tab, from the plate to YB
+    set xb [expr {$x0 + $tab / 2.0}]
+    rect metal3 $x0 [expr {min($y0, $yb - $tab / 2.0)}] $px1 [expr {max($py2, $yb + $tab / 2.0)}]
+    # top plate: metal4 over the mimcc, the arm, the column to YT
+    set m4 [expr {$ci - ([r met4_3] - [r via3_4])}]
+    set xt [expr {$mx2 + [r capm_2b] + $c3 + $hv}]
+    rect metal4 [expr {$mx1 + $m4}] [expr {$my1 + $m4}] [expr {$mx2 - $m4}] [expr {$my2 - $m4}]
+    rect metal4 [expr {$mx2 - $m4}] [expr {$my1 + $m4}] [expr {$xt + $hv}] [expr {$my2 - $m4}]
+    rect metal4 [expr {$xt - $hv}] [expr {min($my1 + $m4, $yt - $hv)}] \
+                [expr {$xt + $hv}] [expr {max($my2 - $m4, $yt + $hv)}]
+    # via3 onto the metal3 island
+    set hi [snapup [expr {max([via3_size] / 2.0 + [r via3_5] - [r via3_4], [r met3_6] / (4.0 * $hv))}]]
+    rect metal3 [expr {$xt - $hv}] [expr {$yt - $hi}] [expr {$xt + $hv}] [expr {$yt + $hi}]
+    via3 $xt $yt
+    return [dict create bottom [list $xb $yb] top [list $xt $yt] box [list $mx1 $my1 $mx2 $my2]]
 }
 
 # ---------------------------------------------------------------- taps

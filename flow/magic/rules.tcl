@@ -2,7 +2,8 @@
 # Names follow the SkyWater sky130 periphery rule table (diff/tap.N -> difftap_N,
 # licon.N -> licon_N, ...).  Values are the kit's minima; the drawing procs
 # add nothing but what they derive from these names.  Sourced by
-# flow/magic/draw.tcl inside Magic.
+# flow/magic/draw.tcl inside Magic; the via2 / metal3 / via3 / metal4 / capm
+# rules serve the MIM capacitors of flow/magic/rows.tcl.
 namespace eval rule {
     # manufacturing grid
     variable grid        0.005
@@ -69,6 +70,33 @@ namespace eval rule {
     variable met2_4      0.055  ;# met2 enclosure of via
     variable met2_5      0.085  ;# met2 enclosure of via, one direction
     variable met2_6      0.0676 ;# min area (µm²)
+
+    # via2 (met2-met3)
+    variable via2_1a     0.2    ;# cut size
+    variable via2_4      0.04   ;# met2 enclosure of via2
+    variable via2_5      0.085  ;# met2 enclosure of via2, one of two adjacent sides
+
+    # metal3
+    variable met3_1      0.3    ;# width
+    variable met3_4      0.065  ;# met3 enclosure of via2
+    variable met3_6      0.24   ;# min area (µm²)
+
+    # via3 (met3-met4; also the MIM top plate contact)
+    variable via3_1      0.2    ;# cut size
+    variable via3_4      0.06   ;# met3 enclosure of via3
+    variable via3_5      0.09   ;# met3 enclosure of via3, one of two adjacent sides
+
+    # metal4
+    variable met4_1      0.3    ;# width
+    variable met4_3      0.065  ;# met4 enclosure of via3
+
+    # MIM capacitor cap_mim_m3_1 (capm: the top plate; metal3 the bottom)
+    variable capm_1      1.0    ;# min width of capm
+    variable capm_2b     1.2    ;# bottom plate to bottom plate (or unrelated met3)
+    variable capm_3      0.14   ;# met3 enclosure of capm
+    variable capm_4      0.14   ;# capm enclosure of via3
+    variable capm_6      20     ;# max aspect ratio (length / width)
+    variable capm_8      0.14   ;# via2 spacing to capm
 
     # latch-up: a contacted tap within this distance of every diffusion
     variable lu_2        15.0

@@ -177,15 +177,26 @@ the patched copy and passes on an unpatched copy run the same way.
 
 ## Layout
 
-Full-custom Magic layout (no generator, no kit cell), produced by `cells/comparator/layout.tcl`. The script
-paints every shape itself through the procs of `flow/magic/draw.tcl`
-(`draw_mos`, `guard_ring`, `tap_rail`, `via1`, `strap`, `track`, `pin`). Every
+Full-custom Magic layout (no generator, no kit cell), produced by
+`cells/comparator/layout.tcl`. The script holds the comparator's tables only
+and hands them to `row_cell`, the two-row engine of `flow/magic/rows.tcl`
+(shared with the cells to come):
+
+    row_cell comparator -devices $devices -prow $prow -nrow $nrow -tracks $tracks \
+        -ports $ports -left $left_pins -right $right_pins
+
+The engine paints every shape through the procs of `flow/magic/draw.tcl`
+(`draw_mos`, `guard_ring`, `tap_rail`, `via1`, `strap`, `wire`, `pin`). Every
 size comes from a named sky130 rule value in `flow/magic/rules.tcl`. No kit cell
 and no Magic device generator is used. The script has its own device table
-(name, type, total W, L, nf, D G S B), written out in the script. It does not read
-`comparator.spice`: LVS is the check that the table and the schematic agree.
-If the schematic is resized, update the table. A table W is the total width;
-each finger gets W/nf.
+(name, type, total W, L, nf, D G S B), written out in the script, with the
+port indices, the two row orders, the track order and the pin sides. It does
+not read `comparator.spice`: LVS is the check that the table and the
+schematic agree. If the schematic is resized, update the table. A table W is
+the total width; each finger gets W/nf. The engine can also draw MIM
+capacitors over the rows (`-caps`); the comparator has none. Moving the
+engine out of `layout.tcl` left the drawing unchanged: the GDS before and
+after differ by nothing (KLayout XOR on every layer, labels compared too).
 
 Floorplan, from bottom to top (28.89 × 14.95 µm with the present table, after MT went to 4.5 µm):
 
@@ -214,9 +225,13 @@ pfet channel strap. Two such straps only meet when they are closer than a met1
 strap pitch in x and their y ranges overlap. The y range depends only on the
 track order, not on any W.
 
-The placement therefore does not change with W. `layout.tcl` passed DRC with
-every W at 0.42, every W at 7, W = 20, six random W mixes, L raised by up to
-30 %, and nf = 2 and 4.
+The placement therefore does not change with W. Before the engine moved to
+`flow/magic/rows.tcl`, `layout.tcl` passed DRC with every W at 0.42, every W
+at 7, W = 20, six random W mixes, L raised by up to 30 %, and nf = 2 and 4.
+The engine now refuses an nfet finger whose top lies farther than LU.2
+(15 µm) from the contacts of the p+ ring below it (W/nf above 14.61 µm): a
+20 µm finger in the middle of a long row broke Magic's LU.2, and the
+KLayout deck does not check it.
 
 Pins:
 
