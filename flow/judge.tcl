@@ -81,7 +81,8 @@ proc figure_corners {f corners} {
 # {residual PREFIX KMIN KMAX REF}: the greatest |PREFIXk(corner) -
 # PREFIXk(REF)| over k; {relsigma PREFIX KMIN KMAX}: the sample standard
 # deviation of PREFIXk over k, relative to their mean (a mismatch run's
-# samples). vals: a dict corner -> dict figure -> value. Error when a value
+# samples); {relspread PREFIX SUFFIXES REF REFSUFFIX}: the greatest
+# |PREFIXs(corner) / PREFIX<REFSUFFIX>(REF) - 1| over the suffixes s. vals: a dict corner -> dict figure -> value. Error when a value
 # is missing.
 proc derived_value {spec vals corner} {
     lassign $spec how prefix kmin kmax ref
@@ -94,6 +95,23 @@ proc derived_value {spec vals corner} {
                     if {![dict exists $vals $c $prefix$k]} { error "figure $prefix$k missing at $c" }
                 }
                 set d [expr {abs([dict get $vals $corner $prefix$k] - [dict get $vals $ref $prefix$k])}]
+                if {$worst eq {} || $d > $worst} { set worst $d }
+            }
+            return $worst
+        }
+        relspread {
+            # {relspread PREFIX SUFFIXES REFCORNER REFSUFFIX}: the greatest
+            # |PREFIXs(corner) / PREFIX<REFSUFFIX>(REFCORNER) - 1| over s
+            lassign $spec how prefix sufs ref rsuf
+            if {![llength $sufs]} { error "relspread of $prefix: no suffixes" }
+            if {![dict exists $vals $ref]} { error "no run at $ref, the corner the spread is taken from" }
+            if {![dict exists $vals $ref $prefix$rsuf]} { error "figure $prefix$rsuf missing at $ref" }
+            set r [dict get $vals $ref $prefix$rsuf]
+            if {$r == 0} { error "relspread of $prefix: the reference value is zero" }
+            set worst {}
+            foreach s $sufs {
+                if {![dict exists $vals $corner $prefix$s]} { error "figure $prefix$s missing at $corner" }
+                set d [expr {abs([dict get $vals $corner $prefix$s] / double($r) - 1)}]
                 if {$worst eq {} || $d > $worst} { set worst $d }
             }
             return $worst

@@ -95,7 +95,10 @@ set DESIGN {
 #                   {residual PREFIX KMIN KMAX REFCORNER}, per corner the
 #                   greatest |PREFIXk(corner) - PREFIXk(REFCORNER)| over k
 #                   {relsigma PREFIX KMIN KMAX}: per corner the standard
-#                   deviation of PREFIXk over k (n - 1) over their mean
+#                   deviation of PREFIXk over k (n - 1) over their mean;
+#                   {relspread PREFIX SUFFIXES REFCORNER REFSUFFIX}: per
+#                   corner the greatest |PREFIXs / PREFIX<REFSUFFIX> at
+#                   REFCORNER - 1| over the suffixes s
 set CELL_FIGURES {}
 proc cell_limit {cell figure bench kind limit unit row why args} {
     set o [dict merge {-derived {} -corners {} -status gate -derive {}} $args]

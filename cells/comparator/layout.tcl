@@ -7,8 +7,9 @@
 #
 # Floorplan (bottom to top): p+ guard ring and VSS rail, NMOS row, a met2
 # channel with one track per signal net, the PMOS row in an n-well inside an
-# n+ ring, the VDD rail, the p+ ring.  Inputs INP INN EN leave on met2 at the
-# left edge, OUT on met2 at the right edge.  No MIM capacitor.
+# n+ ring, the VDD rail, the p+ ring.  Inputs INP INN EN and the bias input
+# IB leave on met2 at the left edge, OUT on met2 at the right edge.  No MIM
+# capacitor.
 #
 # This file carries its OWN device table; LVS against
 # cells/comparator/comparator.spice proves the two agree.
@@ -22,17 +23,16 @@ source [file join $here .. .. flow magic rows.tcl]
 set devices {
     MEP   pfet  0.42  0.15  1   enb   EN    VDD   VDD
     MEN   nfet  0.42  0.15  1   enb   EN    VSS   VSS
-    MR    pfet  0.42  16    1   nb    enb   VDD   VDD
-    MD    nfet  1     1     1   nb    nb    VSS   VSS
-    MOFF  nfet  0.42  0.15  1   nb    enb   VSS   VSS
-    MT    nfet  4.5   1     1   tail  nb    VSS   VSS
+    MD    nfet  1     1     1   IB    IB    VSS   VSS
+    MOFF  nfet  0.42  0.15  1   IB    enb   VSS   VSS
+    MT    nfet  4.5   1     1   tail  IB    VSS   VSS
     M1    nfet  2     0.5   1   a     INN   tail  VSS
     M2    nfet  2     0.5   1   o1    INP   tail  VSS
     M3    pfet  1     0.5   1   a     a     VDD   VDD
     M4    pfet  1     0.5   1   o1    a     VDD   VDD
     MPU   pfet  0.42  0.15  1   o1    EN    VDD   VDD
     M5    pfet  1     0.15  1   o2    o1    VDD   VDD
-    M6    nfet  1     1     1   o2    nb    VSS   VSS
+    M6    nfet  1     1     1   o2    IB    VSS   VSS
     MPD   nfet  0.42  0.15  1   o2    enb   VSS   VSS
     MI1   pfet  0.84  0.15  1   o3    o2    VDD   VDD
     MI2   nfet  0.42  0.15  1   o3    o2    VSS   VSS
@@ -41,16 +41,16 @@ set devices {
 }
 
 # ports, with their `port make` index (the order of the .subckt line)
-set ports {INP 1 INN 2 EN 3 OUT 4 VDD 5 VSS 6}
+set ports {INP 1 INN 2 EN 3 IB 4 OUT 5 VDD 6 VSS 7}
 
 # rows, left to right
-set prow {M3 M4 MPU M5 MEP MI1 MI3 MR}
+set prow {M3 M4 MPU M5 MEP MI1 MI3}
 set nrow {M1 M2 MT MD MOFF MEN M6 MPD MI2 MI4}
 
 # channel tracks, bottom (next to the NMOS row) to top
-set tracks {INN tail INP nb enb o2 o3 OUT EN a o1}
+set tracks {INN tail INP IB enb o2 o3 OUT EN a o1}
 # nets whose track runs out to the left / right edge as a pin
-set left_pins  {INP INN EN}
+set left_pins  {INP INN EN IB}
 set right_pins {OUT}
 
 row_cell comparator -devices $devices -prow $prow -nrow $nrow -tracks $tracks \

@@ -1,4 +1,5 @@
-* enable: the comparator just after EN rises.
+* enable: the comparator just after EN rises (the reference switched on by the
+* same EN edge).
 * enable_settle: from EN crossing vdd/2 to the last time the supply current
 *   crosses 90 % of its settled value (the average from 400 to 500 ns), the
 *   bus held at 0 V.
@@ -8,28 +9,40 @@
 *   charging C6 right after a short TIn).
 * Each OUT drives two sky130_fd_sc_hd__inv_1 inputs on a supply of their own;
 * each instance has its own supply so that its current is its own.
+* Integration: gear (the trapezoidal rule rings from step to step after an
+* enable edge, and the last crossing of the 90 % level then comes out late).
+* The threshold VREF and the bias current IB come from the reference cell's
+* extracted netlist (build/reference/reference_pex.spice, make pex
+* CELL=reference), one reference for each two comparators, as KS and KR share
+* one in the converter; each reference on a supply of its own, so that the
+* supply current read here is the comparator's.
+.include @BUILD@/reference/reference_pex.spice
+.option method=gear
 VDDS vdds 0 @VDD@
 VDDK vddk 0 @VDD@
+VDDR vddr 0 @VDD@
 VDDL vddl 0 @VDD@
-VREF inn 0 @VREF@
 VEN  en 0 PWL(0 0 10n 0 10.1n @VDD@)
+XR0 en vref pb pbc ibs ibk vddr 0 reference
 VINS ins 0 0
-VINK ink 0 PWL(0 0 {10.05n+63*@T0@} 0 {10.05n+63*@T0@+1.5*@T0@} {1.5*@VREF@})
-XS ins inn en outs vdds 0 comparator
-XK ink inn en outk vddk 0 comparator
+VFK fk 0 PWL(0 0 {10.05n+63*@T0@} 0 {10.05n+63*@T0@+1.5*@T0@} 1.5)
+BINK ink 0 V = v(vref) * v(fk)
+XS ins vref en ibs outs vdds 0 comparator
+XK ink vref en ibk outk vddk 0 comparator
 XLSa outs 0 0 vddl vddl lsa sky130_fd_sc_hd__inv_1
 XLSb outs 0 0 vddl vddl lsb sky130_fd_sc_hd__inv_1
 XLKa outk 0 0 vddl vddl lka sky130_fd_sc_hd__inv_1
 XLKb outk 0 0 vddl vddl lkb sky130_fd_sc_hd__inv_1
 .control
-tran 100p 500n
+tran 100p 500n 0 0.5n
 let isup = -i(VDDS)
 meas tran ifin avg isup from=400n to=500n
 let lvl = 0.9*ifin
 meas tran ten when v(en)=@VMID@ rise=1
 meas tran tset when isup=lvl cross=LAST from=10n to=400n
 let dset = tset - ten
-meas tran dk trig v(ink) val=@VREF@ rise=1 targ v(outk) val=@VMID@ rise=1
+meas tran vr find v(vref) at=200n
+meas tran dk trig v(ink) val=$&vr rise=1 targ v(outk) val=@VMID@ rise=1
 echo "RESULT enable_settle $&dset"
 echo "RESULT ramp_delay_k0_after_enable $&dk"
 .endc

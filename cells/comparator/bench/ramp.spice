@@ -1,31 +1,51 @@
 * ramp: delay of the comparator against the eight ramp slopes of the converter.
-* Bus input k ramps from 0 V at vref/(2^k T0), reaching the threshold vref
-* after 2^k T0 (k = 0..7), then goes on rising to 1.5 vref and holds.
-* Figure ramp_delay_kK: from the ramp crossing vref to OUT crossing vdd/2.
+* Bus input k ramps from 0 V, reaching the threshold VREF after 2^k T0
+* (k = 0..7), then goes on rising to 1.5 VREF and holds (each ramp is a
+* fraction of the reference's own VREF, as the bus reaches the threshold at
+* the end of its interval whatever VREF is).
+* Figure ramp_delay_kK: from the ramp crossing VREF to OUT crossing vdd/2.
 * Each OUT drives two sky130_fd_sc_hd__inv_1 inputs (the control logic's load),
 * on a supply of their own so that the cell's supply current is the cell's.
 * The DUT is enabled 100 ns before the ramps start.
+* The threshold VREF and the bias current IB come from the reference cell's
+* extracted netlist (build/reference/reference_pex.spice, make pex
+* CELL=reference), one reference for each two comparators, as KS and KR share
+* one in the converter; each reference on a supply of its own, so that the
+* supply current read here is the comparator's.
+.include @BUILD@/reference/reference_pex.spice
 VDD  vdd 0 @VDD@
+VDDR vddr 0 @VDD@
 VDDL vddl 0 @VDD@
-VREF inn 0 @VREF@
 VEN  en 0 PWL(0 0 1n 0 1.1n @VDD@)
 .param tstart=100n
-Vin0 inp0 0 PWL(0 0 {tstart} 0 {tstart+1.5*1*@T0@} {1.5*@VREF@})
-Vin1 inp1 0 PWL(0 0 {tstart} 0 {tstart+1.5*2*@T0@} {1.5*@VREF@})
-Vin2 inp2 0 PWL(0 0 {tstart} 0 {tstart+1.5*4*@T0@} {1.5*@VREF@})
-Vin3 inp3 0 PWL(0 0 {tstart} 0 {tstart+1.5*8*@T0@} {1.5*@VREF@})
-Vin4 inp4 0 PWL(0 0 {tstart} 0 {tstart+1.5*16*@T0@} {1.5*@VREF@})
-Vin5 inp5 0 PWL(0 0 {tstart} 0 {tstart+1.5*32*@T0@} {1.5*@VREF@})
-Vin6 inp6 0 PWL(0 0 {tstart} 0 {tstart+1.5*64*@T0@} {1.5*@VREF@})
-Vin7 inp7 0 PWL(0 0 {tstart} 0 {tstart+1.5*128*@T0@} {1.5*@VREF@})
-X0 inp0 inn en out0 vdd 0 comparator
-X1 inp1 inn en out1 vdd 0 comparator
-X2 inp2 inn en out2 vdd 0 comparator
-X3 inp3 inn en out3 vdd 0 comparator
-X4 inp4 inn en out4 vdd 0 comparator
-X5 inp5 inn en out5 vdd 0 comparator
-X6 inp6 inn en out6 vdd 0 comparator
-X7 inp7 inn en out7 vdd 0 comparator
+XR0 en vref0 pb0 pbc0 ib0 ib1 vddr 0 reference
+XR1 en vref1 pb1 pbc1 ib2 ib3 vddr 0 reference
+XR2 en vref2 pb2 pbc2 ib4 ib5 vddr 0 reference
+XR3 en vref3 pb3 pbc3 ib6 ib7 vddr 0 reference
+Vf0 f0 0 PWL(0 0 {tstart} 0 {tstart+1.5*1*@T0@} 1.5)
+Vf1 f1 0 PWL(0 0 {tstart} 0 {tstart+1.5*2*@T0@} 1.5)
+Vf2 f2 0 PWL(0 0 {tstart} 0 {tstart+1.5*4*@T0@} 1.5)
+Vf3 f3 0 PWL(0 0 {tstart} 0 {tstart+1.5*8*@T0@} 1.5)
+Vf4 f4 0 PWL(0 0 {tstart} 0 {tstart+1.5*16*@T0@} 1.5)
+Vf5 f5 0 PWL(0 0 {tstart} 0 {tstart+1.5*32*@T0@} 1.5)
+Vf6 f6 0 PWL(0 0 {tstart} 0 {tstart+1.5*64*@T0@} 1.5)
+Vf7 f7 0 PWL(0 0 {tstart} 0 {tstart+1.5*128*@T0@} 1.5)
+Bin0 inp0 0 V = v(vref0) * v(f0)
+Bin1 inp1 0 V = v(vref0) * v(f1)
+Bin2 inp2 0 V = v(vref1) * v(f2)
+Bin3 inp3 0 V = v(vref1) * v(f3)
+Bin4 inp4 0 V = v(vref2) * v(f4)
+Bin5 inp5 0 V = v(vref2) * v(f5)
+Bin6 inp6 0 V = v(vref3) * v(f6)
+Bin7 inp7 0 V = v(vref3) * v(f7)
+X0 inp0 vref0 en ib0 out0 vdd 0 comparator
+X1 inp1 vref0 en ib1 out1 vdd 0 comparator
+X2 inp2 vref1 en ib2 out2 vdd 0 comparator
+X3 inp3 vref1 en ib3 out3 vdd 0 comparator
+X4 inp4 vref2 en ib4 out4 vdd 0 comparator
+X5 inp5 vref2 en ib5 out5 vdd 0 comparator
+X6 inp6 vref3 en ib6 out6 vdd 0 comparator
+X7 inp7 vref3 en ib7 out7 vdd 0 comparator
 XL0a out0 0 0 vddl vddl l0a sky130_fd_sc_hd__inv_1
 XL0b out0 0 0 vddl vddl l0b sky130_fd_sc_hd__inv_1
 XL1a out1 0 0 vddl vddl l1a sky130_fd_sc_hd__inv_1
@@ -44,14 +64,19 @@ XL7a out7 0 0 vddl vddl l7a sky130_fd_sc_hd__inv_1
 XL7b out7 0 0 vddl vddl l7b sky130_fd_sc_hd__inv_1
 .control
 tran 100p 700n
-meas tran d0 trig v(inp0) val=@VREF@ rise=1 targ v(out0) val=@VMID@ rise=1
-meas tran d1 trig v(inp1) val=@VREF@ rise=1 targ v(out1) val=@VMID@ rise=1
-meas tran d2 trig v(inp2) val=@VREF@ rise=1 targ v(out2) val=@VMID@ rise=1
-meas tran d3 trig v(inp3) val=@VREF@ rise=1 targ v(out3) val=@VMID@ rise=1
-meas tran d4 trig v(inp4) val=@VREF@ rise=1 targ v(out4) val=@VMID@ rise=1
-meas tran d5 trig v(inp5) val=@VREF@ rise=1 targ v(out5) val=@VMID@ rise=1
-meas tran d6 trig v(inp6) val=@VREF@ rise=1 targ v(out6) val=@VMID@ rise=1
-meas tran d7 trig v(inp7) val=@VREF@ rise=1 targ v(out7) val=@VMID@ rise=1
+meas tran vr0 find v(vref0) at=99n
+meas tran vr1 find v(vref1) at=99n
+meas tran vr2 find v(vref2) at=99n
+meas tran vr3 find v(vref3) at=99n
+meas tran d0 trig v(inp0) val=$&vr0 rise=1 targ v(out0) val=@VMID@ rise=1
+meas tran d1 trig v(inp1) val=$&vr0 rise=1 targ v(out1) val=@VMID@ rise=1
+meas tran d2 trig v(inp2) val=$&vr1 rise=1 targ v(out2) val=@VMID@ rise=1
+meas tran d3 trig v(inp3) val=$&vr1 rise=1 targ v(out3) val=@VMID@ rise=1
+meas tran d4 trig v(inp4) val=$&vr2 rise=1 targ v(out4) val=@VMID@ rise=1
+meas tran d5 trig v(inp5) val=$&vr2 rise=1 targ v(out5) val=@VMID@ rise=1
+meas tran d6 trig v(inp6) val=$&vr3 rise=1 targ v(out6) val=@VMID@ rise=1
+meas tran d7 trig v(inp7) val=$&vr3 rise=1 targ v(out7) val=@VMID@ rise=1
+echo "RESULT vref $&vr0"
 echo "RESULT ramp_delay_k0 $&d0"
 echo "RESULT ramp_delay_k1 $&d1"
 echo "RESULT ramp_delay_k2 $&d2"

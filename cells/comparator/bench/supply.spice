@@ -3,15 +3,24 @@
 * idle_current_inp_high  EN low, bus input at VDD
 * active_current_below   EN high, bus below the threshold (during a conversion)
 * active_current_above   EN high, bus above the threshold
-* The current is that of the VDD pin, the cell's only supply; the cell has no
-* bias pin (its bias is made inside and gated by EN). OUT drives two
-* sky130_fd_sc_hd__inv_1 on a supply of their own.
+* The current is that of the VDD pin, the cell's only supply; its bias
+* current comes in at IB from the reference (whose own supply current is the
+* reference's, judged with the reference), and it is off with EN low. OUT
+* drives two sky130_fd_sc_hd__inv_1 on a supply of their own.
+* The threshold VREF and the bias current IB come from the reference cell's
+* extracted netlist (build/reference/reference_pex.spice, make pex
+* CELL=reference), one reference for each two comparators, as KS and KR share
+* one in the converter; each reference on a supply of its own, so that the
+* supply current read here is the comparator's.
+.include @BUILD@/reference/reference_pex.spice
 VDD  vdd 0 @VDD@
+VDDR vddr 0 @VDD@
 VDDL vddl 0 @VDD@
-VREF inn 0 @VREF@
 VEN  en 0 0
 VIN  inp 0 0
-X0 inp inn en out vdd 0 comparator
+XR0 en vref pb pbc ib ib2 vddr 0 reference
+XD2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+X0 inp vref en ib out vdd 0 comparator
 XLa out 0 0 vddl vddl la sky130_fd_sc_hd__inv_1
 XLb out 0 0 vddl vddl lb sky130_fd_sc_hd__inv_1
 .control

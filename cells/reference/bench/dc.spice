@@ -67,6 +67,9 @@ foreach s 1v62 1v80 1v98
   echo "RESULT t0_low_$s $&lo"
   echo "RESULT ratio_$s $&ra"
   echo "RESULT supply_$s $&su"
+  if $s eq 1v80
+    echo "RESULT active_current $&su"
+  end
 end
 .endc
 .end
