@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # flow/drc.tcl CELL
-# Design-rule sign-off of build/CELL/CELL.gds (.mag beside it, from flow/gds.tcl):
-#   (a) Magic full DRC (drc(full), euclidean) on build/CELL/CELL.mag,
-#       counting the boxes of `drc listall why`
+# Design-rule sign-off of build/CELL/CELL.gds, the file flow/gds.tcl hands
+# over (the .mag the drawing script left beside it is not read):
+#   (a) Magic full DRC (drc(full), euclidean) on the GDS read into a fresh
+#       Magic in its own emptied folder build/CELL/from_gds/drc
+#       (flow::magic_on_gds), counting the boxes of `drc listall why`
 #   (b) the kit's KLayout deck sky130A_mr.drc (feol, beol, offgrid),
 #       counting the <item> elements of its report database
 #   (c) the project's guard-ring check flow/guard_ring.drc (KLayout)
@@ -21,7 +23,6 @@ set cell [lindex $argv 0]
 set root [flow::root]
 set out  [file join $root build $cell]
 set gds  [file join $out $cell.gds]
-set mag  [file join $out $cell.mag]
 set rpt  [file join $out drc.rpt]
 file mkdir $out
 file delete -force $rpt
@@ -76,22 +77,17 @@ proc lyrdb_cats {path} {
     return $l
 }
 
-if {![file exists $gds] || [file size $gds] == 0} {
-    lappend reasons "no GDS [flow::rel $gds] (run flow/gds.tcl first)"
-    finish
-}
-if {![file exists $mag]} {
-    lappend reasons "no Magic view [flow::rel $mag]"
+# a missing, empty or truncated GDS fails before any tool runs
+set why [flow::gds_check $gds $cell]
+if {$why ne ""} {
+    lappend reasons $why
     finish
 }
 set pdk [flow::pdk]
 
 # ------------------------------------------------------------ (a) Magic
 set t0 [clock milliseconds]
-set drv [file join $out drc_magic.tcl]
-flow::write_file $drv [string map [list @CELL@ $cell @OUT@ $out] {
-cd {@OUT@}
-load @CELL@
+set body {
 drc style drc(full)
 drc euclidean on
 select top cell
@@ -106,12 +102,11 @@ foreach {why boxes} [drc listall why] {
     incr n [llength $boxes]
 }
 puts "MAGIC_DRC_TOTAL $n"
-quit -noprompt
-}]
-if {[auto_execok magic] eq ""} {
-    lappend reasons "magic: not found on PATH"
+}
+lassign [flow::magic_on_gds drc $cell $body] problem text
+if {$problem ne ""} {
+    lappend reasons "magic: $problem"
 } else {
-    lassign [flow::run_magic $drv [file join $out drc_magic.log]] rc text
     if {[regexp -line {^MAGIC_DRC_TOTAL (\d+)\s*$} $text -> n]} {
         set count(magic) $n
         foreach line [split $text \n] {

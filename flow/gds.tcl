@@ -1,7 +1,11 @@
 #!/usr/bin/env tclsh
 # flow/gds.tcl CELL
 # Runs Magic in batch on cells/CELL/layout.tcl and writes
-# build/CELL/CELL.gds and build/CELL/CELL.mag.
+# build/CELL/CELL.gds and build/CELL/CELL.mag. The GDS is what is handed
+# over: flow/drc.tcl, lvs.tcl and pex.tcl read it (each into a fresh Magic,
+# see flow::magic_on_gds in flow/magic/batch.tcl; KLayout reads it too). The
+# .mag is the drawing script's own database, kept for looking at the layout
+# in Magic; no sign-off step reads it.
 # Exit 1 if Magic printed an error or the GDS is missing.
 # Paths are relative to the repo root (the folder above flow/).
 

@@ -1,9 +1,15 @@
 #!/usr/bin/env tclsh
 # flow/lvs.tcl CELL [layout_netlist] [schematic_netlist]
 # Layout-versus-schematic of CELL.
-#   layout_netlist     default: extracted here by Magic from build/CELL/CELL.mag
-#                      (extract all; ext2spice lvs; ext2spice -o) into
-#                      build/CELL/CELL_lvs.spice.  Give "-" for the default.
+#   layout_netlist     default: extracted here by Magic from build/CELL/CELL.gds,
+#                      the file flow/gds.tcl hands over (not the drawing
+#                      script's .mag), read into a fresh Magic in its own
+#                      emptied folder build/CELL/from_gds/lvs
+#                      (flow::magic_on_gds; extract all; ext2spice lvs;
+#                      ext2spice -o) into build/CELL/CELL_lvs.spice. The
+#                      order of its `.subckt CELL` ports is the one the GDS
+#                      carries (the order of its pin shapes), not taken from
+#                      the schematic.  Give "-" for the default.
 #   schematic_netlist  default: cells/CELL/CELL.spice
 # Runs netgen -batch lvs with the kit's sky130A_setup.tcl into build/CELL/lvs.out.
 # PASS only if lvs.out says "Final result: Circuits match uniquely." and has
@@ -78,23 +84,15 @@ if {![file exists $setup]} { lappend reasons "netgen setup missing: $setup"; fin
 # ------------------------------------------------------------ extraction
 set t0 [clock milliseconds]
 if {$lay eq "" || $lay eq "-"} {
-    set mag [file join $out $cell.mag]
-    if {![file exists $mag]} { lappend reasons "no Magic view [flow::rel $mag] (run flow/gds.tcl first)"; finish }
     set lay [file join $out ${cell}_lvs.spice]
     file delete -force $lay
-    set drv [file join $out lvs_extract.tcl]
-    flow::write_file $drv [string map [list @CELL@ $cell @OUT@ $out @NET@ $lay] {
-cd {@OUT@}
-load @CELL@
-select top cell
+    lassign [flow::magic_on_gds lvs $cell [string map [list @NET@ $lay] {
 extract all
 ext2spice lvs
 ext2spice -o {@NET@}
 puts "EXTRACT_DONE"
-quit -noprompt
-}]
-    if {[auto_execok magic] eq ""} { lappend reasons "magic not found"; finish }
-    lassign [flow::run_magic $drv [file join $out lvs_extract.log]] rc text
+}]] problem text
+    if {$problem ne ""} { lappend reasons "extraction: $problem"; finish }
     if {![string match *EXTRACT_DONE* $text]} { lappend reasons "magic extraction did not finish"; finish }
     if {[regexp -line {^.*(?:Error|error:).*$} $text m]} { lappend reasons "magic: [string trim $m]"; finish }
     puts "lvs: extracted [flow::rel $lay] in [flow::since $t0] s"

@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # flow/pex.tcl CELL [c|rc]
-# Parasitic extraction of build/CELL/CELL.mag with Magic into
-# build/CELL/CELL_pex.spice:
+# Parasitic extraction with Magic of build/CELL/CELL.gds, the file
+# flow/gds.tcl hands over (not the drawing script's .mag), read into a fresh
+# Magic in its own emptied folder build/CELL/from_gds/pex
+# (flow::magic_on_gds), into build/CELL/CELL_pex.spice:
 #   c (default) : extract all; ext2spice lvs; ext2spice cthresh 0
 #   rc          : extract do resistance; extract all; extresist tolerance 10;
 #                 extresist all; ext2spice lvs; ext2spice cthresh 0;
@@ -10,8 +12,8 @@
 #                 writes each net's substrate capacitance again on its
 #                 resistor nodes (INP to VSS 1.67 fF against 0.35 fF without
 #                 it), so the capacitance it gives is not trusted.
-# The netlist holds `.subckt CELL` with the ports in the schematic's order
-# (checked against cells/CELL/CELL.spice) and the devices as
+# The netlist holds `.subckt CELL` with the ports in the order the GDS
+# carries (checked against cells/CELL/CELL.spice's) and the devices as
 # sky130_fd_pr__ X calls.  It is then simulated in a tiny ngspice deck with
 # the kit's combined models (tt) to show it runs.
 # Writes build/CELL/pex.rpt (per-net total capacitance in fF, counts, the
@@ -31,7 +33,6 @@ file mkdir $out
 set net  [file join $out ${cell}_pex.spice]
 set rpt  [file join $out pex.rpt]
 file delete -force $net $rpt
-set mag  [file join $out $cell.mag]
 set sch  [file join $root cells $cell $cell.spice]
 
 set lines {}
@@ -45,7 +46,8 @@ proc finish {} {
     exit [expr {[llength $reasons] == 0 ? 0 : 1}]
 }
 lappend lines "pex_mode $mode"
-if {![file exists $mag]} { lappend reasons "no Magic view [flow::rel $mag] (run flow/gds.tcl first)"; finish }
+set why [flow::gds_check [file join $out $cell.gds] $cell]
+if {$why ne ""} { lappend reasons $why; finish }
 set pdk [flow::pdk]
 
 # ------------------------------------------------------------ extraction
@@ -67,19 +69,12 @@ ext2spice lvs
 ext2spice cthresh 0
 }
 }
-file delete -force [file join $out $cell.res.ext]
-set drv [file join $out pex_extract.tcl]
-flow::write_file $drv [string map [list @CELL@ $cell @OUT@ $out @NET@ $net @STEPS@ $steps] {
-cd {@OUT@}
-load @CELL@
-select top cell
+lassign [flow::magic_on_gds pex $cell [string map [list @NET@ $net @STEPS@ $steps] {
 @STEPS@
 ext2spice -o {@NET@}
 puts "PEX_DONE"
-quit -noprompt
-}]
-if {[auto_execok magic] eq ""} { lappend reasons "magic not found"; finish }
-lassign [flow::run_magic $drv [file join $out pex_extract.log]] rc text
+}]] problem text
+if {$problem ne ""} { lappend reasons "extraction: $problem"; finish }
 if {![string match *PEX_DONE* $text]} { lappend reasons "magic extraction did not finish"; finish }
 if {[regexp -line {^.*(?:Error|error:).*$} $text m]} { lappend reasons "magic: [string trim $m]"; finish }
 puts "pex: extracted [flow::rel $net] ($mode) in [flow::since $t0] s"

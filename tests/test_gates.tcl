@@ -160,3 +160,68 @@ foreach {name k g patch want} {
         }
     }} $k $g $patch $want]
 }
+
+# ---- sign-off reads the GDS that flow/gds.tcl hands over (drc, lvs and pex
+# read build/comparator/comparator.gds into a fresh Magic, never the .mag):
+# with the GDS deleted, or cut to half its size, after gds, each step must
+# exit non-zero and its report must say FAIL; with the .mag deleted instead,
+# each must still pass.
+proc verdict_pattern {stp fail} {
+    set w [string toupper $stp]
+    return [expr {$fail ? "^$w FAIL.*\$" : "^$w PASS\$"}]
+}
+foreach stp {drc lvs pex} {
+    foreach {how what} {
+        deleted   {file delete $gds}
+        truncated {set f [open $gds rb]; set b [read $f]; close $f
+                   set f [open $gds wb]; puts -nonewline $f [string range $b 0 [expr {[string length $b] / 2 - 1}]]; close $f}
+    } {
+        test ${stp}_with_gds_${how}_fails [list apply {{stp how what} {
+            set d [copy_with_gds]
+            set gds [file join $d build comparator comparator.gds]
+            eval $what
+            lassign [step $d $stp] rc out
+            assert {$rc != 0} "$stp passed with the GDS $how: $out"
+            assert {[report_line $d $stp.rpt [verdict_pattern $stp 1]] ne ""} "$stp.rpt does not say FAIL: $out"
+        }} $stp $how $what]
+    }
+    test ${stp}_without_mag_passes [list apply {{stp} {
+        set d [copy_with_gds]
+        file delete [file join $d build comparator comparator.mag]
+        lassign [step $d $stp] rc out
+        assert {$rc == 0} "$stp failed with the .mag deleted (it must read only the GDS): $out"
+        assert {[report_line $d $stp.rpt [verdict_pattern $stp 0]] ne ""} "$stp.rpt does not say PASS: $out"
+        # nothing of the drawing script's database in the folder Magic read the GDS in
+        set here [glob -nocomplain -directory [file join $d build comparator from_gds $stp] *.mag]
+        assert {[llength $here] == 0} "a .mag in the GDS folder: $here"
+    }} $stp]
+}
+# Magic's own messages are read too, not only the structural check of the
+# file: with that check stubbed out, a GDS cut in half, or one without the
+# cell, must still come back from flow::magic_on_gds as a problem.
+foreach {name cut cell} {
+    magic_read_of_truncated_gds_is_a_problem 1 comparator
+    magic_read_without_the_cell_is_a_problem 0 other_cell
+} {
+    test $name [list apply {{cut cell} {
+        set d [copy_with_gds]
+        set gds [file join $d build comparator comparator.gds]
+        if {$cut} {
+            set f [open $gds rb]; set b [read $f]; close $f
+            set f [open $gds wb]; puts -nonewline $f [string range $b 0 [expr {[string length $b] / 2 - 1}]]; close $f
+        }
+        if {$cell ne "comparator"} {
+            file mkdir [file join $d build $cell]
+            file copy $gds [file join $d build $cell $cell.gds]
+        }
+        write_file [file join $d probe.tcl] [string map [list @CELL@ $cell] {
+source flow/magic/batch.tcl
+proc flow::gds_check {args} { return "" }
+lassign [flow::magic_on_gds probe @CELL@ {puts BODY_RAN}] problem text
+puts "PROBLEM <$problem>"
+}]
+        lassign [run_in $d [list tclsh probe.tcl]] rc out
+        assert {[regexp -line {^PROBLEM <(.*)>$} $out -> p]} "probe printed no PROBLEM line: $out"
+        assert {$p ne ""} "a bad GDS read was taken as good: $out"
+    }} $cut $cell]
+}

@@ -77,3 +77,91 @@ proc flow::run_magic {script log} {
 
 # elapsed seconds since T0 (clock milliseconds)
 proc flow::since {t0} { return [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] }
+
+# ---------------------------------------------------------------- the GDS
+# The sign-off steps (drc.tcl's Magic part, lvs.tcl's extraction, pex.tcl)
+# read build/CELL/CELL.gds, the file flow/gds.tcl hands over, never the .mag
+# the drawing script left beside it.
+
+# A structural check of a GDS stream file, in plain Tcl: it starts with a
+# HEADER record, every record is at least 4 bytes long and even, the records
+# run to an ENDLIB with nothing but zero padding after it, every BGNSTR has
+# its ENDSTR, and a structure named CELL is there. Returns "" if so, else the
+# reason (a missing, empty, truncated or foreign file).
+proc flow::gds_check {path cell} {
+    if {![file exists $path]} { return "no GDS [flow::rel $path] (run flow/gds.tcl first)" }
+    if {[file size $path] == 0} { return "GDS [flow::rel $path] is empty" }
+    set f [open $path rb]
+    set d [read $f]
+    close $f
+    set n [string length $d]
+    set i 0; set open 0; set names {}; set ended 0
+    while {$i + 4 <= $n} {
+        binary scan $d @${i}Sucucu len type dt
+        if {$i == 0 && $type != 0x00} { return "GDS [flow::rel $path] does not start with a HEADER record" }
+        if {$len < 4 || $len % 2} { return "GDS [flow::rel $path]: bad record length $len at byte $i" }
+        if {$i + $len > $n} { return "GDS [flow::rel $path] ends inside a record (byte $i of $n): truncated" }
+        switch -- $type {
+            5 { incr open }
+            7 { incr open -1 }
+            6 {
+                set s [string range $d [expr {$i + 4}] [expr {$i + $len - 1}]]
+                lappend names [string trimright $s \0]
+            }
+            4 { set ended 1; incr i $len; break }
+        }
+        incr i $len
+    }
+    if {!$ended} { return "GDS [flow::rel $path] has no ENDLIB record: truncated" }
+    if {[string trimright [string range $d $i end] \0] ne ""} { return "GDS [flow::rel $path] has data after its ENDLIB" }
+    if {$open != 0} { return "GDS [flow::rel $path]: a structure is not closed" }
+    if {$cell ni $names} { return "GDS [flow::rel $path] has no structure named $cell (it has: [join $names { }])" }
+    return ""
+}
+
+# Runs Magic on the GDS of CELL for sign-off step STEP: checks the file
+# (flow::gds_check), empties the step's own folder build/CELL/from_gds/STEP
+# (so that no .mag or .ext of the drawing script or of an earlier run is on
+# Magic's search path: that folder is Magic's working folder and holds only
+# what this run writes), then writes and runs a driver that does, in a fresh
+# Magic: cd there, `gds read` the GDS, `load CELL` (only if the read made a
+# cell of that name), `select top cell`, then BODY (Magic Tcl lines; @DIR@ in
+# BODY is replaced by the folder). Magic takes the top cell's port order from
+# the GDS itself: `gds write` writes the pin shapes in port-index order and
+# `gds read` numbers the ports in the order their pin shapes come.
+# Returns {problem text dir}: problem is "" when the GDS was read, else why
+# not; text is Magic's log (also in build/CELL/STEP_magic.log).
+proc flow::magic_on_gds {step cell body} {
+    set out [file join [flow::root] build $cell]
+    set gds [file join $out $cell.gds]
+    set dir [file join $out from_gds $step]
+    set log [file join $out ${step}_magic.log]
+    file delete -force $dir $log
+    set why [flow::gds_check $gds $cell]
+    if {$why ne ""} { return [list $why "" $dir] }
+    if {[auto_execok magic] eq ""} { return [list "magic not found on PATH" "" $dir] }
+    file mkdir $dir
+    set drv [file join $dir ${step}_driver.tcl]
+    flow::write_file $drv "[string map [list @CELL@ $cell @GDS@ $gds @DIR@ $dir] {
+cd {@DIR@}
+gds read {@GDS@}
+if {[lsearch -exact [cellname list allcells] {@CELL@}] < 0} {
+    puts "GDS_READ_FAIL no cell @CELL@ after gds read"
+    quit -noprompt
+}
+load {@CELL@}
+select top cell
+puts "GDS_READ_OK @CELL@ [box values]"
+}][string map [list @DIR@ $dir] $body]\nquit -noprompt\n"
+    lassign [flow::run_magic $drv $log] rc text
+    set bad {}
+    if {![regexp -line {^GDS_READ_OK } $text]} {
+        if {[regexp -line {^GDS_READ_FAIL (.*)$} $text -> m]} { lappend bad $m } else { lappend bad "Magic did not read the GDS (see [flow::rel $log])" }
+    }
+    foreach line [split $text \n] {
+        if {[regexp {Error while reading|Unexpected EOF|[Uu]nknown layer|couldn't be read|Creating new cell} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    return [list [join [lrange $bad 0 3] {; }] $text $dir]
+}

@@ -23,6 +23,7 @@ set FAULTS {
     comparator_ports_swapped     comparator lvs     {port_order differs}                         must   -
     comparator_layout_short      comparator lvs     {netgen_result}                              must   -
     comparator_layout_open       comparator lvs     {netgen_result}                              must   -
+    comparator_gds_shape_removed comparator lvs     {netgen_result}                              must   -
     comparator_spacing_cut       comparator drc     {drc_errors}                                 must   -
     comparator_no_guard_ring     comparator drc     {guard_ring_errors}                          must   -
     model_tie_to_s               model      model   {model_fact_2a}                              must   test_model.tcl

@@ -63,6 +63,11 @@ writes its figures into its README from the last check.
     make check CELL=comparator   # figures against spec/spec.tcl, worst over corners
     make corners CELL=comparator # the nine corners (tt, ss, ff at -40, 27, 85 °C)
 
+`gds` writes `build/<cell>/<cell>.gds` (and the drawing's `.mag`, for
+looking at it in Magic). `drc`, `lvs` and `pex` read that GDS, each into a
+fresh Magic in its own emptied folder `build/<cell>/from_gds/<step>`, so what
+is signed off is the file that is handed over; none of them reads the `.mag`.
+
 Everything is written under `build/` (never committed). `make sim` runs one
 ngspice thread a run and one run folder a worker, fanned out over the cores
 (`JOBS=N` to limit).

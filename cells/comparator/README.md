@@ -169,7 +169,8 @@ From the fault table of the test run (`tests/faults/list.tcl`):
 - input pair at half width (schematic only): recorded; the request's verdict,
   on the done-edge row, needs the converter and stays on the unmet list;
 - one W 1.1 % past the netgen tolerance, two ports swapped, a met2 short, an
-  opened OUT track: LVS fails; diffusion spacing cut to 0.20 µm: DRC fails;
+  opened OUT track, the largest poly shape cut out of the GDS alone (the
+  `.mag` as drawn): LVS fails; diffusion spacing cut to 0.20 µm: DRC fails;
   guard ring not drawn: the guard-ring check (and Magic's LU.2) fails.
 
 A figure gate counts a fault as caught only when a named figure fails on
@@ -250,7 +251,8 @@ To regenerate (from the repo root, with `PDK_ROOT` set):
     make lvs CELL=comparator   # build/comparator/lvs.rpt, lvs.out
     make pex CELL=comparator   # build/comparator/comparator_pex.spice, pex.rpt
 
-What each step checks:
+What each step checks (`drc`, `lvs` and `pex` read
+`build/comparator/comparator.gds` into a fresh Magic; none reads the `.mag`):
 
 - `drc` runs three checks and fails if any count is above 0 or cannot be read:
   - Magic `drc(full)`;
@@ -258,9 +260,9 @@ What each step checks:
   - the project's own guard-ring check `flow/guard_ring.drc`. Every transistor
     diffusion must lie inside a closed, contacted p+ ring. Every p-diffusion
     must lie inside a closed, contacted n+ ring that is inside an n-well.
-- `lvs` extracts the layout with Magic and compares it with netgen using the
-  kit setup. It also requires the extracted `.subckt` port order to equal the
-  schematic's.
+- `lvs` extracts the GDS with Magic and compares it with netgen using the
+  kit setup. It also requires the extracted `.subckt` port order, which Magic
+  takes from the GDS (the order of its pin shapes), to equal the schematic's.
 - `pex` extracts capacitance only (`ext2spice cthresh 0`). It then simulates
   the netlist in ngspice (tt): INP ramps through INN = 0.9 V, and OUT must
   switch. `tclsh flow/pex.tcl comparator rc` adds resistance as well, but with
