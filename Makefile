@@ -2,6 +2,7 @@
 # and writes under build/$(CELL); build/ is never committed.
 #   make gds|drc|lvs|pex|sim|check CELL=comparator
 #   make corners CELL=comparator   all nine corners, schematic and extracted
+#   make uses CELL=comparator      the extraction of the cells a cell's benches include
 #   make signoff                   the main job: every cell, then the unmet list
 #   make test                      the test suite (what .ci/run calls)
 #   make model ?WEIGHTS=file?      the behavioural loop on a weights file (default: ideal 8-bit)
@@ -10,7 +11,7 @@
 #   make budget                    the converter's budget: doc/budget.md (and build/budget/derived.tcl)
 #   make readme CELL=comparator    the figures section of the cell's README, from its last check
 CELL    ?= comparator
-CELLS   ?= comparator
+CELLS   ?= reference comparator
 TCLSH   ?= tclsh
 # corners of the CI short form; `make corners` runs all nine
 CORNERS ?= ci
@@ -19,7 +20,7 @@ VIEWS   ?= sch pex
 # the weights file of `make model`
 WEIGHTS ?= build/model/ideal8.txt
 
-.PHONY: gds drc lvs pex sim check corners signoff unmet test spec-copy fixtures model facts model-readme model-cases budget readme clean
+.PHONY: gds drc lvs pex uses sim check corners signoff unmet test spec-copy fixtures model facts model-readme model-cases budget readme clean
 
 gds:
 	$(TCLSH) flow/gds.tcl $(CELL)
@@ -29,13 +30,19 @@ lvs: gds
 	$(TCLSH) flow/lvs.tcl $(CELL)
 pex: gds
 	$(TCLSH) flow/pex.tcl $(CELL)
-sim:
+# the cells whose extracted netlist a cell's benches include (the comparator
+# takes its threshold and bias from the reference's): extracted first
+USES_comparator = reference
+uses:
+	@for c in $(USES_$(CELL)); do $(MAKE) -s pex CELL=$$c || exit 1; done
+sim: uses
 	$(TCLSH) flow/sim.tcl $(CELL) "$(VIEWS)" $(CORNERS)
 # the check, then the cell's per-step delays through the behavioural loop
 check:
 	$(TCLSH) flow/check.tcl $(CELL) $(CORNERS)
 	$(TCLSH) model/cell_loop.tcl $(CELL)
 corners:
+	$(MAKE) uses CELL=$(CELL)
 	$(MAKE) pex CELL=$(CELL)
 	$(TCLSH) flow/sim.tcl $(CELL) "$(VIEWS)" all
 	$(TCLSH) flow/check.tcl $(CELL) all

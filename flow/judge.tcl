@@ -152,6 +152,7 @@ proc judge_cell {cell figs views judged corners simdir} {
     foreach view $views {
         foreach corner $corners {
             foreach bench $benches {
+                if {![bench_runs_at $cell $bench $corner]} { continue }
                 set r [read_run [file join $simdir $view $corner $bench]]
                 if {![dict get $r ok]} { lappend problems "$view $corner $bench: [dict get $r why]" }
                 set RUN($view,$corner,$bench) $r
@@ -170,16 +171,18 @@ proc judge_cell {cell figs views judged corners simdir} {
             lappend out $entry
             continue
         }
-        set jc [figure_corners $f $corners]
+        # the corners its bench runs at (all, unless the spec restricts it)
+        set bc [lmap c $corners { expr {[bench_runs_at $cell $bench $c] ? $c : [continue]} }]
+        set jc [figure_corners $f $bc]
         dict set entry judged_corners $jc
         foreach view $views {
             set pairs {}; set jpairs {}
             set vals {}
-            foreach corner $corners {
+            foreach corner $bc {
                 set r $RUN($view,$corner,$bench)
                 if {[dict get $r ok]} { dict set vals $corner [dict get $r values] }
             }
-            foreach corner $corners {
+            foreach corner $bc {
                 if {![dict exists $vals $corner]} { continue }
                 if {$derive ne {}} {
                     if {[catch {derived_value $derive $vals $corner} v]} {
@@ -196,7 +199,7 @@ proc judge_cell {cell figs views judged corners simdir} {
                 dict set entry values $view $corner $v
             }
             # the worst is taken over the corners the figure is judged at
-            if {[llength $pairs] == [llength $corners] && [llength $jc]} {
+            if {[llength $pairs] == [llength $bc] && [llength $jc]} {
                 dict set entry worst $view [worst_of $kind $jpairs]
             } else {
                 dict set entry worst $view {}

@@ -144,7 +144,9 @@ if {[file exists $sch]} {
 
 # ------------------------------------------------------------ simulation check
 # A tiny deck: supplies on the power ports; for the comparator a slow ramp of
-# INP through INN, which must switch OUT; for other cells an operating point.
+# INP through INN, which must switch OUT (its bias current forced into IB);
+# for the reference, EN raised: VREF must come up (0.6 to 1.2 V) and a
+# comparator leg must carry current; for other cells an operating point.
 set t0 [clock milliseconds]
 if {[auto_execok ngspice] eq ""} { lappend reasons "ngspice not found"; finish }
 set sdir [file join $out pex_sim]
@@ -162,17 +164,24 @@ foreach p $ports {
     }
 }
 if {$cell eq "comparator"} {
-    lappend src "VEN EN 0 1.8" "VINN INN 0 0.9" "VINP INP 0 PWL(0 0.85 0.5u 0.85 2.5u 0.95)" "CL OUT 0 10f"
+    lappend src "VEN EN 0 1.8" "VINN INN 0 0.9" "VINP INP 0 PWL(0 0.85 0.5u 0.85 2.5u 0.95)" "CL OUT 0 10f" "IIB VDD IB 0.7u"
     set ana ".tran 5n 3u"
     set ctl "meas tran vout_lo find v(OUT) at=0.4u\nmeas tran vout_hi find v(OUT) at=2.9u\nmeas tran tsw when v(OUT)=0.9 rise=1\nmeas tran vinp_sw find v(INP) when v(OUT)=0.9 rise=1"
     set ok_meas {vout_lo vout_hi tsw vinp_sw}
+} elseif {$cell eq "reference"} {
+    # enabled at 10 ns; the comparator legs into 0.6 V; VREF, PB, PBC unloaded
+    lappend src "VEN EN 0 PWL(0 0 10n 0 10.1n 1.8)" "VK1 IBK1 0 0.6" "VK2 IBK2 0 0.6"
+    set ana ".tran 10n 2u"
+    set ctl "meas tran vref_end find v(VREF) at=1.9u\nmeas tran ibk1_end find i(VK1) at=1.9u"
+    set ok_meas {vref_end ibk1_end}
 } else {
     foreach p $ports {
         if {![regexp {^(VDD|VPWR|VCC|VSS|VGND|GND)$} $p]} { lappend src "R$p $p mid 1meg" }
     }
     lappend src "VMID mid 0 0.9"
     set ana ".op"
-    set ctl "print all"
+    # the port voltages ('print all' also prints model parameters as NaN)
+    set ctl "print [join [lmap p $ports {format v(%s) $p}] { }]"
 }
 set deck [file join $sdir pex_check.spice]
 flow::write_file $deck "* pex check of $cell ($mode)
@@ -206,6 +215,11 @@ if {$cell eq "comparator" && $simok} {
     regexp -line {^vout_lo\s*=\s*(\S+)} $stext -> lo
     regexp -line {^vout_hi\s*=\s*(\S+)} $stext -> hi
     if {!($lo < 0.2 && $hi > 1.6)} { set simok 0; lappend reasons "comparator did not switch (OUT $lo -> $hi)" }
+}
+if {$cell eq "reference" && $simok} {
+    regexp -line {^vref_end\s*=\s*(\S+)} $stext -> vr
+    regexp -line {^ibk1_end\s*=\s*(\S+)} $stext -> ik
+    if {!($vr > 0.6 && $vr < 1.2 && $ik > 1e-7)} { set simok 0; lappend reasons "reference did not start (VREF $vr V, IBK1 $ik A)" }
 }
 if {$rc != 0} { set simok 0; lappend reasons "ngspice exit $rc" }
 lappend lines "sim [expr {$simok ? {ok} : {fail}}] ([flow::since $t0] s)"

@@ -22,6 +22,8 @@ step model loop [list make -s model]
 step model budget [list make -s budget]
 foreach cell $cells {
     foreach s {gds drc lvs pex} { step $cell $s [list tclsh flow/$s.tcl $cell] }
+    # the extraction of the cells whose netlists this cell's benches include
+    step $cell uses [list make -s uses CELL=$cell]
     step $cell sim [list tclsh flow/sim.tcl $cell "sch pex" ci]
     step $cell check [list tclsh flow/check.tcl $cell ci]
     if {$cell eq "comparator"} { step $cell loop [list tclsh model/cell_loop.tcl $cell] }

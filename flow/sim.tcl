@@ -64,6 +64,8 @@ foreach view $views {
         if {![regexp {^(tt|ss|ff|hh|ll)_(-?[0-9]+)$} $corner -> proc temp]} { puts stderr "bad corner $corner"; exit 2 }
         foreach b $benches {
             set bench [file rootname [file tail $b]]
+            # a bench restricted to some corners (spec: bench_corners) runs there alone
+            if {![bench_runs_at $cell $bench $corner]} { continue }
             set dir [file join $outdir $view $corner $bench]
             file delete -force $dir; file mkdir $dir
             set body [read_file $b]
@@ -88,6 +90,7 @@ foreach view $views {
     }
 }
 
+if {![llength $queue]} { puts stderr "sim: nothing to run (no bench runs at the corners [corner_set $cornerset])"; exit 1 }
 # fan out: at most $jobs ngspice runs at once
 set running 0; set failed 0
 proc start {dir} {

@@ -97,8 +97,15 @@ foreach rpt [lsort [glob -nocomplain -directory $build */check.rpt]] {
             if {[dict get $e verdict] ni {FAIL MISSING {NOT MEASURED}}} { continue }
             set u [dict get $e unit]
             set w [expr {[dict exists $e worst pex] ? [dict get $e worst pex] : {}}]
-            set fig [expr {[llength $w] ? "[format %.4g [lindex $w 1]] $u at [lindex $w 0] (extracted)" : "no figure: its bench is not built"}]
-            puts "    UNMET cell limit $cell [dict get $e figure] ([dict get $e kind] [format %.4g [dict get $e limit]] $u, row [dict get $e row]): [dict get $e verdict]: $fig"
+            if {[llength $w]} {
+                set fig "[format %.4g [lindex $w 1]] $u at [lindex $w 0] (extracted)"
+            } elseif {[dict get $e verdict] eq "NOT MEASURED"} {
+                set fig "no figure: its bench is not built"
+            } else {
+                set fig "no figure: a run failed or printed none (the check's report says which)"
+            }
+            set lim [expr {[dict get $e kind] eq "report" ? "reported" : "[dict get $e kind] [format %.4g [dict get $e limit]] $u"}]
+            puts "    UNMET cell limit $cell [dict get $e figure] ($lim, row [dict get $e row]): [dict get $e verdict]: $fig"
             incr n
         }
     }

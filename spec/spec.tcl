@@ -109,6 +109,21 @@ proc cell_limit {cell figure bench kind limit unit row why args} {
     lappend ::CELL_FIGURES [dict create cell $cell figure $figure bench $bench kind $kind limit $limit unit $unit row $row why $why \
         derived [dict get $o -derived] at_corners [dict get $o -corners] status [dict get $o -status] derive [dict get $o -derive]]
 }
+# bench_corners CELL BENCH GLOBS: a bench that runs only at the corners
+# matching GLOBS (a long run that one corner is enough for, such as a
+# mismatch run); flow/sim.tcl runs it there alone and flow/judge.tcl reads
+# and judges its figures there alone. Every other bench runs at every corner.
+set BENCH_CORNERS {}
+proc bench_corners {cell bench globs} {
+    if {[dict exists $::BENCH_CORNERS $cell,$bench]} { error "bench_corners: $cell $bench given twice" }
+    if {![llength $globs]} { error "bench_corners: $cell $bench: no corners" }
+    dict set ::BENCH_CORNERS $cell,$bench $globs
+}
+proc bench_runs_at {cell bench corner} {
+    if {![dict exists $::BENCH_CORNERS $cell,$bench]} { return 1 }
+    foreach g [dict get $::BENCH_CORNERS $cell,$bench] { if {[string match $g $corner]} { return 1 } }
+    return 0
+}
 foreach _f [lsort [glob -nocomplain -directory [file join $_here cells] *.tcl]] {
     source -encoding utf-8 $_f
 }

@@ -88,6 +88,14 @@ test budget_doc_garbled_fails {
     assert {[llength [looser_limits $CELL_FIGURES $d]] > 0} "a limit whose key is missing from the doc passed"
 }
 
+# the unit capacitor the reference's T0 figure uses (spec DESIGN unit_cap)
+# is the budget's: not above its energy limit, and within its rounding
+test design_unit_cap_is_the_budgets {
+    set u [dict get $::DESIGN unit_cap]; set m [dict get $::BUDGET_DERIVED unit_cap_max]
+    assert {$u <= $m * (1 + 1e-9)} "unit_cap $u above the budget's $m"
+    assert {$u >= $m * 0.999} "unit_cap $u more than 0.1 % below the budget's $m"
+}
+
 # ---- the cell limits against the budget
 test cell_limits_not_looser_than_budget {
     set bad [looser_limits $CELL_FIGURES $BUDGET_DERIVED]

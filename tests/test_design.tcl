@@ -37,7 +37,7 @@ test independent_tolerance_catches_factor_2_and_sign {
 set CORN {tt_27 ff_85}
 set SIM [file join $ROOT build $CELL sim]
 set IND [file join $ROOT build $CELL indep]
-lassign [run_in $ROOT [list tclsh flow/sim.tcl $CELL {"sch pex"} [join $CORN ,] -out $IND -benches [file join $ROOT tests cases independent]]] rc o
+lassign [run_in $ROOT [list tclsh flow/sim.tcl $CELL {"sch pex"} [join $CORN ,] -out $IND -benches [file join $ROOT tests cases independent $CELL]]] rc o
 test independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
 foreach view {sch pex} {
     foreach c $CORN {

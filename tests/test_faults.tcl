@@ -20,6 +20,8 @@ proc sim_figures {dir cell view only} {
         lassign [run_in $dir [list make -s pex CELL=$cell]] rc out
         if {$rc} { return [list 0 "make pex failed: [string range $out end-400 end]" {}] }
     }
+    lassign [run_in $dir [list make -s uses CELL=$cell]] rc out
+    if {$rc} { return [list 0 "make uses failed: [string range $out end-400 end]" {}] }
     lassign [run_in $dir [list tclsh flow/sim.tcl $cell $view ci -only $only]] rc out
     if {$rc} { return [list 0 "sim did not finish: [string range $out end-400 end]" {}] }
     lassign [run_in $dir [list tclsh flow/check.tcl $cell ci -views $view -judged $view -only $only]] rc out

@@ -110,6 +110,45 @@ test sim_with_crashing_ngspice_fails {
     assert {$rc != 0} "check passed on crashed runs"
 }
 
+# ---- the bench decks sim.tcl writes: the mismatch section for a bench that
+# asks for it, a bench restricted to some corners run there alone, the
+# tokens of other cells' folders; a corner with no mismatch section fails
+test sim_mismatch_section_and_bench_corners {
+    set d [repo_copy gate]
+    set b [fake_bin ngspice "exit 0"]
+    lassign [with_path $b { run_in $d [list tclsh flow/sim.tcl reference sch tt_27,ss_85 -jobs 2] }] rc out
+    assert {$rc == 0} $out
+    set deck [read_file [file join $d build reference sim sch tt_27 mc deck.spice]]
+    assert {[regexp -line {^\.lib "[^"]+" tt_mm$} $deck]} "the mismatch bench does not read tt_mm"
+    assert {![file exists [file join $d build reference sim sch ss_85 mc]]} "the mismatch bench ran at ss_85"
+    set deck [read_file [file join $d build reference sim sch ss_85 dc deck.spice]]
+    assert {[regexp -line {^\.lib "[^"]+" ss$} $deck]} "the dc bench does not read ss"
+    assert {[string first [file join $d cells reference bench standin.inc] $deck] >= 0} "@CELLS@ not replaced by the cells folder"
+    assert {![regexp {@[A-Z0-9_]+@} $deck]} "a token left in the deck"
+}
+test sim_with_nothing_to_run_fails {
+    set d [repo_copy gate]
+    set b [fake_bin ngspice "exit 0"]
+    lassign [with_path $b { run_in $d [list tclsh flow/sim.tcl reference sch ss_85 -only mc] }] rc out
+    assert {$rc != 0} "a run with no deck to run passed: $out"
+}
+test sim_mismatch_bench_at_a_capacitor_corner_fails {
+    set d [repo_copy gate]
+    set b [fake_bin ngspice "exit 0"]
+    set bd [file join $d mmbench]
+    write_file [file join $bd mm.spice] "* a mismatch deck\n*@mismatch\n.op\n.end\n"
+    lassign [with_path $b { run_in $d [list tclsh flow/sim.tcl reference sch hh_27 -benches $bd] }] rc out
+    assert {$rc != 0} "a mismatch bench ran at the capacitor corner hh_27: $out"
+    lassign [with_path $b { run_in $d [list tclsh flow/sim.tcl reference sch tt_27 -benches $bd] }] rc out
+    assert {$rc == 0} "the same bench failed at tt_27: $out"
+}
+test comparator_sim_without_the_reference_extraction_fails_the_check {
+    set d [repo_copy gate]
+    lassign [run_in $d [list tclsh flow/sim.tcl comparator sch tt_27 -only supply]] rc out
+    lassign [run_in $d [list tclsh flow/check.tcl comparator tt_27 -views sch -judged sch -only supply]] rc out
+    assert {$rc != 0} "the comparator's supply figures passed with no reference netlist to include"
+}
+
 # ---- DRC: one grid step past diff/tap.3 fails
 test drc_spacing_one_grid_step_past_fails {
     set d [repo_copy gate]

@@ -161,6 +161,46 @@ test residual_worst_corner_named_both_orders {
         }
     }
 }
+# ---- the other derivations (the reference's figures): unequal inputs in
+# both orders, and what cannot be read
+test relspread_greatest_over_suffixes_both_orders {
+    foreach {a b} {1.03 0.95  0.95 1.03} {
+        set vals [dict create tt_27 [dict create r_1v80 2.0] ss_85 [dict create r_1v62 [expr {2.0 * $a}] r_1v80 2.0 r_1v98 [expr {2.0 * $b}]]]
+        set got [derived_value {relspread r_ {1v62 1v80 1v98} tt_27 1v80} $vals ss_85]
+        assert {abs($got - 0.05) < 1e-12} "got $got for $a $b"
+    }
+    # the reference is the named corner and suffix, not the corner's own
+    set vals [dict create tt_27 [dict create r_1v80 2.0] ss_85 [dict create r_1v62 2.2 r_1v80 2.2 r_1v98 2.2]]
+    assert {abs([derived_value {relspread r_ {1v62 1v80 1v98} tt_27 1v80} $vals ss_85] - 0.1) < 1e-12}
+}
+test relspread_missing_values_cannot_be_judged {
+    set vals [dict create ss_85 [dict create r_1v62 1 r_1v80 1 r_1v98 1]]
+    assert {[catch {derived_value {relspread r_ {1v62 1v80 1v98} tt_27 1v80} $vals ss_85}]} "no reference corner passed"
+    set vals [dict create tt_27 [dict create r_1v80 1] ss_85 [dict create r_1v62 1 r_1v80 1]]
+    assert {[catch {derived_value {relspread r_ {1v62 1v80 1v98} tt_27 1v80} $vals ss_85}]} "a missing suffix passed"
+    set vals [dict create tt_27 [dict create r_1v80 0] ss_85 [dict create r_1v62 1 r_1v80 1 r_1v98 1]]
+    assert {[catch {derived_value {relspread r_ {1v62 1v80 1v98} tt_27 1v80} $vals ss_85}]} "a zero reference passed"
+}
+test relsigma_of_known_samples {
+    # samples 1, 2, 3, 4: mean 2.5, sample sigma sqrt(5/3)
+    set vals [dict create tt_27 [dict create s1 1 s2 2 s3 3 s4 4]]
+    set got [derived_value {relsigma s 1 4} $vals tt_27]
+    assert {abs($got - sqrt(5.0/3) / 2.5) < 1e-12} "got $got"
+    # a factor of 2 in the spread doubles it; the order of the samples does not matter
+    set vals [dict create tt_27 [dict create s1 4 s2 3 s3 2 s4 1]]
+    assert {abs([derived_value {relsigma s 1 4} $vals tt_27] - sqrt(5.0/3) / 2.5) < 1e-12}
+    set vals [dict create tt_27 [dict create s1 -0.5 s2 1.5 s3 3.5 s4 5.5]]
+    assert {abs([derived_value {relsigma s 1 4} $vals tt_27] - 2 * sqrt(5.0/3) / 2.5) < 1e-12}
+}
+test relsigma_missing_sample_cannot_be_judged {
+    set vals [dict create tt_27 [dict create s1 1 s2 2 s4 4]]
+    assert {[catch {derived_value {relsigma s 1 4} $vals tt_27}]} "a missing sample passed"
+    set vals [dict create tt_27 [dict create s1 1]]
+    assert {[catch {derived_value {relsigma s 1 1} $vals tt_27}]} "one sample passed"
+    set vals [dict create tt_27 [dict create s1 -1 s2 1]]
+    assert {[catch {derived_value {relsigma s 1 2} $vals tt_27}]} "a zero mean passed"
+}
+
 # the final line: listed limits failing -> NOT SIGNED OFF (exit 0), a gate
 # failing -> FAIL; unmeasured figures keep the cell off the signed-off list
 test verdict_line_not_signed_off_and_fail {

@@ -62,3 +62,6 @@ cell_limit reference ichg_sigma mc report {} 1 "Done edge" \
 cell_limit reference leg_sigma mc le 0.02 1 "DNL" \
     "The relative sigma of IBK1 / IBK2: KS and KR then differ in delay by this fraction of their delay (up to 0.9 T0), 0.018 T0 at one sigma, a tenth of the random S/R share of DNL (0.20 LSB at one sigma)." \
     -derive {relsigma leg_s 1 40}
+# the mismatch run is long (40 copies of the cell): at tt 27 °C alone, where
+# its limits are read
+bench_corners reference mc {tt_27}

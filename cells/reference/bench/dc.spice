@@ -34,42 +34,75 @@ XS pb pbc sel vdds bus dum vs vdds standin
 op
 let idle = -i(VDD)
 echo "RESULT idle_current $&idle"
-foreach s 1v62 1v80 1v98
-  if $s eq 1v62
-    alter VDD dc=1.62
-    alter VDDS dc=1.62
-  end
-  if $s eq 1v80
-    alter VDD dc=1.8
-    alter VDDS dc=1.8
-  end
-  if $s eq 1v98
-    alter VDD dc=1.98
-    alter VDDS dc=1.98
-  end
-  tran 1n 2.01u 0 2n
-  meas tran vr find v(vref) at=2u
-  meas tran ic find i(VSRC) at=2u
-  meas tran i1 find i(V1) at=2u
-  meas tran i2 find i(V2) at=2u
-  meas tran is find i(VDD) at=2u
-  let t0 = vr * @CU@ / ic
-  let hi = t0 / @T0@ - 1
-  let lo = 1 - t0 / @T0@
-  let ra = i1 / ic
-  let su = -is
-  echo "RESULT vref_$s $&vr"
-  echo "RESULT ichg_$s $&ic"
-  echo "RESULT icmp1_$s $&i1"
-  echo "RESULT icmp2_$s $&i2"
-  echo "RESULT t0_$s $&t0"
-  echo "RESULT t0_high_$s $&hi"
-  echo "RESULT t0_low_$s $&lo"
-  echo "RESULT ratio_$s $&ra"
-  echo "RESULT supply_$s $&su"
-  if $s eq 1v80
-    echo "RESULT active_current $&su"
-  end
-end
+* ---- 1.62 V
+alter VDD dc=1.62
+alter VDDS dc=1.62
+tran 1n 2.01u 0 2n
+meas tran vr find v(vref) at=2u
+meas tran ic find i(VSRC) at=2u
+meas tran i1 find i(V1) at=2u
+meas tran i2 find i(V2) at=2u
+meas tran is find i(VDD) at=2u
+let t0 = vr * @CU@ / ic
+let hi = t0 / @T0@ - 1
+let lo = 1 - t0 / @T0@
+let ra = i1 / ic
+let su = -is
+echo "RESULT vref_1v62 $&vr"
+echo "RESULT ichg_1v62 $&ic"
+echo "RESULT icmp1_1v62 $&i1"
+echo "RESULT icmp2_1v62 $&i2"
+echo "RESULT t0_1v62 $&t0"
+echo "RESULT t0_high_1v62 $&hi"
+echo "RESULT t0_low_1v62 $&lo"
+echo "RESULT ratio_1v62 $&ra"
+echo "RESULT supply_1v62 $&su"
+* ---- 1.8 V
+alter VDD dc=1.8
+alter VDDS dc=1.8
+tran 1n 2.01u 0 2n
+meas tran vr find v(vref) at=2u
+meas tran ic find i(VSRC) at=2u
+meas tran i1 find i(V1) at=2u
+meas tran i2 find i(V2) at=2u
+meas tran is find i(VDD) at=2u
+let t0 = vr * @CU@ / ic
+let hi = t0 / @T0@ - 1
+let lo = 1 - t0 / @T0@
+let ra = i1 / ic
+let su = -is
+echo "RESULT vref_1v80 $&vr"
+echo "RESULT ichg_1v80 $&ic"
+echo "RESULT icmp1_1v80 $&i1"
+echo "RESULT icmp2_1v80 $&i2"
+echo "RESULT t0_1v80 $&t0"
+echo "RESULT t0_high_1v80 $&hi"
+echo "RESULT t0_low_1v80 $&lo"
+echo "RESULT ratio_1v80 $&ra"
+echo "RESULT supply_1v80 $&su"
+echo "RESULT active_current $&su"
+* ---- 1.98 V
+alter VDD dc=1.98
+alter VDDS dc=1.98
+tran 1n 2.01u 0 2n
+meas tran vr find v(vref) at=2u
+meas tran ic find i(VSRC) at=2u
+meas tran i1 find i(V1) at=2u
+meas tran i2 find i(V2) at=2u
+meas tran is find i(VDD) at=2u
+let t0 = vr * @CU@ / ic
+let hi = t0 / @T0@ - 1
+let lo = 1 - t0 / @T0@
+let ra = i1 / ic
+let su = -is
+echo "RESULT vref_1v98 $&vr"
+echo "RESULT ichg_1v98 $&ic"
+echo "RESULT icmp1_1v98 $&i1"
+echo "RESULT icmp2_1v98 $&i2"
+echo "RESULT t0_1v98 $&t0"
+echo "RESULT t0_high_1v98 $&hi"
+echo "RESULT t0_low_1v98 $&lo"
+echo "RESULT ratio_1v98 $&ra"
+echo "RESULT supply_1v98 $&su"
 .endc
 .end

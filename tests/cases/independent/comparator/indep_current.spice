@@ -2,34 +2,46 @@
 * current, to compare with the supply bench (tests/test_design.tcl).
 * The current is read at the VSS pin (through a 0 V source), not the VDD pin,
 * and by other analyses than the bench's operating points:
+* The bias current comes in at IB and leaves at VSS: it is read through a
+* 0 V source at IB and taken off the VSS current.
 *  - idle (EN low): a DC sweep of the bus input, 0 V and VDD (a transient run
 *    would need tens of µs for the floating nodes to settle at pA to nA);
 *  - active (EN high): the average over a transient run, the bus at VDD from
 *    100 to 300 ns, then at 0 V from 300 to 500 ns.
+* VREF and IB come from the reference cell's extracted netlist, as in the
+* benches (one reference for each two comparators; its own supply).
 VDD  vdd 0 @VDD@
 VDDL vddl 0 @VDD@
-VREF inn 0 @VREF@
+.include @BUILD@/reference/reference_pex.spice
+VDDR vddr 0 @VDD@
+XR0 en vref pb pbc ibr ibx vddr 0 reference
+VIB ibr ib 0
+XDX ibx ibx 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XR1 ent vreft pbt pbct ibtr ibtx vddr 0 reference
+VIBT ibtr ibt 0
+XDTX ibtx ibtx 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VSSM vssm 0 0
 VEN  en 0 0
 VIN  inp 0 0
 VENT ent 0 PWL(0 0 10n 0 10.2n @VDD@)
 VINT inpt 0 PWL(0 0 100n 0 100.2n @VDD@ 300n @VDD@ 300.2n 0)
 VSST vsst 0 0
-X0 inp inn en out vdd vssm comparator
+X0 inp vref en ib out vdd vssm comparator
 XLa out 0 0 vddl vddl la sky130_fd_sc_hd__inv_1
 XLb out 0 0 vddl vddl lb sky130_fd_sc_hd__inv_1
-XT inpt inn ent outt vdd vsst comparator
+XT inpt vreft ent ibt outt vdd vsst comparator
 XLTa outt 0 0 vddl vddl lta sky130_fd_sc_hd__inv_1
 XLTb outt 0 0 vddl vddl ltb sky130_fd_sc_hd__inv_1
 .control
 dc VIN 0 @VDD@ @VDD@
-let ilo = i(VSSM)[0]
-let ihi = i(VSSM)[1]
+let ilo = i(VSSM)[0] - i(VIB)[0]
+let ihi = i(VSSM)[1] - i(VIB)[1]
 echo "RESULT indep_idle_current_inp_low $&ilo"
 echo "RESULT indep_idle_current_inp_high $&ihi"
 tran 100p 500n
-meas tran iab avg i(VSST) from=200n to=300n
-meas tran ibe avg i(VSST) from=400n to=500n
+let icell = i(VSST) - i(VIBT)
+meas tran iab avg icell from=200n to=300n
+meas tran ibe avg icell from=400n to=500n
 echo "RESULT indep_active_current_above $&iab"
 echo "RESULT indep_active_current_below $&ibe"
 .endc

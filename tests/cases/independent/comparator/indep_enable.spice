@@ -4,16 +4,21 @@
 * back from the end to the last one outside ±10 % of the settled value
 * (the bench: the last crossing of 90 % at the VDD pin). The k = 0 ramp
 * starts at 10 ns + 63 T0, as in the bench, and its edges are found with
-* 'when' and subtracted.
+* 'when' against the node VREF and subtracted.
+* VREF and IB come from the reference cell's extracted netlist, as in the
+* benches (one reference for each two comparators; its own supply).
 VDD  vdd 0 @VDD@
 VDDL vddl 0 @VDD@
-VREF inn 0 @VREF@
+.include @BUILD@/reference/reference_pex.spice
+VDDR vddr 0 @VDD@
+XR0 en vref pb pbc ibs ibk vddr 0 reference
 VSSS vsss 0 0
 VEN  en 0 PWL(0 0 10n 0 10.1n @VDD@)
 VINS ins 0 0
-VINK ink 0 PWL(0 0 {10.05n+63*@T0@} 0 {10.05n+63*@T0@+2*@T0@} {2*@VREF@})
-XS ins inn en outs vdd vsss comparator
-XK ink inn en outk vdd 0 comparator
+VFK fk 0 PWL(0 0 {10.05n+63*@T0@} 0 {10.05n+63*@T0@+2*@T0@} 2)
+BINK ink 0 V = v(vref) * v(fk)
+XS ins vref en ibs outs vdd vsss comparator
+XK ink vref en ibk outk vdd 0 comparator
 XLSa outs 0 0 vddl vddl lsa sky130_fd_sc_hd__inv_1
 XLSb outs 0 0 vddl vddl lsb sky130_fd_sc_hd__inv_1
 XLKa outk 0 0 vddl vddl lka sky130_fd_sc_hd__inv_1
@@ -28,7 +33,7 @@ while abs(iv[k] - ifin) <= 0.1 * abs(ifin)
   let k = k - 1
 end
 let dset = time[k] - ten
-meas tran tki when v(ink)=@VREF@ rise=1
+meas tran tki when v(ink)=v(vref) rise=1
 meas tran tko when v(outk)=@VMID@ rise=1
 let dk = tko - tki
 echo "RESULT indep_enable_settle $&dset"
