@@ -3,6 +3,7 @@
 #   make gds|drc|lvs|pex|sim|check CELL=comparator
 #   make corners CELL=comparator   all nine corners, schematic and extracted
 #   make uses CELL=comparator      the extraction of the cells a cell's benches include
+#   make capcorners                T0 of the reference with a real MIM unit at the kit's capacitor corners (printed, not judged)
 #   make signoff                   the main job: every cell, then the unmet list
 #   make test                      the test suite (what .ci/run calls)
 #   make model ?WEIGHTS=file?      the behavioural loop on a weights file (default: ideal 8-bit)
@@ -20,7 +21,7 @@ VIEWS   ?= sch pex
 # the weights file of `make model`
 WEIGHTS ?= build/model/ideal8.txt
 
-.PHONY: gds drc lvs pex uses sim check corners signoff unmet test spec-copy fixtures model facts model-readme model-cases budget readme clean
+.PHONY: gds drc lvs pex uses sim check corners capcorners signoff unmet test spec-copy fixtures model facts model-readme model-cases budget readme clean
 
 gds:
 	$(TCLSH) flow/gds.tcl $(CELL)
@@ -38,15 +39,22 @@ uses:
 sim: uses
 	$(TCLSH) flow/sim.tcl $(CELL) "$(VIEWS)" $(CORNERS)
 # the check, then the cell's per-step delays through the behavioural loop
+# (the loop step: the comparator's delays; other cells have none)
+LOOP_comparator = yes
 check:
 	$(TCLSH) flow/check.tcl $(CELL) $(CORNERS)
-	$(TCLSH) model/cell_loop.tcl $(CELL)
+	$(if $(LOOP_$(CELL)),$(TCLSH) model/cell_loop.tcl $(CELL))
 corners:
 	$(MAKE) uses CELL=$(CELL)
 	$(MAKE) pex CELL=$(CELL)
 	$(TCLSH) flow/sim.tcl $(CELL) "$(VIEWS)" all
 	$(TCLSH) flow/check.tcl $(CELL) all
-	$(TCLSH) model/cell_loop.tcl $(CELL)
+	$(if $(LOOP_$(CELL)),$(TCLSH) model/cell_loop.tcl $(CELL))
+# the reference's T0 with a real MIM unit at tt and at the kit's capacitor
+# corners hh and ll (FETs at tt; outside the specification's corners)
+capcorners:
+	$(TCLSH) flow/sim.tcl reference sch tt_27,hh_27,ll_27 -only dc -out build/reference/capcorners
+	@for c in tt_27 hh_27 ll_27; do printf '%s ' $$c; grep '^RESULT t0_mim_1v80 ' build/reference/capcorners/sch/$$c/dc/out.txt || exit 1; done
 readme:
 	$(TCLSH) flow/cell_readme.tcl $(CELL)
 signoff:

@@ -22,8 +22,12 @@ proc read_run {dir} {
     set values {}
     foreach line [split [read_file $outf] \n] {
         set l [string tolower $line]
+        # a figure's own line (whose name may hold 'error') is read below, not
+        # taken for an ngspice message
+        if {![string match RESULT* $line]} {
         foreach p $::NGSPICE_FAIL_PATTERNS {
             if {[string match $p $l]} { return [dict create ok 0 why "ngspice printed: [string trim $line]" values {}] }
+        }
         }
         if {[string match RESULT* $line]} {
             if {![regexp {^RESULT ([A-Za-z0-9_]+) (\S+)\s*$} $line -> name val] || ![string is double -strict $val]} {

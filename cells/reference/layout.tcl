@@ -19,24 +19,27 @@ source [file join $here .. .. flow magic rows.tcl]
 set devices {
     IP    pfet  0.42  0.15  1   enb   EN    VDD   VDD
     IN    nfet  0.42  0.15  1   enb   EN    VSS   VSS
-    M1    nfet  2     4     1   n1    n1    VSS   VSS
-    M2    nfet  16    4     2   d2c   n1    s     VSS
-    M2C   nfet  8     1     1   PB    VREF  d2c   VSS
-    R0    nfet  0.7   14.1  1   s     VREF  VSS   VSS
-    D0    nfet  0.6   11    1   VREF  VREF  dd1   VSS
-    D1    nfet  0.6   11    1   dd1   VREF  VSS   VSS
-    P2    pfet  1     4     1   x2    PB    VDD   VDD
-    C2    pfet  1     1     1   PB    PBC   x2    VDD
-    P1    pfet  1     4     1   x1    PB    VDD   VDD
-    C1    pfet  1     1     1   n1    PBC   x1    VDD
-    P3    pfet  1     4     1   x3    PB    VDD   VDD
-    C3    pfet  1     1     1   VREF  PBC   x3    VDD
+    M1    nfet  4     8     1   n1    n1    VSS   VSS
+    M2    nfet  32    8     4   d2c   n1    s     VSS
+    M2C   nfet  16    2     2   PB    VREF  d2c   VSS
+    R0    nfet  1.375 14.1  1   s     VREF  r01   VSS
+    R1    nfet  1.375 14.1  1   r01   VREF  VSS   VSS
+    D0    nfet  1.2   11    1   VREF  VREF  dd0   VSS
+    D0B   nfet  1.2   11    1   dd0   VREF  dd1   VSS
+    D1    nfet  1.2   11    1   dd1   VREF  dd2   VSS
+    D1B   nfet  1.2   11    1   dd2   VREF  VSS   VSS
+    P2    pfet  2     8     1   x2    PB    VDD   VDD
+    C2    pfet  2     2     1   PB    PBC   x2    VDD
+    P1    pfet  2     8     1   x1    PB    VDD   VDD
+    C1    pfet  2     2     1   n1    PBC   x1    VDD
+    P3    pfet  2     8     1   x3    PB    VDD   VDD
+    C3    pfet  2     2     1   VREF  PBC   x3    VDD
     PB    pfet  0.42  16    1   PBC   PBC   VDD   VDD
-    NB    nfet  2     4     1   PBC   n1    VSS   VSS
-    L1    pfet  3     4     3   y1    PB    VDD   VDD
-    K1    pfet  3     1     3   IBK1  PBC   y1    VDD
-    L2    pfet  3     4     3   y2    PB    VDD   VDD
-    K2    pfet  3     1     3   IBK2  PBC   y2    VDD
+    NB    nfet  4     8     1   PBC   n1    VSS   VSS
+    L1    pfet  6     8     3   y1    PB    VDD   VDD
+    K1    pfet  6     2     3   IBK1  PBC   y1    VDD
+    L2    pfet  6     8     3   y2    PB    VDD   VDD
+    K2    pfet  6     2     3   IBK2  PBC   y2    VDD
     S1    nfet  0.42  8     1   PB    st    VSS   VSS
     S1B   nfet  0.42  8     1   PBC   st    VSS   VSS
     S3    nfet  1     2     1   st    VREF  VSS   VSS
@@ -55,10 +58,10 @@ set ports {EN 1 VREF 2 PB 3 PBC 4 IBK1 5 IBK2 6 VDD 7 VSS 8}
 
 # rows, left to right
 set prow {IP E1 E2 S2a S2b S2c PB C2 P2 P1 C1 P3 C3 L1 K1 L2 K2}
-set nrow {IN E3 E4 S4 S3 S1 S1B M1 NB M2 M2C R0 D0 D1}
+set nrow {IN E3 E4 S4 S3 S1 S1B M1 NB M2 M2C R0 R1 D0 D0B D1 D1B}
 
 # channel tracks, bottom (next to the NMOS row) to top
-set tracks {EN enb st su1 su2 n1 d2c s dd1 VREF PB PBC x1 x2 x3 y1 y2 IBK1 IBK2}
+set tracks {EN enb st su1 su2 n1 d2c s r01 dd0 dd1 dd2 VREF PB PBC x1 x2 x3 y1 y2 IBK1 IBK2}
 
 row_cell reference -devices $devices -prow $prow -nrow $nrow -tracks $tracks \
     -ports $ports -left {EN} -right {VREF PB PBC IBK1 IBK2}

@@ -27,6 +27,8 @@ foreach {s v} {1v62 1.62 1v80 1.8 1v98 1.98} {
     cell_limit reference supply_$s dc report {} A "Energy per full-scale conversion at tt" \
         "The reference's own supply current at $v V, its two comparator legs included (printed; judged at 1.8 V as active_current)."
 }
+cell_limit reference t0_mim_1v80 dc report {} s "Done edge" \
+    "T0 at 1.8 V with a real cap_mim_m3_1 unit (8.69 fF nominal) in place of the budget's 8.68 fF: printed; at the kit's capacitor corners (not in the specification's corner set) it shows how far the capacitor alone moves T0, not judged."
 # the tracking ratio: the comparators' bias over the charge current
 cell_limit reference ratio_spread dc le 0.01 1 "DNL" \
     "The comparators' delays scale as the charge current over their bias current: with their bias mirrored from the same core as the charge current, the delays track T0 (the budget's choice). IBK1 / ichg within ± this of its value at tt 27 °C 1.8 V, at 1.62, 1.8 and 1.98 V: at the longest ramp delays (0.9 T0) it moves them by 0.009 T0 at most, a quarter of the comparator's residual limit read in T0 of its corner (0.034 T0)." \
@@ -43,7 +45,7 @@ cell_limit reference idle_current dc le 150e-9 A "Idle supply current" \
 # ---- settling after EN (bench enable)
 cell_limit reference settle_error enable le 7.8e-4 1 "DNL" \
     "Each interval's own T0, read on the bus (time to reach VREF over its unit count), within 0.078 % of its settled value through the conversion that starts the enable set-up time (250 ns) after EN, both comparators and both sources switched on by the same EN edge (the reference's settling share of DNL, 0.05 LSB)." \
-    -derived settle_error
+    -derived settle_error -status unmet
 cell_limit reference t0_first_s enable report {} 1 "DNL" \
     "The first S interval's T0 over its settled value, less 1 (printed beside settle_error)."
 cell_limit reference t0_final enable report {} s "Done edge" \

@@ -14,8 +14,8 @@
 # benches: the benches a sim_sch gate runs (those whose figures the fault is
 #        about), "-" for the layout gates, the test file for the model gate.
 set FAULTS {
-    comparator_bias_gate_on      comparator sim_sch {idle_current_inp_low idle_current_inp_high} must   supply
-    comparator_bias_ref_gate_on  comparator sim_sch {idle_current_inp_low idle_current_inp_high} must   supply
+    reference_en_gate_on         reference  sim_sch {idle_current}                              must   dc
+    reference_vref_device_double reference  sim_pex {t0_high_1v62 t0_high_1v80 t0_high_1v98 t0_low_1v62 t0_low_1v80 t0_low_1v98} must dc
     comparator_bias_diode_half   comparator sim_pex {active_current_below}                      must   supply
     comparator_output_nfet_half  comparator sim_pex {recovery_delay_k1 recovery_delay_k7}          miss   recovery
     comparator_pair_half_width   comparator record  {}                                           record ramp,overdrive,supply

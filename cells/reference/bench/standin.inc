@@ -12,9 +12,9 @@
 * M: devices in parallel (the mismatch bench uses many, so that the
 * stand-in's own mismatch is small beside the reference's).
 .subckt standin PB PBC SEL SELB OUT DUM VS VDD M=1
-XMS  c   PB   VS VDD sky130_fd_pr__pfet_01v8 W=5.4 L=4 nf=1 mult={M}
-XMSW e   SEL  c  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 mult={M}
-XMCW OUT PBC  e  VDD sky130_fd_pr__pfet_01v8 W=5.4 L=1 nf=1 mult={M}
-XMSD f   SELB c  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 mult={M}
-XMCD DUM PBC  f  VDD sky130_fd_pr__pfet_01v8 W=5.4 L=1 nf=1 mult={M}
+XMS  c   PB   VS VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 m={9*M}
+XMSW e   SEL  c  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 m={M}
+XMCW OUT PBC  e  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m={9*M}
+XMSD f   SELB c  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 m={M}
+XMCD DUM PBC  f  VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m={9*M}
 .ends standin
