@@ -1,23 +1,56 @@
 # test_design.tcl: the design itself through every sign-off step, by the make
 # targets of the README, in the work tree (it leaves build/ for the unmet
-# list): layout, DRC, LVS, extraction, the benches at the CI corners in both
-# views, and the figure check, whose table it prints. Then every reported
-# figure against an independent simulation (tests/cases/independent: other
-# decks, other sources, another measuring method, the current read at the
-# other pin; one deck for the ramp and overdrive benches, one for supply, one
-# for enable), in both views at tt 27 °C and ff 85 °C. The tolerances catch a
-# factor of 2, a swapped edge or sense: 5 % (at least 20 ps) for delays, 5 %
-# (at least 0.3 nA) for currents; the tolerance itself is checked on planted
-# values.
+# list), for each cell in turn, the reference first (the comparator's benches
+# include the reference's extraction): layout, DRC, LVS, extraction, the
+# benches at the CI corners in both views, and the figure check, whose table
+# it prints. Then every reported figure of the cell against an independent
+# simulation (tests/cases/independent/CELL: other decks, other sources,
+# another measuring method, the current read at the other pin), in both views
+# at tt 27 °C and ff 85 °C, and the derived figures against the same
+# derivations taken here from the independent figures.
+# The comparator: one deck for the ramp and overdrive benches, one for
+# supply, one for enable, one for recovery; 5 % (at least 20 ps) for delays,
+# 5 % (at least 0.3 nA) for currents.
+# The reference: one deck for each bench (dc, enable, mc); the tolerances and
+# why are at ref_close and ref_derived_close below.
+# The tolerances catch a factor of 2, a swapped edge, sign or sense (t0_high,
+# t0_low, t0_first_s: a factor of 2 in T0, and a swapped sign past 2.5 %);
+# each is checked on planted values.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-set CELL comparator
-foreach s {gds drc lvs pex sim check} {
-    test "${CELL}_make_$s" [list apply {{cell s} {
-        lassign [run_in $::ROOT [list make -s $s CELL=$cell]] rc out
-        if {$s eq "check"} { puts stderr $out }
-        if {$rc} { error "make $s failed: [string range $out end-2000 end]" }
-    }} $CELL $s]
+# the make steps of one cell, in order
+proc make_steps {cell} {
+    foreach s {gds drc lvs pex sim check} {
+        test "${cell}_make_$s" [list apply {{cell s} {
+            lassign [run_in $::ROOT [list make -s $s CELL=$cell]] rc out
+            if {$s eq "check"} { puts stderr $out }
+            if {$rc} { error "make $s failed: [string range $out end-2000 end]" }
+        }} $cell $s]
+    }
+}
+# each cell's benches and the independent deck that measures each one's
+# figures (tests/cases/independent/CELL)
+set INDEP_DECKS {
+    reference {dc indep_dc enable indep_enable mc indep_mc}
+    comparator {ramp indep_delay overdrive indep_delay supply indep_current enable indep_enable recovery indep_recovery}
+}
+set CORN {tt_27 ff_85}
+# the independent decks of a cell, on the netlists the sign-off just used,
+# each at the corners of CORN that its bench runs at (spec: bench_corners);
+# returns {rc output}
+proc run_indep {cell} {
+    set groups {}
+    dict for {bench deck} [dict get $::INDEP_DECKS $cell] {
+        set cs [lmap c $::CORN { expr {[bench_runs_at $cell $bench $c] ? $c : [continue]} }]
+        if {![llength $cs]} { return [list 1 "bench $bench of $cell runs at none of $::CORN"] }
+        if {![dict exists $groups $cs] || $deck ni [dict get $groups $cs]} { dict lappend groups $cs $deck }
+    }
+    set rc 0; set out ""
+    dict for {cs decks} $groups {
+        lassign [run_in $::ROOT [list tclsh flow/sim.tcl $cell {"sch pex"} [join $cs ,] -out [file join $::ROOT build $cell indep] -benches [file join $::ROOT tests cases independent $cell] -only [join $decks ,]]] r o
+        set rc [expr {$rc || $r}]; append out $o\n
+    }
+    return [list $rc $out]
 }
 
 proc close_enough {unit a b} {
@@ -33,11 +66,195 @@ test independent_tolerance_catches_factor_2_and_sign {
     }
 }
 
+# ---- the reference's tolerances
+# |a - b| within rel of b, or within floor
+proc within {a b rel floor} { expr {abs($a - $b) <= max($rel * abs($b), $floor)} }
+# a and b within a factor f of each other, of the same sign; or within floor
+proc within_factor {a b f floor} {
+    if {abs($a - $b) <= $floor} { return 1 }
+    if {$a * $b <= 0} { return 0 }
+    set r [expr {double($a) / $b}]
+    return [expr {$r <= $f && $r >= 1.0 / $f}]
+}
+# A measured figure of the reference (bench value a, independent b):
+#  - t0_high_S, t0_low_S: as 1 + t0_high and 1 - t0_low (T0 over its nominal
+#    value, from the bench's T0 and from the independent deck's timed T0),
+#    within 5 %: a small excess is not compared at 5 % of itself; a factor of
+#    2 in T0 fails, and so does high for low (a sign swap) once the excess
+#    passes 2.5 %.
+#  - settle_error: another interval grid (indep_enable: S every 96 ns, R
+#    every 56 ns, the units as in the bench), the first intervals starting at
+#    the same leading edge and lasting as long; the later ones start
+#    elsewhere, and the other bus's edges and kickback fall at other points
+#    of each: within a factor of 1.5 either way and of the same sign (a
+#    factor of 2 fails), or within 1e-4 of each other (an eighth of its
+#    limit: about the integration's scatter of the crossing times on settled
+#    intervals).
+#  - t0_first_s: the first S interval's deviation depends on where the other
+#    bus's edges and kickback fall in it, which the grids place differently:
+#    compared as 1 + t0_first_s (that interval's T0 over T0 final) within
+#    5 %, as T0.
+#  - T0 (t0_S, t0_mim_1v80, t0_final): 5 %, at least 20 ps (the timed T0
+#    differs from VREF x Cu / I by the stand-in's output conductance over the
+#    ramp and the ramp node's own capacitance: 1 to 2 % on the versions
+#    tried; T0 final is read on the same units as in the bench).
+#  - currents: 5 %, at least 1 pA (ngspice's current tolerance: the idle
+#    current is tens of pA); VREF: 5 %, at least 1 mV.
+proc ref_close {fig unit a b} {
+    switch -glob -- $fig {
+        t0_high_* { return [within [expr {1 + $a}] [expr {1 + $b}] 0.05 0] }
+        t0_low_*  { return [within [expr {1 - $a}] [expr {1 - $b}] 0.05 0] }
+        t0_first_s { return [within [expr {1 + $a}] [expr {1 + $b}] 0.05 0] }
+        settle_error { return [within_factor $a $b 1.5 1e-4] }
+    }
+    switch -- $unit {
+        s { return [within $a $b 0.05 20e-12] }
+        A { return [within $a $b 0.05 1e-12] }
+        V { return [within $a $b 0.05 1e-3] }
+    }
+    error "no independent tolerance for figure $fig (unit $unit)"
+}
+# A derived figure of the reference (the checker's a, the same derivation
+# taken here from the independent figures b):
+#  - ratio_spread (from the independent leg and charge currents, read at
+#    other pins and averaged over a window): 5 %, at least 1e-4 (a hundredth
+#    of its limit).
+#  - the sigmas of the mismatch run (another 40-sample run, seed 2): two
+#    independent 40-sample sigmas each carry about 11 % sampling uncertainty
+#    (one sigma), their ratio about 16 %; within a factor of 1.5 either way
+#    (2.5 of those sigmas; the seeds are fixed, so the outcome repeats), which
+#    a factor of 2 breaks.
+proc ref_derived_close {fig a b} {
+    if {$fig eq "ratio_spread"} { return [within $a $b 0.05 1e-4] }
+    if {[string match *_sigma $fig]} { return [expr {$a > 0 && $b > 0 && [within_factor $a $b 1.5 0]}] }
+    error "no independent comparison for derived figure $fig"
+}
+test reference_independent_tolerance_catches_factor_2_sign_and_swap {
+    foreach {fig u v} {t0_1v80 s 3.9e-9 t0_final s 4.2e-9 vref_1v62 V 0.9 ichg_1v98 A 2e-6 icmp1_1v80 A 7e-7 supply_1v80 A 2.4e-6 idle_current A 2.5e-11 settle_error 1 4e-4} {
+        assert {[ref_close $fig $u $v $v]} "$fig $v fails against itself"
+        assert {![ref_close $fig $u [expr {2 * $v}] $v]} "factor 2 passes for $fig"
+        assert {![ref_close $fig $u [expr {$v / 2}] $v]} "factor 1/2 passes for $fig"
+        assert {![ref_close $fig $u [expr {-$v}] $v]} "sign swap passes for $fig"
+    }
+    # two grids 1.35 apart pass
+    assert {[ref_close settle_error 1 5.4e-4 4e-4] && [ref_close settle_error 1 4e-4 5.4e-4]}
+    # t0_high, t0_low, t0_first_s: T0 doubled or halved fails, and so does a
+    # swapped sign (high read as low) past 2.5 %
+    set t0n 3.90625e-9
+    foreach {fig v} {t0_high_1v80 0.07 t0_low_1v62 0.08 t0_high_1v98 -0.05 t0_low_1v80 -0.06 t0_first_s 0.06 t0_first_s -0.04} {
+        set sgn [expr {[string match t0_low* $fig] ? -1 : 1}]
+        set t0 [expr {$t0n * (1 + $sgn * $v)}]
+        assert {[ref_close $fig 1 $v $v]} "$fig $v fails against itself"
+        foreach f {2 0.5} {
+            set w [expr {$sgn * ($f * $t0 / $t0n - 1)}]
+            assert {![ref_close $fig 1 $w $v]} "T0 times $f passes for $fig"
+        }
+        assert {![ref_close $fig 1 [expr {-$v}] $v]} "sign swap passes for $fig"
+    }
+    foreach {fig v} {ratio_spread 0.008 t0_sigma 0.02 leg_sigma 0.015 vref_sigma 0.004 ichg_sigma 0.03} {
+        assert {[ref_derived_close $fig $v $v]} "$fig $v fails against itself"
+        assert {![ref_derived_close $fig [expr {2 * $v}] $v]} "factor 2 passes for $fig"
+        assert {![ref_derived_close $fig [expr {$v / 2}] $v]} "factor 1/2 passes for $fig"
+        assert {![ref_derived_close $fig [expr {-$v}] $v]} "sign swap passes for $fig"
+    }
+    assert {[ref_derived_close t0_sigma 0.028 0.02] && [ref_derived_close t0_sigma 0.02 0.028]} "two 40-sample sigmas 1.4 apart fail"
+    assert {[catch {ref_close new_figure 1 1 1}]} "a figure without a tolerance passed"
+    assert {[catch {ref_derived_close new_spread 1 1}]} "a derived figure without a comparison passed"
+}
+
+# The independent derivations, written here (not the checker's code): the
+# greatest |ratio_S(corner) / ratio_1v80(tt 27) - 1| over S, the ratio being
+# the comparator leg over the charge current; the sample sigma (n - 1) over
+# the mean's magnitude of PREFIXk, k over the samples the spec derives from.
+proc indep_ratio_spread {ref here} {
+    set r0 [expr {[dict get $ref indep_icmp1_1v80] / [dict get $ref indep_ichg_1v80]}]
+    set worst 0.0
+    foreach s {1v62 1v80 1v98} {
+        set r [expr {[dict get $here indep_icmp1_$s] / [dict get $here indep_ichg_$s]}]
+        set worst [expr {max($worst, abs($r / $r0 - 1))}]
+    }
+    return $worst
+}
+proc indep_rel_sigma {vals prefix kmin kmax} {
+    set xs {}
+    for {set k $kmin} {$k <= $kmax} {incr k} {
+        if {![dict exists $vals $prefix$k]} { error "no $prefix$k in the independent run" }
+        lappend xs [dict get $vals $prefix$k]
+    }
+    set n [llength $xs]
+    if {$n < 2} { error "fewer than two samples of $prefix" }
+    set m 0.0; foreach x $xs { set m [expr {$m + $x}] }; set m [expr {$m / $n}]
+    set ss 0.0; foreach x $xs { set ss [expr {$ss + ($x - $m) * ($x - $m)}] }
+    return [expr {sqrt($ss / ($n - 1)) / abs($m)}]
+}
+# the checker's value of a derived figure (build/CELL/figures.tcl, written
+# by make check)
+proc checked_value {cell fig view c} {
+    set ff [file join $::ROOT build $cell figures.tcl]
+    source $ff
+    foreach e [dict get $FIGURES($cell) figures] {
+        if {[dict get $e figure] eq $fig} {
+            if {![dict exists $e values $view $c]} { error "the check has no $fig for $view $c" }
+            return [dict get $e values $view $c]
+        }
+    }
+    error "the check has no figure $fig"
+}
+
+# ======== the reference
+make_steps reference
+lassign [run_indep reference] rc o
+test reference_independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
+foreach view {sch pex} {
+    foreach c $CORN {
+        foreach f [cell_figures reference] {
+            set fig [dict get $f figure]; set bench [dict get $f bench]; set unit [dict get $f unit]
+            # unmeasured: no bench yet; a bench run at some corners only is
+            # compared there
+            if {[dict get $f status] eq "unmeasured" || ![bench_runs_at reference $bench $c]} { continue }
+            if {[dict get $f derive] ne {}} {
+                test "reference_independent_${fig}_${view}_$c" [list apply {{view c fig derive} {
+                    set a [checked_value reference $fig $view $c]
+                    set ind [file join $::ROOT build reference indep $view]
+                    if {$fig eq "ratio_spread"} {
+                        set r0 [read_run [file join $ind tt_27 indep_dc]]
+                        set r [read_run [file join $ind $c indep_dc]]
+                        assert {[dict get $r0 ok] && [dict get $r ok]} "[dict get $r0 why] [dict get $r why]"
+                        set b [indep_ratio_spread [dict get $r0 values] [dict get $r values]]
+                    } elseif {[regexp {^(t0|vref|ichg|leg)_sigma$} $fig -> p]} {
+                        set r [read_run [file join $ind $c indep_mc]]
+                        assert {[dict get $r ok]} [dict get $r why]
+                        lassign $derive how prefix kmin kmax
+                        set b [indep_rel_sigma [dict get $r values] indep_$prefix $kmin $kmax]
+                    } else {
+                        error "no independent derivation of $fig"
+                    }
+                    assert {[ref_derived_close $fig $a $b]} "check $a, independent $b"
+                }} $view $c $fig [dict get $f derive]]
+                continue
+            }
+            test "reference_independent_${fig}_${view}_$c" [list apply {{view c fig bench unit} {
+                set a [read_run [file join $::ROOT build reference sim $view $c $bench]]
+                assert {[dict get $a ok]} [dict get $a why]
+                set ib [dict get $::INDEP_DECKS reference $bench]
+                set b [read_run [file join $::ROOT build reference indep $view $c $ib]]
+                assert {[dict get $b ok]} [dict get $b why]
+                set va [dict get [dict get $a values] $fig]
+                set vb [dict get [dict get $b values] indep_$fig]
+                assert {[ref_close $fig $unit $va $vb]} "bench $va, independent $vb"
+            }} $view $c $fig $bench $unit]
+        }
+    }
+}
+
+# ======== the comparator
+set CELL comparator
+make_steps $CELL
+
 # the independent decks, on the netlists the sign-off just used
-set CORN {tt_27 ff_85}
 set SIM [file join $ROOT build $CELL sim]
 set IND [file join $ROOT build $CELL indep]
-lassign [run_in $ROOT [list tclsh flow/sim.tcl $CELL {"sch pex"} [join $CORN ,] -out $IND -benches [file join $ROOT tests cases independent $CELL]]] rc o
+lassign [run_indep $CELL] rc o
 test independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
 foreach view {sch pex} {
     foreach c $CORN {
@@ -48,7 +265,7 @@ foreach view {sch pex} {
             test "independent_${fig}_${view}_$c" [list apply {{view c fig bench unit} {
                 set a [read_run [file join $::SIM $view $c $bench]]
                 assert {[dict get $a ok]} [dict get $a why]
-                set ib [dict get {ramp indep_delay overdrive indep_delay supply indep_current enable indep_enable recovery indep_recovery} $bench]
+                set ib [dict get $::INDEP_DECKS $::CELL $bench]
                 set b [read_run [file join $::IND $view $c $ib]]
                 assert {[dict get $b ok]} [dict get $b why]
                 set va [dict get [dict get $a values] $fig]

@@ -274,6 +274,16 @@ garble recovery_meas_failed { plant $d pex ff_-40 recovery recovery_delay_k1 {$&
 garble recovery_aborted    { set f [file join $d pex tt_27 recovery out.txt]; write_file $f "[read_file $f]doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n" }
 garble residual_source_missing { set f [file join $d pex ss_-40 ramp out.txt]; set t [read_file $f]; regsub -line {^RESULT ramp_delay_k6 .*$} $t {} t; write_file $f $t }
 
+# a figure whose name holds 'error' is a figure, not an ngspice message; the
+# same word on any other line still fails the run
+test result_line_named_error_is_read_as_a_figure {
+    set d [fresh]
+    set f [file join $d pex tt_27 supply out.txt]; write_file $f "[read_file $f]RESULT settle_error 1e-3\n"
+    must_pass $d
+    write_file $f "[read_file $f]settle_error: 1e-3\n"
+    must_fail $d
+}
+
 # ---- the script itself: its exit code follows the verdict
 test check_script_exit_codes {
     set d [fresh]

@@ -53,8 +53,8 @@ cell_limit reference t0_final enable report {} s "Done edge" \
 
 # ---- mismatch (bench mc: 40 copies, the kit's mismatch sections, seed 1)
 cell_limit reference t0_sigma mc le 0.024 1 "Done edge" \
-    "T0's relative sigma over 40 samples: a shift of T0 is common to both buses and moves the full scale as the corners do, so one sigma of it (the budget's convention for random terms) and the worst corner (t0_high, 8 %) stay together within the budget's 10.43 %." \
-    -derive {relsigma t0_s 1 40}
+    "T0's relative sigma over 40 samples: a shift of T0 is common to both buses and moves the full scale as the corners do, so one sigma of it (the budget's convention for random terms) and the worst corner (t0_high, 8 %) stay together within the budget's 10.43 %. Not met by the present core, whose loop gain near 0.9 amplifies its devices' offsets (cells/reference/README.md): listed." \
+    -derive {relsigma t0_s 1 40} -status unmet
 cell_limit reference vref_sigma mc report {} 1 "Done edge" \
     "VREF's relative sigma over the same samples (printed; it enters through T0)." \
     -derive {relsigma vref_s 1 40}

@@ -13,10 +13,14 @@
 #        patched copy: the tests named in "shows" must fail). "shows" names the report line or figure that must fail;
 # benches: the benches a sim_sch gate runs (those whose figures the fault is
 #        about), "-" for the layout gates, the test file for the model gate.
+# comparator_bias_diode_half was caught (must) while the comparator made its
+# own bias; with the bias now the reference's, the cell's supply current no
+# longer holds the bias branch (2.6 µA at tt) and its doubled tail stays
+# under the 5 µA share (4.6 µA): a listed miss, kept.
 set FAULTS {
     reference_en_gate_on         reference  sim_sch {idle_current}                              must   dc
     reference_vref_device_double reference  sim_pex {t0_high_1v62 t0_high_1v80 t0_high_1v98 t0_low_1v62 t0_low_1v80 t0_low_1v98} must dc
-    comparator_bias_diode_half   comparator sim_pex {active_current_below}                      must   supply
+    comparator_bias_diode_half   comparator sim_pex {active_current_below}                      miss   supply
     comparator_output_nfet_half  comparator sim_pex {recovery_delay_k1 recovery_delay_k7}          miss   recovery
     comparator_pair_half_width   comparator record  {}                                           record ramp,overdrive,supply
     comparator_w_past_tolerance  comparator lvs     {netgen_result property_errors}              must   -

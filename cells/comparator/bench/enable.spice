@@ -15,7 +15,10 @@
 * extracted netlist (build/reference/reference_pex.spice, make pex
 * CELL=reference), one reference for each two comparators, as KS and KR share
 * one in the converter; each reference on a supply of its own, so that the
-* supply current read here is the comparator's.
+* supply current read here is the comparator's. The reference is enabled
+* from the start (its EN on VDDR), so that the run starts from its settled
+* operating point: its own start-up (near a microsecond to settle) is
+* judged with the reference (its enable bench), not here.
 .include @BUILD@/reference/reference_pex.spice
 .option method=gear
 VDDS vdds 0 @VDD@
@@ -23,7 +26,7 @@ VDDK vddk 0 @VDD@
 VDDR vddr 0 @VDD@
 VDDL vddl 0 @VDD@
 VEN  en 0 PWL(0 0 10n 0 10.1n @VDD@)
-XR0 en vref pb pbc ibs ibk vddr 0 reference
+XR0 vddr vref pb pbc ibs ibk vddr 0 reference
 VINS ins 0 0
 VFK fk 0 PWL(0 0 {10.05n+63*@T0@} 0 {10.05n+63*@T0@+1.5*@T0@} 1.5)
 BINK ink 0 V = v(vref) * v(fk)

@@ -8,16 +8,19 @@
 * extracted netlist (build/reference/reference_pex.spice, make pex
 * CELL=reference), one reference for each two comparators, as KS and KR share
 * one in the converter; each reference on a supply of its own, so that the
-* supply current read here is the comparator's.
+* supply current read here is the comparator's. The reference is enabled
+* from the start (its EN on VDDR), so that the run starts from its settled
+* operating point: its own start-up (near a microsecond to settle) is
+* judged with the reference (its enable bench), not here.
 .include @BUILD@/reference/reference_pex.spice
 VDD  vdd 0 @VDD@
 VDDR vddr 0 @VDD@
 VDDL vddl 0 @VDD@
 VEN  en 0 PWL(0 0 1n 0 1.1n @VDD@)
 .param tstep=200n
-XR0 en vref0 pb0 pbc0 ib5 ib10 vddr 0 reference
-XR1 en vref1 pb1 pbc1 ib20 ib50 vddr 0 reference
-XR2 en vref2 pb2 pbc2 ib100 ibx vddr 0 reference
+XR0 vddr vref0 pb0 pbc0 ib5 ib10 vddr 0 reference
+XR1 vddr vref1 pb1 pbc1 ib20 ib50 vddr 0 reference
+XR2 vddr vref2 pb2 pbc2 ib100 ibx vddr 0 reference
 XDX ibx ibx 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 V5  s5 0 PWL(0 -0.05 {tstep} -0.05 {tstep+100p} 0.005)
 E5 in5 s5 vref0 0 1

@@ -11,17 +11,20 @@
 * extracted netlist (build/reference/reference_pex.spice, make pex
 * CELL=reference), one reference for each two comparators, as KS and KR share
 * one in the converter; each reference on a supply of its own, so that the
-* supply current read here is the comparator's.
+* supply current read here is the comparator's. The reference is enabled
+* from the start (its EN on VDDR), so that the run starts from its settled
+* operating point: its own start-up (near a microsecond to settle) is
+* judged with the reference (its enable bench), not here.
 .include @BUILD@/reference/reference_pex.spice
 VDD  vdd 0 @VDD@
 VDDR vddr 0 @VDD@
 VDDL vddl 0 @VDD@
 VEN  en 0 PWL(0 0 1n 0 1.1n @VDD@)
 .param tstart=100n
-XR0 en vref0 pb0 pbc0 ib0 ib1 vddr 0 reference
-XR1 en vref1 pb1 pbc1 ib2 ib3 vddr 0 reference
-XR2 en vref2 pb2 pbc2 ib4 ib5 vddr 0 reference
-XR3 en vref3 pb3 pbc3 ib6 ib7 vddr 0 reference
+XR0 vddr vref0 pb0 pbc0 ib0 ib1 vddr 0 reference
+XR1 vddr vref1 pb1 pbc1 ib2 ib3 vddr 0 reference
+XR2 vddr vref2 pb2 pbc2 ib4 ib5 vddr 0 reference
+XR3 vddr vref3 pb3 pbc3 ib6 ib7 vddr 0 reference
 Vf0 f0 0 PWL(0 0 {tstart} 0 {tstart+1.5*1*@T0@} 1.5)
 Vf1 f1 0 PWL(0 0 {tstart} 0 {tstart+1.5*2*@T0@} 1.5)
 Vf2 f2 0 PWL(0 0 {tstart} 0 {tstart+1.5*4*@T0@} 1.5)

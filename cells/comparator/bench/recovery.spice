@@ -17,7 +17,10 @@
 * extracted netlist (build/reference/reference_pex.spice, make pex
 * CELL=reference), one reference for each two comparators, as KS and KR share
 * one in the converter; each reference on a supply of its own, so that the
-* supply current read here is the comparator's.
+* supply current read here is the comparator's. The reference is enabled
+* from the start (its EN on VDDR), so that the run starts from its settled
+* operating point: its own start-up (near a microsecond to settle) is
+* judged with the reference (its enable bench), not here.
 .include @BUILD@/reference/reference_pex.spice
 VDD  vdd 0 @VDD@
 VDDR vddr 0 @VDD@
@@ -25,7 +28,7 @@ VDDL vddl 0 @VDD@
 VEN  en 0 PWL(0 0 1n 0 1.1n @VDD@)
 .param tstart=100n
 .param tc1={tstart+2*@T0@} tc7={tstart+128*@T0@}
-XR0 en vref pb pbc iba ibb vddr 0 reference
+XR0 vddr vref pb pbc iba ibb vddr 0 reference
 Vfa fa 0 PWL(0 0 {tstart} 0 {tstart+3*@T0@} 1.5 {tc1+2*@T0@} 1.5 {tc1+2*@T0@+0.1n} 0)
 Vfb fb 0 PWL(0 0 {tstart} 0 {tc7} 1 {tc7+4*@T0@} {1+4/128} {tc7+4*@T0@+0.1n} 0)
 Ba inpa 0 V = v(vref) * v(fa)

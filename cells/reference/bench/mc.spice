@@ -7,8 +7,10 @@
 * source stand-in (bench/standin.inc) of 64 devices in parallel, whose own
 * mismatch (about 1/8 of one stand-in's) is then small beside the reference's
 * and is included in the figures.
-* Per sample K (1..40), read 20 us after EN rises (transient run; the core
-* settles with a time constant near 1.2 us):
+* Per sample K (1..40), at the operating point with EN high (a transient
+* run would have to wait out the stand-in's 64-fold gate capacitance on PB
+* and PBC, far past the core's own microsecond; a copy that did not start
+* would read far from the others and fail the sigma):
 *   t0_sK      VREF x Cu / the stand-in's current
 *   vref_sK    VREF
 *   ichg_sK    the stand-in's current / 64
@@ -17,10 +19,9 @@
 * sigma of T0, VREF, the charge current and the leg ratio.
 *@mismatch
 .option seed=1
-.option method=gear
 VDD  vdd  0 @VDD@
 VDDS vdds 0 @VDD@
-VEN  en 0 PWL(0 0 10n 0 10.1n @VDD@)
+VEN  en 0 @VDD@
 VBUS bus 0 {@VREF@/2}
 VSEL sel 0 0
 .include @CELLS@/reference/bench/standin.inc
@@ -305,11 +306,11 @@ XDB40 k40b k40b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS40 vdds vs40 0
 XS40 pb40 pbc40 sel vdds bus bus vs40 vdds standin M=64
 .control
-tran 5n 20.01u 0 20n
-meas tran vr1 find v(vref1) at=20u
-meas tran ic1 find i(VS1) at=20u
-meas tran ia1 find i(VA1) at=20u
-meas tran ib1 find i(VB1) at=20u
+op
+let vr1 = v(vref1)
+let ic1 = i(VS1)
+let ia1 = i(VA1)
+let ib1 = i(VB1)
 let t0 = vr1 * @CU@ / (ic1 / 64)
 let ich = ic1 / 64
 let leg = ia1 / ib1
@@ -317,10 +318,10 @@ echo "RESULT t0_s1 $&t0"
 echo "RESULT vref_s1 $&vr1"
 echo "RESULT ichg_s1 $&ich"
 echo "RESULT leg_s1 $&leg"
-meas tran vr2 find v(vref2) at=20u
-meas tran ic2 find i(VS2) at=20u
-meas tran ia2 find i(VA2) at=20u
-meas tran ib2 find i(VB2) at=20u
+let vr2 = v(vref2)
+let ic2 = i(VS2)
+let ia2 = i(VA2)
+let ib2 = i(VB2)
 let t0 = vr2 * @CU@ / (ic2 / 64)
 let ich = ic2 / 64
 let leg = ia2 / ib2
@@ -328,10 +329,10 @@ echo "RESULT t0_s2 $&t0"
 echo "RESULT vref_s2 $&vr2"
 echo "RESULT ichg_s2 $&ich"
 echo "RESULT leg_s2 $&leg"
-meas tran vr3 find v(vref3) at=20u
-meas tran ic3 find i(VS3) at=20u
-meas tran ia3 find i(VA3) at=20u
-meas tran ib3 find i(VB3) at=20u
+let vr3 = v(vref3)
+let ic3 = i(VS3)
+let ia3 = i(VA3)
+let ib3 = i(VB3)
 let t0 = vr3 * @CU@ / (ic3 / 64)
 let ich = ic3 / 64
 let leg = ia3 / ib3
@@ -339,10 +340,10 @@ echo "RESULT t0_s3 $&t0"
 echo "RESULT vref_s3 $&vr3"
 echo "RESULT ichg_s3 $&ich"
 echo "RESULT leg_s3 $&leg"
-meas tran vr4 find v(vref4) at=20u
-meas tran ic4 find i(VS4) at=20u
-meas tran ia4 find i(VA4) at=20u
-meas tran ib4 find i(VB4) at=20u
+let vr4 = v(vref4)
+let ic4 = i(VS4)
+let ia4 = i(VA4)
+let ib4 = i(VB4)
 let t0 = vr4 * @CU@ / (ic4 / 64)
 let ich = ic4 / 64
 let leg = ia4 / ib4
@@ -350,10 +351,10 @@ echo "RESULT t0_s4 $&t0"
 echo "RESULT vref_s4 $&vr4"
 echo "RESULT ichg_s4 $&ich"
 echo "RESULT leg_s4 $&leg"
-meas tran vr5 find v(vref5) at=20u
-meas tran ic5 find i(VS5) at=20u
-meas tran ia5 find i(VA5) at=20u
-meas tran ib5 find i(VB5) at=20u
+let vr5 = v(vref5)
+let ic5 = i(VS5)
+let ia5 = i(VA5)
+let ib5 = i(VB5)
 let t0 = vr5 * @CU@ / (ic5 / 64)
 let ich = ic5 / 64
 let leg = ia5 / ib5
@@ -361,10 +362,10 @@ echo "RESULT t0_s5 $&t0"
 echo "RESULT vref_s5 $&vr5"
 echo "RESULT ichg_s5 $&ich"
 echo "RESULT leg_s5 $&leg"
-meas tran vr6 find v(vref6) at=20u
-meas tran ic6 find i(VS6) at=20u
-meas tran ia6 find i(VA6) at=20u
-meas tran ib6 find i(VB6) at=20u
+let vr6 = v(vref6)
+let ic6 = i(VS6)
+let ia6 = i(VA6)
+let ib6 = i(VB6)
 let t0 = vr6 * @CU@ / (ic6 / 64)
 let ich = ic6 / 64
 let leg = ia6 / ib6
@@ -372,10 +373,10 @@ echo "RESULT t0_s6 $&t0"
 echo "RESULT vref_s6 $&vr6"
 echo "RESULT ichg_s6 $&ich"
 echo "RESULT leg_s6 $&leg"
-meas tran vr7 find v(vref7) at=20u
-meas tran ic7 find i(VS7) at=20u
-meas tran ia7 find i(VA7) at=20u
-meas tran ib7 find i(VB7) at=20u
+let vr7 = v(vref7)
+let ic7 = i(VS7)
+let ia7 = i(VA7)
+let ib7 = i(VB7)
 let t0 = vr7 * @CU@ / (ic7 / 64)
 let ich = ic7 / 64
 let leg = ia7 / ib7
@@ -383,10 +384,10 @@ echo "RESULT t0_s7 $&t0"
 echo "RESULT vref_s7 $&vr7"
 echo "RESULT ichg_s7 $&ich"
 echo "RESULT leg_s7 $&leg"
-meas tran vr8 find v(vref8) at=20u
-meas tran ic8 find i(VS8) at=20u
-meas tran ia8 find i(VA8) at=20u
-meas tran ib8 find i(VB8) at=20u
+let vr8 = v(vref8)
+let ic8 = i(VS8)
+let ia8 = i(VA8)
+let ib8 = i(VB8)
 let t0 = vr8 * @CU@ / (ic8 / 64)
 let ich = ic8 / 64
 let leg = ia8 / ib8
@@ -394,10 +395,10 @@ echo "RESULT t0_s8 $&t0"
 echo "RESULT vref_s8 $&vr8"
 echo "RESULT ichg_s8 $&ich"
 echo "RESULT leg_s8 $&leg"
-meas tran vr9 find v(vref9) at=20u
-meas tran ic9 find i(VS9) at=20u
-meas tran ia9 find i(VA9) at=20u
-meas tran ib9 find i(VB9) at=20u
+let vr9 = v(vref9)
+let ic9 = i(VS9)
+let ia9 = i(VA9)
+let ib9 = i(VB9)
 let t0 = vr9 * @CU@ / (ic9 / 64)
 let ich = ic9 / 64
 let leg = ia9 / ib9
@@ -405,10 +406,10 @@ echo "RESULT t0_s9 $&t0"
 echo "RESULT vref_s9 $&vr9"
 echo "RESULT ichg_s9 $&ich"
 echo "RESULT leg_s9 $&leg"
-meas tran vr10 find v(vref10) at=20u
-meas tran ic10 find i(VS10) at=20u
-meas tran ia10 find i(VA10) at=20u
-meas tran ib10 find i(VB10) at=20u
+let vr10 = v(vref10)
+let ic10 = i(VS10)
+let ia10 = i(VA10)
+let ib10 = i(VB10)
 let t0 = vr10 * @CU@ / (ic10 / 64)
 let ich = ic10 / 64
 let leg = ia10 / ib10
@@ -416,10 +417,10 @@ echo "RESULT t0_s10 $&t0"
 echo "RESULT vref_s10 $&vr10"
 echo "RESULT ichg_s10 $&ich"
 echo "RESULT leg_s10 $&leg"
-meas tran vr11 find v(vref11) at=20u
-meas tran ic11 find i(VS11) at=20u
-meas tran ia11 find i(VA11) at=20u
-meas tran ib11 find i(VB11) at=20u
+let vr11 = v(vref11)
+let ic11 = i(VS11)
+let ia11 = i(VA11)
+let ib11 = i(VB11)
 let t0 = vr11 * @CU@ / (ic11 / 64)
 let ich = ic11 / 64
 let leg = ia11 / ib11
@@ -427,10 +428,10 @@ echo "RESULT t0_s11 $&t0"
 echo "RESULT vref_s11 $&vr11"
 echo "RESULT ichg_s11 $&ich"
 echo "RESULT leg_s11 $&leg"
-meas tran vr12 find v(vref12) at=20u
-meas tran ic12 find i(VS12) at=20u
-meas tran ia12 find i(VA12) at=20u
-meas tran ib12 find i(VB12) at=20u
+let vr12 = v(vref12)
+let ic12 = i(VS12)
+let ia12 = i(VA12)
+let ib12 = i(VB12)
 let t0 = vr12 * @CU@ / (ic12 / 64)
 let ich = ic12 / 64
 let leg = ia12 / ib12
@@ -438,10 +439,10 @@ echo "RESULT t0_s12 $&t0"
 echo "RESULT vref_s12 $&vr12"
 echo "RESULT ichg_s12 $&ich"
 echo "RESULT leg_s12 $&leg"
-meas tran vr13 find v(vref13) at=20u
-meas tran ic13 find i(VS13) at=20u
-meas tran ia13 find i(VA13) at=20u
-meas tran ib13 find i(VB13) at=20u
+let vr13 = v(vref13)
+let ic13 = i(VS13)
+let ia13 = i(VA13)
+let ib13 = i(VB13)
 let t0 = vr13 * @CU@ / (ic13 / 64)
 let ich = ic13 / 64
 let leg = ia13 / ib13
@@ -449,10 +450,10 @@ echo "RESULT t0_s13 $&t0"
 echo "RESULT vref_s13 $&vr13"
 echo "RESULT ichg_s13 $&ich"
 echo "RESULT leg_s13 $&leg"
-meas tran vr14 find v(vref14) at=20u
-meas tran ic14 find i(VS14) at=20u
-meas tran ia14 find i(VA14) at=20u
-meas tran ib14 find i(VB14) at=20u
+let vr14 = v(vref14)
+let ic14 = i(VS14)
+let ia14 = i(VA14)
+let ib14 = i(VB14)
 let t0 = vr14 * @CU@ / (ic14 / 64)
 let ich = ic14 / 64
 let leg = ia14 / ib14
@@ -460,10 +461,10 @@ echo "RESULT t0_s14 $&t0"
 echo "RESULT vref_s14 $&vr14"
 echo "RESULT ichg_s14 $&ich"
 echo "RESULT leg_s14 $&leg"
-meas tran vr15 find v(vref15) at=20u
-meas tran ic15 find i(VS15) at=20u
-meas tran ia15 find i(VA15) at=20u
-meas tran ib15 find i(VB15) at=20u
+let vr15 = v(vref15)
+let ic15 = i(VS15)
+let ia15 = i(VA15)
+let ib15 = i(VB15)
 let t0 = vr15 * @CU@ / (ic15 / 64)
 let ich = ic15 / 64
 let leg = ia15 / ib15
@@ -471,10 +472,10 @@ echo "RESULT t0_s15 $&t0"
 echo "RESULT vref_s15 $&vr15"
 echo "RESULT ichg_s15 $&ich"
 echo "RESULT leg_s15 $&leg"
-meas tran vr16 find v(vref16) at=20u
-meas tran ic16 find i(VS16) at=20u
-meas tran ia16 find i(VA16) at=20u
-meas tran ib16 find i(VB16) at=20u
+let vr16 = v(vref16)
+let ic16 = i(VS16)
+let ia16 = i(VA16)
+let ib16 = i(VB16)
 let t0 = vr16 * @CU@ / (ic16 / 64)
 let ich = ic16 / 64
 let leg = ia16 / ib16
@@ -482,10 +483,10 @@ echo "RESULT t0_s16 $&t0"
 echo "RESULT vref_s16 $&vr16"
 echo "RESULT ichg_s16 $&ich"
 echo "RESULT leg_s16 $&leg"
-meas tran vr17 find v(vref17) at=20u
-meas tran ic17 find i(VS17) at=20u
-meas tran ia17 find i(VA17) at=20u
-meas tran ib17 find i(VB17) at=20u
+let vr17 = v(vref17)
+let ic17 = i(VS17)
+let ia17 = i(VA17)
+let ib17 = i(VB17)
 let t0 = vr17 * @CU@ / (ic17 / 64)
 let ich = ic17 / 64
 let leg = ia17 / ib17
@@ -493,10 +494,10 @@ echo "RESULT t0_s17 $&t0"
 echo "RESULT vref_s17 $&vr17"
 echo "RESULT ichg_s17 $&ich"
 echo "RESULT leg_s17 $&leg"
-meas tran vr18 find v(vref18) at=20u
-meas tran ic18 find i(VS18) at=20u
-meas tran ia18 find i(VA18) at=20u
-meas tran ib18 find i(VB18) at=20u
+let vr18 = v(vref18)
+let ic18 = i(VS18)
+let ia18 = i(VA18)
+let ib18 = i(VB18)
 let t0 = vr18 * @CU@ / (ic18 / 64)
 let ich = ic18 / 64
 let leg = ia18 / ib18
@@ -504,10 +505,10 @@ echo "RESULT t0_s18 $&t0"
 echo "RESULT vref_s18 $&vr18"
 echo "RESULT ichg_s18 $&ich"
 echo "RESULT leg_s18 $&leg"
-meas tran vr19 find v(vref19) at=20u
-meas tran ic19 find i(VS19) at=20u
-meas tran ia19 find i(VA19) at=20u
-meas tran ib19 find i(VB19) at=20u
+let vr19 = v(vref19)
+let ic19 = i(VS19)
+let ia19 = i(VA19)
+let ib19 = i(VB19)
 let t0 = vr19 * @CU@ / (ic19 / 64)
 let ich = ic19 / 64
 let leg = ia19 / ib19
@@ -515,10 +516,10 @@ echo "RESULT t0_s19 $&t0"
 echo "RESULT vref_s19 $&vr19"
 echo "RESULT ichg_s19 $&ich"
 echo "RESULT leg_s19 $&leg"
-meas tran vr20 find v(vref20) at=20u
-meas tran ic20 find i(VS20) at=20u
-meas tran ia20 find i(VA20) at=20u
-meas tran ib20 find i(VB20) at=20u
+let vr20 = v(vref20)
+let ic20 = i(VS20)
+let ia20 = i(VA20)
+let ib20 = i(VB20)
 let t0 = vr20 * @CU@ / (ic20 / 64)
 let ich = ic20 / 64
 let leg = ia20 / ib20
@@ -526,10 +527,10 @@ echo "RESULT t0_s20 $&t0"
 echo "RESULT vref_s20 $&vr20"
 echo "RESULT ichg_s20 $&ich"
 echo "RESULT leg_s20 $&leg"
-meas tran vr21 find v(vref21) at=20u
-meas tran ic21 find i(VS21) at=20u
-meas tran ia21 find i(VA21) at=20u
-meas tran ib21 find i(VB21) at=20u
+let vr21 = v(vref21)
+let ic21 = i(VS21)
+let ia21 = i(VA21)
+let ib21 = i(VB21)
 let t0 = vr21 * @CU@ / (ic21 / 64)
 let ich = ic21 / 64
 let leg = ia21 / ib21
@@ -537,10 +538,10 @@ echo "RESULT t0_s21 $&t0"
 echo "RESULT vref_s21 $&vr21"
 echo "RESULT ichg_s21 $&ich"
 echo "RESULT leg_s21 $&leg"
-meas tran vr22 find v(vref22) at=20u
-meas tran ic22 find i(VS22) at=20u
-meas tran ia22 find i(VA22) at=20u
-meas tran ib22 find i(VB22) at=20u
+let vr22 = v(vref22)
+let ic22 = i(VS22)
+let ia22 = i(VA22)
+let ib22 = i(VB22)
 let t0 = vr22 * @CU@ / (ic22 / 64)
 let ich = ic22 / 64
 let leg = ia22 / ib22
@@ -548,10 +549,10 @@ echo "RESULT t0_s22 $&t0"
 echo "RESULT vref_s22 $&vr22"
 echo "RESULT ichg_s22 $&ich"
 echo "RESULT leg_s22 $&leg"
-meas tran vr23 find v(vref23) at=20u
-meas tran ic23 find i(VS23) at=20u
-meas tran ia23 find i(VA23) at=20u
-meas tran ib23 find i(VB23) at=20u
+let vr23 = v(vref23)
+let ic23 = i(VS23)
+let ia23 = i(VA23)
+let ib23 = i(VB23)
 let t0 = vr23 * @CU@ / (ic23 / 64)
 let ich = ic23 / 64
 let leg = ia23 / ib23
@@ -559,10 +560,10 @@ echo "RESULT t0_s23 $&t0"
 echo "RESULT vref_s23 $&vr23"
 echo "RESULT ichg_s23 $&ich"
 echo "RESULT leg_s23 $&leg"
-meas tran vr24 find v(vref24) at=20u
-meas tran ic24 find i(VS24) at=20u
-meas tran ia24 find i(VA24) at=20u
-meas tran ib24 find i(VB24) at=20u
+let vr24 = v(vref24)
+let ic24 = i(VS24)
+let ia24 = i(VA24)
+let ib24 = i(VB24)
 let t0 = vr24 * @CU@ / (ic24 / 64)
 let ich = ic24 / 64
 let leg = ia24 / ib24
@@ -570,10 +571,10 @@ echo "RESULT t0_s24 $&t0"
 echo "RESULT vref_s24 $&vr24"
 echo "RESULT ichg_s24 $&ich"
 echo "RESULT leg_s24 $&leg"
-meas tran vr25 find v(vref25) at=20u
-meas tran ic25 find i(VS25) at=20u
-meas tran ia25 find i(VA25) at=20u
-meas tran ib25 find i(VB25) at=20u
+let vr25 = v(vref25)
+let ic25 = i(VS25)
+let ia25 = i(VA25)
+let ib25 = i(VB25)
 let t0 = vr25 * @CU@ / (ic25 / 64)
 let ich = ic25 / 64
 let leg = ia25 / ib25
@@ -581,10 +582,10 @@ echo "RESULT t0_s25 $&t0"
 echo "RESULT vref_s25 $&vr25"
 echo "RESULT ichg_s25 $&ich"
 echo "RESULT leg_s25 $&leg"
-meas tran vr26 find v(vref26) at=20u
-meas tran ic26 find i(VS26) at=20u
-meas tran ia26 find i(VA26) at=20u
-meas tran ib26 find i(VB26) at=20u
+let vr26 = v(vref26)
+let ic26 = i(VS26)
+let ia26 = i(VA26)
+let ib26 = i(VB26)
 let t0 = vr26 * @CU@ / (ic26 / 64)
 let ich = ic26 / 64
 let leg = ia26 / ib26
@@ -592,10 +593,10 @@ echo "RESULT t0_s26 $&t0"
 echo "RESULT vref_s26 $&vr26"
 echo "RESULT ichg_s26 $&ich"
 echo "RESULT leg_s26 $&leg"
-meas tran vr27 find v(vref27) at=20u
-meas tran ic27 find i(VS27) at=20u
-meas tran ia27 find i(VA27) at=20u
-meas tran ib27 find i(VB27) at=20u
+let vr27 = v(vref27)
+let ic27 = i(VS27)
+let ia27 = i(VA27)
+let ib27 = i(VB27)
 let t0 = vr27 * @CU@ / (ic27 / 64)
 let ich = ic27 / 64
 let leg = ia27 / ib27
@@ -603,10 +604,10 @@ echo "RESULT t0_s27 $&t0"
 echo "RESULT vref_s27 $&vr27"
 echo "RESULT ichg_s27 $&ich"
 echo "RESULT leg_s27 $&leg"
-meas tran vr28 find v(vref28) at=20u
-meas tran ic28 find i(VS28) at=20u
-meas tran ia28 find i(VA28) at=20u
-meas tran ib28 find i(VB28) at=20u
+let vr28 = v(vref28)
+let ic28 = i(VS28)
+let ia28 = i(VA28)
+let ib28 = i(VB28)
 let t0 = vr28 * @CU@ / (ic28 / 64)
 let ich = ic28 / 64
 let leg = ia28 / ib28
@@ -614,10 +615,10 @@ echo "RESULT t0_s28 $&t0"
 echo "RESULT vref_s28 $&vr28"
 echo "RESULT ichg_s28 $&ich"
 echo "RESULT leg_s28 $&leg"
-meas tran vr29 find v(vref29) at=20u
-meas tran ic29 find i(VS29) at=20u
-meas tran ia29 find i(VA29) at=20u
-meas tran ib29 find i(VB29) at=20u
+let vr29 = v(vref29)
+let ic29 = i(VS29)
+let ia29 = i(VA29)
+let ib29 = i(VB29)
 let t0 = vr29 * @CU@ / (ic29 / 64)
 let ich = ic29 / 64
 let leg = ia29 / ib29
@@ -625,10 +626,10 @@ echo "RESULT t0_s29 $&t0"
 echo "RESULT vref_s29 $&vr29"
 echo "RESULT ichg_s29 $&ich"
 echo "RESULT leg_s29 $&leg"
-meas tran vr30 find v(vref30) at=20u
-meas tran ic30 find i(VS30) at=20u
-meas tran ia30 find i(VA30) at=20u
-meas tran ib30 find i(VB30) at=20u
+let vr30 = v(vref30)
+let ic30 = i(VS30)
+let ia30 = i(VA30)
+let ib30 = i(VB30)
 let t0 = vr30 * @CU@ / (ic30 / 64)
 let ich = ic30 / 64
 let leg = ia30 / ib30
@@ -636,10 +637,10 @@ echo "RESULT t0_s30 $&t0"
 echo "RESULT vref_s30 $&vr30"
 echo "RESULT ichg_s30 $&ich"
 echo "RESULT leg_s30 $&leg"
-meas tran vr31 find v(vref31) at=20u
-meas tran ic31 find i(VS31) at=20u
-meas tran ia31 find i(VA31) at=20u
-meas tran ib31 find i(VB31) at=20u
+let vr31 = v(vref31)
+let ic31 = i(VS31)
+let ia31 = i(VA31)
+let ib31 = i(VB31)
 let t0 = vr31 * @CU@ / (ic31 / 64)
 let ich = ic31 / 64
 let leg = ia31 / ib31
@@ -647,10 +648,10 @@ echo "RESULT t0_s31 $&t0"
 echo "RESULT vref_s31 $&vr31"
 echo "RESULT ichg_s31 $&ich"
 echo "RESULT leg_s31 $&leg"
-meas tran vr32 find v(vref32) at=20u
-meas tran ic32 find i(VS32) at=20u
-meas tran ia32 find i(VA32) at=20u
-meas tran ib32 find i(VB32) at=20u
+let vr32 = v(vref32)
+let ic32 = i(VS32)
+let ia32 = i(VA32)
+let ib32 = i(VB32)
 let t0 = vr32 * @CU@ / (ic32 / 64)
 let ich = ic32 / 64
 let leg = ia32 / ib32
@@ -658,10 +659,10 @@ echo "RESULT t0_s32 $&t0"
 echo "RESULT vref_s32 $&vr32"
 echo "RESULT ichg_s32 $&ich"
 echo "RESULT leg_s32 $&leg"
-meas tran vr33 find v(vref33) at=20u
-meas tran ic33 find i(VS33) at=20u
-meas tran ia33 find i(VA33) at=20u
-meas tran ib33 find i(VB33) at=20u
+let vr33 = v(vref33)
+let ic33 = i(VS33)
+let ia33 = i(VA33)
+let ib33 = i(VB33)
 let t0 = vr33 * @CU@ / (ic33 / 64)
 let ich = ic33 / 64
 let leg = ia33 / ib33
@@ -669,10 +670,10 @@ echo "RESULT t0_s33 $&t0"
 echo "RESULT vref_s33 $&vr33"
 echo "RESULT ichg_s33 $&ich"
 echo "RESULT leg_s33 $&leg"
-meas tran vr34 find v(vref34) at=20u
-meas tran ic34 find i(VS34) at=20u
-meas tran ia34 find i(VA34) at=20u
-meas tran ib34 find i(VB34) at=20u
+let vr34 = v(vref34)
+let ic34 = i(VS34)
+let ia34 = i(VA34)
+let ib34 = i(VB34)
 let t0 = vr34 * @CU@ / (ic34 / 64)
 let ich = ic34 / 64
 let leg = ia34 / ib34
@@ -680,10 +681,10 @@ echo "RESULT t0_s34 $&t0"
 echo "RESULT vref_s34 $&vr34"
 echo "RESULT ichg_s34 $&ich"
 echo "RESULT leg_s34 $&leg"
-meas tran vr35 find v(vref35) at=20u
-meas tran ic35 find i(VS35) at=20u
-meas tran ia35 find i(VA35) at=20u
-meas tran ib35 find i(VB35) at=20u
+let vr35 = v(vref35)
+let ic35 = i(VS35)
+let ia35 = i(VA35)
+let ib35 = i(VB35)
 let t0 = vr35 * @CU@ / (ic35 / 64)
 let ich = ic35 / 64
 let leg = ia35 / ib35
@@ -691,10 +692,10 @@ echo "RESULT t0_s35 $&t0"
 echo "RESULT vref_s35 $&vr35"
 echo "RESULT ichg_s35 $&ich"
 echo "RESULT leg_s35 $&leg"
-meas tran vr36 find v(vref36) at=20u
-meas tran ic36 find i(VS36) at=20u
-meas tran ia36 find i(VA36) at=20u
-meas tran ib36 find i(VB36) at=20u
+let vr36 = v(vref36)
+let ic36 = i(VS36)
+let ia36 = i(VA36)
+let ib36 = i(VB36)
 let t0 = vr36 * @CU@ / (ic36 / 64)
 let ich = ic36 / 64
 let leg = ia36 / ib36
@@ -702,10 +703,10 @@ echo "RESULT t0_s36 $&t0"
 echo "RESULT vref_s36 $&vr36"
 echo "RESULT ichg_s36 $&ich"
 echo "RESULT leg_s36 $&leg"
-meas tran vr37 find v(vref37) at=20u
-meas tran ic37 find i(VS37) at=20u
-meas tran ia37 find i(VA37) at=20u
-meas tran ib37 find i(VB37) at=20u
+let vr37 = v(vref37)
+let ic37 = i(VS37)
+let ia37 = i(VA37)
+let ib37 = i(VB37)
 let t0 = vr37 * @CU@ / (ic37 / 64)
 let ich = ic37 / 64
 let leg = ia37 / ib37
@@ -713,10 +714,10 @@ echo "RESULT t0_s37 $&t0"
 echo "RESULT vref_s37 $&vr37"
 echo "RESULT ichg_s37 $&ich"
 echo "RESULT leg_s37 $&leg"
-meas tran vr38 find v(vref38) at=20u
-meas tran ic38 find i(VS38) at=20u
-meas tran ia38 find i(VA38) at=20u
-meas tran ib38 find i(VB38) at=20u
+let vr38 = v(vref38)
+let ic38 = i(VS38)
+let ia38 = i(VA38)
+let ib38 = i(VB38)
 let t0 = vr38 * @CU@ / (ic38 / 64)
 let ich = ic38 / 64
 let leg = ia38 / ib38
@@ -724,10 +725,10 @@ echo "RESULT t0_s38 $&t0"
 echo "RESULT vref_s38 $&vr38"
 echo "RESULT ichg_s38 $&ich"
 echo "RESULT leg_s38 $&leg"
-meas tran vr39 find v(vref39) at=20u
-meas tran ic39 find i(VS39) at=20u
-meas tran ia39 find i(VA39) at=20u
-meas tran ib39 find i(VB39) at=20u
+let vr39 = v(vref39)
+let ic39 = i(VS39)
+let ia39 = i(VA39)
+let ib39 = i(VB39)
 let t0 = vr39 * @CU@ / (ic39 / 64)
 let ich = ic39 / 64
 let leg = ia39 / ib39
@@ -735,10 +736,10 @@ echo "RESULT t0_s39 $&t0"
 echo "RESULT vref_s39 $&vr39"
 echo "RESULT ichg_s39 $&ich"
 echo "RESULT leg_s39 $&leg"
-meas tran vr40 find v(vref40) at=20u
-meas tran ic40 find i(VS40) at=20u
-meas tran ia40 find i(VA40) at=20u
-meas tran ib40 find i(VB40) at=20u
+let vr40 = v(vref40)
+let ic40 = i(VS40)
+let ia40 = i(VA40)
+let ib40 = i(VB40)
 let t0 = vr40 * @CU@ / (ic40 / 64)
 let ich = ic40 / 64
 let leg = ia40 / ib40

@@ -9,7 +9,9 @@
 *  - active (EN high): the average over a transient run, the bus at VDD from
 *    100 to 300 ns, then at 0 V from 300 to 500 ns.
 * VREF and IB come from the reference cell's extracted netlist, as in the
-* benches (one reference for each two comparators; its own supply).
+* benches (one reference for each two comparators; its own supply); for the
+* transient part the reference is enabled from the start (its settled
+* operating point), as in the benches that time the comparator.
 VDD  vdd 0 @VDD@
 VDDL vddl 0 @VDD@
 .include @BUILD@/reference/reference_pex.spice
@@ -17,7 +19,7 @@ VDDR vddr 0 @VDD@
 XR0 en vref pb pbc ibr ibx vddr 0 reference
 VIB ibr ib 0
 XDX ibx ibx 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-XR1 ent vreft pbt pbct ibtr ibtx vddr 0 reference
+XR1 vddr vreft pbt pbct ibtr ibtx vddr 0 reference
 VIBT ibtr ibt 0
 XDTX ibtx ibtx 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VSSM vssm 0 0

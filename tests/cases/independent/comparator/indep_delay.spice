@@ -6,19 +6,20 @@
 * benches' trig/targ; the threshold crossing is found against the node VREF
 * itself (v(bus) = v(vref)), the benches read VREF once and trigger on it.
 * VREF and IB come from the reference cell's extracted netlist, as in the
-* benches (one reference for each two comparators; its own supply).
+* benches (one reference for each two comparators; its own supply), the
+* reference enabled from the start (its settled operating point).
 VDD  vdd 0 @VDD@
 VDDL vddl 0 @VDD@
 .include @BUILD@/reference/reference_pex.spice
 VDDR vddr 0 @VDD@
 VEN  en 0 PWL(0 0 2n 0 2.2n @VDD@)
-XREF0 en vref0 pb0 pbc0 ibr0 ibr1 vddr 0 reference
-XREF1 en vref1 pb1 pbc1 ibr2 ibr3 vddr 0 reference
-XREF2 en vref2 pb2 pbc2 ibr4 ibr5 vddr 0 reference
-XREF3 en vref3 pb3 pbc3 ibr6 ibr7 vddr 0 reference
-XREF4 en vref4 pb4 pbc4 ibo5 ibo10 vddr 0 reference
-XREF5 en vref5 pb5 pbc5 ibo20 ibo50 vddr 0 reference
-XREF6 en vref6 pb6 pbc6 ibo100 ibxo100 vddr 0 reference
+XREF0 vddr vref0 pb0 pbc0 ibr0 ibr1 vddr 0 reference
+XREF1 vddr vref1 pb1 pbc1 ibr2 ibr3 vddr 0 reference
+XREF2 vddr vref2 pb2 pbc2 ibr4 ibr5 vddr 0 reference
+XREF3 vddr vref3 pb3 pbc3 ibr6 ibr7 vddr 0 reference
+XREF4 vddr vref4 pb4 pbc4 ibo5 ibo10 vddr 0 reference
+XREF5 vddr vref5 pb5 pbc5 ibo20 ibo50 vddr 0 reference
+XREF6 vddr vref6 pb6 pbc6 ibo100 ibxo100 vddr 0 reference
 XDX ibxo100 ibxo100 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 Vfr0 fr0 0 PWL(0 0 150n 0 {150n + 2*@T0@} 2)
 Br0 r0 0 V = v(vref0) * v(fr0)

@@ -6,12 +6,13 @@
 * starts at 10 ns + 63 T0, as in the bench, and its edges are found with
 * 'when' against the node VREF and subtracted.
 * VREF and IB come from the reference cell's extracted netlist, as in the
-* benches (one reference for each two comparators; its own supply).
+* benches (one reference for each two comparators; its own supply), the
+* reference enabled from the start (its settled operating point).
 VDD  vdd 0 @VDD@
 VDDL vddl 0 @VDD@
 .include @BUILD@/reference/reference_pex.spice
 VDDR vddr 0 @VDD@
-XR0 en vref pb pbc ibs ibk vddr 0 reference
+XR0 vddr vref pb pbc ibs ibk vddr 0 reference
 VSSS vsss 0 0
 VEN  en 0 PWL(0 0 10n 0 10.1n @VDD@)
 VINS ins 0 0

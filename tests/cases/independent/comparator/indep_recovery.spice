@@ -5,13 +5,14 @@
 * taken as a difference, instead of the bench's trig/targ; the threshold
 * crossings are found against the node VREF itself.
 * VREF and IB come from the reference cell's extracted netlist, as in the
-* benches (one reference for each two comparators; its own supply).
+* benches (one reference for each two comparators; its own supply), the
+* reference enabled from the start (its settled operating point).
 VDD  vdd 0 @VDD@
 VDDL vddl 0 @VDD@
 .include @BUILD@/reference/reference_pex.spice
 VDDR vddr 0 @VDD@
 VEN  en 0 PWL(0 0 2n 0 2.2n @VDD@)
-XR0 en vref pb pbc ib1 ib7 vddr 0 reference
+XR0 vddr vref pb pbc ib1 ib7 vddr 0 reference
 .param t1={150n + 2*@T0@} t7={150n + 128*@T0@}
 * k = 1: 0 to vref in 2 T0, on to 1.5 vref at 3 T0, held, reset 2 T0 after the crossing
 Vf1 f1 0 PWL(0 0 150n 0 {150n + 3*@T0@} 1.5 {t1 + 2*@T0@} 1.5 {t1 + 2*@T0@ + 0.1n} 0)

@@ -2,12 +2,13 @@
 * to compare with the dc bench (tests/test_design.tcl).
 * One transient run holds a pair of reference copies for each supply (1.62,
 * 1.8, 1.98 V; each pair on its own supplies; the bench alters one supply
-* between runs) and a seventh copy held disabled for the idle current. Each
+* between runs), a third copy at 1.8 V for the real unit capacitor, and a
+* copy held disabled for the idle current. Each
 * copy has the bench's loads: its legs IBK1 and IBK2 into an nfet diode
 * (W=1 L=1), PB and PBC into one source stand-in (bench/standin.inc).
-* EN rises at 10 ns. The bench reads its figures at the instant 2 us; here
-* they are averages over 1.95 to 2.05 us (a window centred on 2 us, so that
-* a reference still drifting there reads the same to first order).
+* EN rises at 10 ns. The bench reads its figures at the instant 20 us;
+* here they are averages over 19.95 to 20.05 us (a window centred on 20 us,
+* so that a reference still drifting there reads the same to first order).
 *  - VREF: the average of v(VREF).
 *  - the leg currents: read at each diode's VSS side (its source on a 0 V
 *    source; the bench reads them at the IBK side).
@@ -19,21 +20,30 @@
 *    active_current: the same at 1.8 V.
 *  - T0 timed directly: copy B's stand-in charges a capacitor of 32 unit
 *    capacitors (32 Cu) from 0 V, released by an ideal switch at
-*    2 us - 16 T0 (nominal T0: the ramp is centred on 2 us); T0 is the time
+*    20 us - 16 T0 (nominal T0: the ramp is centred on 20 us); T0 is the time
 *    from the release to v(bus) = v(VREF), over 32. The bench computes
 *    VREF x Cu / the current at one output voltage (VREF/2). By construction
 *    the two differ by (a) the stand-in's output conductance over the ramp:
 *    the ramp's current runs from its value at 0 V to its value at VREF (for
 *    a current linear in the output voltage the mean of 1/I over the ramp is
 *    1/I(VREF/2) to second order); printed as indep_ichg_swing_S, (I(0) -
-*    I(VREF)) / I(VREF/2), copy A's stand-in held at 0 V from 2.1 us and at
-*    VREF from 2.2 us, and indep_ichg_ramp_S, copy B's mean current over its
+*    I(VREF)) / I(VREF/2), copy A's stand-in held at 0 V from 20.1 us and at
+*    VREF from 20.2 us, and indep_ichg_ramp_S, copy B's mean current over its
 *    ramp; (b) the capacitance on the ramp's node besides the 32 Cu (the
-*    stand-in's switch and cascode drains, a few fF: under 1 % of 32 Cu,
-*    making the timed T0 longer); (c) a reference still drifting at 2 us
-*    (the ramp spans 2 us +- 16 T0). tests/test_design.tcl compares T0
-*    within 5 %.
+*    stand-in's own drain on OUT, a few fF: about 1 % of 32 Cu, making the
+*    timed T0 longer); (c) a reference still drifting at 20 us (the ramp
+*    spans 20 us +- 16 T0 nominal); (d) the stand-in's inner nodes, low while
+*    its output sat at 0 V, charging at the release. On the version of this
+*    writing the swing (a) was 0.1 to 0.2 %, the ramp's mean current 1.4 %
+*    below the held current ((b) and (d)), and the timed T0 1.3 to 1.9 %
+*    longer than the bench's, in both views. tests/test_design.tcl compares
+*    T0 within 5 %.
 *  - t0_high and t0_low from the timed T0 and T0 nominal (@T0@).
+*  - t0_mim_1v80: T0 timed the same way at 1.8 V on copy C, its stand-in
+*    charging 32 real unit capacitors (32 instances of cap_mim_m3_1, W = L
+*    = 1.935 um; MF=32 on one instance gave one unit's capacitance) in place
+*    of 32 Cu (the bench: VREF x the unit's capacitance, read by charging it
+*    with a known current, / the charge current).
 *  - idle current: EN low, a DC sweep of that copy's supply over 1.62, 1.8
 *    and 1.98 V, read at its VSS pin plus its legs, at the 1.8 V point (the
 *    bench: an operating point read at the VDD pin). Default gmin, as in the
@@ -42,10 +52,10 @@
 .option method=gear
 .include @CELLS@/reference/bench/standin.inc
 .model swr sw vt=0.5 vh=0 ron=1 roff=1e15
-.param trel={2u - 16*@T0@}
+.param trel={20u - 16*@T0@}
 VREL rel 0 PWL(0 1 {trel} 1 {trel + 0.1p} 0)
-* copy A's hold: VREF/2 to 2.1 us, 0 V to 2.2 us, VREF after
-VH h 0 PWL(0 {@VREF@/2} 2.1u {@VREF@/2} 2.1001u 0 2.2u 0 2.2001u @VREF@)
+* copy A's hold: VREF/2 to 20.1 us, 0 V to 20.2 us, VREF after
+VH h 0 PWL(0 {@VREF@/2} 20.1u {@VREF@/2} 20.1001u 0 20.2u 0 20.2001u @VREF@)
 VHD hd 0 {@VREF@/2}
 * ---- 1.62 V: copy A (readings at the pins), copy B (T0 timed)
 VDD1 vdd1 0 1.62
@@ -104,6 +114,45 @@ XSB3 pbb3 pbcb3 0 vds3 ob3 hd vds3 vds3 standin
 VOB3 ob3 cb3 0
 CB3 cb3 0 {32*@CU@}
 SR3 cb3 0 rel 0 swr
+* ---- 1.8 V: copy C (T0 timed on 32 real unit capacitors)
+XRC en2 vrc pbcc pbccc jca jcb vdd2 0 reference
+XECA jca jca 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XECB jcb jcb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XSC pbcc pbccc 0 vds2 oc hd vds2 vds2 standin
+VOC oc cc 0
+XCM1 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM2 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM3 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM4 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM5 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM6 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM7 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM8 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM9 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM10 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM11 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM12 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM13 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM14 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM15 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM16 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM17 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM18 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM19 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM20 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM21 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM22 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM23 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM24 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM25 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM26 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM27 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM28 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM29 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM30 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM31 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+XCM32 cc 0 sky130_fd_pr__cap_mim_m3_1 W=1.935 L=1.935 MF=1
+SRC cc 0 rel 0 swr
 * ---- copy 0: held disabled (EN at 0 V), 1.8 V, swept in the DC analysis
 VDD0 vdd0 0 1.8
 VDS0 vds0 0 1.8
@@ -119,23 +168,23 @@ VO0 o0 hd 0
 dc VDD0 1.62 1.98 0.18
 let iidle = i(VSS0)[1] + i(VLA0)[1] + i(VLB0)[1]
 echo "RESULT indep_idle_current $&iidle"
-tran 1n 2.6u 0 1n
+tran 5n 20.3u 0 5n
 let n = 1
 foreach s 1v62 1v80 1v98
-  meas tran vr avg v(vra$&n) from=1.95u to=2.05u
-  meas tran ic avg i(VOA$&n) from=1.95u to=2.05u
-  meas tran i1 avg i(VLA$&n) from=1.95u to=2.05u
-  meas tran i2 avg i(VLB$&n) from=1.95u to=2.05u
-  meas tran iss avg i(VSS$&n) from=1.95u to=2.05u
-  meas tran tc when v(cb$&n)=v(vrb$&n) rise=1 td=1.9u
-  let trel = 2e-6 - 16*@T0@
+  meas tran vr avg v(vra$&n) from=19.95u to=20.05u
+  meas tran ic avg i(VOA$&n) from=19.95u to=20.05u
+  meas tran i1 avg i(VLA$&n) from=19.95u to=20.05u
+  meas tran i2 avg i(VLB$&n) from=19.95u to=20.05u
+  meas tran iss avg i(VSS$&n) from=19.95u to=20.05u
+  meas tran tc when v(cb$&n)=v(vrb$&n) rise=1 td=19.9u
+  let trel = 20e-6 - 16*@T0@
   let t0 = (tc - trel) / 32
   meas tran ir avg i(VOB$&n) from=$&trel to=$&tc
   let hi = t0 / @T0@ - 1
   let lo = 1 - t0 / @T0@
   let su = iss + i1 + i2
-  meas tran ic0 avg i(VOA$&n) from=2.15u to=2.2u
-  meas tran icv avg i(VOA$&n) from=2.25u to=2.3u
+  meas tran ic0 avg i(VOA$&n) from=20.15u to=20.2u
+  meas tran icv avg i(VOA$&n) from=20.25u to=20.3u
   let sw = (ic0 - icv) / ic
   echo "RESULT indep_vref_$s $&vr"
   echo "RESULT indep_ichg_$s $&ic"
@@ -152,5 +201,9 @@ foreach s 1v62 1v80 1v98
   end
   let n = n + 1
 end
+meas tran tc when v(cc)=v(vrc) rise=1 td=19.9u
+let trel = 20e-6 - 16*@T0@
+let t0m = (tc - trel) / 32
+echo "RESULT indep_t0_mim_1v80 $&t0m"
 .endc
 .end

@@ -50,8 +50,8 @@ behavioural loop and writes `doc/budget.md`; the limits the checks judge live
 in `spec/cells/<cell>.tcl`, each naming its budget key, and
 `tests/test_budget.tcl` fails if one is looser than the budget or its row.
 `make check CELL=comparator` also runs the comparator's ramp delays through
-the loop per corner (`model/cell_loop.tcl`); `make readme CELL=comparator`
-writes its figures into its README from the last check.
+the loop per corner (`model/cell_loop.tcl`); `make readme CELL=<cell>`
+writes a cell's figures into its README from its last check.
 
 ## Per-cell flow
 
@@ -62,6 +62,13 @@ writes its figures into its README from the last check.
     make sim   CELL=comparator   # every bench, schematic and extracted, at the CI corners
     make check CELL=comparator   # figures against spec/spec.tcl, worst over corners
     make corners CELL=comparator # the nine corners (tt, ss, ff at -40, 27, 85 °C)
+    make uses  CELL=comparator   # extracts the cells whose netlists its benches include (the reference)
+    make capcorners              # the reference's T0 with a real MIM unit at the kit's capacitor corners (printed)
+
+The cells are `reference` (threshold and bias) and `comparator`; the
+comparator's benches take VREF and their bias from the reference's extracted
+netlist, so the reference is extracted first (`make sim` does it through
+`make uses`; `make signoff` signs the reference off first).
 
 `gds` writes `build/<cell>/<cell>.gds` (and the drawing's `.mag`, for
 looking at it in Magic). `drc`, `lvs` and `pex` read that GDS, each into a
@@ -95,9 +102,11 @@ ngspice thread a run and one run folder a worker, fanned out over the cores
 ## Status
 
 See the unmet list printed at the end of `make signoff` and of the test run:
-the converter, the SRAM and the views are not built yet. The comparator cell
-is laid out and extracted but not signed off: against the budget's limits its
-delay residual over corners, its k = 0 delay and its recovery miss (listed
-limits, printed with their figures), and its offset and supply benches are not
-built. The behavioural model with its loop is in model/, the budget in
-doc/budget.md.
+the converter, the SRAM and the views are not built yet. The reference cell
+is laid out, extracted and meets its limits at the CI corners but one: its
+settling after EN (a listed limit, printed with its figure). The comparator
+cell is laid out and extracted but not signed off: against the budget's
+limits its delay residual over corners, its k = 0 delay and its recovery miss
+(listed limits, printed with their figures), and its offset and supply
+benches are not built. The behavioural model with its loop is in model/, the
+budget in doc/budget.md.
