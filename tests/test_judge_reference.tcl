@@ -228,11 +228,20 @@ test ratio_spread_without_tt_27_cannot_be_judged {
 foreach fig {t0_sigma leg_sigma} prefix {t0_s leg_s} m {3.9e-9 1.0} {
     set lim [dict get [fig_of $fig] limit]
     foreach c $MC_CORN {
-        test "${fig}_just_past_at_${c}_fails" [list apply {{fig prefix m lim c} {
+        # a gate just past fails the check; a listed (unmet) one fails its own
+        # verdict and keeps the cell off the signed-off list, the check passing
+        test "${fig}_just_past_at_${c}_fails" [list apply {{fig prefix m lim c st} {
             set d [inside_copy]; plant_sigma $d pex $c $prefix $m [expr {$lim * (1 + 1e-5)}]
-            set r [must_fail $d]; assert_eq [verdict_of $r $fig] FAIL
+            if {$st eq "gate"} {
+                set r [must_fail $d]
+            } else {
+                set r [judge $d]; assert {[dict get $r pass]} "a listed figure failing failed the check"
+                assert {$fig in [dict get $r unmet]} "not on the cell's unmet list"
+                assert {![dict get $r signed_off]} "signed off with a listed limit failing"
+            }
+            assert_eq [verdict_of $r $fig] FAIL
             assert_eq [failing $r] [list $fig]
-        }} $fig $prefix $m $lim $c]
+        }} $fig $prefix $m $lim $c [dict get [fig_of $fig] status]]
         test "${fig}_just_inside_at_${c}_passes" [list apply {{fig prefix m lim c} {
             set d [inside_copy]; plant_sigma $d pex $c $prefix $m [expr {$lim * (1 - 1e-5)}]
             set r [judge $d]; assert {[dict get $r pass]} "failing: [failing $r]"
@@ -323,7 +332,12 @@ test check_script_exit_codes_reference {
     foreach f $::FIGS {
         if {[dict get $f status] ne "unmet"} { continue }
         set e [inside_copy]
-        plant $e pex [lindex [judged_corn $f] 0] [dict get $f bench] [dict get $f figure] [expr {[dict get $f limit] * 1.01}]
+        set dv [dict get $f derive]
+        if {[lindex $dv 0] eq "relsigma"} {
+            plant_sigma $e pex [lindex [judged_corn $f] 0] [lindex $dv 1] 1.0 [expr {[dict get $f limit] * 1.01}]
+        } else {
+            plant $e pex [lindex [judged_corn $f] 0] [dict get $f bench] [dict get $f figure] [expr {[dict get $f limit] * 1.01}]
+        }
         set r2 [catch {exec tclsh $ck reference ci -sim $e -report [file join $e r.txt]} o2]
         assert {$r2 == 0} "a listed unmet figure failing made the check fail: $o2"
         assert {[string match "*CHECK reference NOT SIGNED OFF:*[dict get $f figure]*" $o2]} "no NOT SIGNED OFF line"

@@ -7,28 +7,29 @@
 # assumes, is DESIGN unit_cap (8.68 fF). Benches: cells/reference/bench.
 
 # ---- T0 = VREF x Cu / the charge current, at 1.62, 1.8 and 1.98 V (bench dc)
-foreach {s v} {1v62 1.62 1v80 1.8 1v98 1.98} {
-    cell_limit reference t0_high_$s dc le 0.08 1 "Done edge" \
-        "T0 (VREF x Cu over the source stand-in's current) at most 8 % above nominal at $v V, at every corner: the converter's full scale 256 T0 runs long by as much and the done edge moves out by half the excess. The budget allows 10.43 % for its 0.05 T share; 8 % of it goes to the corners and supply, 2.4 % to mismatch at one sigma (t0_sigma)." \
+foreach {_s _v} {1v62 1.62 1v80 1.8 1v98 1.98} {
+    cell_limit reference t0_high_$_s dc le 0.08 1 "Done edge" \
+        "T0 (VREF x Cu over the source stand-in's current) at most 8 % above nominal at $_v V, at every corner: the converter's full scale 256 T0 runs long by as much and the done edge moves out by half the excess. The budget allows 10.43 % for its 0.05 T share; 8 % of it goes to the corners and supply, 2.4 % to mismatch at one sigma (t0_sigma)." \
         -derived t0_spread_high
-    cell_limit reference t0_low_$s dc le 0.10 1 "Full-scale range shift over 1.62–1.98 V" \
-        "T0 at most 10 % below nominal at $v V, at every corner: no binding row limits it (DNL and INL are terminal-based); within the full-scale stretch row's ±10 %." \
+    cell_limit reference t0_low_$_s dc le 0.10 1 "Full-scale range shift over 1.62–1.98 V" \
+        "T0 at most 10 % below nominal at $_v V, at every corner: no binding row limits it (DNL and INL are terminal-based); within the full-scale stretch row's ±10 %." \
         -derived t0_spread_low
-    cell_limit reference t0_$s dc report {} s "Done edge" \
-        "T0 at $v V (printed; judged through t0_high_$s and t0_low_$s)."
-    cell_limit reference vref_$s dc report {} V "DNL" \
-        "The threshold VREF at $v V (printed; it enters the rows through T0)."
-    cell_limit reference ichg_$s dc report {} A "DNL" \
-        "The charge current of the source stand-in biased from PB and PBC, its output at half the threshold, at $v V (printed; it enters the rows through T0)."
-    cell_limit reference icmp1_$s dc report {} A "DNL" \
-        "The bias current of comparator KS (IBK1 into the comparator's bias diode) at $v V (printed; judged through the ratio's spread)."
-    cell_limit reference icmp2_$s dc report {} A "DNL" \
-        "The same for KR (IBK2) at $v V."
-    cell_limit reference supply_$s dc report {} A "Energy per full-scale conversion at tt" \
-        "The reference's own supply current at $v V, its two comparator legs included (printed; judged at 1.8 V as active_current)."
+    cell_limit reference t0_$_s dc report {} s "Done edge" \
+        "T0 at $_v V (printed; judged through t0_high_$_s and t0_low_$_s)."
+    cell_limit reference vref_$_s dc report {} V "DNL" \
+        "The threshold VREF at $_v V (printed; it enters the rows through T0)."
+    cell_limit reference ichg_$_s dc report {} A "DNL" \
+        "The charge current of the source stand-in biased from PB and PBC, its output at half the threshold, at $_v V (printed; it enters the rows through T0)."
+    cell_limit reference icmp1_$_s dc report {} A "DNL" \
+        "The bias current of comparator KS (IBK1 into the comparator's bias diode) at $_v V (printed; judged through the ratio's spread)."
+    cell_limit reference icmp2_$_s dc report {} A "DNL" \
+        "The same for KR (IBK2) at $_v V."
+    cell_limit reference supply_$_s dc report {} A "Energy per full-scale conversion at tt" \
+        "The reference's own supply current at $_v V, its two comparator legs included (printed; judged at 1.8 V as active_current)."
 }
 cell_limit reference t0_mim_1v80 dc report {} s "Done edge" \
     "T0 at 1.8 V with a real cap_mim_m3_1 unit (8.69 fF nominal) in place of the budget's 8.68 fF: printed; at the kit's capacitor corners (not in the specification's corner set) it shows how far the capacitor alone moves T0, not judged."
+unset _s _v
 # the tracking ratio: the comparators' bias over the charge current
 cell_limit reference ratio_spread dc le 0.01 1 "DNL" \
     "The comparators' delays scale as the charge current over their bias current: with their bias mirrored from the same core as the charge current, the delays track T0 (the budget's choice). IBK1 / ichg within ± this of its value at tt 27 °C 1.8 V, at 1.62, 1.8 and 1.98 V: at the longest ramp delays (0.9 T0) it moves them by 0.009 T0 at most, a quarter of the comparator's residual limit read in T0 of its corner (0.034 T0)." \

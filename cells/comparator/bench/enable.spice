@@ -13,8 +13,8 @@
 * enable edge, and the last crossing of the 90 % level then comes out late).
 * The threshold VREF and the bias current IB come from the reference cell's
 * extracted netlist (build/reference/reference_pex.spice, make pex
-* CELL=reference), one reference for each two comparators, as KS and KR share
-* one in the converter; each reference on a supply of its own, so that the
+* CELL=reference), one reference for each comparator here; each
+* reference on a supply of its own, so that the
 * supply current read here is the comparator's. The reference is enabled
 * from the start (its EN on VDDR), so that the run starts from its settled
 * operating point: its own start-up (near a microsecond to settle) is
@@ -26,26 +26,29 @@ VDDK vddk 0 @VDD@
 VDDR vddr 0 @VDD@
 VDDL vddl 0 @VDD@
 VEN  en 0 PWL(0 0 10n 0 10.1n @VDD@)
-XR0 vddr vref pb pbc ibs ibk vddr 0 reference
+XRS vddr vrefs pbs pbcs ibs ibxs vddr 0 reference
+XDXS ibxs ibxs 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XRK vddr vref pbk pbck ibk ibxk vddr 0 reference
+XDXK ibxk ibxk 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VINS ins 0 0
 VFK fk 0 PWL(0 0 {10.05n+63*@T0@} 0 {10.05n+63*@T0@+1.5*@T0@} 1.5)
 BINK ink 0 V = v(vref) * v(fk)
-XS ins vref en ibs outs vdds 0 comparator
+XS ins vrefs en ibs outs vdds 0 comparator
 XK ink vref en ibk outk vddk 0 comparator
 XLSa outs 0 0 vddl vddl lsa sky130_fd_sc_hd__inv_1
 XLSb outs 0 0 vddl vddl lsb sky130_fd_sc_hd__inv_1
 XLKa outk 0 0 vddl vddl lka sky130_fd_sc_hd__inv_1
 XLKb outk 0 0 vddl vddl lkb sky130_fd_sc_hd__inv_1
 .control
-tran 100p 500n 0 0.5n
+tran 50p 500n 0 50p
 let isup = -i(VDDS)
 meas tran ifin avg isup from=400n to=500n
 let lvl = 0.9*ifin
 meas tran ten when v(en)=@VMID@ rise=1
 meas tran tset when isup=lvl cross=LAST from=10n to=400n
 let dset = tset - ten
-meas tran vr find v(vref) at=200n
-meas tran dk trig v(ink) val=$&vr rise=1 targ v(outk) val=@VMID@ rise=1
+let dvk = v(ink) - v(vref)
+meas tran dk trig dvk val=0 rise=1 targ v(outk) val=@VMID@ rise=1
 echo "RESULT enable_settle $&dset"
 echo "RESULT ramp_delay_k0_after_enable $&dk"
 .endc

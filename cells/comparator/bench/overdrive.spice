@@ -2,12 +2,12 @@
 * The bus input rests 50 mV below the threshold VREF and steps (100 ps edge)
 * to VREF + Vod, Vod = 5, 10, 20, 50 and 100 mV (one instance each; each
 * input is the reference's VREF plus a step source); figure od_delay_<Vod>mV
-* is the time from the input crossing VREF to OUT crossing vdd/2.
+* is the time from the input crossing VREF (the node) to OUT crossing vdd/2.
 * OUT drives two sky130_fd_sc_hd__inv_1 inputs on a supply of their own.
 * The threshold VREF and the bias current IB come from the reference cell's
 * extracted netlist (build/reference/reference_pex.spice, make pex
-* CELL=reference), one reference for each two comparators, as KS and KR share
-* one in the converter; each reference on a supply of its own, so that the
+* CELL=reference), one reference for each comparator here; each
+* reference on a supply of its own, so that the
 * supply current read here is the comparator's. The reference is enabled
 * from the start (its EN on VDDR), so that the run starts from its settled
 * operating point: its own start-up (near a microsecond to settle) is
@@ -18,25 +18,31 @@ VDDR vddr 0 @VDD@
 VDDL vddl 0 @VDD@
 VEN  en 0 PWL(0 0 1n 0 1.1n @VDD@)
 .param tstep=200n
-XR0 vddr vref0 pb0 pbc0 ib5 ib10 vddr 0 reference
-XR1 vddr vref1 pb1 pbc1 ib20 ib50 vddr 0 reference
-XR2 vddr vref2 pb2 pbc2 ib100 ibx vddr 0 reference
-XDX ibx ibx 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XR5 vddr vref5 pb5 pbc5 ib5 ibx5 vddr 0 reference
+XDX5 ibx5 ibx5 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XR10 vddr vref10 pb10 pbc10 ib10 ibx10 vddr 0 reference
+XDX10 ibx10 ibx10 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XR20 vddr vref20 pb20 pbc20 ib20 ibx20 vddr 0 reference
+XDX20 ibx20 ibx20 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XR50 vddr vref50 pb50 pbc50 ib50 ibx50 vddr 0 reference
+XDX50 ibx50 ibx50 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XR100 vddr vref100 pb100 pbc100 ib100 ibx100 vddr 0 reference
+XDX100 ibx100 ibx100 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 V5  s5 0 PWL(0 -0.05 {tstep} -0.05 {tstep+100p} 0.005)
-E5 in5 s5 vref0 0 1
+E5 in5 s5 vref5 0 1
 V10  s10 0 PWL(0 -0.05 {tstep} -0.05 {tstep+100p} 0.010)
-E10 in10 s10 vref0 0 1
+E10 in10 s10 vref10 0 1
 V20  s20 0 PWL(0 -0.05 {tstep} -0.05 {tstep+100p} 0.020)
-E20 in20 s20 vref1 0 1
+E20 in20 s20 vref20 0 1
 V50  s50 0 PWL(0 -0.05 {tstep} -0.05 {tstep+100p} 0.050)
-E50 in50 s50 vref1 0 1
+E50 in50 s50 vref50 0 1
 V100  s100 0 PWL(0 -0.05 {tstep} -0.05 {tstep+100p} 0.100)
-E100 in100 s100 vref2 0 1
-X5 in5 vref0 en ib5 o5 vdd 0 comparator
-X10 in10 vref0 en ib10 o10 vdd 0 comparator
-X20 in20 vref1 en ib20 o20 vdd 0 comparator
-X50 in50 vref1 en ib50 o50 vdd 0 comparator
-X100 in100 vref2 en ib100 o100 vdd 0 comparator
+E100 in100 s100 vref100 0 1
+X5 in5 vref5 en ib5 o5 vdd 0 comparator
+X10 in10 vref10 en ib10 o10 vdd 0 comparator
+X20 in20 vref20 en ib20 o20 vdd 0 comparator
+X50 in50 vref50 en ib50 o50 vdd 0 comparator
+X100 in100 vref100 en ib100 o100 vdd 0 comparator
 XL5a o5 0 0 vddl vddl l5a sky130_fd_sc_hd__inv_1
 XL5b o5 0 0 vddl vddl l5b sky130_fd_sc_hd__inv_1
 XL10a o10 0 0 vddl vddl l10a sky130_fd_sc_hd__inv_1
@@ -49,14 +55,16 @@ XL100a o100 0 0 vddl vddl l100a sky130_fd_sc_hd__inv_1
 XL100b o100 0 0 vddl vddl l100b sky130_fd_sc_hd__inv_1
 .control
 tran 50p 400n
-meas tran vr0 find v(vref0) at=199n
-meas tran vr1 find v(vref1) at=199n
-meas tran vr2 find v(vref2) at=199n
-meas tran d5 trig v(in5) val=$&vr0 rise=1 targ v(o5) val=@VMID@ rise=1
-meas tran d10 trig v(in10) val=$&vr0 rise=1 targ v(o10) val=@VMID@ rise=1
-meas tran d20 trig v(in20) val=$&vr1 rise=1 targ v(o20) val=@VMID@ rise=1
-meas tran d50 trig v(in50) val=$&vr1 rise=1 targ v(o50) val=@VMID@ rise=1
-meas tran d100 trig v(in100) val=$&vr2 rise=1 targ v(o100) val=@VMID@ rise=1
+let dv5 = v(in5) - v(vref5)
+meas tran d5 trig dv5 val=0 rise=1 targ v(o5) val=@VMID@ rise=1
+let dv10 = v(in10) - v(vref10)
+meas tran d10 trig dv10 val=0 rise=1 targ v(o10) val=@VMID@ rise=1
+let dv20 = v(in20) - v(vref20)
+meas tran d20 trig dv20 val=0 rise=1 targ v(o20) val=@VMID@ rise=1
+let dv50 = v(in50) - v(vref50)
+meas tran d50 trig dv50 val=0 rise=1 targ v(o50) val=@VMID@ rise=1
+let dv100 = v(in100) - v(vref100)
+meas tran d100 trig dv100 val=0 rise=1 targ v(o100) val=@VMID@ rise=1
 echo "RESULT od_delay_5mV $&d5"
 echo "RESULT od_delay_10mV $&d10"
 echo "RESULT od_delay_20mV $&d20"

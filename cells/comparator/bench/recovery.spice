@@ -15,8 +15,8 @@
 * DUT is enabled 100 ns before the ramps start.
 * The threshold VREF and the bias current IB come from the reference cell's
 * extracted netlist (build/reference/reference_pex.spice, make pex
-* CELL=reference), one reference for each two comparators, as KS and KR share
-* one in the converter; each reference on a supply of its own, so that the
+* CELL=reference), one reference for each comparator here; each
+* reference on a supply of its own, so that the
 * supply current read here is the comparator's. The reference is enabled
 * from the start (its EN on VDDR), so that the run starts from its settled
 * operating point: its own start-up (near a microsecond to settle) is
@@ -28,25 +28,29 @@ VDDL vddl 0 @VDD@
 VEN  en 0 PWL(0 0 1n 0 1.1n @VDD@)
 .param tstart=100n
 .param tc1={tstart+2*@T0@} tc7={tstart+128*@T0@}
-XR0 vddr vref pb pbc iba ibb vddr 0 reference
+XRA vddr vrefa pba pbca iba ibxa vddr 0 reference
+XDXA ibxa ibxa 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XRB vddr vrefb pbb pbcb ibb ibxb vddr 0 reference
+XDXB ibxb ibxb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 Vfa fa 0 PWL(0 0 {tstart} 0 {tstart+3*@T0@} 1.5 {tc1+2*@T0@} 1.5 {tc1+2*@T0@+0.1n} 0)
 Vfb fb 0 PWL(0 0 {tstart} 0 {tc7} 1 {tc7+4*@T0@} {1+4/128} {tc7+4*@T0@+0.1n} 0)
-Ba inpa 0 V = v(vref) * v(fa)
-Bb inpb 0 V = v(vref) * v(fb)
-Xa inpa vref en iba outa vdd 0 comparator
-Xb inpb vref en ibb outb vdd 0 comparator
+Ba inpa 0 V = v(vrefa) * v(fa)
+Bb inpb 0 V = v(vrefb) * v(fb)
+Xa inpa vrefa en iba outa vdd 0 comparator
+Xb inpb vrefb en ibb outb vdd 0 comparator
 XLaa outa 0 0 vddl vddl laa sky130_fd_sc_hd__inv_1
 XLab outa 0 0 vddl vddl lab sky130_fd_sc_hd__inv_1
 XLba outb 0 0 vddl vddl lba sky130_fd_sc_hd__inv_1
 XLbb outb 0 0 vddl vddl lbb sky130_fd_sc_hd__inv_1
 .control
 tran 20p 900n
-meas tran vr find v(vref) at=99n
+let dva = v(inpa) - v(vrefa)
+let dvb = v(inpb) - v(vrefb)
 * OUT must have risen before the reset (else the case did not happen)
-meas tran ua trig v(inpa) val=$&vr rise=1 targ v(outa) val=@VMID@ rise=1
-meas tran ub trig v(inpb) val=$&vr rise=1 targ v(outb) val=@VMID@ rise=1
-meas tran ra trig v(inpa) val=$&vr fall=1 targ v(outa) val=@VMID@ fall=1
-meas tran rb trig v(inpb) val=$&vr fall=1 targ v(outb) val=@VMID@ fall=1
+meas tran ua trig dva val=0 rise=1 targ v(outa) val=@VMID@ rise=1
+meas tran ub trig dvb val=0 rise=1 targ v(outb) val=@VMID@ rise=1
+meas tran ra trig dva val=0 fall=1 targ v(outa) val=@VMID@ fall=1
+meas tran rb trig dvb val=0 fall=1 targ v(outb) val=@VMID@ fall=1
 meas tran fa trig v(outa) val=@V90@ fall=1 targ v(outa) val=@V10@ fall=1
 echo "RESULT rise_before_reset_k1 $&ua"
 echo "RESULT rise_before_reset_k7 $&ub"
