@@ -99,12 +99,13 @@ the threshold at the end of its interval whatever VREF is, as the bus does.
 The figures that moved, against those of this README at commit 5887423 (run
 at 6a3866c with an ideal 0.9 V threshold and the bias made in the cell):
 VREF fell to 0.78 to 0.85 V and the bias current to 0.6 µA, so the delays
-grew (k = 7 by 3 to 5 ns, the k = 0 and recovery delays by up to 5 ns at
-ff -40 °C); the residual over the corners fell at the hot corners (2.68 ns
-to 1.97 ns at ff 85 °C) and rose at ss -40 °C (0.37 to 0.82 ns), the
-delays now following the reference's current; the cell's own supply
-current fell by its former bias branch (3.86 to 2.63 µA at tt 27 °C, EN
-high, bus below the threshold); the idle current did not move. The table
+grew (k = 7 by 0.3 to 2.2 ns, the recovery by up to 6 ns at ff 85 °C); the
+residual over the corners fell at three of the four corners (2.68 ns to
+2.11 ns at ff 85 °C, 2.15 ns to 0.77 ns at ss 85 °C) and rose at ss -40 °C
+(0.37 to 0.60 ns), the delays now following the reference's current; the
+cell's own supply current fell by its former bias branch (3.86 to 2.63 µA
+at tt 27 °C, EN high, bus below the threshold); the idle current did not
+move. The table
 below is the present run.
 
 ## Figures
