@@ -53,8 +53,8 @@ source the benches bias from PB and PBC until the source cells exist).
 The block has no resistor and no clock: VREF over the charge current is an
 effective resistance made of MOS properties, and its temperature,
 process and supply terms must cancel. Three topologies were sized by
-parameter searches over the nine corners (scripts and tables kept outside
-the repository, in the session's scratch folders):
+parameter searches over the nine corners (their scripts and tables are not
+kept in the repository; the figures below are the ones they printed):
 
 1. A long nfet biased near its zero-temperature-coefficient gate voltage
    (about 0.9 V) with VREF = a diode's Vgs plus a PTAT voltage (an ideal
