@@ -92,3 +92,24 @@ proc boundary {ok lo hi} {
     }
     return $lo
 }
+# The judge's planted-result cases (tests/test_judge*.tcl): a fresh copy of a
+# base case's two views (BASE/sch, BASE/pex) in a temp folder
+proc copy_runs {base tag} {
+    set d [tmpdir $tag]
+    foreach v {sch pex} { file copy [file join $base $v] [file join $d $v] }
+    return $d
+}
+# Sets one figure's value in one run's out.txt (it must be there already)
+proc plant {dir view corner bench fig value} {
+    set f [file join $dir $view $corner $bench out.txt]
+    set t [read_file $f]
+    if {![regsub -line "^RESULT $fig .*\$" $t "RESULT $fig $value" t]} { error "no $fig in $f" }
+    write_file $f $t
+}
+# Removes one figure's line from one run's out.txt
+proc unplant {dir view corner bench fig} {
+    set f [file join $dir $view $corner $bench out.txt]
+    set t [read_file $f]
+    if {![regsub -line "^RESULT $fig .*\n" $t {} t]} { error "no $fig in $f" }
+    write_file $f $t
+}

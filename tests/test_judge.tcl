@@ -7,18 +7,7 @@ set BASE [file join $TESTS_DIR cases judge base]
 set FIGS [cell_figures comparator]
 set CORN [corner_set ci]
 
-proc fresh {} {
-    set d [tmpdir judge]
-    foreach v {sch pex} { file copy [file join $::BASE $v] [file join $d $v] }
-    return $d
-}
-# Sets one figure's value in one run's out.txt
-proc plant {dir view corner bench fig value} {
-    set f [file join $dir $view $corner $bench out.txt]
-    set t [read_file $f]
-    if {![regsub -line "^RESULT $fig .*\$" $t "RESULT $fig $value" t]} { error "no $fig in $f" }
-    write_file $f $t
-}
+proc fresh {} { copy_runs $::BASE judge }
 proc judge {dir} { judge_cell comparator $::FIGS {sch pex} pex $::CORN $dir }
 proc verdict_of {res fig} {
     foreach e [dict get $res figures] { if {[dict get $e figure] eq $fig} { return [dict get $e verdict] } }

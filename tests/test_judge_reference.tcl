@@ -26,25 +26,7 @@ proc judged_corn {f} {
 }
 set MC_CORN [bench_corn mc]
 
-proc fresh {} {
-    set d [tmpdir judgeref]
-    foreach v {sch pex} { file copy [file join $::BASE $v] [file join $d $v] }
-    return $d
-}
-# Sets one figure's value in one run's out.txt (it must be there already)
-proc plant {dir view corner bench fig value} {
-    set f [file join $dir $view $corner $bench out.txt]
-    set t [read_file $f]
-    if {![regsub -line "^RESULT $fig .*\$" $t "RESULT $fig $value" t]} { error "no $fig in $f" }
-    write_file $f $t
-}
-# Removes one figure's line from one run's out.txt
-proc unplant {dir view corner bench fig} {
-    set f [file join $dir $view $corner $bench out.txt]
-    set t [read_file $f]
-    if {![regsub -line "^RESULT $fig .*\n" $t {} t]} { error "no $fig in $f" }
-    write_file $f $t
-}
+proc fresh {} { copy_runs $::BASE judgeref }
 proc judge {dir {corners {}}} {
     if {$corners eq {}} { set corners $::CORN }
     judge_cell reference $::FIGS {sch pex} pex $corners $dir
