@@ -14,7 +14,11 @@
 # Corners hh_T and ll_T (the kit's high and low capacitor sections, FETs at
 # tt) are accepted for figures that are printed, not judged.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] costs.tcl]
 load_spec
+# the hung-simulator guard (spec/ci.tcl: SIM_TIMEOUT, ten times the slowest
+# run measured on two cores)
+source -encoding utf-8 [file join $ROOT spec ci.tcl]
 
 set args $argv
 set outdir ""; set jobs 0; set benchdir ""; set only ""
@@ -81,38 +85,49 @@ foreach view $views {
             }
             set head "* $bench for $cell, view $view, corner $corner: written by flow/sim.tcl\n"
             append head ".lib \"$models\" $section\n.include \"$hdlib\"\n.include \"$dut\"\n.temp $temp\n"
+            # after the bench's own control block, ngspice's count of its
+            # iterations (flow/costs.tcl: the count CI holds each cell to)
+            if {![regsub -nocase {\n\.end\s*$} [string trimright $body]\n "\n.control\nrusage totiter\n.endc\n.end\n" body]} {
+                puts stderr "$b: the deck does not end with .end"; exit 1
+            }
             # the bench's own title line goes after the header, as a comment
             write_file [file join $dir deck.spice] "$head*[string range $body 1 end]"
             file copy -force $spinit [file join $dir .spiceinit]
             set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
-            lappend queue $dir
+            lappend queue [list $dir $view $corner $bench]
         }
     }
 }
 
 if {![llength $queue]} { puts stderr "sim: nothing to run (no bench runs at the corners [corner_set $cornerset])"; exit 1 }
 # fan out: at most $jobs ngspice runs at once
-set running 0; set failed 0
-proc start {dir} {
-    global running
+puts "sim: [llength $queue] runs, at most $jobs at once; hung-simulator guard $SIM_TIMEOUT s a run (spec/ci.tcl)"
+set failed 0
+proc start {job} {
+    set dir [lindex $job 0]
     # rc is written by the shell after ngspice exits; a time-out (timeout's 124) is a failure
-    exec sh -c "cd '$dir' && timeout 1200 ngspice -b deck.spice > out.txt 2>&1; echo \$? > rc" &
-    incr running
+    exec sh -c "cd '$dir' && timeout $::SIM_TIMEOUT ngspice -b deck.spice > out.txt 2>&1; echo \$? > rc" &
+    set ::t_start($dir) [clock milliseconds]
 }
 set pending $queue; set active {}
 while {[llength $pending] || [llength $active]} {
     while {[llength $active] < $jobs && [llength $pending]} {
-        set d [lindex $pending 0]; set pending [lrange $pending 1 end]
-        start $d; lappend active $d
+        set j [lindex $pending 0]; set pending [lrange $pending 1 end]
+        start $j; lappend active $j
     }
     after 200
     set still {}
-    foreach d $active {
+    foreach j $active {
+        lassign $j d view corner bench
         if {[file exists [file join $d rc]] && [string trim [read_file [file join $d rc]]] ne ""} {
+            set secs [expr {([clock milliseconds] - $::t_start($d)) / 1000.0}]
             set rc [string trim [read_file [file join $d rc]]]
             if {$rc != 0} { incr failed }
-            puts "ran [file join {*}[lrange [file split $d] end-2 end]] rc=$rc"
-        } else { lappend still $d }
+            if {$rc == 124} { puts "TIME-OUT: bench $bench of $cell, view $view, corner $corner: killed by the hung-simulator guard after $SIM_TIMEOUT s" }
+            set it [expr {[file exists [file join $d out.txt]] ? [costs::iterations [read_file [file join $d out.txt]]] : "-"}]
+            costs::log run [costs::tag] $cell $view $corner $bench [format %.1f $secs] $it $rc
+            puts "ran [file join {*}[lrange [file split $d] end-2 end]] rc=$rc [format %.1f $secs] s"
+        } else { lappend still $j }
     }
     set active $still
 }

@@ -4,10 +4,27 @@
 set ::TESTS_DIR [file dirname [file normalize [info script]]]
 source [file join $::TESTS_DIR .. flow lib.tcl]
 source [file join $::TESTS_DIR .. flow judge.tcl]
+source [file join $::TESTS_DIR .. flow costs.tcl]
 load_spec
 
+# The test file's name; every ngspice run started inside a test case is
+# tagged FILE:CASE in the cost log (flow/costs.tcl), the rest FILE:-.
+set ::TEST_FILE [file tail [info script]]
+if {[info exists ::argv0]} { set ::TEST_FILE [file tail $::argv0] }
+set ::env(UXBAL_COSTTAG) $::TEST_FILE:-
+# Runs BODY at global level as the cost log's item NAME: its ngspice runs
+# are tagged with it and its wall time is logged. Returns {rc err}.
+proc costed {name body} {
+    set ::env(UXBAL_COSTTAG) $::TEST_FILE:$name
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel #0 $body} err]
+    costs::log test $::TEST_FILE $name [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set ::env(UXBAL_COSTTAG) $::TEST_FILE:-
+    return [list $rc $err]
+}
 proc test {name body} {
-    if {[catch {uplevel #0 $body} err]} {
+    lassign [costed $name $body] rc err
+    if {$rc} {
         puts "FAIL $name: [string map {\n { | }} $err]"
     } else {
         puts "PASS $name"
@@ -17,7 +34,8 @@ proc test {name body} {
 # A case known to fail, kept as a listed miss. If it starts passing it reports
 # PASS and should be turned into a plain test.
 proc known_miss {name reason body} {
-    if {[catch {uplevel #0 $body} err]} {
+    lassign [costed $name $body] rc err
+    if {$rc} {
         puts "MISS $name: $reason ([string map {\n { | }} $err])"
     } else {
         puts "PASS $name (listed as a miss, now passes: make it a plain test)"

@@ -11,6 +11,16 @@ set files [lsort [glob -nocomplain -directory $here $pattern]]
 set jobs [expr {[info exists env(TEST_JOBS)] ? $env(TEST_JOBS) : 3}]
 set pass 0; set fail 0; set misses {}; set fails {}
 if {![llength $files]} { puts "no test files"; puts "0 passed, 1 failed"; exit 1 }
+# the cost log of this run (flow/costs.tcl): every ngspice run and test case
+# appends a line; printed as the table of where the time goes, and each
+# cell's runs held to its share (spec/ci.tcl) when every test file ran
+source [file join $root flow costs.tcl]
+set costlog [file join $root build ci-time costs.txt]
+file mkdir [file dirname $costlog]
+file delete $costlog
+close [open $costlog w]
+set env(UXBAL_COSTLOG) $costlog
+set full_run [expr {$pattern eq "test_*.tcl"}]
 
 array set chan {}
 set active {}
@@ -28,7 +38,9 @@ proc collect {c} {
     fileevent $c readable {}
     set f [file tail $chan($c)]
     set rc [catch {close $c} err]
-    puts "---- $f ([expr {[clock seconds] - $::started($c)}] s)"
+    set secs [expr {[clock seconds] - $::started($c)}]
+    costs::log file $f $secs
+    puts "---- $f ($secs s)"
     foreach l [split [string trimright $::outbuf($c)] \n] {
         puts "  $l"
         if {[string match "PASS *" $l]} { incr pass } \
@@ -47,12 +59,30 @@ while {[llength $queue] || [llength $active]} {
     }
     vwait ::done_one
 }
+# each cell's ngspice runs and iterations against its share (spec/ci.tcl),
+# on a full run only (a run of some test files is not CI's)
+if {[catch {costs::read $costlog} clog]} {
+    incr fail; lappend fails "cost log: $clog"; set clog {}
+} elseif {$full_run} {
+    if {[catch {source -encoding utf-8 [file join $root spec ci.tcl]; costs::judge_shares $clog $CI_SHARES} verdicts]} {
+        incr fail; lappend fails "ci shares: $verdicts"
+    } else {
+        foreach v $verdicts {
+            lassign $v name ok why
+            if {$ok} { puts "PASS $name: $why"; incr pass } else { puts "FAIL $name: $why"; incr fail; lappend fails "run.tcl: FAIL $name: $why" }
+        }
+    }
+}
 puts "==== listed misses (kept, not failing CI): [llength $misses]"
 foreach m $misses { puts "  $m" }
 puts "==== failures: [llength $fails]"
 foreach m $fails { puts "  $m" }
 # the unmet list, from this run's build folder
 if {[catch {exec tclsh [file join $root flow unmet.tcl] 2>@1} u]} { puts $u; incr fail; puts "unmet list could not be printed" } else { puts $u }
+# a listed limit or a row that is met now must be made a gate: the unmet
+# list prints it as MET NOW, and the run fails until its status is changed
+foreach l [split $u \n] { if {[string match "MET NOW: *" [string trim $l]]} { incr fail } }
+if {$clog ne {}} { puts -nonewline [costs::table $clog] }
 puts "test run: [expr {[clock seconds] - $t_start}] s, [llength $files] files"
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

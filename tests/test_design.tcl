@@ -203,7 +203,7 @@ proc checked_value {cell fig view c} {
 
 # ======== the reference
 make_steps reference
-lassign [run_indep reference] rc o
+lassign [lindex [costed reference_independent_decks {run_indep reference}] 1] rc o
 test reference_independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
 foreach view {sch pex} {
     foreach c $CORN {
@@ -254,7 +254,7 @@ make_steps $CELL
 # the independent decks, on the netlists the sign-off just used
 set SIM [file join $ROOT build $CELL sim]
 set IND [file join $ROOT build $CELL indep]
-lassign [run_indep $CELL] rc o
+lassign [lindex [costed comparator_independent_decks {run_indep $CELL}] 1] rc o
 test independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
 foreach view {sch pex} {
     foreach c $CORN {
