@@ -30,7 +30,7 @@ lappend t $hdr
 lappend t "|[string repeat {---|} [expr {[llength $corners] + 4}]]"
 foreach e [dict get $res figures] {
     set u [dict get $e unit]
-    set lt [limit_text [dict get $e kind] [dict get $e limit] $u]
+    set lt [entry_limit_text $e]
     if {[dict exists $e judged_corners] && [dict get $e judged_corners] ne $corners} { append lt " at [join [dict get $e judged_corners] {, }]" }
     set st [expr {[dict get $e kind] eq "report" ? "-" : [dict get $e status]}]
     set row "| `[dict get $e figure]` | $lt | $st |"

@@ -165,7 +165,7 @@ proc judge_cell {cell figs views judged corners simdir} {
     }
     set out {}; set pass [expr {[llength $problems] == 0}]; set unmet {}
     foreach f $figs {
-        set status gate; set derive {}
+        set status gate; set derive {}; set positive 0
         dict with f {}
         set entry [dict create figure $figure kind $kind limit $limit unit $unit row $row bench $bench status $status]
         if {$status eq "unmeasured"} {
@@ -211,8 +211,18 @@ proc judge_cell {cell figs views judged corners simdir} {
         }
         if {![llength $jc]} { lappend problems "figure $figure: none of the corners [join $corners {, }] is one it is judged at ([dict get $f at_corners])"; set pass 0 }
         # a verdict for each view; only the judged view's gates
+        dict set entry positive $positive
         foreach view $views {
             set w [dict get $entry worst $view]
+            # a delay that must be positive: every corner its bench ran at,
+            # judged or not, whatever the kind and status
+            set nonpos {}
+            if {$positive} {
+                foreach corner $bc {
+                    if {[dict exists $entry values $view $corner] && [dict get $entry values $view $corner] <= 0} { lappend nonpos $corner }
+                }
+            }
+            dict set entry nonpositive $view $nonpos
             if {$kind eq "report"} {
                 set v [expr {[llength $w] ? "reported" : "MISSING"}]
             } elseif {![llength $w]} {
@@ -224,13 +234,18 @@ proc judge_cell {cell figs views judged corners simdir} {
                     if {![meets $kind [dict get $entry values $view $corner] $limit]} { set v FAIL }
                 }
             }
+            if {[llength $nonpos] && $v ne "MISSING"} { set v FAIL }
             dict set entry view_verdict $view $v
         }
         set verdict [dict get $entry view_verdict $judged]
         # a figure that could not be read fails whatever its status; a listed
-        # unmet figure that fails leaves the cell unsigned, not the check failed
+        # unmet figure that fails leaves the cell unsigned, not the check
+        # failed; a delay of zero or less fails the check whatever its status
         if {$verdict eq "MISSING"} { set pass 0 }
-        if {$verdict eq "FAIL"} { if {$status eq "unmet"} { lappend unmet $figure } else { set pass 0 } }
+        if {[llength [dict get $entry nonpositive $judged]]} {
+            set pass 0
+            lappend problems "figure $figure: not positive at [join [dict get $entry nonpositive $judged] {, }] ($judged): a delay of zero or less (OUT moved before its input crossed)"
+        } elseif {$verdict eq "FAIL"} { if {$status eq "unmet"} { lappend unmet $figure } else { set pass 0 } }
         dict set entry verdict $verdict
         lappend out $entry
     }
@@ -255,6 +270,15 @@ proc limit_text {kind limit unit} {
         report { return "reported" }
     }
 }
+# the limit text of a figure entry (or spec dict), with "> 0" for a delay
+# judged positive
+proc entry_limit_text {e} {
+    set t [limit_text [dict get $e kind] [dict get $e limit] [dict get $e unit]]
+    if {[dict exists $e positive] && [dict get $e positive]} {
+        set t [expr {[dict get $e kind] eq "report" ? "> 0" : "> 0 and $t"}]
+    }
+    return $t
+}
 
 # A figure's value at one corner in the judged view and in the schematic,
 # as "a / b" ("-" where a view has none).
@@ -277,7 +301,7 @@ proc format_judgement {cell res judged corners} {
         set sv "-"
         if {[dict exists $e view_verdict sch]} { set sv "sch [dict get $e view_verdict sch]" }
         set st [dict get $e status]
-        set lt [limit_text [dict get $e kind] [dict get $e limit] $u]
+        set lt [entry_limit_text $e]
         if {[dict exists $e judged_corners] && [dict get $e judged_corners] ne $corners} { append lt " at [join [dict get $e judged_corners] ,]" }
         append t [format "%-26s %-24s %-14s %-9s %-14s %-9s %-14s %-12s %s\n" [dict get $e figure] $lt \
             [expr {[llength $wj] ? [eng [lindex $wj 1] $u] : "-"}] [lindex $wj 0] \

@@ -91,6 +91,11 @@ set DESIGN {
 #                   off the signed-off list without failing the check's exit
 #                   code (a limit the cell is known not to meet yet, listed);
 #                   unmeasured: its bench does not exist yet, listed unmet
+#   -positive       the figure (a delay) must be greater than zero at every
+#                   corner its bench runs at, in the judged view, whatever
+#                   its kind and status: a delay of zero or less means OUT
+#                   moved before its cause (a false crossing); it fails the
+#                   check even for a listed or a reported figure
 #   -derive SPEC    a figure computed from other figures of the same runs:
 #                   {residual PREFIX KMIN KMAX REFCORNER}, per corner the
 #                   greatest |PREFIXk(corner) - PREFIXk(REFCORNER)| over k
@@ -101,13 +106,18 @@ set DESIGN {
 #                   REFCORNER - 1| over the suffixes s
 set CELL_FIGURES {}
 proc cell_limit {cell figure bench kind limit unit row why args} {
+    # -positive takes no value
+    set i [lsearch -exact $args -positive]
+    set positive [expr {$i >= 0}]
+    if {$positive} { set args [lreplace $args $i $i] }
     set o [dict merge {-derived {} -corners {} -status gate -derive {}} $args]
     foreach k [dict keys $o] { if {$k ni {-derived -corners -status -derive}} { error "cell_limit $cell $figure: unknown option $k" } }
+    if {$positive && $unit ne "s"} { error "cell_limit $cell $figure: -positive is for delays (unit s), not $unit" }
     if {[dict get $o -status] ni {gate unmet unmeasured}} { error "cell_limit $cell $figure: unknown status [dict get $o -status]" }
     if {$kind ni {lt le gt ge report}} { error "cell_limit $cell $figure: unknown kind $kind" }
     foreach f $::CELL_FIGURES { if {[dict get $f cell] eq $cell && [dict get $f figure] eq $figure} { error "cell_limit: $cell $figure given twice" } }
     lappend ::CELL_FIGURES [dict create cell $cell figure $figure bench $bench kind $kind limit $limit unit $unit row $row why $why \
-        derived [dict get $o -derived] at_corners [dict get $o -corners] status [dict get $o -status] derive [dict get $o -derive]]
+        derived [dict get $o -derived] at_corners [dict get $o -corners] status [dict get $o -status] derive [dict get $o -derive] positive $positive]
 }
 # bench_corners CELL BENCH GLOBS: a bench that runs only at the corners
 # matching GLOBS (a long run that one corner is enough for, such as a
