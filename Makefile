@@ -11,6 +11,8 @@
 #   make model-readme              regenerates model/README.md (facts, loop cases, benchmark)
 #   make budget                    the converter's budget: doc/budget.md (and build/budget/derived.tcl)
 #   make readme CELL=comparator    the figures section of the cell's README, from its last check
+#   make best CELL=comparator      records the listed figures' best values (spec/best/CELL.tcl) from its last check (RESET=1: that check's values)
+#   make ci-time                   .ci/run on two cores on a fresh clone of HEAD; writes doc/ci-time.md
 CELL    ?= comparator
 CELLS   ?= reference comparator
 TCLSH   ?= tclsh
@@ -21,7 +23,7 @@ VIEWS   ?= sch pex
 # the weights file of `make model`
 WEIGHTS ?= build/model/ideal8.txt
 
-.PHONY: gds drc lvs pex uses sim check corners capcorners signoff unmet test spec-copy fixtures model facts model-readme model-cases budget readme clean
+.PHONY: gds drc lvs pex uses sim check corners capcorners signoff unmet test spec-copy fixtures model facts model-readme model-cases budget readme best ci-time clean
 
 gds:
 	$(TCLSH) flow/gds.tcl $(CELL)
@@ -57,6 +59,10 @@ capcorners:
 	@for c in tt_27 hh_27 ll_27; do printf '%s ' $$c; grep '^RESULT t0_mim_1v80 ' build/reference/capcorners/sch/$$c/dc/out.txt || exit 1; done
 readme:
 	$(TCLSH) flow/cell_readme.tcl $(CELL)
+best:
+	$(TCLSH) flow/best.tcl $(CELL) $(if $(RESET),-reset)
+ci-time:
+	$(TCLSH) flow/ci_time.tcl
 signoff:
 	$(TCLSH) flow/signoff.tcl $(CELLS)
 unmet:

@@ -1,4 +1,4 @@
-# check.tcl CELL CORNERS ?-sim DIR? ?-report FILE? ?-views "sch pex"? ?-judged pex? ?-only B1,B2?
+# check.tcl CELL CORNERS ?-sim DIR? ?-report FILE? ?-views "sch pex"? ?-judged pex? ?-only B1,B2? ?-best FILE?
 # Reads the RESULT lines that the benches of sim.tcl printed and holds each
 # figure of CELL against its limit in spec/spec.tcl, worst over the corners.
 # The judged view is the extracted layout (pex); schematic figures are printed
@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] judge.tcl]
 load_spec
 
-set args $argv; set simdir ""; set report ""; set only ""
+set args $argv; set simdir ""; set report ""; set only ""; set bestfile ""
 # -views/-judged: a schematic-only run (a fault planted in the schematic) is
 # judged on the schematic; the sign-off judges the extracted layout.
 while {[set i [lsearch -glob $args -*]] >= 0} {
@@ -20,6 +20,7 @@ while {[set i [lsearch -glob $args -*]] >= 0} {
         -sim { set simdir $val } -report { set report $val }
         -views { set VIEWS $val } -judged { set JUDGED_VIEW $val }
         -only { set only [split $val ,] }
+        -best { set bestfile $val }
         default { puts stderr "unknown option $opt"; exit 2 }
     }
 }
@@ -36,7 +37,11 @@ if {[llength $only]} { set figs [lmap f $figs { expr {[dict get $f bench] in $on
 if {![llength $figs]} { puts stderr "no figures for cell $cell in spec/spec.tcl"; exit 1 }
 set corners [corner_set $cornerset]
 
-set res [judge_cell $cell $figs $VIEWS $JUDGED_VIEW $corners $simdir]
+# the best recorded values of the listed figures (spec/best/CELL.tcl, or
+# the file -best names: planted cases): the ratchet, always applied; a file
+# that does not parse fails the check
+if {[catch {load_best $cell $bestfile} best]} { puts "PROBLEM $best"; puts "CHECK $cell FAIL"; exit 1 }
+set res [judge_cell $cell $figs $VIEWS $JUDGED_VIEW $corners $simdir $best]
 set text [format_judgement $cell $res $JUDGED_VIEW $corners]
 puts -nonewline $text
 write_file $report $text

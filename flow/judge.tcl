@@ -140,12 +140,72 @@ proc derived_value {spec vals corner} {
     }
 }
 
+# The ratchet on a listed figure (status unmet) that fails its limit: each
+# judged corner's value in the judged view against its best recorded value
+# (spec/best/CELL.tcl, written by make best), worse by more than tol times
+# the best's magnitude fails: greater for an upper limit (lt, le), less for a
+# lower one (gt, ge). BEST: a dict {figure view corner} -> value. Returns
+# {worse nobest}: the corners found worse (each {corner value best}) and the
+# judged corners with no recorded best.
+proc ratchet_of {kind values best figure view corners tol} {
+    if {$kind ni {lt le gt ge}} { error "ratchet: no sense of 'worse' for kind $kind" }
+    set worse {}; set nobest {}
+    foreach c $corners {
+        if {![dict exists $best [list $figure $view $c]]} { lappend nobest $c; continue }
+        if {![dict exists $values $view $c]} { continue }
+        set v [dict get $values $view $c]; set b [dict get $best [list $figure $view $c]]
+        switch -- $kind {
+            lt - le { set bad [expr {$v - $b > $tol * abs($b)}] }
+            gt - ge { set bad [expr {$b - $v > $tol * abs($b)}] }
+            default { error "ratchet: no sense of 'worse' for kind $kind" }
+        }
+        if {$bad} { lappend worse [list $c $v $b] }
+    }
+    return [list $worse $nobest]
+}
+
+# The best recorded values of a cell's listed figures: spec/best/CELL.tcl,
+# lines `best CELL FIGURE VIEW CORNER VALUE` (written by make best, flow/best.tcl)
+# and # comments. Returns a dict {figure view corner} -> value; an empty dict
+# when the file does not exist (every listed figure then fails the check for
+# want of a best). A line that does not parse, a value given twice or a line
+# of another cell is an error.
+proc best_file {cell} { file join $::ROOT spec best $cell.tcl }
+proc load_best {cell {path {}}} {
+    if {$path eq ""} { set path [best_file $cell] }
+    if {![file exists $path]} { return {} }
+    set d {}
+    set n 0
+    foreach l [split [read_file $path] \n] {
+        incr n
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} { continue }
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] != 6 || [lindex $w 0] ne "best" || ![string is double -strict [lindex $w 5]]} { error "$path line $n does not parse: $l" }
+        lassign $w - c fig view corner v
+        if {$c ne $cell} { error "$path line $n is for cell $c, not $cell" }
+        if {[dict exists $d [list $fig $view $corner]]} { error "$path line $n: $fig $view $corner given twice" }
+        dict set d [list $fig $view $corner] [expr {double($v)}]
+    }
+    return $d
+}
+
 # Judges every figure of a cell over views and corners. Returns a dict:
 # pass (every gate figure met and every run read), signed_off (pass, and no
 # figure of status unmet failing, none unmeasured), problems (list), unmet
-# (figures of status unmet that fail, and unmeasured ones), figures (list of
-# dicts with per-view worst and per-corner values and a verdict).
-proc judge_cell {cell figs views judged corners simdir} {
+# (figures of status unmet that fail, and unmeasured ones), met_now (listed
+# figures that meet their limit now: each fails the check until its status
+# is made gate), worse (listed figures worse than their best recorded
+# value), figures (list of dicts with per-view worst and per-corner values
+# and a verdict).
+# BEST: the recorded best values of the cell's listed figures (a dict
+# {figure view corner} -> value, spec/best/CELL.tcl, as check.tcl reads
+# it), for the ratchet: a listed figure that meets its limit (MET NOW) or
+# is worse than its best fails the check, and so does one with no recorded
+# best at any corner it is judged at (make best records it). check.tcl
+# always gives it; "-" leaves the ratchet out, for the judge's tests of its
+# other terms (tests/test_judge*.tcl test the ratchet with it given).
+proc judge_cell {cell figs views judged corners simdir {best -}} {
     set problems {}
     set benches {}
     foreach f $figs {
@@ -163,9 +223,9 @@ proc judge_cell {cell figs views judged corners simdir} {
             }
         }
     }
-    set out {}; set pass [expr {[llength $problems] == 0}]; set unmet {}
+    set out {}; set pass [expr {[llength $problems] == 0}]; set unmet {}; set met_now {}; set worse {}
     foreach f $figs {
-        set status gate; set derive {}; set positive 0
+        set status gate; set derive {}; set positive 0; set ratchet_tol $::RATCHET_TOL
         dict with f {}
         set entry [dict create figure $figure kind $kind limit $limit unit $unit row $row bench $bench status $status]
         if {$status eq "unmeasured"} {
@@ -246,15 +306,36 @@ proc judge_cell {cell figs views judged corners simdir} {
             set pass 0
             lappend problems "figure $figure: not positive at [join [dict get $entry nonpositive $judged] {, }] ($judged): a delay of zero or less (OUT moved before its input crossed)"
         } elseif {$verdict eq "FAIL"} { if {$status eq "unmet"} { lappend unmet $figure } else { set pass 0 } }
+        # a listed limit met now: the check fails until it is made a gate
+        if {$status eq "unmet" && $verdict eq "PASS" && $best ne "-"} {
+            lappend met_now $figure; set pass 0
+        }
+        # the ratchet: a listed figure that fails is held to its best
+        if {$status eq "unmet" && $verdict eq "FAIL" && $best ne "-"} {
+            lassign [ratchet_of $kind [dict get $entry values] $best $figure $judged $jc $ratchet_tol] w nb
+            dict set entry ratchet_tol $ratchet_tol
+            if {[llength $nb] == [llength $jc]} {
+                lappend problems "figure $figure: listed, with no best value recorded at [join $jc {, }] ($judged): make best CELL=$cell"; set pass 0
+            }
+            if {[llength $w]} {
+                set verdict WORSE; set pass 0; lappend worse $figure
+                foreach x $w {
+                    lassign $x c v b
+                    lappend problems "figure $figure: worse than its best recorded at $c ($judged): [eng $v $unit] against [eng $b $unit], beyond the ratchet's [format %g [expr {100.0 * $ratchet_tol}]] %"
+                }
+            }
+        }
         dict set entry verdict $verdict
         lappend out $entry
     }
     set signed [expr {$pass && ![llength $unmet]}]
-    return [dict create pass $pass signed_off $signed problems $problems unmet $unmet figures $out]
+    return [dict create pass $pass signed_off $signed problems $problems unmet $unmet met_now $met_now worse $worse figures $out]
 }
 
 proc eng {v unit} {
     if {$v eq ""} { return "-" }
+    # a ratio (unit 1) in percent, as the field writes it
+    if {$unit eq "1"} { return [format "%.4g %%" [expr {100.0 * $v}]] }
     set a [expr {abs($v)}]
     foreach {s p} {1e-15 f 1e-12 p 1e-9 n 1e-6 µ 1e-3 m 1 {}} {
         if {$a < $s * 999.9995 || $p eq ""} { return [format "%.3f %s%s" [expr {$v / $s}] $p $unit] }
@@ -316,6 +397,7 @@ proc format_judgement {cell res judged corners} {
         append t "$line\n"
     }
     foreach p [dict get $res problems] { append t "PROBLEM $p\n" }
+    foreach f [dict get $res met_now] { append t "MET NOW: $cell $f, make it a gate\n" }
     foreach f [dict get $res unmet] { append t "UNMET $cell $f\n" }
     if {![dict get $res pass]} {
         append t "CHECK $cell FAIL\n"
@@ -325,4 +407,44 @@ proc format_judgement {cell res judged corners} {
         append t "CHECK $cell PASS\n"
     }
     return $t
+}
+
+# A specification row's verdict from the converter's figure for it (its
+# worst over the corners, in the row's own terms: |DNL| in LSB, the done
+# edge's greatest excess over (T + TIn)/2 in T, 1 for a pattern test that
+# passed and 0 for one that failed), READING the row's SPEC_READING entry,
+# STATUS binding or stretch, GATED whether the row is in ROWS_GATED (a
+# binding row met once), BEST its best recorded figure ("" if none), TOL
+# the ratchet's tolerance. FIGURE "" means no converter-level figure yet.
+# Returns {state text}, state one of:
+#   unbuilt  no figure yet (listed)            fail     a gated row missed, or a gated row with no figure (fails CI)
+#   met      met (off the list)                met_now  a binding row met and not yet a gate (fails CI until it is)
+#   unmet    not met (listed with its figure)  worse    a listed binding row worse than its best (fails CI)
+proc row_verdict {reading status figure gated best tol} {
+    set kind [dict get $reading kind]
+    if {$status ni {binding stretch}} { error "row status '$status' is neither binding nor stretch" }
+    if {$figure eq ""} {
+        if {$gated} { return [list fail "a gated row with no figure: its bench did not run or printed none"] }
+        return [list unbuilt "not built: no converter-level figure yet"]
+    }
+    if {![string is double -strict $figure]} { error "row figure '$figure' is not a number" }
+    switch -- $kind {
+        le - abs_le - ge { set lim [expr {[dict get $reading number] * [dict get $reading scale]}]; set k $kind }
+        done_edge { set lim [dict get $reading number]; set k le }
+        pattern { set lim 1; set k ge }
+        default { error "row kind $kind has no verdict" }
+    }
+    set ok [meets $k $figure $lim]
+    set v [expr {$k eq "abs_le" ? abs($figure) : $figure}]
+    if {$ok} {
+        if {$gated || $status eq "stretch"} { return [list met "met: $figure"] }
+        return [list met_now "met: $figure against $lim; make it a gate (spec/spec.tcl, ROWS_GATED)"]
+    }
+    if {$gated && $status eq "binding"} { return [list fail "a gated row missed: $figure against $lim"] }
+    if {$status eq "binding" && $best ne "" && $kind ne "pattern"} {
+        set b [expr {$k eq "abs_le" ? abs($best) : $best}]
+        set bad [expr {$k eq "ge" ? ($b - $v > $tol * abs($b)) : ($v - $b > $tol * abs($b))}]
+        if {$bad} { return [list worse "$figure, worse than its best recorded $best beyond the ratchet's [format %g [expr {100.0 * $tol}]] %"] }
+    }
+    return [list unmet "$figure against $lim"]
 }

@@ -6,21 +6,37 @@
 # and the fault table when the build folder has one. Exit 0 always: it reports,
 # the gates are elsewhere; its last line is 'unmet: N'.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] judge.tcl]
 load_spec
 source -encoding utf-8 [file join $ROOT spec items.tcl]
 source -encoding utf-8 [file join $ROOT spec budget.tcl]
 set build [file join $ROOT build]
 if {[set i [lsearch $argv -build]] >= 0} { set build [lindex $argv $i+1] }
 
-# converter-level figures that meet a row; none exists until the converter is
-# built. A row counts as met only through such a figure.
+# converter-level figures that meet a row (a dict row -> figure, in the
+# row's terms: flow/judge.tcl, row_verdict); none exists until the converter
+# is built. A row counts as met only through such a figure; a binding row
+# met and not in ROWS_GATED prints MET NOW (tests/run.tcl fails on it), a
+# gated row missed or worse than its best prints FAIL.
 set ROW_FIGURES {}
+set ROW_BEST {}
+set rb [file join $ROOT spec best rows.tcl]
+if {[file exists $rb]} { source -encoding utf-8 $rb }
 set n 0
 puts "== Unmet list"
 puts "-- rows of the specification not yet met (status, limit: best figure)"
 foreach r $SPEC_ROWS {
     lassign $r row limit status
-    set best "not built: no converter-level figure yet"
+    set fig [expr {[dict exists $ROW_FIGURES $row] ? [dict get $ROW_FIGURES $row] : ""}]
+    set rbest [expr {[dict exists $ROW_BEST $row] ? [dict get $ROW_BEST $row] : ""}]
+    lassign [row_verdict [dict get $SPEC_READING $row] $status $fig [expr {$row in $ROWS_GATED}] $rbest $RATCHET_TOL] state rtext
+    switch -- $state {
+        met { puts "  met row '$row' ($status, $limit): $rtext (not on the list)"; continue }
+        met_now { puts "  MET NOW: row '$row' ($status, $limit): $rtext"; incr n; continue }
+        fail - worse { puts "  FAIL row '$row' ($status, $limit): $rtext"; incr n; continue }
+        unmet { set best $rtext }
+        unbuilt { set best $rtext }
+    }
     if {$row eq "Idle supply current"} {
         set f [file join $build comparator figures.tcl]
         if {[file exists $f] && ![catch {source $f}] && [info exists FIGURES(comparator)]} {
@@ -87,7 +103,11 @@ foreach {group item evidence note} $ITEMS {
 set signed {}
 foreach rpt [lsort [glob -nocomplain -directory $build */check.rpt]] {
     set cell [file tail [file dirname $rpt]]
-    set last [lindex [split [string trim [read_file $rpt]] \n] end]
+    set rtext [read_file $rpt]
+    set last [lindex [split [string trim $rtext] \n] end]
+    # a listed limit met now (the check failed on it): printed as such, and
+    # tests/run.tcl counts each MET NOW line as a failure
+    foreach l [regexp -all -inline -line {^MET NOW: .*$} $rtext] { puts "  $l" }
     if {$last eq "CHECK $cell PASS"} { lappend signed $cell; continue }
     puts "  UNMET cell check: $last ($rpt)"
     incr n

@@ -41,6 +41,15 @@ set SPEC_READING {
         numbers {1.2}}
 }
 
+# ROWS_GATED: the binding rows the converter has met once. A binding row
+# that the converter's figure meets and that is not here fails CI ("MET NOW",
+# flow/unmet.tcl) until it is added; a row here that its figure misses fails
+# CI. A listed binding row is held to its best recorded figure
+# (spec/best/rows.tcl, ROW_BEST) within RATCHET_TOL. Stretch rows are
+# measured and printed and gate nothing. No converter-level figure exists
+# yet, so no row is here.
+set ROWS_GATED {}
+
 # ---- what the whole converter is --------------------------------------------
 set SPEC_GLOBAL {
     bits 8
@@ -91,6 +100,9 @@ set DESIGN {
 #                   off the signed-off list without failing the check's exit
 #                   code (a limit the cell is known not to meet yet, listed);
 #                   unmeasured: its bench does not exist yet, listed unmet
+#   -ratchet_tol X  the ratchet's tolerance for this figure (default
+#                   RATCHET_TOL, below), where its own repeatability needs
+#                   another; the reason beside it
 #   -positive       the figure (a delay) must be greater than zero at every
 #                   corner its bench runs at, in the judged view, whatever
 #                   its kind and status: a delay of zero or less means OUT
@@ -104,20 +116,28 @@ set DESIGN {
 #                   {relspread PREFIX SUFFIXES REFCORNER REFSUFFIX}: per
 #                   corner the greatest |PREFIXs / PREFIX<REFSUFFIX> at
 #                   REFCORNER - 1| over the suffixes s
+# The ratchet: a listed figure (status unmet) is held to its best recorded
+# value (spec/best/CELL.tcl, written by make best from a check of the CI
+# corners), per view and corner; worse than that by more than RATCHET_TOL
+# of it fails the check. A listed figure that meets its limit fails the
+# check too ("MET NOW"), until its status is made gate.
+# RATCHET_TOL: to be measured
+set RATCHET_TOL 0.02
 set CELL_FIGURES {}
 proc cell_limit {cell figure bench kind limit unit row why args} {
     # -positive takes no value
     set i [lsearch -exact $args -positive]
     set positive [expr {$i >= 0}]
     if {$positive} { set args [lreplace $args $i $i] }
-    set o [dict merge {-derived {} -corners {} -status gate -derive {}} $args]
-    foreach k [dict keys $o] { if {$k ni {-derived -corners -status -derive}} { error "cell_limit $cell $figure: unknown option $k" } }
+    set o [dict merge [list -derived {} -corners {} -status gate -derive {} -ratchet_tol $::RATCHET_TOL] $args]
+    foreach k [dict keys $o] { if {$k ni {-derived -corners -status -derive -ratchet_tol}} { error "cell_limit $cell $figure: unknown option $k" } }
+    if {![string is double -strict [dict get $o -ratchet_tol]] || [dict get $o -ratchet_tol] < 0} { error "cell_limit $cell $figure: bad -ratchet_tol" }
     if {$positive && $unit ne "s"} { error "cell_limit $cell $figure: -positive is for delays (unit s), not $unit" }
     if {[dict get $o -status] ni {gate unmet unmeasured}} { error "cell_limit $cell $figure: unknown status [dict get $o -status]" }
     if {$kind ni {lt le gt ge report}} { error "cell_limit $cell $figure: unknown kind $kind" }
     foreach f $::CELL_FIGURES { if {[dict get $f cell] eq $cell && [dict get $f figure] eq $figure} { error "cell_limit: $cell $figure given twice" } }
     lappend ::CELL_FIGURES [dict create cell $cell figure $figure bench $bench kind $kind limit $limit unit $unit row $row why $why \
-        derived [dict get $o -derived] at_corners [dict get $o -corners] status [dict get $o -status] derive [dict get $o -derive] positive $positive]
+        derived [dict get $o -derived] at_corners [dict get $o -corners] status [dict get $o -status] derive [dict get $o -derive] positive $positive ratchet_tol [dict get $o -ratchet_tol]]
 }
 # bench_corners CELL BENCH GLOBS: a bench that runs only at the corners
 # matching GLOBS (a long run that one corner is enough for, such as a

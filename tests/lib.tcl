@@ -131,3 +131,17 @@ proc unplant {dir view corner bench fig} {
     if {![regsub -line "^RESULT $fig .*\n" $t {} t]} { error "no $fig in $f" }
     write_file $f $t
 }
+# The best recorded values (flow/judge.tcl's ratchet) of a cell's listed
+# figures as a planted run set DIR gives them, written as a best file in DIR
+# for check.tcl -best; returns its path
+proc best_file_of {cell figs corners dir} {
+    set r [judge_cell $cell $figs {sch pex} pex $corners $dir]
+    set t "# best values of the planted runs in this folder (tests/lib.tcl, best_file_of)\n"
+    foreach e [dict get $r figures] {
+        if {[dict get $e status] ne "unmet" || ![dict exists $e values]} { continue }
+        dict for {v cs} [dict get $e values] { dict for {c x} $cs { append t "best $cell [dict get $e figure] $v $c $x\n" } }
+    }
+    set p [file join $dir best.tcl]
+    write_file $p $t
+    return $p
+}

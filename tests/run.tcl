@@ -81,7 +81,10 @@ foreach m $fails { puts "  $m" }
 if {[catch {exec tclsh [file join $root flow unmet.tcl] 2>@1} u]} { puts $u; incr fail; puts "unmet list could not be printed" } else { puts $u }
 # a listed limit or a row that is met now must be made a gate: the unmet
 # list prints it as MET NOW, and the run fails until its status is changed
-foreach l [split $u \n] { if {[string match "MET NOW: *" [string trim $l]]} { incr fail } }
+foreach l [split $u \n] {
+    set l [string trim $l]
+    if {[string match "MET NOW: *" $l] || [string match "FAIL row *" $l]} { incr fail; lappend fails "unmet list: $l" }
+}
 if {$clog ne {}} { puts -nonewline [costs::table $clog] }
 puts "test run: [expr {[clock seconds] - $t_start}] s, [llength $files] files"
 puts "$pass passed, $fail failed"

@@ -14,7 +14,9 @@ proc note {line} { lappend ::TABLE $line }
 # patched schematic (sim_sch) or on the patched layout's extraction (sim_pex:
 # make pex first), judged in that view. A named figure catches the fault only
 # if it fails in the patched copy and passes in an unpatched copy run the
-# same way (a limit the design already misses cannot tell a fault apart).
+# same way (a limit the design already misses cannot tell a fault apart),
+# or, for a listed figure, if the patched copy reads it worse than its best
+# recorded value (the ratchet: verdict WORSE) and the unpatched one does not.
 proc sim_figures {dir cell view only} {
     if {$view eq "pex"} {
         lassign [run_in $dir [list make -s pex CELL=$cell]] rc out
@@ -58,6 +60,9 @@ proc sim_gate {view dir cell shows only} {
         lassign [dict get $bfigs $f] bv bw
         lappend vals "$f [eng [lindex $w 1] $u] at [lindex $w 0] ($v; unpatched [eng [lindex $bw 1] $u], $bv)"
         if {$v in {FAIL MISSING} && $bv eq "PASS"} { set hit 1 }
+        # a listed figure worse than its best recorded value (the ratchet),
+        # where the unpatched copy is not
+        if {$v eq "WORSE" && $bv ne "WORSE"} { set hit 1 }
     }
     set failing [lmap {f x} $figs { expr {[lindex $x 0] in {FAIL MISSING} ? $f : [continue]} }]
     if {$shows eq {}} { set hit [expr {[llength $failing] > 0}] }

@@ -274,15 +274,23 @@ test result_line_named_error_is_read_as_a_figure {
 }
 
 # ---- the script itself: its exit code follows the verdict
+# (the base case's schematic run meets two listed limits, which the ratchet
+# of check.tcl reads as MET NOW: they are set past their limits first, as
+# the design has them, and the planted runs' own values are the best file)
 test check_script_exit_codes {
     set d [fresh]
-    set r1 [catch {exec tclsh [file join $ROOT flow check.tcl] comparator ci -sim $d -report [file join $d r.txt]} o1]
+    foreach f $::FIGS {
+        if {[dict get $f status] ne "unmet" || [dict get $f derive] ne {}} { continue }
+        foreach v {sch pex} { foreach c $::CORN { plant $d $v $c [dict get $f bench] [dict get $f figure] [expr {1.5 * [dict get $f limit]}] } }
+    }
+    set b [best_file_of comparator $::FIGS $::CORN $d]
+    set r1 [catch {exec tclsh [file join $ROOT flow check.tcl] comparator ci -sim $d -report [file join $d r.txt] -best $b} o1]
     assert {$r1 == 0} "clean case: $o1"
     plant $d pex ss_85 supply idle_current_inp_low 1.000001e-6
-    set r2 [catch {exec tclsh [file join $ROOT flow check.tcl] comparator ci -sim $d -report [file join $d r.txt]} o2]
+    set r2 [catch {exec tclsh [file join $ROOT flow check.tcl] comparator ci -sim $d -report [file join $d r.txt] -best $b} o2]
     assert {$r2 != 0} "planted failure passed"
     file delete -force $d
-    set r3 [catch {exec tclsh [file join $ROOT flow check.tcl] comparator ci -sim $d -report [file join [tmpdir j] r.txt]} o3]
+    set r3 [catch {exec tclsh [file join $ROOT flow check.tcl] comparator ci -sim $d -report [file join [tmpdir j] r.txt] -best $b} o3]
     assert {$r3 != 0} "missing results passed"
 }
 
@@ -293,6 +301,7 @@ test check_only_judges_the_named_bench {
     file delete -force {*}[glob [file join $d * * ramp]]
     set ck [file join $ROOT flow check.tcl]
     assert {[catch {exec tclsh $ck comparator ci -sim $d -report [file join $d r.txt]}]} "full check passed without ramp runs"
+    # (the supply bench has no listed figure: the ratchet has nothing to hold)
     set rc [catch {exec tclsh $ck comparator ci -sim $d -report [file join $d r.txt] -only supply} o]
     assert {$rc == 0} $o
     plant $d pex ff_85 supply idle_current_inp_high 1.000001e-6

@@ -305,27 +305,42 @@ garble aborted_run            { set f [file join $d pex ff_-40 enable out.txt]; 
 garble zero_mean_samples      { for {set k 1} {$k <= 40} {incr k} { plant $d pex [lindex $::MC_CORN 0] mc leg_s$k [expr {$k % 2 ? 1 : -1}] } }
 
 # ---- the script: its exit code follows the verdict
+# The script runs the ratchet (flow/judge.tcl) with a best file: with every
+# figure inside, each listed limit is met now and fails the check until it
+# is made a gate; with every listed figure past its limit (as the design
+# has them) and at its best, the check passes, not signed off.
+proc listed_past {d} {
+    foreach f $::FIGS {
+        if {[dict get $f status] ne "unmet"} { continue }
+        set dv [dict get $f derive]
+        foreach c [judged_corn $f] {
+            if {[lindex $dv 0] eq "relsigma"} {
+                plant_sigma $d pex $c [lindex $dv 1] 1.0 [expr {[dict get $f limit] * 1.01}]
+            } else {
+                plant $d pex $c [dict get $f bench] [dict get $f figure] [expr {[dict get $f limit] * 1.01}]
+            }
+        }
+    }
+}
 test check_script_exit_codes_reference {
     set d [inside_copy]
     set ck [file join $ROOT flow check.tcl]
-    set r1 [catch {exec tclsh $ck reference ci -sim $d -report [file join $d r.txt]} o1]
-    assert {$r1 == 0} "all inside: $o1"
-    # a listed unmet limit failing: not signed off, exit 0
+    set b [best_file_of reference $::FIGS $::CORN $d]
+    set r1 [catch {exec tclsh $ck reference ci -sim $d -report [file join $d r.txt] -best $b} o1]
+    assert {$r1 != 0} "all inside, listed limits met, passed: $o1"
     foreach f $::FIGS {
-        if {[dict get $f status] ne "unmet"} { continue }
-        set e [inside_copy]
-        set dv [dict get $f derive]
-        if {[lindex $dv 0] eq "relsigma"} {
-            plant_sigma $e pex [lindex [judged_corn $f] 0] [lindex $dv 1] 1.0 [expr {[dict get $f limit] * 1.01}]
-        } else {
-            plant $e pex [lindex [judged_corn $f] 0] [dict get $f bench] [dict get $f figure] [expr {[dict get $f limit] * 1.01}]
-        }
-        set r2 [catch {exec tclsh $ck reference ci -sim $e -report [file join $e r.txt]} o2]
-        assert {$r2 == 0} "a listed unmet figure failing made the check fail: $o2"
-        assert {[string match "*CHECK reference NOT SIGNED OFF:*[dict get $f figure]*" $o2]} "no NOT SIGNED OFF line"
+        if {[dict get $f status] eq "unmet"} { assert {[regexp -line "^MET NOW: reference [dict get $f figure], make it a gate$" $o1]} "no MET NOW line for [dict get $f figure]" }
+    }
+    # the listed figures past their limits, at their best: not signed off, exit 0
+    listed_past $d
+    set b [best_file_of reference $::FIGS $::CORN $d]
+    set r2 [catch {exec tclsh $ck reference ci -sim $d -report [file join $d r.txt] -best $b} o2]
+    assert {$r2 == 0} "listed unmet figures failing made the check fail: $o2"
+    foreach f $::FIGS {
+        if {[dict get $f status] eq "unmet"} { assert {[string match "*CHECK reference NOT SIGNED OFF:*[dict get $f figure]*" $o2]} "no NOT SIGNED OFF line" }
     }
     plant $d pex ss_85 dc idle_current [expr {[dict get [fig_of idle_current] limit] * 1.000001}]
-    assert {[catch {exec tclsh $ck reference ci -sim $d -report [file join $d r.txt]}]} "a planted failure passed"
+    assert {[catch {exec tclsh $ck reference ci -sim $d -report [file join $d r.txt] -best $b}]} "a planted failure passed"
     set e [tmpdir judgeref]
-    assert {[catch {exec tclsh $ck reference ci -sim $e -report [file join $e r.txt]}]} "missing results passed"
+    assert {[catch {exec tclsh $ck reference ci -sim $e -report [file join $e r.txt] -best $b}]} "missing results passed"
 }
