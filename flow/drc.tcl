@@ -103,7 +103,8 @@ foreach {why boxes} [drc listall why] {
 }
 puts "MAGIC_DRC_TOTAL $n"
 }
-lassign [flow::magic_on_gds drc $cell $body] problem text
+# (Magic's DRC looks at paint only: the GDS's ports are not read)
+lassign [flow::magic_on_gds drc $cell $body 0] problem text
 if {$problem ne ""} {
     lappend reasons "magic: $problem"
 } else {

@@ -6,10 +6,12 @@
 #                      script's .mag), read into a fresh Magic in its own
 #                      emptied folder build/CELL/from_gds/lvs
 #                      (flow::magic_on_gds; extract all; ext2spice lvs;
-#                      ext2spice -o) into build/CELL/CELL_lvs.spice. The
-#                      order of its `.subckt CELL` ports is the one the GDS
-#                      carries (the order of its pin shapes), not taken from
-#                      the schematic.  Give "-" for the default.
+#                      ext2spice -o) into build/CELL/CELL_lvs.spice. Its
+#                      `.subckt CELL` ports are the GDS's pin texts, in the
+#                      order of the port index each carries (a property of
+#                      the text, see flow/magic/gds_ports.tcl), whichever tool
+#                      wrote the GDS; never taken from the schematic. Give
+#                      "-" for the default.
 #   schematic_netlist  default: cells/CELL/CELL.spice
 # Runs netgen -batch lvs with the kit's sky130A_setup.tcl into build/CELL/lvs.out.
 # PASS only if lvs.out says "Final result: Circuits match uniquely." and has

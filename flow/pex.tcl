@@ -12,8 +12,9 @@
 #                 writes each net's substrate capacitance again on its
 #                 resistor nodes (INP to VSS 1.67 fF against 0.35 fF without
 #                 it), so the capacitance it gives is not trusted.
-# The netlist holds `.subckt CELL` with the ports in the order the GDS
-# carries (checked against cells/CELL/CELL.spice's) and the devices as
+# The netlist holds `.subckt CELL` with the GDS's pin texts as ports, in the
+# order of the port index each carries (flow/magic/gds_ports.tcl; checked
+# against cells/CELL/CELL.spice's) and the devices as
 # sky130_fd_pr__ X calls.  It is then simulated in a tiny ngspice deck with
 # the kit's combined models (tt) to show it runs.
 # Writes build/CELL/pex.rpt (per-net total capacitance in fF, counts, the

@@ -120,18 +120,29 @@ proc flow::gds_check {path cell} {
 }
 
 # Runs Magic on the GDS of CELL for sign-off step STEP: checks the file
-# (flow::gds_check), empties the step's own folder build/CELL/from_gds/STEP
-# (so that no .mag or .ext of the drawing script or of an earlier run is on
-# Magic's search path: that folder is Magic's working folder and holds only
-# what this run writes), then writes and runs a driver that does, in a fresh
-# Magic: cd there, `gds read` the GDS, `load CELL` (only if the read made a
-# cell of that name), `select top cell`, then BODY (Magic Tcl lines; @DIR@ in
-# BODY is replaced by the folder). Magic takes the top cell's port order from
-# the GDS itself: `gds write` writes the pin shapes in port-index order and
-# `gds read` numbers the ports in the order their pin shapes come.
-# Returns {problem text dir}: problem is "" when the GDS was read, else why
-# not; text is Magic's log (also in build/CELL/STEP_magic.log).
-proc flow::magic_on_gds {step cell body} {
+# (flow::gds_check), reads its ports (flow::gds_ports: the pin texts and the
+# port index each carries, see flow/magic/gds_ports.tcl; not when PORTS is 0,
+# for a step that uses no ports: DRC), empties the step's
+# own folder build/CELL/from_gds/STEP (so that no .mag or .ext of the drawing
+# script or of an earlier run is on Magic's search path: that folder is
+# Magic's working folder and holds only what this run writes), then writes
+# and runs a driver that does, in a fresh Magic: cd there, `gds read` the
+# GDS, `load CELL` (only if the read made a cell of that name), sets the top
+# cell's ports (unless PORTS is 0), `select top cell`, then BODY (Magic Tcl lines; @DIR@ in BODY
+# is replaced by the folder).
+# Ports: Magic's `gds read` makes ports from the order of the elements in the
+# stream (a label whose label-purpose box comes before its text becomes a
+# port, numbered in the order read), which depends on the tool that wrote the
+# GDS. So the driver first turns every label back into a plain label, then
+# makes a port of the label at each pin text, with the index that text
+# carries (flow::magic_port_lines), and lists the ports Magic then has; they
+# must be those of the GDS, name for index, or the read is a problem. The
+# port order of the extracted `.subckt` is thus the one the GDS carries, never
+# the schematic's.
+# Returns {problem text dir}: problem is "" when the GDS was read and its
+# ports set, else why not; text is Magic's log (also in
+# build/CELL/STEP_magic.log).
+proc flow::magic_on_gds {step cell body {useports 1}} {
     set out [file join [flow::root] build $cell]
     set gds [file join $out $cell.gds]
     set dir [file join $out from_gds $step]
@@ -139,6 +150,12 @@ proc flow::magic_on_gds {step cell body} {
     file delete -force $dir $log
     set why [flow::gds_check $gds $cell]
     if {$why ne ""} { return [list $why "" $dir] }
+    set fixup ""
+    if {$useports} {
+        lassign [flow::gds_ports $gds $cell] why ports
+        if {$why ne ""} { return [list $why "" $dir] }
+        set fixup [flow::magic_port_lines $ports]
+    }
     if {[auto_execok magic] eq ""} { return [list "magic not found on PATH" "" $dir] }
     file mkdir $dir
     set drv [file join $dir ${step}_driver.tcl]
@@ -152,16 +169,29 @@ if {[lsearch -exact [cellname list allcells] {@CELL@}] < 0} {
 load {@CELL@}
 select top cell
 puts "GDS_READ_OK @CELL@ [box values]"
-}][string map [list @DIR@ $dir] $body]\nquit -noprompt\n"
+}]\n$fixup\n[string map [list @DIR@ $dir] $body]\nquit -noprompt\n"
     lassign [flow::run_magic $drv $log] rc text
     set bad {}
     if {![regexp -line {^GDS_READ_OK } $text]} {
         if {[regexp -line {^GDS_READ_FAIL (.*)$} $text -> m]} { lappend bad $m } else { lappend bad "Magic did not read the GDS (see [flow::rel $log])" }
     }
+    if {$useports && ![llength $bad]} {
+        # the ports Magic has after the fix-up: those of the GDS, name for index
+        set want [lmap p $ports { list [lindex $p 1] [lindex $p 0] }]
+        set want [lsort -unique -integer -index 0 $want]
+        set got [lmap {- i n} [regexp -all -line -inline {^GDS_PORT (-?\d+) (.*)$} $text] { list $i $n }]
+        if {![regexp -line {^GDS_PORTS_DONE$} $text]} {
+            lappend bad "Magic did not set the ports (see [flow::rel $log])"
+        } elseif {$got ne $want} {
+            lappend bad "Magic's ports after the read ([join $got {, }]) are not the GDS's pins ([join $want {, }])"
+        }
+    }
     foreach line [split $text \n] {
-        if {[regexp {Error while reading|Unexpected EOF|[Uu]nknown layer|couldn't be read|Creating new cell} $line]} {
+        if {[regexp {Error while reading|Unexpected EOF|[Uu]nknown layer|couldn't be read|Creating new cell|Exactly one label|already used by port|already a port} $line]} {
             lappend bad [string trim $line]
         }
     }
     return [list [join [lrange $bad 0 3] {; }] $text $dir]
 }
+
+source [file join $flow::here gds_ports.tcl]
