@@ -74,6 +74,11 @@ netlist, so the reference is extracted first (`make sim` does it through
 looking at it in Magic). `drc`, `lvs` and `pex` read that GDS, each into a
 fresh Magic in its own emptied folder `build/<cell>/from_gds/<step>`, so what
 is signed off is the file that is handed over; none of them reads the `.mag`.
+The ports are the GDS's pin texts (text on a pin purpose, or inside a
+pin-purpose shape such as met1 68/16), in the order of the port index that
+`gds` writes on each pin text as a GDS property (attribute 61); other texts
+are plain labels. So a GDS that another tool (KLayout) has read and written
+back signs off the same; one whose pin texts lost that property fails.
 
 Everything is written under `build/` (never committed). `make sim` runs one
 ngspice thread a run and one run folder a worker, fanned out over the cores

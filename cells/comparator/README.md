@@ -296,8 +296,11 @@ What each step checks (`drc`, `lvs` and `pex` read
     diffusion must lie inside a closed, contacted p+ ring. Every p-diffusion
     must lie inside a closed, contacted n+ ring that is inside an n-well.
 - `lvs` extracts the GDS with Magic and compares it with netgen using the
-  kit setup. It also requires the extracted `.subckt` port order, which Magic
-  takes from the GDS (the order of its pin shapes), to equal the schematic's.
+  kit setup. It also requires the extracted `.subckt` port order to equal the
+  schematic's. The ports are the GDS's pin texts, in the order of the port
+  index each pin text carries as a GDS property (written by `make gds`, kept
+  by KLayout; see `flow/magic/gds_ports.tcl`), not the order of the elements
+  in the file.
 - `pex` extracts capacitance only (`ext2spice cthresh 0`). It then simulates
   the netlist in ngspice (tt): INP ramps through INN = 0.9 V, and OUT must
   switch. `tclsh flow/pex.tcl comparator rc` adds resistance as well, but with
