@@ -236,8 +236,9 @@ foreach stp {drc lvs pex} {
     }} $stp]
 }
 # Magic's own messages are read too, not only the structural check of the
-# file: with that check stubbed out, a GDS cut in half, or one without the
-# cell, must still come back from flow::magic_on_gds as a problem.
+# file: with that check (and the reading of the ports, which parses the file
+# too) stubbed out, a GDS cut in half, or one without the cell, must still
+# come back from flow::magic_on_gds as a problem.
 foreach {name cut cell} {
     magic_read_of_truncated_gds_is_a_problem 1 comparator
     magic_read_without_the_cell_is_a_problem 0 other_cell
@@ -256,6 +257,7 @@ foreach {name cut cell} {
         write_file [file join $d probe.tcl] [string map [list @CELL@ $cell] {
 source flow/magic/batch.tcl
 proc flow::gds_check {args} { return "" }
+proc flow::gds_ports {args} { return [list "" {}] }
 lassign [flow::magic_on_gds probe @CELL@ {puts BODY_RAN}] problem text
 puts "PROBLEM <$problem>"
 }]
@@ -263,4 +265,89 @@ puts "PROBLEM <$problem>"
         assert {[regexp -line {^PROBLEM <(.*)>$} $out -> p]} "probe printed no PROBLEM line: $out"
         assert {$p ne ""} "a bad GDS read was taken as good: $out"
     }} $cut $cell]
+}
+
+# ---- a GDS read and written back by KLayout signs off like the one Magic
+# wrote (issue 17, item 6). Magic's `gds read` alone took ports, and their
+# order, from the order of the elements in the stream, so the same layout
+# written by KLayout gave every label as a port. The sign-off now takes the
+# ports from the pin texts and their order from the port index each pin text
+# carries (flow/magic/gds_ports.tcl). For each cell: the GDS drawn once and
+# run through lvs; then KLayout reads it and writes it back unchanged, and
+# lvs and pex run on that: the two lvs reports must agree line for line, the
+# extracted ports must be the same in the same order, and pex must pass with
+# those ports. Not run here, for CI time: pex on the GDS Magic wrote (other
+# cases and the fault baselines run it) and KLayout's full DRC (the
+# round-tripped GDS gave the same DRC counts before the fix: its labels do
+# not change the geometry).
+proc cstep {dir script cell} { run_in $dir [list tclsh flow/$script.tcl $cell] }
+# KLayout reads build/CELL/CELL.gds and writes it back over itself (the
+# original kept as CELL.magic.gds); ARGS: -rd options of the round-trip script
+proc klayout_roundtrip {dir cell args} {
+    set g [file join $dir build $cell $cell.gds]
+    set keep [file join $dir build $cell $cell.magic.gds]
+    file copy -force $g $keep
+    set opts {}
+    foreach o $args { lappend opts -rd $o }
+    lassign [run_in $dir [list klayout -b -r tests/cases/gds/klayout_roundtrip.rb -rd inp=$keep -rd out=$g {*}$opts]] rc out
+    if {$rc || ![regexp -line {^ROUNDTRIP_OK } $out]} { error "the KLayout round trip failed: $out" }
+    if {[read_file $g] eq [read_file $keep]} { error "KLayout wrote the same bytes: the case would test nothing" }
+    return $out
+}
+# the ports of the `.subckt CELL` line of a netlist
+proc netlist_ports {path cell} {
+    set t [read_file $path]
+    regsub -all {\n\+} $t { } t
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $t -> rest]} { error "no .subckt $cell in $path" }
+    return [lmap w $rest { if {[string first = $w] >= 0} break; set w }]
+}
+foreach cell {reference comparator} {
+    test gds_klayout_roundtrip_signs_off_like_the_original_$cell [list apply {{cell} {
+        set d [repo_copy gate]
+        set b [file join $d build $cell]
+        lassign [cstep $d gds $cell] rc out; assert {$rc == 0} $out
+        lassign [cstep $d lvs $cell] rc out; assert {$rc == 0} "lvs failed on the GDS Magic wrote: $out"
+        set rpt [read_file [file join $b lvs.rpt]]
+        set ports [netlist_ports [file join $b ${cell}_lvs.spice] $cell]
+        klayout_roundtrip $d $cell
+        foreach stp {lvs pex} {
+            lassign [cstep $d $stp $cell] rc out
+            assert {$rc == 0} "$stp failed on the GDS through KLayout: $out"
+        }
+        assert_eq [read_file [file join $b lvs.rpt]] $rpt "(lvs.rpt through KLayout)"
+        assert_eq [netlist_ports [file join $b ${cell}_lvs.spice] $cell] $ports "(LVS netlist ports through KLayout)"
+        assert_eq [netlist_ports [file join $b ${cell}_pex.spice] $cell] $ports "(PEX netlist ports through KLayout)"
+        assert {[regexp -line {^PEX PASS$} [read_file [file join $b pex.rpt]]]} "pex.rpt does not say PEX PASS"
+    }} $cell]
+}
+# the port order comes from the GDS: the same round trip with the port
+# indices of INP and INN exchanged must fail LVS on port order (netgen alone
+# matches them by name); with every element in reverse order (which Magic's
+# own reading would number OUT first) it must pass with the same ports; with
+# the port indices dropped (a GDS that no longer says its port order) it
+# must fail, the extraction not even run.
+foreach {name opt want} {
+    gds_klayout_roundtrip_with_port_indices_swapped_fails_lvs   swap=INP,INN {LVS FAIL: port order differs}
+    gds_klayout_roundtrip_in_reverse_element_order_passes_lvs   reverse=1    {LVS PASS}
+    gds_klayout_roundtrip_without_port_indices_fails_lvs        strip=1      {LVS FAIL: extraction: *carries no port index*}
+} {
+    test $name [list apply {{opt want} {
+        set d [repo_copy gate]
+        lassign [step $d gds] rc out; assert {$rc == 0} $out
+        klayout_roundtrip $d comparator $opt
+        lassign [step $d lvs] rc out
+        set rpt [read_file [file join $d build comparator lvs.rpt]]
+        assert {[regexp -line {^LVS .*$} $rpt verdict]} "no verdict in lvs.rpt: $rpt"
+        assert {[string match $want $verdict]} "lvs.rpt says '$verdict', not '$want'"
+        assert {($rc == 0) == [string match {LVS PASS} $want]} "lvs exit $rc on '$verdict'"
+        switch -glob -- $opt {
+            swap=* {
+                assert {[regexp -line {^netgen_result match$} $rpt]} "netgen did not match by name: $rpt"
+                assert_eq [netlist_ports [file join $d build comparator comparator_lvs.spice] comparator] {INN INP EN IB OUT VDD VSS}
+            }
+            reverse=* {
+                assert_eq [netlist_ports [file join $d build comparator comparator_lvs.spice] comparator] {INP INN EN IB OUT VDD VSS}
+            }
+        }
+    }} $opt $want]
 }
