@@ -74,8 +74,10 @@ proc costs::read {path} {
 }
 
 # The ngspice runs and iterations of each cell: a dict cell -> {runs N iter M
-# failed F secs S} (iterations of runs that printed none are not added; F
-# counts them)
+# failed F secs S}. A run that exited non-zero without a count (a crash, a
+# time-out, a deck a test makes fail on purpose) counts as a run with no
+# iterations; F counts the runs that exited 0 and printed no count (an
+# output that could not be read, which judge_shares fails).
 proc costs::per_cell {log} {
     set out {}
     foreach r [dict get $log runs] {
@@ -84,7 +86,7 @@ proc costs::per_cell {log} {
         dict with out $c {
             incr runs
             set secs [expr {$secs + [dict get $r secs]}]
-            if {[dict get $r iter] eq "-"} { incr failed } else { incr iter [dict get $r iter] }
+            if {[dict get $r iter] ne "-"} { incr iter [dict get $r iter] } elseif {[dict get $r rc] == 0} { incr failed }
         }
     }
     return $out
@@ -105,7 +107,7 @@ proc costs::judge_shares {log shares} {
         if {[dict exists $pc $cell]} { dict with pc $cell {} }
         set ok [expr {$runs <= [dict get $s runs] && $iter <= [dict get $s iterations] && $failed == 0}]
         set why "$runs ngspice runs (share [dict get $s runs]), $iter iterations (share [dict get $s iterations])"
-        if {$failed} { append why ", $failed run(s) printed no iteration count" }
+        if {$failed} { append why ", $failed run(s) exited 0 and printed no iteration count" }
         lappend out [list ci_share_$cell $ok $why]
     }
     dict for {cell v} $pc {

@@ -134,7 +134,7 @@ puts "-- signed-off blocks: [expr {[llength $signed] ? [join $signed {, }] : {no
 # faults that the gates are known not to catch (listed misses of the fixed
 # fault list), whether or not this job ran the faults
 source [file join $ROOT tests faults list.tcl]
-foreach {patch cell gate shows expect benches} $FAULTS {
+foreach {patch cell gate shows expect benches corners} $FAULTS {
     if {$expect eq "miss"} {
         puts "  UNMET fault $patch: the $gate gate does not catch it (a listed miss of tests/faults/list.tcl)"
         incr n

@@ -21,6 +21,12 @@ file delete $costlog
 close [open $costlog w]
 set env(UXBAL_COSTLOG) $costlog
 set full_run [expr {$pattern eq "test_*.tcl"}]
+# the start of this run: a file the sign-off writes after it counts as this
+# run's (test_faults.tcl reads the sign-off's runs as the unpatched figures)
+set env(UXBAL_RUN_START) [clock seconds]
+# a test file that starts only after another of this run has finished: the
+# planted faults compare with the sign-off's runs of test_design.tcl
+set AFTER {test_faults.tcl test_design.tcl}
 
 array set chan {}
 set active {}
@@ -53,9 +59,21 @@ proc collect {c} {
 }
 set t_start [clock seconds]
 set queue $files
+# the next file of the queue whose prerequisite (AFTER) is neither queued
+# nor running; "" if none can start yet
+proc next_ready {} {
+    global queue active chan AFTER
+    set busy [concat [lmap f $queue {file tail $f}] [lmap c $active {file tail $chan($c)}]]
+    foreach f $queue {
+        set t [file tail $f]
+        if {[dict exists $AFTER $t] && [dict get $AFTER $t] in $busy} { continue }
+        return $f
+    }
+    return ""
+}
 while {[llength $queue] || [llength $active]} {
-    while {[llength $active] < $jobs && [llength $queue]} {
-        start [lindex $queue 0]; set queue [lrange $queue 1 end]
+    while {[llength $active] < $jobs && [llength $queue] && [set f [next_ready]] ne ""} {
+        start $f; set queue [lsearch -all -inline -not -exact $queue $f]
     }
     vwait ::done_one
 }

@@ -10,26 +10,64 @@ set TABLE {}
 proc note {line} { lappend ::TABLE $line }
 
 # ---- the gates, run in a copy; each returns {ran caught detail}
-# The figure gates: the benches named in "only", at the CI corners, on the
-# patched schematic (sim_sch) or on the patched layout's extraction (sim_pex:
-# make pex first), judged in that view. A named figure catches the fault only
-# if it fails in the patched copy and passes in an unpatched copy run the
-# same way (a limit the design already misses cannot tell a fault apart),
-# or, for a listed figure, if the patched copy reads it worse than its best
+# The figure gates: the benches named in "only", at the fault's own corners
+# (tests/faults/list.tcl), on the patched schematic (sim_sch) or on the
+# patched layout's extraction (sim_pex: make pex first), judged in that
+# view, the ratchet included. A named figure catches the fault only if it
+# fails in the patched copy and passes in the unpatched design run the same
+# way (a limit the design already misses cannot tell a fault apart), or,
+# for a listed figure, if the patched copy reads it worse than its best
 # recorded value (the ratchet: verdict WORSE) and the unpatched one does not.
-proc sim_figures {dir cell view only} {
-    if {$view eq "pex"} {
-        lassign [run_in $dir [list make -s pex CELL=$cell]] rc out
-        if {$rc} { return [list 0 "make pex failed: [string range $out end-400 end]" {}] }
+# The unpatched figures are the sign-off's own runs in the work tree
+# (test_design.tcl runs before this file in a CI run, tests/run.tcl), read
+# again by check.tcl at the fault's corners: no bench is simulated twice.
+# Run alone (no runs of this CI run in the work tree), the unpatched design
+# is simulated in a copy instead.
+
+# the cells whose extraction a cell's benches include (the Makefile's USES_)
+proc uses_of {cell} {
+    set mk [read_file [file join $::ROOT Makefile]]
+    if {[regexp -line "^USES_$cell = (.*)\$" $mk -> u]} { return [string trim $u] }
+    return {}
+}
+# the files a patch changes (its +++ lines)
+proc patch_files {pf} {
+    set out {}
+    foreach {- f} [regexp -all -inline -line {^\+\+\+ b/(\S+)} [read_file [file join $::ROOT $pf]]] { lappend out $f }
+    return $out
+}
+# The extraction of the cells that CELL's benches include, in the copy DIR:
+# the work tree's own (the sign-off's, made in this CI run) when the patch
+# changes nothing of the used cell nor of the flow, else extracted in the
+# copy (make uses)
+proc provide_uses {dir cell pf} {
+    foreach u [uses_of $cell] {
+        set touched [expr {$pf eq "" ? 0 : [llength [lmap f [patch_files $pf] { expr {[string match cells/$u/* $f] || [string match flow/* $f] ? $f : [continue]} }]]}]
+        set src [file join $::ROOT build $u ${u}_pex.spice]
+        if {!$touched && [fresh_in_this_run $src]} {
+            file mkdir [file join $dir build $u]
+            file copy -force $src [file join $dir build $u ${u}_pex.spice]
+        } else {
+            lassign [run_in $dir [list make -s uses CELL=$cell]] rc out
+            if {$rc} { return "make uses failed: [string range $out end-400 end]" }
+        }
     }
-    lassign [run_in $dir [list make -s uses CELL=$cell]] rc out
-    if {$rc} { return [list 0 "make uses failed: [string range $out end-400 end]" {}] }
-    lassign [run_in $dir [list tclsh flow/sim.tcl $cell $view ci -only $only]] rc out
-    if {$rc} { return [list 0 "sim did not finish: [string range $out end-400 end]" {}] }
-    lassign [run_in $dir [list tclsh flow/check.tcl $cell ci -views $view -judged $view -only $only]] rc out
-    if {[regexp -line {^PROBLEM (.*)$} $out -> p]} { return [list 0 "check could not read the runs: $p" {}] }
+    return ""
+}
+# a file the work tree's sign-off wrote in this CI run (tests/run.tcl sets
+# UXBAL_RUN_START; outside a CI run nothing counts as fresh)
+proc fresh_in_this_run {path} {
+    if {![info exists ::env(UXBAL_RUN_START)] || ![file exists $path]} { return 0 }
+    return [expr {[file mtime $path] >= $::env(UXBAL_RUN_START)}]
+}
+# the check of runs SIMDIR at CORNERS (a comma list) into a report in a
+# scratch folder; returns {ran what figs}
+proc check_figures {dir cell view only corners simdir} {
+    set rd [tmpdir faultcheck]
+    lassign [run_in $dir [list tclsh flow/check.tcl $cell $corners -views $view -judged $view -only $only -sim $simdir -report [file join $rd check.rpt]]] rc out
+    if {[regexp -line {^PROBLEM (.*)$} $out -> p] && ![regexp {^figure \S+: (worse than its best|not positive)} $p]} { return [list 0 "check could not read the runs: $p" {}] }
     if {![regexp -line {^CHECK \S+ (PASS|FAIL|NOT SIGNED OFF)} $out -> v]} { return [list 0 "no verdict line from check" {}] }
-    set ff [file join $dir build $cell figures.tcl]
+    set ff [file join $rd figures.tcl]
     if {![file exists $ff]} { return [list 0 "check wrote no figures" {}] }
     source $ff
     set figs {}
@@ -39,38 +77,63 @@ proc sim_figures {dir cell view only} {
     }
     return [list 1 "check $v" $figs]
 }
+proc sim_figures {dir cell view only corners pf} {
+    if {$view eq "pex"} {
+        lassign [run_in $dir [list make -s pex CELL=$cell]] rc out
+        if {$rc} { return [list 0 "make pex failed: [string range $out end-400 end]" {}] }
+    }
+    set why [provide_uses $dir $cell $pf]
+    if {$why ne ""} { return [list 0 $why {}] }
+    lassign [run_in $dir [list tclsh flow/sim.tcl $cell $view $corners -only $only]] rc out
+    if {$rc} { return [list 0 "sim did not finish: [string range $out end-400 end]" {}] }
+    return [check_figures $dir $cell $view $only $corners [file join $dir build $cell sim]]
+}
+# The unpatched design's figures: the sign-off's runs in the work tree when
+# every one of them was made in this CI run, else the benches simulated in
+# an unpatched copy
 array set BASELINE {}
-proc baseline {cell view only} {
-    if {![info exists ::BASELINE($cell,$view,$only)]} {
+proc baseline {cell view only corners} {
+    set key $cell,$view,$only,$corners
+    if {[info exists ::BASELINE($key)]} { return $::BASELINE($key) }
+    set simdir [file join $::ROOT build $cell sim]
+    set fresh 1
+    foreach c [split $corners ,] { foreach b [split $only ,] {
+        if {![fresh_in_this_run [file join $simdir $view $c $b rc]]} { set fresh 0 }
+    } }
+    if {$fresh} {
+        set ::BASELINE($key) [check_figures $::ROOT $cell $view $only $corners $simdir]
+        lset ::BASELINE($key) 1 "[lindex $::BASELINE($key) 1] (the sign-off's runs)"
+    } else {
         set d [repo_copy base]
-        set ::BASELINE($cell,$view,$only) [sim_figures $d $cell $view $only]
+        set ::BASELINE($key) [sim_figures $d $cell $view $only $corners ""]
+        lset ::BASELINE($key) 1 "[lindex $::BASELINE($key) 1] (simulated in an unpatched copy: no sign-off runs of this CI run)"
         file delete -force $d
     }
-    return $::BASELINE($cell,$view,$only)
+    return $::BASELINE($key)
 }
-proc sim_gate {view dir cell shows only} {
-    lassign [sim_figures $dir $cell $view $only] ran what figs
+proc sim_gate {view dir cell shows only corners pf} {
+    lassign [sim_figures $dir $cell $view $only $corners $pf] ran what figs
     if {!$ran} { return [list 0 0 $what] }
-    lassign [baseline $cell $view $only] bran bwhat bfigs
-    if {!$bran} { return [list 0 0 "the unpatched copy did not run: $bwhat"] }
+    lassign [baseline $cell $view $only $corners] bran bwhat bfigs
+    if {!$bran} { return [list 0 0 "the unpatched design did not run: $bwhat"] }
     set hit 0; set vals {}
     foreach f $shows {
         if {![dict exists $figs $f] || ![dict exists $bfigs $f]} { return [list 0 0 "no figure $f"] }
         lassign [dict get $figs $f] v w u
         lassign [dict get $bfigs $f] bv bw
         lappend vals "$f [eng [lindex $w 1] $u] at [lindex $w 0] ($v; unpatched [eng [lindex $bw 1] $u], $bv)"
-        if {$v in {FAIL MISSING} && $bv eq "PASS"} { set hit 1 }
+        if {$v in {FAIL MISSING} && $bv in {PASS reported}} { set hit 1 }
         # a listed figure worse than its best recorded value (the ratchet),
-        # where the unpatched copy is not
+        # where the unpatched design is not
         if {$v eq "WORSE" && $bv ne "WORSE"} { set hit 1 }
     }
-    set failing [lmap {f x} $figs { expr {[lindex $x 0] in {FAIL MISSING} ? $f : [continue]} }]
+    set failing [lmap {f x} $figs { expr {[lindex $x 0] in {FAIL MISSING WORSE} ? $f : [continue]} }]
     if {$shows eq {}} { set hit [expr {[llength $failing] > 0}] }
-    return [list 1 $hit "$what; failing: [expr {[llength $failing] ? [join $failing {, }] : {none}}]; [join $vals {; }]"]
+    return [list 1 $hit "$what; at $corners; unpatched: $bwhat; failing: [expr {[llength $failing] ? [join $failing {, }] : {none}}]; [join $vals {; }]"]
 }
-proc gate_sim_sch {dir cell shows only} { sim_gate sch $dir $cell $shows $only }
-proc gate_sim_pex {dir cell shows only} { sim_gate pex $dir $cell $shows $only }
-proc gate_lvs {dir cell shows only} {
+proc gate_sim_sch {dir cell shows only corners pf} { sim_gate sch $dir $cell $shows $only $corners $pf }
+proc gate_sim_pex {dir cell shows only corners pf} { sim_gate pex $dir $cell $shows $only $corners $pf }
+proc gate_lvs {dir cell shows only corners pf} {
     # the make target, as a designer runs it (it draws the layout first)
     lassign [run_in $dir [list make -s lvs CELL=$cell]] rc out
     set rpt [file join $dir build $cell lvs.rpt]
@@ -87,7 +150,7 @@ proc gate_lvs {dir cell shows only} {
     if {$rc == 0 && $v eq "FAIL"} { return [list 0 0 "make lvs exited 0 on a FAIL report"] }
     return [list 1 $caught "LVS $v; netgen_result $res; port_order $po"]
 }
-proc gate_drc {dir cell shows only} {
+proc gate_drc {dir cell shows only corners pf} {
     lassign [run_in $dir [list make -s drc CELL=$cell]] rc out
     set rpt [file join $dir build $cell drc.rpt]
     if {![file exists $rpt]} { return [list 0 0 "no drc.rpt"] }
@@ -107,7 +170,7 @@ proc gate_drc {dir cell shows only} {
 # The behavioural model's gate: one of its test files, run in the copy; every
 # test named in "shows" must print FAIL (a test that does not print at all
 # did not run).
-proc gate_model {dir cell shows file} {
+proc gate_model {dir cell shows file corners pf} {
     lassign [run_in $dir [list tclsh [file join tests $file]]] rc out
     set failing {}; set seen {}
     foreach l [split $out \n] {
@@ -125,8 +188,8 @@ proc gate_model {dir cell shows file} {
     return [list 1 $caught "$file: [llength $failing] of [llength $seen] tests fail; named: [join [lmap t $shows {expr {$t in $failing ? "$t FAIL" : "$t PASS"}}] {, }]"]
 }
 
-foreach {patch cell gate shows expect benches} $FAULTS {
-    set body [list apply {{patch cell gate shows expect benches} {
+foreach {patch cell gate shows expect benches corners} $FAULTS {
+    set body [list apply {{patch cell gate shows expect benches corners} {
         set pf [file join tests faults $patch.patch]
         set first [lindex [split [read_file [file join $::ROOT $pf]] \n] 0]
         if {![string match "DELIBERATE TEST BUG*" $first]} { error "$pf does not say in its first line that it is a deliberate test bug" }
@@ -135,13 +198,13 @@ foreach {patch cell gate shows expect benches} $FAULTS {
         if {$gate eq "record"} {
             set parts {}
             foreach g {sim_sch lvs drc} s {{} {netgen_result} {drc_errors}} {
-                lassign [gate_$g $dir $cell [expr {$g eq "sim_sch" ? {ramp_delay_k0 od_delay_5mV} : $s}] $benches] ran caught detail
+                lassign [gate_$g $dir $cell [expr {$g eq "sim_sch" ? {ramp_delay_k0 od_delay_5mV} : $s}] $benches $corners $pf] ran caught detail
                 if {!$ran} { note "$patch | record | $g did not run: $detail | ERROR"; error "$g did not run: $detail" }
                 lappend parts "$g: $detail"
             }
             note "$patch | record | [join $parts { || }] | RECORDED"
         } else {
-            lassign [gate_$gate $dir $cell $shows $benches] ran caught detail
+            lassign [gate_$gate $dir $cell $shows $benches $corners $pf] ran caught detail
             if {!$ran} { note "$patch | $gate | did not run: $detail | ERROR"; error "gate $gate did not run: $detail" }
             if {$caught} {
                 note "$patch | $gate | $detail | CAUGHT"
@@ -151,7 +214,7 @@ foreach {patch cell gate shows expect benches} $FAULTS {
             }
         }
         file delete -force $dir
-    }} $patch $cell $gate $shows $expect $benches]
+    }} $patch $cell $gate $shows $expect $benches $corners]
     if {$expect eq "miss"} {
         known_miss "fault_$patch" "the $gate gate does not catch it" $body
     } else {

@@ -11,11 +11,16 @@ proc fake_bin {tool script} {
     file attributes [file join $d $tool] -permissions 0755
     return $d
 }
+# (a stand-in tool's runs are no simulation: they are kept out of the cost
+# log of flow/costs.tcl, whose shares count ngspice's real runs)
 proc with_path {dir body} {
     set old $::env(PATH)
     set ::env(PATH) "$dir:$old"
+    set log [expr {[info exists ::env(UXBAL_COSTLOG)] ? $::env(UXBAL_COSTLOG) : ""}]
+    unset -nocomplain ::env(UXBAL_COSTLOG)
     set rc [catch {uplevel 1 $body} r]
     set ::env(PATH) $old
+    if {$log ne ""} { set ::env(UXBAL_COSTLOG) $log }
     if {$rc} { error $r }
     return $r
 }

@@ -329,7 +329,9 @@ foreach {name lines want} {
     b_one_run_over      {{run t b sch tt_27 x 1 1 0} {run t b sch tt_27 x 1 1 0} {run t b sch tt_27 x 1 1 0} {run t a sch tt_27 x 1 1 0}} {ci_share_a 1 ci_share_b 0}
     a_iterations_over   {{run t a sch tt_27 x 1 1001 0} {run t b sch tt_27 x 1 500 0}} {ci_share_a 0 ci_share_b 1}
     b_iterations_over   {{run t a sch tt_27 x 1 1000 0} {run t b sch tt_27 x 1 501 0}} {ci_share_a 1 ci_share_b 0}
-    a_uncounted_run     {{run t a sch tt_27 x 1 - 124} {run t b sch tt_27 x 1 5 0}} {ci_share_a 0 ci_share_b 1}
+    a_uncounted_run     {{run t a sch tt_27 x 1 - 0} {run t b sch tt_27 x 1 5 0}} {ci_share_a 0 ci_share_b 1}
+    a_failed_run_counts {{run t a sch tt_27 x 1 - 124} {run t a sch tt_27 x 1 - 1} {run t a sch tt_27 x 1 - 139} {run t a sch tt_27 x 1 5 0} {run t b sch tt_27 x 1 5 0}} {ci_share_a 0 ci_share_b 1}
+    a_failed_run_within {{run t a sch tt_27 x 1 - 124} {run t a sch tt_27 x 1 5 0} {run t b sch tt_27 x 1 5 0}} {ci_share_a 1 ci_share_b 1}
     cell_without_share  {{run t a sch tt_27 x 1 5 0} {run t c sch tt_27 x 1 5 0}} {ci_share_a 1 ci_share_b 1 ci_share_c 0}
 } {
     test "costs_share_$name" [list apply {{lines want} { assert_eq [share_ok [log_of $lines]] $want }} $lines $want]
@@ -367,9 +369,11 @@ proc sim_with {fake args} {
     set d [repo_copy simcost]
     set log [file join $d costs.txt]
     set old $::env(PATH); set ::env(PATH) "$fake:$old"
+    set ci [expr {[info exists ::env(UXBAL_COSTLOG)] ? $::env(UXBAL_COSTLOG) : ""}]
     set ::env(UXBAL_COSTLOG) $log
     set r [run_in $d [concat [list tclsh flow/sim.tcl reference sch tt_27 -only dc -jobs 1] $args]]
-    set ::env(PATH) $old; unset ::env(UXBAL_COSTLOG)
+    set ::env(PATH) $old
+    if {$ci ne ""} { set ::env(UXBAL_COSTLOG) $ci } else { unset ::env(UXBAL_COSTLOG) }
     return [list $d $log {*}$r]
 }
 test sim_logs_each_run_with_its_iterations {
@@ -397,8 +401,12 @@ test sim_guard_kills_a_hung_run_and_names_it {
     assert {[regsub -line {^set SIM_TIMEOUT .*$} $t {set SIM_TIMEOUT 2} t]} "no SIM_TIMEOUT line in spec/ci.tcl"
     write_file $f $t
     set old $::env(PATH); set ::env(PATH) "$fake:$old"
+    # (a stand-in's run is kept out of CI's cost log)
+    set ci [expr {[info exists ::env(UXBAL_COSTLOG)] ? $::env(UXBAL_COSTLOG) : ""}]
+    unset -nocomplain ::env(UXBAL_COSTLOG)
     lassign [run_in $d {tclsh flow/sim.tcl reference sch tt_27 -only dc -jobs 1}] rc o
     set ::env(PATH) $old
+    if {$ci ne ""} { set ::env(UXBAL_COSTLOG) $ci }
     assert {$rc != 0} "a hung run passed"
     assert {[regexp -line {^TIME-OUT: bench dc of reference, view sch, corner tt_27: killed by the hung-simulator guard after 2 s$} $o]} $o
     assert {[regexp -line {hung-simulator guard 2 s a run} $o]} "the guard's value is not printed: $o"
