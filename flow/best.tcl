@@ -24,12 +24,15 @@ if {[string match "*uncommitted*" [dict get $run commit]]} { puts stderr "best: 
 set old [expr {$reset ? {} : [load_best $cell]}]
 set lines {}
 set kinds {}
-foreach f [cell_figures $cell] { dict set kinds [dict get $f figure] [dict get $f kind] }
+set benchof {}
+foreach f [cell_figures $cell] { dict set kinds [dict get $f figure] [dict get $f kind]; dict set benchof [dict get $f figure] [dict get $f bench] }
 foreach e [dict get $FIGURES($cell) figures] {
     if {[dict get $e status] ne "unmet"} { continue }
     set fig [dict get $e figure]; set kind [dict get $kinds $fig]
     foreach view [dict get $run views] {
+        # the CI corners its bench runs at (a mismatch bench: one)
         foreach c $CORNERS_CI {
+            if {![bench_runs_at $cell [dict get $benchof $fig] $c]} { continue }
             if {![dict exists $e values $view $c]} { puts stderr "best: $fig has no $view value at $c in the last check"; exit 1 }
             set v [dict get $e values $view $c]
             if {[dict exists $old [list $fig $view $c]]} {

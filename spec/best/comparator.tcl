@@ -1,0 +1,54 @@
+# spec/best/comparator.tcl: the best recorded values of comparator's listed figures,
+# per view and corner, that the ratchet of flow/check.tcl holds them to.
+# Written by make best CELL=comparator (flow/best.tcl) from the check of commit e97b76a
+# (tclsh flow/check.tcl comparator ci), each the better of that run's value and the one recorded before.
+best comparator ramp_delay_k0 sch tt_27 1.38386e-09
+best comparator ramp_delay_k0 sch ss_-40 1.22679e-09
+best comparator ramp_delay_k0 sch ss_85 1.45206e-09
+best comparator ramp_delay_k0 sch ff_-40 1.21109e-09
+best comparator ramp_delay_k0 sch ff_85 1.33532e-09
+best comparator ramp_delay_k0 pex tt_27 2.46713e-09
+best comparator ramp_delay_k0 pex ss_-40 2.26313e-09
+best comparator ramp_delay_k0 pex ss_85 2.58737e-09
+best comparator ramp_delay_k0 pex ff_-40 2.22735e-09
+best comparator ramp_delay_k0 pex ff_85 2.4217e-09
+best comparator ramp_delay_residual sch tt_27 0
+best comparator ramp_delay_residual sch ss_-40 2.7436e-10
+best comparator ramp_delay_residual sch ss_85 6.6426e-10
+best comparator ramp_delay_residual sch ff_-40 1.34736e-09
+best comparator ramp_delay_residual sch ff_85 2.22659e-09
+best comparator ramp_delay_residual pex tt_27 0
+best comparator ramp_delay_residual pex ss_-40 6.0344e-10
+best comparator ramp_delay_residual pex ss_85 7.678e-10
+best comparator ramp_delay_residual pex ff_-40 1.7832e-09
+best comparator ramp_delay_residual pex ff_85 2.1121e-09
+best comparator recovery_delay_k1 sch tt_27 6.20238e-09
+best comparator recovery_delay_k1 sch ss_-40 5.95499e-09
+best comparator recovery_delay_k1 sch ss_85 6.34769e-09
+best comparator recovery_delay_k1 sch ff_-40 5.60175e-09
+best comparator recovery_delay_k1 sch ff_85 6.56536e-09
+best comparator recovery_delay_k1 pex tt_27 2.2719e-08
+best comparator recovery_delay_k1 pex ss_-40 2.18732e-08
+best comparator recovery_delay_k1 pex ss_85 2.23593e-08
+best comparator recovery_delay_k1 pex ff_-40 2.15053e-08
+best comparator recovery_delay_k1 pex ff_85 2.37663e-08
+best comparator recovery_delay_k7 sch tt_27 6.57769e-09
+best comparator recovery_delay_k7 sch ss_-40 6.2581e-09
+best comparator recovery_delay_k7 sch ss_85 6.66799e-09
+best comparator recovery_delay_k7 sch ff_-40 6.02092e-09
+best comparator recovery_delay_k7 sch ff_85 6.86995e-09
+best comparator recovery_delay_k7 pex tt_27 2.14565e-08
+best comparator recovery_delay_k7 pex ss_-40 2.18067e-08
+best comparator recovery_delay_k7 pex ss_85 2.08037e-08
+best comparator recovery_delay_k7 pex ff_-40 2.11363e-08
+best comparator recovery_delay_k7 pex ff_85 2.17463e-08
+best comparator ramp_delay_k0_after_enable sch tt_27 1.36788e-09
+best comparator ramp_delay_k0_after_enable sch ss_-40 1.22432e-09
+best comparator ramp_delay_k0_after_enable sch ss_85 1.45329e-09
+best comparator ramp_delay_k0_after_enable sch ff_-40 1.20571e-09
+best comparator ramp_delay_k0_after_enable sch ff_85 1.34621e-09
+best comparator ramp_delay_k0_after_enable pex tt_27 2.46036e-09
+best comparator ramp_delay_k0_after_enable pex ss_-40 2.25925e-09
+best comparator ramp_delay_k0_after_enable pex ss_85 2.57893e-09
+best comparator ramp_delay_k0_after_enable pex ff_-40 2.21845e-09
+best comparator ramp_delay_k0_after_enable pex ff_85 2.41106e-09
