@@ -121,8 +121,16 @@ set DESIGN {
 # corners), per view and corner; worse than that by more than RATCHET_TOL
 # of it fails the check. A listed figure that meets its limit fails the
 # check too ("MET NOW"), until its status is made gate.
-# RATCHET_TOL: to be measured
-set RATCHET_TOL 0.02
+# RATCHET_TOL: the same decks run twice on this machine give the same
+# figures to every printed digit; run again with another sparse solver
+# (.option klu; tt 27 °C, extracted, at commit e97b76a: the comparator's
+# ramp, recovery and enable benches, the reference's enable and mc benches)
+# the listed delays moved by up to 1.0 % (the references' operating point
+# converged 0.3 % apart in VREF), the recovery delays by 2e-5, the
+# reference's settle_error and t0_sigma not at all. 5 % is five times the
+# largest move seen; the faults the ratchet is there for double their
+# figure (issue 17: the second-stage sink at half width).
+set RATCHET_TOL 0.05
 set CELL_FIGURES {}
 proc cell_limit {cell figure bench kind limit unit row why args} {
     # -positive takes no value

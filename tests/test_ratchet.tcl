@@ -92,7 +92,8 @@ foreach fig $LISTED {
         test "${fig}_worse_than_best_at_${c}_fails" [list apply {{fig bench c} {
             set d [listed_copy]; set best [best_of $d]
             set b [dict get $best [list $fig pex $c]]
-            plant $d pex $c $bench $fig [expr {$b * (1 + $::TOL * (1 + 1e-4))}]
+            set tol [dict get [fig_of $fig] ratchet_tol]
+            plant $d pex $c $bench $fig [expr {$b * (1 + $tol * (1 + 1e-4))}]
             set r [rjudge $d $best]
             assert {![dict get $r pass]} "passed worse than its best"
             assert_eq [dict get [entry_of $r $fig] verdict] WORSE
@@ -102,7 +103,8 @@ foreach fig $LISTED {
         test "${fig}_within_tolerance_of_best_at_${c}_passes" [list apply {{fig bench c} {
             set d [listed_copy]; set best [best_of $d]
             set b [dict get $best [list $fig pex $c]]
-            plant $d pex $c $bench $fig [expr {$b * (1 + $::TOL * (1 - 1e-4))}]
+            set tol [dict get [fig_of $fig] ratchet_tol]
+            plant $d pex $c $bench $fig [expr {$b * (1 + $tol * (1 - 1e-4))}]
             set r [rjudge $d $best]
             assert {[dict get $r pass]} [dict get $r problems]
             assert_eq [dict get [entry_of $r $fig] verdict] FAIL
@@ -126,10 +128,18 @@ test ramp_delay_residual_worse_than_best_fails {
     # ff_85's k = 3 delay moved away from tt_27's by more than the best residual
     set t [read_run [file join $d pex tt_27 ramp]]
     set ref [dict get [dict get $t values] ramp_delay_k3]
-    plant $d pex ff_85 ramp ramp_delay_k3 [expr {$ref + $b * (1 + 2 * $::TOL)}]
+    set tol [dict get [fig_of ramp_delay_residual] ratchet_tol]
+    plant $d pex ff_85 ramp ramp_delay_k3 [expr {$ref + $b * (1 + $tol * 1.01)}]
     set r [rjudge $d $best]
     assert_eq [dict get [entry_of $r ramp_delay_residual] verdict] WORSE
     assert {![dict get $r pass]}
+    # just inside its own tolerance
+    plant $d pex ff_85 ramp ramp_delay_k3 [expr {$ref + $b * (1 + $tol * 0.99)}]
+    assert_eq [dict get [entry_of [rjudge $d $best] ramp_delay_residual] verdict] FAIL
+}
+test ratchet_tolerance_of_a_figure_is_its_own {
+    assert {[dict get [fig_of ramp_delay_residual] ratchet_tol] != $::TOL} "the residual has the default tolerance"
+    foreach fig $::LISTED { assert {[dict get [fig_of $fig] ratchet_tol] == $::TOL} "$fig" }
 }
 # ---- a listed limit met now: inside at every judged corner fails the
 # check with MET NOW (printed); inside at all but one does not

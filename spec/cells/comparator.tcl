@@ -13,7 +13,12 @@ foreach k {1 2 3 4 5 6 7} {
 }
 cell_limit comparator ramp_delay_residual ramp le 1.33e-10 s "DNL" \
     "Each k's delay within ± this of its value at tt 27 °C, where the weights are compensated, with T0 held at its nominal value: the budget's comparator share of DNL (0.24 LSB) and INL (0.35 LSB) over the step patterns of the behavioural loop. Greatest over k = 0..7 of |delay_k(corner) - delay_k(tt 27 °C)|." \
-    -derived cmp_residual -status unmet -derive {residual ramp_delay_k 0 7 tt_27}
+    -derived cmp_residual -status unmet -derive {residual ramp_delay_k 0 7 tt_27} \
+    -ratchet_tol 0.16
+# (the ratchet's tolerance for the residual: a difference of delays up to
+# 11 ns that is about 2 ns, so the 1.0 % move of the delays under another
+# solver (spec/spec.tcl, RATCHET_TOL) moves it by up to 0.11 ns, 5.3 %;
+# three times that)
 cell_limit comparator ramp_delay_residual_supply supply_ramp le 1.33e-10 s "DNL" \
     "The same residual over 1.62 to 1.98 V (the budget's share covers corners and supply together). Its bench, the ramp bench at 1.62 and 1.98 V, is not built yet (the comparator's redesign issue)." \
     -derived cmp_residual -status unmeasured

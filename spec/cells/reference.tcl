@@ -46,7 +46,11 @@ cell_limit reference idle_current dc le 150e-9 A "Idle supply current" \
 # ---- settling after EN (bench enable)
 cell_limit reference settle_error enable le 7.8e-4 1 "DNL" \
     "Each interval's own T0, read on the bus (time to reach VREF over its unit count), within 0.078 % of its settled value through the conversion that starts the enable set-up time (250 ns) after EN, both comparators and both sources switched on by the same EN edge (the reference's settling share of DNL, 0.05 LSB)." \
-    -derived settle_error -status unmet
+    -derived settle_error -status unmet -ratchet_tol 0.5
+# (the ratchet's tolerance for settle_error: it reads whichever bus
+# crossing falls in its window against a T0 final that is itself unsettled,
+# and was measured to swing by up to 50 % under changes that leave the
+# circuit alone (issue 16); it is held against worse than that)
 cell_limit reference t0_first_s enable report {} 1 "DNL" \
     "The first S interval's T0 over its settled value, less 1 (printed beside settle_error)."
 cell_limit reference t0_final enable report {} s "Done edge" \
