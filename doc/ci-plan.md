@@ -1,0 +1,69 @@
+## The plan: CI within 40 minutes on two cores, with the cells still to come
+
+(This section is `doc/ci-plan.md`, copied into `doc/ci-time.md` by `make
+ci-time`; the figures it rests on are the generated ones above.)
+
+**The budget.** The landing limit is 60 minutes; the plan holds CI to 40 on
+two cores, so that a slower landing machine or a cell that overruns its
+share still lands. What CI runs is fixed by the request: every bench in its
+short form at the CI corners (typical and the four process-temperature
+extremes), the extracted view judged and the schematic printed beside, an
+independent simulation for every reported figure, the fixed fault list,
+every layout gate with its planted cases. None of these is dropped to save
+time; what is cut is simulation that was repeated or longer than its figure
+needs.
+
+**What this issue cut, and how** (each measured by the table above against
+the profile of the same tests before the change, issue 17's closing note):
+
+1. *Planted faults at their own corners, against the sign-off's runs.* Each
+   fault of `tests/faults/list.tcl` now names the corners it simulates at
+   (where its figures show it; tt 27 °C wherever a figure is taken from it),
+   and runs only the benches its gate reads. Its unpatched figures are the
+   sign-off's own runs of the same CI run (`test_faults.tcl` starts after
+   `test_design.tcl`), read again by `check.tcl`, never simulated again; the
+   reference's extraction that the comparator's benches include is copied
+   from the sign-off when a patch leaves the reference alone. Before, every
+   figure fault simulated all five CI corners twice (patched and unpatched);
+   now it takes one to four runs.
+2. *DC figures from the operating point.* The reference's dc and mismatch
+   benches and their independent decks read `.op` (EN held high) instead of
+   a 20 µs transient, whose readings were not settled (the issue on the
+   reference's settling measured them 0.9 to 1.7 % short in T0).
+
+**What one cell may cost.** A cell's share of a CI run is a count, held by
+`tests/run.tcl` from the cost log (`spec/ci.tcl`): its ngspice runs (the
+sign-off benches at the CI corners in both views, its independent decks,
+its planted faults) and the ngspice iterations they take. The shares of the
+reference and the comparator are what they spend now, with a margin for
+the numerical drift of the iteration count under harmless changes (its
+measurement is in `spec/ci.tcl`). The
+headroom left under 40 minutes, divided among the cells still to come (the
+`cell` items of `spec/items.tcl` not yet built), is each new cell's
+allowance, given above in minutes of the two cores; set beside the
+comparator's cost in the same table, it is a small fraction of it. How that
+is held down:
+
+- **Simulate the cell once a corner and view, not once a figure.** One
+  deck a bench, several figures a deck; a DC figure from `.op`; a transient
+  only as long as its figure needs (a settling figure shows it settled by
+  two readings, not by a longer run).
+- **Small stand-ins around the cell.** A bench includes a neighbour cell's
+  extraction only where the figure depends on it, and two instances of a
+  cell share one neighbour where the converter does (one reference feeds
+  both comparators through its two legs). Today's comparator benches still
+  give each comparator its own reference; sharing them is the comparator's
+  redesign issue's first saving.
+- **Faults at one or two corners.** A planted fault names the corners its
+  figures show it at; its unpatched figures are the sign-off's.
+- **Long runs outside CI.** All nine corners (`make corners`), the full
+  Monte Carlo (`make mc`) and the converter's full transfer sweep belong to
+  `make signoff` and the make targets, not CI; CI runs their short form
+  (the CI corners, 40 samples, a few codes and both major carries).
+- **The converter-level benches** (transfer, carries, idle, Monte Carlo)
+  run the converter's transistor-level netlist on a few codes only, with
+  the behavioural loop over the extracted weights for the full code range.
+
+A cell that needs more than its allowance makes room elsewhere first (a
+shorter form, a shared stand-in) and says so with the measured counts; the
+share in `spec/ci.tcl` then changes in the same commit as the plan here.
