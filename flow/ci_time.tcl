@@ -51,6 +51,22 @@ dict for {c sh} $CI_SHARES {
     if {[dict exists $pc $c]} { set runs [dict get $pc $c runs]; set iter [dict get $pc $c iter]; set secs [dict get $pc $c secs] }
     append t "| $c | $runs | [dict get $sh runs] | $iter | [dict get $sh iterations] | [format %.0f $secs] |\n"
 }
+# the headroom under the plan's 40 minutes, and each cell to come's part
+# of it (the cell items of spec/items.tcl not built yet)
+source -encoding utf-8 [file join $ROOT spec items.tcl]
+set tocome {}
+foreach {group item evidence note} $ITEMS {
+    if {$group ne "cell"} { continue }
+    if {[llength [lmap e $evidence { expr {[file exists [file join $ROOT $e]] ? [continue] : $e} }]]} { lappend tocome $item }
+}
+set plan_s 2400
+set head [expr {$plan_s - $wall}]
+append t "\n## Headroom under the plan's 40 minutes\n\n"
+append t "- Plan: 40 min on $ncpu cores = [expr {$plan_s * $ncpu / 60}] core-minutes; this run took [format %.1f [expr {$wall / 60.0}]] min, [format %.1f [expr {$wall * $ncpu / 60.0}]] core-minutes.\n"
+append t "- Headroom: [format %.1f [expr {$head / 60.0}]] min of wall time, [format %.1f [expr {$head * $ncpu / 60.0}]] core-minutes.\n"
+append t "- Cells still to come (spec/items.tcl): [llength $tocome]; each one's allowance: [format %.1f [expr {$head * $ncpu / 60.0 / max(1, [llength $tocome])}]] core-minutes of a CI run.\n"
+set rows {}
+dict for {c v} $pc { append t "- Today's $c: [format %.1f [expr {[dict get $v secs] / 60.0}]] core-minutes of ngspice in [dict get $v runs] runs.\n" }
 append t "\n## The table the test run printed (wall time in seconds on these cores)\n\n```\n[costs::table $log 40]```\n"
 set plan [file join $ROOT doc ci-plan.md]
 if {[file exists $plan]} { append t "\n[read_file $plan]" }

@@ -11,10 +11,18 @@ load_spec
 # tagged FILE:CASE in the cost log (flow/costs.tcl), the rest FILE:-.
 set ::TEST_FILE [file tail [info script]]
 if {[info exists ::argv0]} { set ::TEST_FILE [file tail $::argv0] }
-set ::env(UXBAL_COSTTAG) $::TEST_FILE:-
+# A test file run inside another's test case (a planted fault's model gate
+# runs a test file in its copy) is part of that case: its runs keep the
+# outer tag and its cases are not logged on their own.
+set ::COST_NESTED [expr {[info exists ::env(UXBAL_COSTTAG)] && ![string match *:- $::env(UXBAL_COSTTAG)] && $::env(UXBAL_COSTTAG) ne ""}]
+if {!$::COST_NESTED} { set ::env(UXBAL_COSTTAG) $::TEST_FILE:- }
 # Runs BODY at global level as the cost log's item NAME: its ngspice runs
 # are tagged with it and its wall time is logged. Returns {rc err}.
 proc costed {name body} {
+    if {$::COST_NESTED} {
+        set rc [catch {uplevel #0 $body} err]
+        return [list $rc $err]
+    }
     set ::env(UXBAL_COSTTAG) $::TEST_FILE:$name
     set t0 [clock milliseconds]
     set rc [catch {uplevel #0 $body} err]
