@@ -293,7 +293,10 @@ proc view_pair {e judged c} {
 proc format_judgement {cell res judged corners} {
     set t "== $cell: figures against the specification, worst over corners [join $corners {, }]\n"
     append t "   judged view: $judged[expr {$judged eq {pex} ? { (extracted layout)} : { (schematic)}}]; schematic (sch) figures beside\n"
-    append t [format "%-26s %-24s %-14s %-9s %-14s %-9s %-14s %-12s %s\n" figure limit "$judged worst" corner "sch worst" corner "sch verdict" status verdict]
+    # the figure column as wide as the longest name (26 at least)
+    set w 26
+    foreach e [dict get $res figures] { set w [expr {max($w, [string length [dict get $e figure]])}] }
+    append t [format "%-${w}s %-24s %-14s %-9s %-14s %-9s %-14s %-12s %s\n" figure limit "$judged worst" corner "sch worst" corner "sch verdict" status verdict]
     foreach e [dict get $res figures] {
         set u [dict get $e unit]
         set wj [dict get $e worst $judged]; set ws {}
@@ -303,7 +306,7 @@ proc format_judgement {cell res judged corners} {
         set st [dict get $e status]
         set lt [entry_limit_text $e]
         if {[dict exists $e judged_corners] && [dict get $e judged_corners] ne $corners} { append lt " at [join [dict get $e judged_corners] ,]" }
-        append t [format "%-26s %-24s %-14s %-9s %-14s %-9s %-14s %-12s %s\n" [dict get $e figure] $lt \
+        append t [format "%-${w}s %-24s %-14s %-9s %-14s %-9s %-14s %-12s %s\n" [dict get $e figure] $lt \
             [expr {[llength $wj] ? [eng [lindex $wj 1] $u] : "-"}] [lindex $wj 0] \
             [expr {[llength $ws] ? [eng [lindex $ws 1] $u] : "-"}] [lindex $ws 0] \
             $sv [expr {$st eq "gate" ? "gate" : "listed $st"}] [dict get $e verdict]]
@@ -311,7 +314,7 @@ proc format_judgement {cell res judged corners} {
     append t "-- per corner ($judged / sch)\n"
     foreach e [dict get $res figures] {
         if {[dict get $e status] eq "unmeasured"} { continue }
-        set line [format "%-26s" [dict get $e figure]]
+        set line [format "%-${w}s" [dict get $e figure]]
         foreach c $corners { append line " $c: [view_pair $e $judged $c];" }
         append t "$line\n"
     }

@@ -10,7 +10,12 @@
 # derivations taken here from the independent figures.
 # The comparator: one deck for the ramp and overdrive benches, one for
 # supply, one for enable, one for recovery; 5 % (at least 20 ps) for delays,
-# 5 % (at least 0.3 nA) for currents.
+# 5 % (at least 0.3 nA) for currents, 5 % (at least 10 mV) for OUT's level
+# before the crossing (why at close_enough). The enable bench's instance held
+# 50 mV below VREF (out_while_below_after_enable) is compared with the
+# overdrive instances of indep_delay, which rest there from EN to their step
+# (INDEP_FIGURE_DECK; indep_enable gets no comparator of its own for it, to
+# keep CI's cost).
 # The reference: one deck for each bench (dc, enable, mc); the tolerances and
 # why are at ref_close and ref_derived_close below.
 # The tolerances catch a factor of 2, a swapped edge, sign or sense (t0_high,
@@ -34,6 +39,10 @@ set INDEP_DECKS {
     reference {dc indep_dc enable indep_enable mc indep_mc}
     comparator {ramp indep_delay overdrive indep_delay supply indep_current enable indep_enable recovery indep_recovery}
 }
+# a figure read from another deck than its bench's (figure -> deck)
+set INDEP_FIGURE_DECK {
+    comparator {out_while_below_after_enable indep_delay}
+}
 set CORN {tt_27 ff_85}
 # the independent decks of a cell, on the netlists the sign-off just used,
 # each at the corners of CORN that its bench runs at (spec: bench_corners);
@@ -53,16 +62,46 @@ proc run_indep {cell} {
     return [list $rc $out]
 }
 
+# 5 %, with a floor for each unit: 20 ps for delays, 0.3 nA for currents,
+# 10 mV for OUT's level before the crossing (unit V). Those levels are the
+# greatest OUT while it must be low, near 0 V in the design: the EN edge's
+# feedthrough onto OUT, 0.1 to 0.25 mV in the schematic and 2.6 to 7.3 mV
+# extracted, whose height follows the EN edge (100 ps in the enable and
+# overdrive benches, 200 ps in indep_delay: 5.0 mV against 2.5 mV extracted
+# at tt 27 °C). The floor is above that (a difference of the decks, not of
+# the measurement) and about 1 % of the limit, vdd/2: a factor of 2 either
+# way is caught for any value above 20 mV and a swapped sign above 5 mV, so
+# wherever a factor of 2 could move a verdict (0.45 to 0.9 V) it fails; a
+# swapped sense (OUT read after the crossing, or vdd - OUT) reads about VDD
+# against about 0 V and fails.
 proc close_enough {unit a b} {
-    if {$unit eq "s"} { set floor 20e-12 } else { set floor 0.3e-9 }
+    switch -- $unit {
+        s { set floor 20e-12 }
+        A { set floor 0.3e-9 }
+        V { set floor 10e-3 }
+        default { error "no independent tolerance for unit $unit" }
+    }
     return [expr {abs($a - $b) <= max(0.05 * abs($b), $floor)}]
 }
 test independent_tolerance_catches_factor_2_and_sign {
-    foreach {u v} {s 1.3e-9 s 4e-9 A 2.8e-6 A 94e-9 A 1.2e-9} {
+    foreach {u v} {s 1.3e-9 s 4e-9 A 2.8e-6 A 94e-9 A 1.2e-9 V 0.025 V 0.3 V 0.85} {
         assert {[close_enough $u $v $v]}
         assert {![close_enough $u [expr {2 * $v}] $v]} "factor 2 passes for $v"
         assert {![close_enough $u [expr {$v / 2}] $v]} "factor 1/2 passes for $v"
         assert {![close_enough $u [expr {-$v}] $v]} "sign swap passes for $v"
+    }
+    assert {[catch {close_enough F 1 1}]} "a unit without a tolerance passed"
+}
+# OUT before the crossing: the two decks' readings of the design (5.0 and
+# 2.5 mV extracted, the EN edges differing) agree; a swapped sense (the
+# greatest OUT after the crossing, about VDD; or vdd - OUT) and a value past
+# the limit against one inside it fail, in both orders
+test independent_tolerance_out_level_catches_swapped_sense {
+    set vdd [dict get $::SPEC_GLOBAL vdd]
+    assert {[close_enough V 5.0e-3 2.5e-3] && [close_enough V 2.5e-3 5.0e-3]} "the two decks' readings of the design disagree"
+    foreach {a b} [list 5e-3 [expr {$vdd - 5e-3}]  5e-3 1.79  0.5 0.95  0.85 0.45] {
+        assert {![close_enough V $a $b]} "$a against $b passes"
+        assert {![close_enough V $b $a]} "$b against $a passes"
     }
 }
 
@@ -266,6 +305,7 @@ foreach view {sch pex} {
                 set a [read_run [file join $::SIM $view $c $bench]]
                 assert {[dict get $a ok]} [dict get $a why]
                 set ib [dict get $::INDEP_DECKS $::CELL $bench]
+                if {[dict exists $::INDEP_FIGURE_DECK $::CELL $fig]} { set ib [dict get $::INDEP_FIGURE_DECK $::CELL $fig] }
                 set b [read_run [file join $::IND $view $c $ib]]
                 assert {[dict get $b ok]} [dict get $b why]
                 set va [dict get [dict get $a values] $fig]

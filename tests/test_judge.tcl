@@ -1,6 +1,9 @@
 # test_judge.tcl: the figure gate (flow/judge.tcl, flow/check.tcl) on planted
 # results. The base case (tests/cases/judge/base) holds the RESULT lines of a
-# schematic run of the comparator at the CI corners, copied into both views.
+# schematic run of the comparator at the CI corners, copied into both views
+# (the out_before_crossing_* and out_while_below_after_enable lines come from
+# a later schematic run of the overdrive and enable benches that read them, as
+# the comment line above them says).
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set BASE [file join $TESTS_DIR cases judge base]
@@ -217,7 +220,7 @@ foreach {kind a b want} {le 1.0 5.0 5.0  lt 2.0 -1.0 2.0  report 3.0 7.0 7.0  ge
         assert_eq [lindex [worst_of $kind [list [list y $b] [list x $a]]] 1] $want
     }} $kind $a $b $want]
 }
-foreach fig {ramp_delay_k0 idle_current_inp_low enable_settle} bench {ramp supply enable} {
+foreach fig {ramp_delay_k0 idle_current_inp_low enable_settle out_before_crossing_50mV out_before_crossing_k0_after_enable out_while_below_after_enable} bench {ramp supply enable overdrive enable enable} {
     test "${fig}_worst_corner_named_in_both_orders" [list apply {{fig bench} {
         foreach {c1 v1 c2 v2} {tt_27 1e-10 ff_85 2e-10  tt_27 2e-10 ff_85 1e-10} {
             set d [fresh]
@@ -262,6 +265,17 @@ garble recovery_missing    { file delete -force [file join $d pex ss_85 recovery
 garble recovery_meas_failed { plant $d pex ff_-40 recovery recovery_delay_k1 {$&ra} }
 garble recovery_aborted    { set f [file join $d pex tt_27 recovery out.txt]; write_file $f "[read_file $f]doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n" }
 garble residual_source_missing { set f [file join $d pex ss_-40 ramp out.txt]; set t [read_file $f]; regsub -line {^RESULT ramp_delay_k6 .*$} $t {} t; write_file $f $t }
+
+# the figures of OUT before the crossing: a line missing, a value that does
+# not parse, a measurement that failed (ngspice leaves the $& unexpanded)
+garble out_before_crossing_missing   { unplant $d pex ss_85 overdrive out_before_crossing_20mV }
+garble out_before_crossing_unparsed  { plant $d pex ff_-40 overdrive out_before_crossing_100mV 0.1V }
+garble out_before_crossing_meas_failed { plant $d pex tt_27 overdrive out_before_crossing_5mV {$&ob5} }
+garble out_before_crossing_k0_missing { unplant $d pex ff_85 enable out_before_crossing_k0_after_enable }
+garble out_before_crossing_k0_unparsed { plant $d pex ss_-40 enable out_before_crossing_k0_after_enable 1e-3x }
+garble out_while_below_missing       { unplant $d pex tt_27 enable out_while_below_after_enable }
+garble out_while_below_meas_failed   { plant $d pex ss_85 enable out_while_below_after_enable {$&oh} }
+garble out_while_below_in_schematic_missing { unplant $d sch ff_85 enable out_while_below_after_enable }
 
 # a figure whose name holds 'error' is a figure, not an ngspice message; the
 # same word on any other line still fails the run

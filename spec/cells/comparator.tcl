@@ -48,6 +48,16 @@ cell_limit comparator enable_settle enable lt 250e-9 s "DNL" \
 cell_limit comparator ramp_delay_k0_after_enable enable lt [expr {0.5 * $T0}] s "DNL" \
     "The k = 0 delay of a comparator just enabled (the threshold crossed 64 T0 after EN rises): the same limit as ramp_delay_k0." \
     -derived cmp_k0_delay -status unmet
+# ---- OUT low until its input crosses (a false crossing is a wrong decision)
+# Limit: half the specification's supply (vdd/2 = 0.9 V at 1.8 V), the level
+# the benches time OUT's edges at, about where the control's inv_1 inputs
+# switch: OUT above it while the bus is still below the threshold is a rising
+# edge the control takes for a completion.
+set _outlow [expr {$vdd / 2.0}]
+cell_limit comparator out_before_crossing_k0_after_enable enable lt $_outlow V "DNL" \
+    "The greatest OUT of the enable bench's k = 0 instance from t = 0 to its input crossing VREF, through EN rising and the wait at 0 V: OUT high before the bus crosses is a completion the balancing loop takes for a decision that was not made, a wrong bit (a code error: DNL, missing codes)."
+cell_limit comparator out_while_below_after_enable enable lt $_outlow V "DNL" \
+    "The greatest OUT, from EN rising to the end of the run (490 ns), of an instance whose input sits 50 mV below VREF throughout: a comparator enabled while its bus waits just below the threshold must not answer (a wrong decision of the balancing loop: DNL, missing codes)."
 
 # ---- mismatch
 cell_limit comparator offset_sigma mc le 1.75e-3 V "Monte Carlo samples with no missing code" \
@@ -60,8 +70,15 @@ foreach od {5 10 20 50 100} {
         "Delay after a step to ${od} mV above the threshold: reported (the request's bench of delay against overdrive)."
 }
 
+# ---- OUT low until its input crosses, in the overdrive bench
+foreach od {5 10 20 50 100} {
+    cell_limit comparator out_before_crossing_${od}mV overdrive lt $_outlow V "DNL" \
+        "The greatest OUT from t = 0 to the input's crossing of VREF, the input resting 50 mV below the threshold (through EN rising) until its step to ${od} mV above: OUT above vdd/2 there is a false crossing, a completion the balancing loop takes for a decision that was not made (a code error: DNL, missing codes)."
+}
+
 # ---- validity of the recovery cases: OUT must have risen before the reset
 cell_limit comparator rise_before_reset_k1 recovery lt [expr {2 * $T0}] s "DNL" \
     "The k = 1 recovery case holds only if OUT rose before the bench resets the bus (2 T0 after the crossing)."
 cell_limit comparator rise_before_reset_k7 recovery lt [expr {4 * $T0}] s "DNL" \
     "The k = 7 recovery case holds only if OUT rose before the bench resets the bus (4 T0 after the crossing)."
+unset _outlow

@@ -3,6 +3,10 @@
 * to VREF + Vod, Vod = 5, 10, 20, 50 and 100 mV (one instance each; each
 * input is the reference's VREF plus a step source); figure od_delay_<Vod>mV
 * is the time from the input crossing VREF (the node) to OUT crossing vdd/2.
+* Figure out_before_crossing_<Vod>mV: the greatest v(OUT) from t = 0 to that
+* instance's input crossing VREF (the same crossing the delay is timed from):
+* OUT must stay low while the input rests 50 mV below the threshold, from
+* the start through EN rising (1 ns) to the step at 200 ns.
 * OUT drives two sky130_fd_sc_hd__inv_1 inputs on a supply of their own.
 * The threshold VREF and the bias current IB come from the reference cell's
 * extracted netlist (build/reference/reference_pex.spice, make pex
@@ -57,18 +61,33 @@ XL100b o100 0 0 vddl vddl l100b sky130_fd_sc_hd__inv_1
 tran 50p 400n
 let dv5 = v(in5) - v(vref5)
 meas tran d5 trig dv5 val=0 rise=1 targ v(o5) val=@VMID@ rise=1
+meas tran tc5 when dv5=0 rise=1
+meas tran ob5 max v(o5) from=0 to=$&tc5
 let dv10 = v(in10) - v(vref10)
 meas tran d10 trig dv10 val=0 rise=1 targ v(o10) val=@VMID@ rise=1
+meas tran tc10 when dv10=0 rise=1
+meas tran ob10 max v(o10) from=0 to=$&tc10
 let dv20 = v(in20) - v(vref20)
 meas tran d20 trig dv20 val=0 rise=1 targ v(o20) val=@VMID@ rise=1
+meas tran tc20 when dv20=0 rise=1
+meas tran ob20 max v(o20) from=0 to=$&tc20
 let dv50 = v(in50) - v(vref50)
 meas tran d50 trig dv50 val=0 rise=1 targ v(o50) val=@VMID@ rise=1
+meas tran tc50 when dv50=0 rise=1
+meas tran ob50 max v(o50) from=0 to=$&tc50
 let dv100 = v(in100) - v(vref100)
 meas tran d100 trig dv100 val=0 rise=1 targ v(o100) val=@VMID@ rise=1
+meas tran tc100 when dv100=0 rise=1
+meas tran ob100 max v(o100) from=0 to=$&tc100
 echo "RESULT od_delay_5mV $&d5"
 echo "RESULT od_delay_10mV $&d10"
 echo "RESULT od_delay_20mV $&d20"
 echo "RESULT od_delay_50mV $&d50"
 echo "RESULT od_delay_100mV $&d100"
+echo "RESULT out_before_crossing_5mV $&ob5"
+echo "RESULT out_before_crossing_10mV $&ob10"
+echo "RESULT out_before_crossing_20mV $&ob20"
+echo "RESULT out_before_crossing_50mV $&ob50"
+echo "RESULT out_before_crossing_100mV $&ob100"
 .endc
 .end

@@ -5,6 +5,18 @@
 * edge found with 'when' and the delay taken as a difference, instead of the
 * benches' trig/targ; the threshold crossing is found against the node VREF
 * itself (v(bus) = v(vref)), the benches read VREF once and trigger on it.
+* OUT before the crossing (the overdrive bench's out_before_crossing_<Vod>mV:
+* the greatest v(OUT) from t = 0 to the input's crossing): here each OUT
+* sample is masked by time < the crossing found with 'when' (the bench: meas
+* max from/to), the masked-out samples set 10 V below, and the greatest
+* taken with vecmax. The enable bench's out_while_below_after_enable (an
+* instance resting 50 mV below its VREF for the whole run after EN) is
+* compared with the same reading on the five overdrive instances here, which
+* rest 50 mV below their VREF from EN (2 ns, a 200 ps edge: the bench's is
+* 100 ps) to their step at 150 ns: the greatest v(OUT) over the five, each
+* from EN crossing vdd/2 to its own crossing (a shorter window than the
+* bench's 490 ns; no comparator instance is added to this deck, to keep CI's
+* cost: tests/test_design.tcl).
 * VREF and IB come from the reference cell's extracted netlist, as in the
 * benches (one reference for each comparator; its own supply), the
 * reference enabled from the start (its settled operating point).
@@ -145,6 +157,29 @@ let do50 = to50o - to50i
 meas tran to100i when v(s100)=v(vrefo100) rise=1
 meas tran to100o when v(oo100)=@VMID@ rise=1
 let do100 = to100o - to100i
+meas tran teni when v(en)=@VMID@ rise=1
+let hv = vector(5)
+let wb5 = time lt to5i
+let ob5 = vecmax(v(oo5) * wb5 - 10 * (1 - wb5))
+let wh5 = (time gt teni) * wb5
+let hv[0] = vecmax(v(oo5) * wh5 - 10 * (1 - wh5))
+let wb10 = time lt to10i
+let ob10 = vecmax(v(oo10) * wb10 - 10 * (1 - wb10))
+let wh10 = (time gt teni) * wb10
+let hv[1] = vecmax(v(oo10) * wh10 - 10 * (1 - wh10))
+let wb20 = time lt to20i
+let ob20 = vecmax(v(oo20) * wb20 - 10 * (1 - wb20))
+let wh20 = (time gt teni) * wb20
+let hv[2] = vecmax(v(oo20) * wh20 - 10 * (1 - wh20))
+let wb50 = time lt to50i
+let ob50 = vecmax(v(oo50) * wb50 - 10 * (1 - wb50))
+let wh50 = (time gt teni) * wb50
+let hv[3] = vecmax(v(oo50) * wh50 - 10 * (1 - wh50))
+let wb100 = time lt to100i
+let ob100 = vecmax(v(oo100) * wb100 - 10 * (1 - wb100))
+let wh100 = (time gt teni) * wb100
+let hv[4] = vecmax(v(oo100) * wh100 - 10 * (1 - wh100))
+let held = vecmax(hv)
 echo "RESULT indep_ramp_delay_k0 $&dr0"
 echo "RESULT indep_ramp_delay_k1 $&dr1"
 echo "RESULT indep_ramp_delay_k2 $&dr2"
@@ -158,5 +193,11 @@ echo "RESULT indep_od_delay_10mV $&do10"
 echo "RESULT indep_od_delay_20mV $&do20"
 echo "RESULT indep_od_delay_50mV $&do50"
 echo "RESULT indep_od_delay_100mV $&do100"
+echo "RESULT indep_out_before_crossing_5mV $&ob5"
+echo "RESULT indep_out_before_crossing_10mV $&ob10"
+echo "RESULT indep_out_before_crossing_20mV $&ob20"
+echo "RESULT indep_out_before_crossing_50mV $&ob50"
+echo "RESULT indep_out_before_crossing_100mV $&ob100"
+echo "RESULT indep_out_while_below_after_enable $&held"
 .endc
 .end

@@ -5,7 +5,13 @@
 * back from the end to the last one outside ±10 % of the settled value
 * (the bench: the last crossing of 90 % at the VDD pin). The k = 0 ramp
 * starts at 10 ns + 63 T0, as in the bench, and its edges are found with
-* 'when' against the node VREF and subtracted.
+* 'when' against the node VREF and subtracted. OUT of that instance before
+* its crossing (out_before_crossing_k0_after_enable): each OUT sample masked
+* by time < the crossing found with 'when', the masked-out samples set 10 V
+* below, the greatest taken with vecmax (the bench: meas max from/to). The
+* bench's third instance (input 50 mV below VREF for the whole run) is
+* compared with the overdrive instances of indep_delay, which rest there from
+* EN to their step (no comparator is added to this deck, to keep CI's cost).
 * VREF and IB come from the reference cell's extracted netlist, as in the
 * benches (one reference for each comparator; its own supply), the
 * reference enabled from the start (its settled operating point).
@@ -17,7 +23,13 @@ VDDL vddl 0 @VDD@
 .include @BUILD@/reference/reference_pex.spice
 VDDR vddr 0 @VDD@
 XRS vddr vrefs pbs pbcs ibsr ibxs vddr 0 reference
+* the S reference's second leg IBK2 feeds the bench's third comparator (H):
+* here it is loaded as a comparator's IB pin loads it, its diode (XMD, W=1
+* L=1) and its shunt while EN is low (XMOFF, W=0.42 L=0.15, gate enb), the
+* shunt's gate an ideal inverse of EN
 XDXS ibxs ibxs 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XOXS ibxs enbx 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+VENB enbx 0 PWL(0 @VDD@ 10n @VDD@ 10.1n 0)
 VIBS ibsr ibs 0
 XRK vddr vref pbk pbck ibk ibxk vddr 0 reference
 XDXK ibxk ibxk 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
@@ -46,7 +58,10 @@ let dset = time[k] - ten
 meas tran tki when v(ink)=v(vref) rise=1
 meas tran tko when v(outk)=@VMID@ rise=1
 let dk = tko - tki
+let wk = time lt tki
+let obk = vecmax(v(outk) * wk - 10 * (1 - wk))
 echo "RESULT indep_enable_settle $&dset"
 echo "RESULT indep_ramp_delay_k0_after_enable $&dk"
+echo "RESULT indep_out_before_crossing_k0_after_enable $&obk"
 .endc
 .end
