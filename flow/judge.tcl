@@ -244,7 +244,7 @@ proc judge_cell {cell figs views judged corners simdir} {
         if {$verdict eq "MISSING"} { set pass 0 }
         if {[llength [dict get $entry nonpositive $judged]]} {
             set pass 0
-            lappend problems "figure $figure: not positive at [join [dict get $entry nonpositive $judged] {, }] ($judged): a delay of zero or less (OUT moved before its input crossed)"
+            lappend problems "figure $figure: not positive at [join [dict get $entry nonpositive $judged] {, }] ($judged): a time of zero or less (OUT moved before its cause)"
         } elseif {$verdict eq "FAIL"} { if {$status eq "unmet"} { lappend unmet $figure } else { set pass 0 } }
         dict set entry verdict $verdict
         lappend out $entry

@@ -91,7 +91,8 @@ set DESIGN {
 #                   off the signed-off list without failing the check's exit
 #                   code (a limit the cell is known not to meet yet, listed);
 #                   unmeasured: its bench does not exist yet, listed unmet
-#   -positive       the figure (a delay) must be greater than zero at every
+#   -positive       the figure (a delay, or another time read from its
+#                   cause, unit s) must be greater than zero at every
 #                   corner its bench runs at, in the judged view, whatever
 #                   its kind and status: a delay of zero or less means OUT
 #                   moved before its cause (a false crossing); it fails the

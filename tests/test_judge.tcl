@@ -277,6 +277,65 @@ garble out_while_below_missing       { unplant $d pex tt_27 enable out_while_bel
 garble out_while_below_meas_failed   { plant $d pex ss_85 enable out_while_below_after_enable {$&oh} }
 garble out_while_below_in_schematic_missing { unplant $d sch ff_85 enable out_while_below_after_enable }
 
+# ---- delays judged positive (spec -positive): at every corner, zero and a
+# tiny negative value fail the check whatever the figure's kind and status,
+# a tiny positive one does not; a listed figure (its limit known unmet), a
+# reported one and gated ones
+proc fig_of {fig} {
+    foreach f $::FIGS { if {[dict get $f figure] eq $fig} { return $f } }
+    error "no figure $fig"
+}
+foreach {fig bench} {recovery_delay_k1 recovery od_delay_50mV overdrive rise_before_reset_k1 recovery enable_settle enable out_fall_time recovery} {
+    test "${fig}_is_marked_positive" [list apply {{fig} { assert {[dict get [fig_of $fig] positive] == 1} }} $fig]
+    foreach c $CORN {
+        foreach {name v} {zero 0 tiny_negative -1e-15} {
+            test "${fig}_${name}_at_${c}_fails" [list apply {{fig bench c v} {
+                set d [fresh]; plant $d pex $c $bench $fig $v
+                set r [must_fail $d]
+                assert_eq [verdict_of $r $fig] FAIL
+                assert {[lsearch -glob [dict get $r problems] "figure $fig: not positive at $c (pex)*"] >= 0} "no problem line naming $c: [dict get $r problems]"
+                assert {$fig ni [dict get $r unmet]} "a non-positive delay put on the unmet list instead of failing"
+            }} $fig $bench $c $v]
+        }
+        test "${fig}_tiny_positive_at_${c}_passes" [list apply {{fig bench c} {
+            set d [fresh]; plant $d pex $c $bench $fig 1e-15
+            set r [must_pass $d]
+            assert {![llength [dict get $r problems]]} [dict get $r problems]
+        }} $fig $bench $c]
+    }
+}
+# the figures of a kind that may not be negative in any sense are not marked:
+# the residual (a magnitude, zero at its reference corner by construction)
+# and the voltages
+test positive_marks_only_times {
+    foreach f $FIGS {
+        if {[dict get $f positive]} { assert_eq [dict get $f unit] s "[dict get $f figure] marked positive" }
+    }
+    assert {![dict get [fig_of ramp_delay_residual] positive]}
+    assert {[catch {cell_limit comparator x_test_v overdrive lt 1 V DNL "a voltage marked positive, which the spec refuses" -positive}]}
+}
+# a non-positive value in the schematic alone is printed, not judged
+test od_delay_50mV_zero_in_schematic_only_is_printed {
+    set d [fresh]; plant $d sch ss_85 overdrive od_delay_50mV 0
+    set r [must_pass $d]
+    assert {[string match "*sch FAIL*" [format_judgement comparator $r pex $::CORN]]} "report does not flag the schematic figure"
+}
+# positivity is at every corner the bench ran at, not only at the corners the
+# figure is judged at: the figure judged at tt alone (-corners tt_*), a
+# negative value at ss 85 °C alone still fails
+foreach fig {od_delay_50mV recovery_delay_k1} bench {overdrive recovery} {
+    test "${fig}_negative_at_an_unjudged_corner_fails" [list apply {{fig bench} {
+        set figs [lmap f $::FIGS { expr {[dict get $f figure] eq $fig ? [dict replace $f at_corners {tt_*}] : $f} }]
+        set d [fresh]
+        set r [judge_cell comparator $figs {sch pex} pex $::CORN $d]
+        assert {[dict get $r pass]} "the base case fails with $fig judged at tt alone: [dict get $r problems]"
+        plant $d pex ss_85 $bench $fig -1e-12
+        set r [judge_cell comparator $figs {sch pex} pex $::CORN $d]
+        assert {![dict get $r pass]} "a negative $fig at an unjudged corner passed"
+        assert {[lsearch -glob [dict get $r problems] "figure $fig: not positive at ss_85 (pex)*"] >= 0} [dict get $r problems]
+    }} $fig $bench]
+}
+
 # a figure whose name holds 'error' is a figure, not an ngspice message; the
 # same word on any other line still fails the run
 test result_line_named_error_is_read_as_a_figure {

@@ -2,14 +2,26 @@
 # spec/spec.tcl. Each names the row it serves and why; a limit marked
 # -derived comes from that key of doc/budget.md (make budget) and may not be
 # looser than it (tests/test_budget.tcl). T0 = 1 µs / 2^8.
+#
+# -positive (spec/spec.tcl) marks every time figure of this cell: each is
+# timed from its cause (the input crossing VREF, EN rising, OUT leaving 90 %),
+# and at the nominal corners these benches run at a value of zero or less is
+# always a fault, never a fast cell: OUT moved before its cause. Why for each
+# is given with it below.
 
 # ---- delay: the per-step overhead that the weights are compensated for
+# Positive: a ramp delay of zero or less means OUT rose before the bus
+# reached VREF, a false crossing or a systematic offset larger than the ramp's
+# slope times the cell's propagation delay (at k = 7, 1.6 mV/ns times a few
+# ns: more than the whole random offset budget, 1.75 mV at one sigma); at the
+# nominal corners either is a fault.
 cell_limit comparator ramp_delay_k0 ramp lt [expr {0.5 * $T0}] s "DNL" \
     "The comparator's part of the k = 0 per-step overhead (budget: 0.75 T0 in all, 0.5 T0 of it the comparator's), at every corner: the compensated C0 interval must keep T0 less that overhead to charge in, and the comparator must have recovered within it." \
-    -derived cmp_k0_delay -status unmet
+    -derived cmp_k0_delay -status unmet -positive
 foreach k {1 2 3 4 5 6 7} {
     cell_limit comparator ramp_delay_k$k ramp report {} s "DNL" \
-        "Delay at ramp k (threshold over 2^k T0): the per-step overhead the weights are compensated for (dissertation, section 5.1.3, condition b); its movement over corners is judged as ramp_delay_residual."
+        "Delay at ramp k (threshold over 2^k T0): the per-step overhead the weights are compensated for (dissertation, section 5.1.3, condition b); its movement over corners is judged as ramp_delay_residual." \
+        -positive
 }
 cell_limit comparator ramp_delay_residual ramp le 1.33e-10 s "DNL" \
     "Each k's delay within ± this of its value at tt 27 °C, where the weights are compensated, with T0 held at its nominal value: the budget's comparator share of DNL (0.24 LSB) and INL (0.35 LSB) over the step patterns of the behavioural loop. Greatest over k = 0..7 of |delay_k(corner) - delay_k(tt 27 °C)|." \
@@ -19,14 +31,19 @@ cell_limit comparator ramp_delay_residual_supply supply_ramp le 1.33e-10 s "DNL"
     -derived cmp_residual -status unmeasured
 
 # ---- recovery: the falling edge when the bus restarts from its reset level
+# Positive: a recovery delay of zero or less means OUT fell before the bus
+# fell through VREF, while the bus was still above the threshold (a false
+# low); a fall time of zero or less means the 10 % crossing came before the
+# 90 % one, which no falling edge does (a glitch was measured).
 cell_limit comparator recovery_delay_k1 recovery lt [expr {0.25 * $T0}] s "DNL" \
     "After a k = 1 interval (the steepest one that another interval on the same bus can follow), the bus reset to 0 V: OUT must be low again before the compensated C0 interval (T0 less the 0.75 T0 of k = 0 overhead) can end, or the next completion is missed." \
-    -derived recovery -status unmet
+    -derived recovery -status unmet -positive
 cell_limit comparator recovery_delay_k7 recovery lt [expr {0.25 * $T0}] s "DNL" \
     "The same after a k = 7 interval (the slowest ramp, the longest time above the threshold before the reset)." \
-    -derived recovery -status unmet
-cell_limit comparator out_fall_time recovery report {} s "DNL" \
-    "OUT's falling transition (90 % to 10 % of VDD) in the recovery after k = 1: printed beside the recovery delay."
+    -derived recovery -status unmet -positive
+cell_limit comparator out_fall_time recovery lt [expr {0.25 * $T0}] s "DNL" \
+    "OUT's falling transition (90 % to 10 % of VDD) in the recovery after k = 1, within the recovery allowance (budget key recovery: 0.25 T0, what the compensated C0 interval leaves of T0 after the k = 0 overhead). OUT is low again for the control once it is below 10 % of VDD, and its 90 % crossing comes after the bus falls through VREF (the edge's cause): the whole 90 %-to-10 % fall lies inside the interval from the bus crossing to OUT low, which must fit in 0.25 T0 or the next completion is missed. A necessary condition, not a sufficient one: the recovery delay (to vdd/2) is judged beside it." \
+    -derived recovery -status unmet -positive
 
 # ---- supply current
 cell_limit comparator idle_current_inp_low supply le 150e-9 A "Idle supply current" \
@@ -42,12 +59,16 @@ cell_limit comparator active_current_above supply report {} A "Energy per full-s
     "Supply current with EN high and the bus above the threshold (from each crossing to the bus's reset only)."
 
 # ---- enable
+# Positive: the cell draws leakage alone while EN is low, so its supply
+# current can reach 90 % of its settled value only after EN rises; a settling
+# time of zero or less means the cell was not off before EN (or the crossing
+# read was not the cell's). The k = 0 delay: as ramp_delay_k0.
 cell_limit comparator enable_settle enable lt 250e-9 s "DNL" \
     "EN rises the enable set-up time (64 T0 = 250 ns, budget) before the leading edge of TIn: the comparator's bias must have settled (supply current within 10 % of its final value) by then, or the first intervals move." \
-    -derived enable_settle
+    -derived enable_settle -positive
 cell_limit comparator ramp_delay_k0_after_enable enable lt [expr {0.5 * $T0}] s "DNL" \
     "The k = 0 delay of a comparator just enabled (the threshold crossed 64 T0 after EN rises): the same limit as ramp_delay_k0." \
-    -derived cmp_k0_delay -status unmet
+    -derived cmp_k0_delay -status unmet -positive
 # ---- OUT low until its input crosses (a false crossing is a wrong decision)
 # Limit: half the specification's supply (vdd/2 = 0.9 V at 1.8 V), the level
 # the benches time OUT's edges at, about where the control's inv_1 inputs
@@ -65,9 +86,11 @@ cell_limit comparator offset_sigma mc le 1.75e-3 V "Monte Carlo samples with no 
     -derived cmp_offset_sigma -status unmeasured
 
 # ---- the request's bench of delay against overdrive (printed)
+# Positive: the step is the only cause; OUT before it is a false crossing.
 foreach od {5 10 20 50 100} {
     cell_limit comparator od_delay_${od}mV overdrive report {} s "DNL" \
-        "Delay after a step to ${od} mV above the threshold: reported (the request's bench of delay against overdrive)."
+        "Delay after a step to ${od} mV above the threshold: reported (the request's bench of delay against overdrive)." \
+        -positive
 }
 
 # ---- OUT low until its input crosses, in the overdrive bench
@@ -77,8 +100,11 @@ foreach od {5 10 20 50 100} {
 }
 
 # ---- validity of the recovery cases: OUT must have risen before the reset
+# Positive: as the ramp delays (OUT rising before its bus crossed VREF).
 cell_limit comparator rise_before_reset_k1 recovery lt [expr {2 * $T0}] s "DNL" \
-    "The k = 1 recovery case holds only if OUT rose before the bench resets the bus (2 T0 after the crossing)."
+    "The k = 1 recovery case holds only if OUT rose before the bench resets the bus (2 T0 after the crossing)." \
+    -positive
 cell_limit comparator rise_before_reset_k7 recovery lt [expr {4 * $T0}] s "DNL" \
-    "The k = 7 recovery case holds only if OUT rose before the bench resets the bus (4 T0 after the crossing)."
+    "The k = 7 recovery case holds only if OUT rose before the bench resets the bus (4 T0 after the crossing)." \
+    -positive
 unset _outlow
