@@ -14,7 +14,9 @@ proc note {line} { lappend ::TABLE $line }
 # patched schematic (sim_sch) or on the patched layout's extraction (sim_pex:
 # make pex first), judged in that view. A named figure catches the fault only
 # if it fails in the patched copy and passes in an unpatched copy run the
-# same way (a limit the design already misses cannot tell a fault apart).
+# same way (a limit the design already misses cannot tell a fault apart); a
+# reported figure passes as "reported", and fails only when it is a delay
+# judged positive (spec -positive) that reads zero or less.
 proc sim_figures {dir cell view only} {
     if {$view eq "pex"} {
         lassign [run_in $dir [list make -s pex CELL=$cell]] rc out
@@ -25,7 +27,11 @@ proc sim_figures {dir cell view only} {
     lassign [run_in $dir [list tclsh flow/sim.tcl $cell $view ci -only $only]] rc out
     if {$rc} { return [list 0 "sim did not finish: [string range $out end-400 end]" {}] }
     lassign [run_in $dir [list tclsh flow/check.tcl $cell ci -views $view -judged $view -only $only]] rc out
-    if {[regexp -line {^PROBLEM (.*)$} $out -> p]} { return [list 0 "check could not read the runs: $p" {}] }
+    # a PROBLEM line is a run that could not be read, except a delay judged
+    # positive that read zero or less: that is a verdict on the figure
+    foreach l [split $out \n] {
+        if {[regexp {^PROBLEM (.*)$} $l -> p] && ![regexp {^figure \S+: not positive at } $p]} { return [list 0 "check could not read the runs: $p" {}] }
+    }
     if {![regexp -line {^CHECK \S+ (PASS|FAIL|NOT SIGNED OFF)} $out -> v]} { return [list 0 "no verdict line from check" {}] }
     set ff [file join $dir build $cell figures.tcl]
     if {![file exists $ff]} { return [list 0 "check wrote no figures" {}] }
@@ -57,7 +63,7 @@ proc sim_gate {view dir cell shows only} {
         lassign [dict get $figs $f] v w u
         lassign [dict get $bfigs $f] bv bw
         lappend vals "$f [eng [lindex $w 1] $u] at [lindex $w 0] ($v; unpatched [eng [lindex $bw 1] $u], $bv)"
-        if {$v in {FAIL MISSING} && $bv eq "PASS"} { set hit 1 }
+        if {$v in {FAIL MISSING} && $bv in {PASS reported}} { set hit 1 }
     }
     set failing [lmap {f x} $figs { expr {[lindex $x 0] in {FAIL MISSING} ? $f : [continue]} }]
     if {$shows eq {}} { set hit [expr {[llength $failing] > 0}] }

@@ -17,12 +17,23 @@
 # own bias; with the bias now the reference's, the cell's supply current no
 # longer holds the bias branch (2.6 µA at tt) and its doubled tail stays
 # under the 5 µA share (4.6 µA): a listed miss, kept.
+# comparator_mirror_cap_20f and comparator_sink2_half were found open by a
+# random fault draw (issue 17, item 5). The mirror-node capacitance makes OUT
+# rise while the bus waits 50 mV below VREF: the figures of OUT before the
+# crossing catch it (and the overdrive delays, now judged positive, read
+# negative). The half-width second-stage sink doubles the recovery delays and
+# OUT's fall time, whose limits the design already misses (listed unmet): a
+# listed figure cannot tell the fault apart until listed figures are held to
+# their best recorded value, which is not in this repository yet; until then
+# this `must` entry fails.
 set FAULTS {
     reference_en_gate_on         reference  sim_sch {idle_current}                              must   dc
     reference_vref_device_double reference  sim_pex {t0_high_1v62 t0_high_1v80 t0_high_1v98 t0_low_1v62 t0_low_1v80 t0_low_1v98} must dc
     comparator_bias_diode_half   comparator sim_pex {active_current_below}                      miss   supply
     comparator_output_nfet_half  comparator sim_pex {recovery_delay_k1 recovery_delay_k7}          miss   recovery
     comparator_pair_half_width   comparator record  {}                                           record ramp,overdrive,supply
+    comparator_mirror_cap_20f    comparator sim_sch {out_before_crossing_5mV out_before_crossing_10mV out_before_crossing_20mV out_before_crossing_50mV out_before_crossing_100mV out_while_below_after_enable od_delay_50mV} must overdrive,enable
+    comparator_sink2_half        comparator sim_pex {recovery_delay_k1 recovery_delay_k7 out_fall_time} must   recovery
     comparator_w_past_tolerance  comparator lvs     {netgen_result property_errors}              must   -
     comparator_ports_swapped     comparator lvs     {port_order differs}                         must   -
     comparator_layout_short      comparator lvs     {netgen_result}                              must   -
