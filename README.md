@@ -106,7 +106,7 @@ the converter, the SRAM and the views are not built yet. The reference cell
 is laid out, extracted and meets its limits at the CI corners but one: its
 settling after EN (a listed limit, printed with its figure). The comparator
 cell is laid out and extracted but not signed off: against the budget's
-limits its delay residual over corners, its k = 0 delay and its recovery miss
-(listed limits, printed with their figures), and its offset and supply
-benches are not built. The behavioural model with its loop is in model/, the
-budget in doc/budget.md.
+limits its delay residual over corners, its k = 0 delay and its recovery
+(delay and OUT's fall time) miss (listed limits, printed with their
+figures), and its offset and supply benches are not built. The behavioural
+model with its loop is in model/, the budget in doc/budget.md.

@@ -54,12 +54,24 @@ listed on the unmet list, the cell off the signed-off list) or `unmeasured`
 | `ramp_delay_residual` | `ramp` | <= 133 ps: greatest over k of the delay's movement from tt 27 °C | DNL, INL | unmet |
 | `ramp_delay_residual_supply` | (not built) | the same over 1.62 to 1.98 V | DNL, INL | unmeasured |
 | `recovery_delay_k1`, `recovery_delay_k7` | `recovery` | < 0.25 T0 = 977 ps | DNL (next completion missed) | unmet |
+| `out_fall_time` | `recovery` | < 0.25 T0 = 977 ps: the whole 90 %-to-10 % fall inside the recovery allowance (budget key `recovery`) | DNL (next completion missed) | unmet |
 | `idle_current_inp_low`, `_high` | `supply` | <= 150 nA | Idle supply current | gate |
 | `active_current_below` | `supply` | <= 5 µA at tt | Energy per full-scale conversion at tt | gate |
 | `enable_settle` | `enable` | < 250 ns (the enable set-up time) | DNL | gate |
 | `rise_before_reset_k1`, `_k7` | `recovery` | < 2 T0, < 4 T0 (the case is valid) | DNL | gate |
+| `out_before_crossing_5mV` .. `100mV`, `out_before_crossing_k0_after_enable` | `overdrive`, `enable` | < vdd/2 = 0.9 V: the greatest OUT from t = 0 to the input's crossing | DNL (a false crossing is a wrong decision: a code error, missing codes) | gate |
+| `out_while_below_after_enable` | `enable` | < vdd/2 = 0.9 V: the greatest OUT after EN, the input 50 mV below VREF throughout | DNL (as above) | gate |
 | `offset_sigma` | (not built: make mc) | <= 1.75 mV | Monte Carlo samples with no missing code | unmeasured |
-| `ramp_delay_k1` .. `k7`, `active_current_above`, `out_fall_time`, `od_delay_5mV` .. `100mV` | | reported | | |
+| `ramp_delay_k1` .. `k7`, `active_current_above`, `od_delay_5mV` .. `100mV` | | reported | | |
+
+Every time figure (the ramp, overdrive, recovery and enable delays, the
+settling time after EN, the rise before reset and OUT's fall time) is also
+judged greater than zero at every corner its bench ran at (`-positive`,
+spec/spec.tcl), whatever its kind and status: each is timed from its cause,
+and a value of zero or less means OUT moved before it (a false crossing, or a
+glitch measured as an edge); it fails the check even for a reported or a
+listed figure. The residual (a magnitude, zero at tt 27 °C by construction)
+is not marked.
 
 - `ramp`: eight instances, input k ramping from 0 V through the threshold in
   2^k T0 (k = 0..7); delay from the threshold crossing to OUT at VDD/2. OUT
@@ -69,10 +81,19 @@ listed on the unmet list, the cell off the signed-off list) or `unmeasured`
 - `supply`: VDD current at four operating points: EN low with the bus at 0 V
   and at VDD (idle), EN high with the bus below and above the threshold.
 - `overdrive`: steps from 50 mV below the threshold to 5, 10, 20, 50 and
-  100 mV above it.
+  100 mV above it; and for each instance the greatest OUT from t = 0 (EN
+  rises at 1 ns) to its input's crossing, while the input rests 50 mV below.
 - `enable`: EN rises at 10 ns; the time for the supply current to come within
   90 % of its settled value, and the k = 0 delay of a ramp whose threshold
-  crossing comes 64 T0 after EN.
+  crossing comes 64 T0 after EN, with that instance's greatest OUT before its
+  crossing; a third instance, its input 50 mV below VREF for the whole run,
+  gives the greatest OUT from EN to the end (490 ns). It shares the S
+  instance's reference (IB from that reference's second comparator leg IBK2,
+  INN on the same VREF node), as KS and KR share one in the converter; the S
+  instance's input is static at 0 V, so it does not kick VREF. Since the
+  third instance loads IBK2 (a dummy diode before), the S instance's
+  settling reads about 1.7 ns shorter (47.55 to 45.87 ns in the schematic,
+  62.42 to 60.72 ns extracted, at tt 27 °C).
 - `recovery`: the bus ramps through the threshold (k = 1 and k = 7), is
   reset to 0 V after OUT has answered (2 T0 and 4 T0 after the crossing),
   and stays there: the time from the bus falling through the threshold to
@@ -188,6 +209,22 @@ From the fault table of the test run (`tests/faults/list.tcl`):
   by far, so the gate cannot tell the fault apart: a listed miss;
 - input pair at half width (schematic only): recorded; the request's verdict,
   on the done-edge row, needs the converter and stays on the unmet list;
+- about 20 fF (a MIM capacitor) on the first stage's mirror node `a` (the
+  gate of XM3/XM4, drain of XM1), schematic only: when EN rises the node
+  falls slowly, XM4 stays nearly off and OUT rises although the bus waits
+  50 mV below VREF (a false crossing). Caught (must) by the figures of OUT
+  before the crossing: `out_before_crossing_*mV` 1.81 to 1.84 V and
+  `out_while_below_after_enable` 1.82 V against 0.24 mV and 0.19 mV
+  unpatched at the CI corners (schematic), and by the overdrive delays, now
+  judged positive, which read -156 to -160 ns;
+- the second stage's sink XM6 at half width in the schematic and the drawing
+  script (LVS and DRC pass on the patched copy): the recovery delays and
+  OUT's fall time about double (k = 1: 21.5 to 23.8 ns become 31.4 to
+  44.5 ns; fall time 1.10 to 1.39 ns become 1.51 to 2.35 ns, extracted, CI
+  corners), but their limits are listed unmet and the unpatched design
+  already misses them, so the figure gate cannot tell the fault apart; it is
+  listed `must` for the hold of listed figures at their best recorded value,
+  which is not in this repository yet: until then the fault test fails;
 - one W 1.1 % past the netgen tolerance, two ports swapped, a met2 short, an
   opened OUT track, the largest poly shape cut out of the GDS alone (the
   `.mag` as drawn): LVS fails; diffusion spacing cut to 0.20 µm: DRC fails;
