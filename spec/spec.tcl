@@ -103,7 +103,8 @@ set DESIGN {
 #   -ratchet_tol X  the ratchet's tolerance for this figure (default
 #                   RATCHET_TOL, below), where its own repeatability needs
 #                   another; the reason beside it
-#   -positive       the figure (a delay) must be greater than zero at every
+#   -positive       the figure (a delay, or another time read from its
+#                   cause, unit s) must be greater than zero at every
 #                   corner its bench runs at, in the judged view, whatever
 #                   its kind and status: a delay of zero or less means OUT
 #                   moved before its cause (a false crossing); it fails the
