@@ -9,8 +9,13 @@
 * and is included in the figures.
 * Per sample K (1..40), at the operating point with EN high (a transient
 * run would have to wait out the stand-in's 64-fold gate capacitance on PB
-* and PBC, far past the core's own microsecond; a copy that did not start
-* would read far from the others and fail the sigma):
+* and PBC, far past the core's own microsecond). The self-biased core has a
+* second solution, the zero-current state, which the operating point may
+* land on for some copy: each copy must read VREF above half the design
+* threshold (@VREF@/2) and a charge current above 0.5 uA a unit (a quarter
+* of the budget's 2 uA source); a copy that does not prints an ERROR line
+* (no RESULT; the judge takes it for an ngspice failure) and none of its
+* figures (missing: the sigmas then fail too).
 *   t0_sK      VREF x Cu / the stand-in's current
 *   vref_sK    VREF
 *   ichg_sK    the stand-in's current / 64
@@ -311,441 +316,601 @@ let vr1 = v(vref1)
 let ic1 = i(VS1)
 let ia1 = i(VA1)
 let ib1 = i(VB1)
-let t0 = vr1 * @CU@ / (ic1 / 64)
 let ich = ic1 / 64
-let leg = ia1 / ib1
-echo "RESULT t0_s1 $&t0"
-echo "RESULT vref_s1 $&vr1"
-echo "RESULT ichg_s1 $&ich"
-echo "RESULT leg_s1 $&leg"
+if (vr1 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr1 * @CU@ / ich
+  let leg = ia1 / ib1
+  echo "RESULT t0_s1 $&t0"
+  echo "RESULT vref_s1 $&vr1"
+  echo "RESULT ichg_s1 $&ich"
+  echo "RESULT leg_s1 $&leg"
+else
+  echo "ERROR: copy 1 is off at the operating point (vref $&vr1 V, ichg $&ich A): the zero-current state; no figures for sample 1"
+end
 let vr2 = v(vref2)
 let ic2 = i(VS2)
 let ia2 = i(VA2)
 let ib2 = i(VB2)
-let t0 = vr2 * @CU@ / (ic2 / 64)
 let ich = ic2 / 64
-let leg = ia2 / ib2
-echo "RESULT t0_s2 $&t0"
-echo "RESULT vref_s2 $&vr2"
-echo "RESULT ichg_s2 $&ich"
-echo "RESULT leg_s2 $&leg"
+if (vr2 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr2 * @CU@ / ich
+  let leg = ia2 / ib2
+  echo "RESULT t0_s2 $&t0"
+  echo "RESULT vref_s2 $&vr2"
+  echo "RESULT ichg_s2 $&ich"
+  echo "RESULT leg_s2 $&leg"
+else
+  echo "ERROR: copy 2 is off at the operating point (vref $&vr2 V, ichg $&ich A): the zero-current state; no figures for sample 2"
+end
 let vr3 = v(vref3)
 let ic3 = i(VS3)
 let ia3 = i(VA3)
 let ib3 = i(VB3)
-let t0 = vr3 * @CU@ / (ic3 / 64)
 let ich = ic3 / 64
-let leg = ia3 / ib3
-echo "RESULT t0_s3 $&t0"
-echo "RESULT vref_s3 $&vr3"
-echo "RESULT ichg_s3 $&ich"
-echo "RESULT leg_s3 $&leg"
+if (vr3 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr3 * @CU@ / ich
+  let leg = ia3 / ib3
+  echo "RESULT t0_s3 $&t0"
+  echo "RESULT vref_s3 $&vr3"
+  echo "RESULT ichg_s3 $&ich"
+  echo "RESULT leg_s3 $&leg"
+else
+  echo "ERROR: copy 3 is off at the operating point (vref $&vr3 V, ichg $&ich A): the zero-current state; no figures for sample 3"
+end
 let vr4 = v(vref4)
 let ic4 = i(VS4)
 let ia4 = i(VA4)
 let ib4 = i(VB4)
-let t0 = vr4 * @CU@ / (ic4 / 64)
 let ich = ic4 / 64
-let leg = ia4 / ib4
-echo "RESULT t0_s4 $&t0"
-echo "RESULT vref_s4 $&vr4"
-echo "RESULT ichg_s4 $&ich"
-echo "RESULT leg_s4 $&leg"
+if (vr4 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr4 * @CU@ / ich
+  let leg = ia4 / ib4
+  echo "RESULT t0_s4 $&t0"
+  echo "RESULT vref_s4 $&vr4"
+  echo "RESULT ichg_s4 $&ich"
+  echo "RESULT leg_s4 $&leg"
+else
+  echo "ERROR: copy 4 is off at the operating point (vref $&vr4 V, ichg $&ich A): the zero-current state; no figures for sample 4"
+end
 let vr5 = v(vref5)
 let ic5 = i(VS5)
 let ia5 = i(VA5)
 let ib5 = i(VB5)
-let t0 = vr5 * @CU@ / (ic5 / 64)
 let ich = ic5 / 64
-let leg = ia5 / ib5
-echo "RESULT t0_s5 $&t0"
-echo "RESULT vref_s5 $&vr5"
-echo "RESULT ichg_s5 $&ich"
-echo "RESULT leg_s5 $&leg"
+if (vr5 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr5 * @CU@ / ich
+  let leg = ia5 / ib5
+  echo "RESULT t0_s5 $&t0"
+  echo "RESULT vref_s5 $&vr5"
+  echo "RESULT ichg_s5 $&ich"
+  echo "RESULT leg_s5 $&leg"
+else
+  echo "ERROR: copy 5 is off at the operating point (vref $&vr5 V, ichg $&ich A): the zero-current state; no figures for sample 5"
+end
 let vr6 = v(vref6)
 let ic6 = i(VS6)
 let ia6 = i(VA6)
 let ib6 = i(VB6)
-let t0 = vr6 * @CU@ / (ic6 / 64)
 let ich = ic6 / 64
-let leg = ia6 / ib6
-echo "RESULT t0_s6 $&t0"
-echo "RESULT vref_s6 $&vr6"
-echo "RESULT ichg_s6 $&ich"
-echo "RESULT leg_s6 $&leg"
+if (vr6 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr6 * @CU@ / ich
+  let leg = ia6 / ib6
+  echo "RESULT t0_s6 $&t0"
+  echo "RESULT vref_s6 $&vr6"
+  echo "RESULT ichg_s6 $&ich"
+  echo "RESULT leg_s6 $&leg"
+else
+  echo "ERROR: copy 6 is off at the operating point (vref $&vr6 V, ichg $&ich A): the zero-current state; no figures for sample 6"
+end
 let vr7 = v(vref7)
 let ic7 = i(VS7)
 let ia7 = i(VA7)
 let ib7 = i(VB7)
-let t0 = vr7 * @CU@ / (ic7 / 64)
 let ich = ic7 / 64
-let leg = ia7 / ib7
-echo "RESULT t0_s7 $&t0"
-echo "RESULT vref_s7 $&vr7"
-echo "RESULT ichg_s7 $&ich"
-echo "RESULT leg_s7 $&leg"
+if (vr7 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr7 * @CU@ / ich
+  let leg = ia7 / ib7
+  echo "RESULT t0_s7 $&t0"
+  echo "RESULT vref_s7 $&vr7"
+  echo "RESULT ichg_s7 $&ich"
+  echo "RESULT leg_s7 $&leg"
+else
+  echo "ERROR: copy 7 is off at the operating point (vref $&vr7 V, ichg $&ich A): the zero-current state; no figures for sample 7"
+end
 let vr8 = v(vref8)
 let ic8 = i(VS8)
 let ia8 = i(VA8)
 let ib8 = i(VB8)
-let t0 = vr8 * @CU@ / (ic8 / 64)
 let ich = ic8 / 64
-let leg = ia8 / ib8
-echo "RESULT t0_s8 $&t0"
-echo "RESULT vref_s8 $&vr8"
-echo "RESULT ichg_s8 $&ich"
-echo "RESULT leg_s8 $&leg"
+if (vr8 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr8 * @CU@ / ich
+  let leg = ia8 / ib8
+  echo "RESULT t0_s8 $&t0"
+  echo "RESULT vref_s8 $&vr8"
+  echo "RESULT ichg_s8 $&ich"
+  echo "RESULT leg_s8 $&leg"
+else
+  echo "ERROR: copy 8 is off at the operating point (vref $&vr8 V, ichg $&ich A): the zero-current state; no figures for sample 8"
+end
 let vr9 = v(vref9)
 let ic9 = i(VS9)
 let ia9 = i(VA9)
 let ib9 = i(VB9)
-let t0 = vr9 * @CU@ / (ic9 / 64)
 let ich = ic9 / 64
-let leg = ia9 / ib9
-echo "RESULT t0_s9 $&t0"
-echo "RESULT vref_s9 $&vr9"
-echo "RESULT ichg_s9 $&ich"
-echo "RESULT leg_s9 $&leg"
+if (vr9 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr9 * @CU@ / ich
+  let leg = ia9 / ib9
+  echo "RESULT t0_s9 $&t0"
+  echo "RESULT vref_s9 $&vr9"
+  echo "RESULT ichg_s9 $&ich"
+  echo "RESULT leg_s9 $&leg"
+else
+  echo "ERROR: copy 9 is off at the operating point (vref $&vr9 V, ichg $&ich A): the zero-current state; no figures for sample 9"
+end
 let vr10 = v(vref10)
 let ic10 = i(VS10)
 let ia10 = i(VA10)
 let ib10 = i(VB10)
-let t0 = vr10 * @CU@ / (ic10 / 64)
 let ich = ic10 / 64
-let leg = ia10 / ib10
-echo "RESULT t0_s10 $&t0"
-echo "RESULT vref_s10 $&vr10"
-echo "RESULT ichg_s10 $&ich"
-echo "RESULT leg_s10 $&leg"
+if (vr10 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr10 * @CU@ / ich
+  let leg = ia10 / ib10
+  echo "RESULT t0_s10 $&t0"
+  echo "RESULT vref_s10 $&vr10"
+  echo "RESULT ichg_s10 $&ich"
+  echo "RESULT leg_s10 $&leg"
+else
+  echo "ERROR: copy 10 is off at the operating point (vref $&vr10 V, ichg $&ich A): the zero-current state; no figures for sample 10"
+end
 let vr11 = v(vref11)
 let ic11 = i(VS11)
 let ia11 = i(VA11)
 let ib11 = i(VB11)
-let t0 = vr11 * @CU@ / (ic11 / 64)
 let ich = ic11 / 64
-let leg = ia11 / ib11
-echo "RESULT t0_s11 $&t0"
-echo "RESULT vref_s11 $&vr11"
-echo "RESULT ichg_s11 $&ich"
-echo "RESULT leg_s11 $&leg"
+if (vr11 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr11 * @CU@ / ich
+  let leg = ia11 / ib11
+  echo "RESULT t0_s11 $&t0"
+  echo "RESULT vref_s11 $&vr11"
+  echo "RESULT ichg_s11 $&ich"
+  echo "RESULT leg_s11 $&leg"
+else
+  echo "ERROR: copy 11 is off at the operating point (vref $&vr11 V, ichg $&ich A): the zero-current state; no figures for sample 11"
+end
 let vr12 = v(vref12)
 let ic12 = i(VS12)
 let ia12 = i(VA12)
 let ib12 = i(VB12)
-let t0 = vr12 * @CU@ / (ic12 / 64)
 let ich = ic12 / 64
-let leg = ia12 / ib12
-echo "RESULT t0_s12 $&t0"
-echo "RESULT vref_s12 $&vr12"
-echo "RESULT ichg_s12 $&ich"
-echo "RESULT leg_s12 $&leg"
+if (vr12 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr12 * @CU@ / ich
+  let leg = ia12 / ib12
+  echo "RESULT t0_s12 $&t0"
+  echo "RESULT vref_s12 $&vr12"
+  echo "RESULT ichg_s12 $&ich"
+  echo "RESULT leg_s12 $&leg"
+else
+  echo "ERROR: copy 12 is off at the operating point (vref $&vr12 V, ichg $&ich A): the zero-current state; no figures for sample 12"
+end
 let vr13 = v(vref13)
 let ic13 = i(VS13)
 let ia13 = i(VA13)
 let ib13 = i(VB13)
-let t0 = vr13 * @CU@ / (ic13 / 64)
 let ich = ic13 / 64
-let leg = ia13 / ib13
-echo "RESULT t0_s13 $&t0"
-echo "RESULT vref_s13 $&vr13"
-echo "RESULT ichg_s13 $&ich"
-echo "RESULT leg_s13 $&leg"
+if (vr13 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr13 * @CU@ / ich
+  let leg = ia13 / ib13
+  echo "RESULT t0_s13 $&t0"
+  echo "RESULT vref_s13 $&vr13"
+  echo "RESULT ichg_s13 $&ich"
+  echo "RESULT leg_s13 $&leg"
+else
+  echo "ERROR: copy 13 is off at the operating point (vref $&vr13 V, ichg $&ich A): the zero-current state; no figures for sample 13"
+end
 let vr14 = v(vref14)
 let ic14 = i(VS14)
 let ia14 = i(VA14)
 let ib14 = i(VB14)
-let t0 = vr14 * @CU@ / (ic14 / 64)
 let ich = ic14 / 64
-let leg = ia14 / ib14
-echo "RESULT t0_s14 $&t0"
-echo "RESULT vref_s14 $&vr14"
-echo "RESULT ichg_s14 $&ich"
-echo "RESULT leg_s14 $&leg"
+if (vr14 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr14 * @CU@ / ich
+  let leg = ia14 / ib14
+  echo "RESULT t0_s14 $&t0"
+  echo "RESULT vref_s14 $&vr14"
+  echo "RESULT ichg_s14 $&ich"
+  echo "RESULT leg_s14 $&leg"
+else
+  echo "ERROR: copy 14 is off at the operating point (vref $&vr14 V, ichg $&ich A): the zero-current state; no figures for sample 14"
+end
 let vr15 = v(vref15)
 let ic15 = i(VS15)
 let ia15 = i(VA15)
 let ib15 = i(VB15)
-let t0 = vr15 * @CU@ / (ic15 / 64)
 let ich = ic15 / 64
-let leg = ia15 / ib15
-echo "RESULT t0_s15 $&t0"
-echo "RESULT vref_s15 $&vr15"
-echo "RESULT ichg_s15 $&ich"
-echo "RESULT leg_s15 $&leg"
+if (vr15 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr15 * @CU@ / ich
+  let leg = ia15 / ib15
+  echo "RESULT t0_s15 $&t0"
+  echo "RESULT vref_s15 $&vr15"
+  echo "RESULT ichg_s15 $&ich"
+  echo "RESULT leg_s15 $&leg"
+else
+  echo "ERROR: copy 15 is off at the operating point (vref $&vr15 V, ichg $&ich A): the zero-current state; no figures for sample 15"
+end
 let vr16 = v(vref16)
 let ic16 = i(VS16)
 let ia16 = i(VA16)
 let ib16 = i(VB16)
-let t0 = vr16 * @CU@ / (ic16 / 64)
 let ich = ic16 / 64
-let leg = ia16 / ib16
-echo "RESULT t0_s16 $&t0"
-echo "RESULT vref_s16 $&vr16"
-echo "RESULT ichg_s16 $&ich"
-echo "RESULT leg_s16 $&leg"
+if (vr16 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr16 * @CU@ / ich
+  let leg = ia16 / ib16
+  echo "RESULT t0_s16 $&t0"
+  echo "RESULT vref_s16 $&vr16"
+  echo "RESULT ichg_s16 $&ich"
+  echo "RESULT leg_s16 $&leg"
+else
+  echo "ERROR: copy 16 is off at the operating point (vref $&vr16 V, ichg $&ich A): the zero-current state; no figures for sample 16"
+end
 let vr17 = v(vref17)
 let ic17 = i(VS17)
 let ia17 = i(VA17)
 let ib17 = i(VB17)
-let t0 = vr17 * @CU@ / (ic17 / 64)
 let ich = ic17 / 64
-let leg = ia17 / ib17
-echo "RESULT t0_s17 $&t0"
-echo "RESULT vref_s17 $&vr17"
-echo "RESULT ichg_s17 $&ich"
-echo "RESULT leg_s17 $&leg"
+if (vr17 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr17 * @CU@ / ich
+  let leg = ia17 / ib17
+  echo "RESULT t0_s17 $&t0"
+  echo "RESULT vref_s17 $&vr17"
+  echo "RESULT ichg_s17 $&ich"
+  echo "RESULT leg_s17 $&leg"
+else
+  echo "ERROR: copy 17 is off at the operating point (vref $&vr17 V, ichg $&ich A): the zero-current state; no figures for sample 17"
+end
 let vr18 = v(vref18)
 let ic18 = i(VS18)
 let ia18 = i(VA18)
 let ib18 = i(VB18)
-let t0 = vr18 * @CU@ / (ic18 / 64)
 let ich = ic18 / 64
-let leg = ia18 / ib18
-echo "RESULT t0_s18 $&t0"
-echo "RESULT vref_s18 $&vr18"
-echo "RESULT ichg_s18 $&ich"
-echo "RESULT leg_s18 $&leg"
+if (vr18 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr18 * @CU@ / ich
+  let leg = ia18 / ib18
+  echo "RESULT t0_s18 $&t0"
+  echo "RESULT vref_s18 $&vr18"
+  echo "RESULT ichg_s18 $&ich"
+  echo "RESULT leg_s18 $&leg"
+else
+  echo "ERROR: copy 18 is off at the operating point (vref $&vr18 V, ichg $&ich A): the zero-current state; no figures for sample 18"
+end
 let vr19 = v(vref19)
 let ic19 = i(VS19)
 let ia19 = i(VA19)
 let ib19 = i(VB19)
-let t0 = vr19 * @CU@ / (ic19 / 64)
 let ich = ic19 / 64
-let leg = ia19 / ib19
-echo "RESULT t0_s19 $&t0"
-echo "RESULT vref_s19 $&vr19"
-echo "RESULT ichg_s19 $&ich"
-echo "RESULT leg_s19 $&leg"
+if (vr19 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr19 * @CU@ / ich
+  let leg = ia19 / ib19
+  echo "RESULT t0_s19 $&t0"
+  echo "RESULT vref_s19 $&vr19"
+  echo "RESULT ichg_s19 $&ich"
+  echo "RESULT leg_s19 $&leg"
+else
+  echo "ERROR: copy 19 is off at the operating point (vref $&vr19 V, ichg $&ich A): the zero-current state; no figures for sample 19"
+end
 let vr20 = v(vref20)
 let ic20 = i(VS20)
 let ia20 = i(VA20)
 let ib20 = i(VB20)
-let t0 = vr20 * @CU@ / (ic20 / 64)
 let ich = ic20 / 64
-let leg = ia20 / ib20
-echo "RESULT t0_s20 $&t0"
-echo "RESULT vref_s20 $&vr20"
-echo "RESULT ichg_s20 $&ich"
-echo "RESULT leg_s20 $&leg"
+if (vr20 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr20 * @CU@ / ich
+  let leg = ia20 / ib20
+  echo "RESULT t0_s20 $&t0"
+  echo "RESULT vref_s20 $&vr20"
+  echo "RESULT ichg_s20 $&ich"
+  echo "RESULT leg_s20 $&leg"
+else
+  echo "ERROR: copy 20 is off at the operating point (vref $&vr20 V, ichg $&ich A): the zero-current state; no figures for sample 20"
+end
 let vr21 = v(vref21)
 let ic21 = i(VS21)
 let ia21 = i(VA21)
 let ib21 = i(VB21)
-let t0 = vr21 * @CU@ / (ic21 / 64)
 let ich = ic21 / 64
-let leg = ia21 / ib21
-echo "RESULT t0_s21 $&t0"
-echo "RESULT vref_s21 $&vr21"
-echo "RESULT ichg_s21 $&ich"
-echo "RESULT leg_s21 $&leg"
+if (vr21 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr21 * @CU@ / ich
+  let leg = ia21 / ib21
+  echo "RESULT t0_s21 $&t0"
+  echo "RESULT vref_s21 $&vr21"
+  echo "RESULT ichg_s21 $&ich"
+  echo "RESULT leg_s21 $&leg"
+else
+  echo "ERROR: copy 21 is off at the operating point (vref $&vr21 V, ichg $&ich A): the zero-current state; no figures for sample 21"
+end
 let vr22 = v(vref22)
 let ic22 = i(VS22)
 let ia22 = i(VA22)
 let ib22 = i(VB22)
-let t0 = vr22 * @CU@ / (ic22 / 64)
 let ich = ic22 / 64
-let leg = ia22 / ib22
-echo "RESULT t0_s22 $&t0"
-echo "RESULT vref_s22 $&vr22"
-echo "RESULT ichg_s22 $&ich"
-echo "RESULT leg_s22 $&leg"
+if (vr22 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr22 * @CU@ / ich
+  let leg = ia22 / ib22
+  echo "RESULT t0_s22 $&t0"
+  echo "RESULT vref_s22 $&vr22"
+  echo "RESULT ichg_s22 $&ich"
+  echo "RESULT leg_s22 $&leg"
+else
+  echo "ERROR: copy 22 is off at the operating point (vref $&vr22 V, ichg $&ich A): the zero-current state; no figures for sample 22"
+end
 let vr23 = v(vref23)
 let ic23 = i(VS23)
 let ia23 = i(VA23)
 let ib23 = i(VB23)
-let t0 = vr23 * @CU@ / (ic23 / 64)
 let ich = ic23 / 64
-let leg = ia23 / ib23
-echo "RESULT t0_s23 $&t0"
-echo "RESULT vref_s23 $&vr23"
-echo "RESULT ichg_s23 $&ich"
-echo "RESULT leg_s23 $&leg"
+if (vr23 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr23 * @CU@ / ich
+  let leg = ia23 / ib23
+  echo "RESULT t0_s23 $&t0"
+  echo "RESULT vref_s23 $&vr23"
+  echo "RESULT ichg_s23 $&ich"
+  echo "RESULT leg_s23 $&leg"
+else
+  echo "ERROR: copy 23 is off at the operating point (vref $&vr23 V, ichg $&ich A): the zero-current state; no figures for sample 23"
+end
 let vr24 = v(vref24)
 let ic24 = i(VS24)
 let ia24 = i(VA24)
 let ib24 = i(VB24)
-let t0 = vr24 * @CU@ / (ic24 / 64)
 let ich = ic24 / 64
-let leg = ia24 / ib24
-echo "RESULT t0_s24 $&t0"
-echo "RESULT vref_s24 $&vr24"
-echo "RESULT ichg_s24 $&ich"
-echo "RESULT leg_s24 $&leg"
+if (vr24 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr24 * @CU@ / ich
+  let leg = ia24 / ib24
+  echo "RESULT t0_s24 $&t0"
+  echo "RESULT vref_s24 $&vr24"
+  echo "RESULT ichg_s24 $&ich"
+  echo "RESULT leg_s24 $&leg"
+else
+  echo "ERROR: copy 24 is off at the operating point (vref $&vr24 V, ichg $&ich A): the zero-current state; no figures for sample 24"
+end
 let vr25 = v(vref25)
 let ic25 = i(VS25)
 let ia25 = i(VA25)
 let ib25 = i(VB25)
-let t0 = vr25 * @CU@ / (ic25 / 64)
 let ich = ic25 / 64
-let leg = ia25 / ib25
-echo "RESULT t0_s25 $&t0"
-echo "RESULT vref_s25 $&vr25"
-echo "RESULT ichg_s25 $&ich"
-echo "RESULT leg_s25 $&leg"
+if (vr25 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr25 * @CU@ / ich
+  let leg = ia25 / ib25
+  echo "RESULT t0_s25 $&t0"
+  echo "RESULT vref_s25 $&vr25"
+  echo "RESULT ichg_s25 $&ich"
+  echo "RESULT leg_s25 $&leg"
+else
+  echo "ERROR: copy 25 is off at the operating point (vref $&vr25 V, ichg $&ich A): the zero-current state; no figures for sample 25"
+end
 let vr26 = v(vref26)
 let ic26 = i(VS26)
 let ia26 = i(VA26)
 let ib26 = i(VB26)
-let t0 = vr26 * @CU@ / (ic26 / 64)
 let ich = ic26 / 64
-let leg = ia26 / ib26
-echo "RESULT t0_s26 $&t0"
-echo "RESULT vref_s26 $&vr26"
-echo "RESULT ichg_s26 $&ich"
-echo "RESULT leg_s26 $&leg"
+if (vr26 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr26 * @CU@ / ich
+  let leg = ia26 / ib26
+  echo "RESULT t0_s26 $&t0"
+  echo "RESULT vref_s26 $&vr26"
+  echo "RESULT ichg_s26 $&ich"
+  echo "RESULT leg_s26 $&leg"
+else
+  echo "ERROR: copy 26 is off at the operating point (vref $&vr26 V, ichg $&ich A): the zero-current state; no figures for sample 26"
+end
 let vr27 = v(vref27)
 let ic27 = i(VS27)
 let ia27 = i(VA27)
 let ib27 = i(VB27)
-let t0 = vr27 * @CU@ / (ic27 / 64)
 let ich = ic27 / 64
-let leg = ia27 / ib27
-echo "RESULT t0_s27 $&t0"
-echo "RESULT vref_s27 $&vr27"
-echo "RESULT ichg_s27 $&ich"
-echo "RESULT leg_s27 $&leg"
+if (vr27 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr27 * @CU@ / ich
+  let leg = ia27 / ib27
+  echo "RESULT t0_s27 $&t0"
+  echo "RESULT vref_s27 $&vr27"
+  echo "RESULT ichg_s27 $&ich"
+  echo "RESULT leg_s27 $&leg"
+else
+  echo "ERROR: copy 27 is off at the operating point (vref $&vr27 V, ichg $&ich A): the zero-current state; no figures for sample 27"
+end
 let vr28 = v(vref28)
 let ic28 = i(VS28)
 let ia28 = i(VA28)
 let ib28 = i(VB28)
-let t0 = vr28 * @CU@ / (ic28 / 64)
 let ich = ic28 / 64
-let leg = ia28 / ib28
-echo "RESULT t0_s28 $&t0"
-echo "RESULT vref_s28 $&vr28"
-echo "RESULT ichg_s28 $&ich"
-echo "RESULT leg_s28 $&leg"
+if (vr28 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr28 * @CU@ / ich
+  let leg = ia28 / ib28
+  echo "RESULT t0_s28 $&t0"
+  echo "RESULT vref_s28 $&vr28"
+  echo "RESULT ichg_s28 $&ich"
+  echo "RESULT leg_s28 $&leg"
+else
+  echo "ERROR: copy 28 is off at the operating point (vref $&vr28 V, ichg $&ich A): the zero-current state; no figures for sample 28"
+end
 let vr29 = v(vref29)
 let ic29 = i(VS29)
 let ia29 = i(VA29)
 let ib29 = i(VB29)
-let t0 = vr29 * @CU@ / (ic29 / 64)
 let ich = ic29 / 64
-let leg = ia29 / ib29
-echo "RESULT t0_s29 $&t0"
-echo "RESULT vref_s29 $&vr29"
-echo "RESULT ichg_s29 $&ich"
-echo "RESULT leg_s29 $&leg"
+if (vr29 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr29 * @CU@ / ich
+  let leg = ia29 / ib29
+  echo "RESULT t0_s29 $&t0"
+  echo "RESULT vref_s29 $&vr29"
+  echo "RESULT ichg_s29 $&ich"
+  echo "RESULT leg_s29 $&leg"
+else
+  echo "ERROR: copy 29 is off at the operating point (vref $&vr29 V, ichg $&ich A): the zero-current state; no figures for sample 29"
+end
 let vr30 = v(vref30)
 let ic30 = i(VS30)
 let ia30 = i(VA30)
 let ib30 = i(VB30)
-let t0 = vr30 * @CU@ / (ic30 / 64)
 let ich = ic30 / 64
-let leg = ia30 / ib30
-echo "RESULT t0_s30 $&t0"
-echo "RESULT vref_s30 $&vr30"
-echo "RESULT ichg_s30 $&ich"
-echo "RESULT leg_s30 $&leg"
+if (vr30 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr30 * @CU@ / ich
+  let leg = ia30 / ib30
+  echo "RESULT t0_s30 $&t0"
+  echo "RESULT vref_s30 $&vr30"
+  echo "RESULT ichg_s30 $&ich"
+  echo "RESULT leg_s30 $&leg"
+else
+  echo "ERROR: copy 30 is off at the operating point (vref $&vr30 V, ichg $&ich A): the zero-current state; no figures for sample 30"
+end
 let vr31 = v(vref31)
 let ic31 = i(VS31)
 let ia31 = i(VA31)
 let ib31 = i(VB31)
-let t0 = vr31 * @CU@ / (ic31 / 64)
 let ich = ic31 / 64
-let leg = ia31 / ib31
-echo "RESULT t0_s31 $&t0"
-echo "RESULT vref_s31 $&vr31"
-echo "RESULT ichg_s31 $&ich"
-echo "RESULT leg_s31 $&leg"
+if (vr31 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr31 * @CU@ / ich
+  let leg = ia31 / ib31
+  echo "RESULT t0_s31 $&t0"
+  echo "RESULT vref_s31 $&vr31"
+  echo "RESULT ichg_s31 $&ich"
+  echo "RESULT leg_s31 $&leg"
+else
+  echo "ERROR: copy 31 is off at the operating point (vref $&vr31 V, ichg $&ich A): the zero-current state; no figures for sample 31"
+end
 let vr32 = v(vref32)
 let ic32 = i(VS32)
 let ia32 = i(VA32)
 let ib32 = i(VB32)
-let t0 = vr32 * @CU@ / (ic32 / 64)
 let ich = ic32 / 64
-let leg = ia32 / ib32
-echo "RESULT t0_s32 $&t0"
-echo "RESULT vref_s32 $&vr32"
-echo "RESULT ichg_s32 $&ich"
-echo "RESULT leg_s32 $&leg"
+if (vr32 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr32 * @CU@ / ich
+  let leg = ia32 / ib32
+  echo "RESULT t0_s32 $&t0"
+  echo "RESULT vref_s32 $&vr32"
+  echo "RESULT ichg_s32 $&ich"
+  echo "RESULT leg_s32 $&leg"
+else
+  echo "ERROR: copy 32 is off at the operating point (vref $&vr32 V, ichg $&ich A): the zero-current state; no figures for sample 32"
+end
 let vr33 = v(vref33)
 let ic33 = i(VS33)
 let ia33 = i(VA33)
 let ib33 = i(VB33)
-let t0 = vr33 * @CU@ / (ic33 / 64)
 let ich = ic33 / 64
-let leg = ia33 / ib33
-echo "RESULT t0_s33 $&t0"
-echo "RESULT vref_s33 $&vr33"
-echo "RESULT ichg_s33 $&ich"
-echo "RESULT leg_s33 $&leg"
+if (vr33 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr33 * @CU@ / ich
+  let leg = ia33 / ib33
+  echo "RESULT t0_s33 $&t0"
+  echo "RESULT vref_s33 $&vr33"
+  echo "RESULT ichg_s33 $&ich"
+  echo "RESULT leg_s33 $&leg"
+else
+  echo "ERROR: copy 33 is off at the operating point (vref $&vr33 V, ichg $&ich A): the zero-current state; no figures for sample 33"
+end
 let vr34 = v(vref34)
 let ic34 = i(VS34)
 let ia34 = i(VA34)
 let ib34 = i(VB34)
-let t0 = vr34 * @CU@ / (ic34 / 64)
 let ich = ic34 / 64
-let leg = ia34 / ib34
-echo "RESULT t0_s34 $&t0"
-echo "RESULT vref_s34 $&vr34"
-echo "RESULT ichg_s34 $&ich"
-echo "RESULT leg_s34 $&leg"
+if (vr34 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr34 * @CU@ / ich
+  let leg = ia34 / ib34
+  echo "RESULT t0_s34 $&t0"
+  echo "RESULT vref_s34 $&vr34"
+  echo "RESULT ichg_s34 $&ich"
+  echo "RESULT leg_s34 $&leg"
+else
+  echo "ERROR: copy 34 is off at the operating point (vref $&vr34 V, ichg $&ich A): the zero-current state; no figures for sample 34"
+end
 let vr35 = v(vref35)
 let ic35 = i(VS35)
 let ia35 = i(VA35)
 let ib35 = i(VB35)
-let t0 = vr35 * @CU@ / (ic35 / 64)
 let ich = ic35 / 64
-let leg = ia35 / ib35
-echo "RESULT t0_s35 $&t0"
-echo "RESULT vref_s35 $&vr35"
-echo "RESULT ichg_s35 $&ich"
-echo "RESULT leg_s35 $&leg"
+if (vr35 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr35 * @CU@ / ich
+  let leg = ia35 / ib35
+  echo "RESULT t0_s35 $&t0"
+  echo "RESULT vref_s35 $&vr35"
+  echo "RESULT ichg_s35 $&ich"
+  echo "RESULT leg_s35 $&leg"
+else
+  echo "ERROR: copy 35 is off at the operating point (vref $&vr35 V, ichg $&ich A): the zero-current state; no figures for sample 35"
+end
 let vr36 = v(vref36)
 let ic36 = i(VS36)
 let ia36 = i(VA36)
 let ib36 = i(VB36)
-let t0 = vr36 * @CU@ / (ic36 / 64)
 let ich = ic36 / 64
-let leg = ia36 / ib36
-echo "RESULT t0_s36 $&t0"
-echo "RESULT vref_s36 $&vr36"
-echo "RESULT ichg_s36 $&ich"
-echo "RESULT leg_s36 $&leg"
+if (vr36 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr36 * @CU@ / ich
+  let leg = ia36 / ib36
+  echo "RESULT t0_s36 $&t0"
+  echo "RESULT vref_s36 $&vr36"
+  echo "RESULT ichg_s36 $&ich"
+  echo "RESULT leg_s36 $&leg"
+else
+  echo "ERROR: copy 36 is off at the operating point (vref $&vr36 V, ichg $&ich A): the zero-current state; no figures for sample 36"
+end
 let vr37 = v(vref37)
 let ic37 = i(VS37)
 let ia37 = i(VA37)
 let ib37 = i(VB37)
-let t0 = vr37 * @CU@ / (ic37 / 64)
 let ich = ic37 / 64
-let leg = ia37 / ib37
-echo "RESULT t0_s37 $&t0"
-echo "RESULT vref_s37 $&vr37"
-echo "RESULT ichg_s37 $&ich"
-echo "RESULT leg_s37 $&leg"
+if (vr37 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr37 * @CU@ / ich
+  let leg = ia37 / ib37
+  echo "RESULT t0_s37 $&t0"
+  echo "RESULT vref_s37 $&vr37"
+  echo "RESULT ichg_s37 $&ich"
+  echo "RESULT leg_s37 $&leg"
+else
+  echo "ERROR: copy 37 is off at the operating point (vref $&vr37 V, ichg $&ich A): the zero-current state; no figures for sample 37"
+end
 let vr38 = v(vref38)
 let ic38 = i(VS38)
 let ia38 = i(VA38)
 let ib38 = i(VB38)
-let t0 = vr38 * @CU@ / (ic38 / 64)
 let ich = ic38 / 64
-let leg = ia38 / ib38
-echo "RESULT t0_s38 $&t0"
-echo "RESULT vref_s38 $&vr38"
-echo "RESULT ichg_s38 $&ich"
-echo "RESULT leg_s38 $&leg"
+if (vr38 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr38 * @CU@ / ich
+  let leg = ia38 / ib38
+  echo "RESULT t0_s38 $&t0"
+  echo "RESULT vref_s38 $&vr38"
+  echo "RESULT ichg_s38 $&ich"
+  echo "RESULT leg_s38 $&leg"
+else
+  echo "ERROR: copy 38 is off at the operating point (vref $&vr38 V, ichg $&ich A): the zero-current state; no figures for sample 38"
+end
 let vr39 = v(vref39)
 let ic39 = i(VS39)
 let ia39 = i(VA39)
 let ib39 = i(VB39)
-let t0 = vr39 * @CU@ / (ic39 / 64)
 let ich = ic39 / 64
-let leg = ia39 / ib39
-echo "RESULT t0_s39 $&t0"
-echo "RESULT vref_s39 $&vr39"
-echo "RESULT ichg_s39 $&ich"
-echo "RESULT leg_s39 $&leg"
+if (vr39 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr39 * @CU@ / ich
+  let leg = ia39 / ib39
+  echo "RESULT t0_s39 $&t0"
+  echo "RESULT vref_s39 $&vr39"
+  echo "RESULT ichg_s39 $&ich"
+  echo "RESULT leg_s39 $&leg"
+else
+  echo "ERROR: copy 39 is off at the operating point (vref $&vr39 V, ichg $&ich A): the zero-current state; no figures for sample 39"
+end
 let vr40 = v(vref40)
 let ic40 = i(VS40)
 let ia40 = i(VA40)
 let ib40 = i(VB40)
-let t0 = vr40 * @CU@ / (ic40 / 64)
 let ich = ic40 / 64
-let leg = ia40 / ib40
-echo "RESULT t0_s40 $&t0"
-echo "RESULT vref_s40 $&vr40"
-echo "RESULT ichg_s40 $&ich"
-echo "RESULT leg_s40 $&leg"
+if (vr40 > @VREF@/2) and (ich > 0.5e-6)
+  let t0 = vr40 * @CU@ / ich
+  let leg = ia40 / ib40
+  echo "RESULT t0_s40 $&t0"
+  echo "RESULT vref_s40 $&vr40"
+  echo "RESULT ichg_s40 $&ich"
+  echo "RESULT leg_s40 $&leg"
+else
+  echo "ERROR: copy 40 is off at the operating point (vref $&vr40 V, ichg $&ich A): the zero-current state; no figures for sample 40"
+end
 .endc
 .end
