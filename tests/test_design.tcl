@@ -14,8 +14,10 @@
 # The reference: one deck for each bench (dc, enable, mc); the tolerances and
 # why are at ref_close and ref_derived_close below.
 # The tolerances catch a factor of 2, a swapped edge, sign or sense (t0_high,
-# t0_low, t0_first_s: a factor of 2 in T0, and a swapped sign past 2.5 %);
-# each is checked on planted values.
+# t0_low, t0_first_s: a factor of 2 in T0, and a swapped sign past 2.5 %;
+# the reference's dc figures also a reading 0.4 % off, less than the
+# settling error its old transient reading had); each is checked on planted
+# values.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 # the make steps of one cell, in order
@@ -77,11 +79,24 @@ proc within_factor {a b f floor} {
     return [expr {$r <= $f && $r >= 1.0 / $f}]
 }
 # A measured figure of the reference (bench value a, independent b):
-#  - t0_high_S, t0_low_S: as 1 + t0_high and 1 - t0_low (T0 over its nominal
-#    value, from the bench's T0 and from the independent deck's timed T0),
-#    within 5 %: a small excess is not compared at 5 % of itself; a factor of
-#    2 in T0 fails, and so does high for low (a sign swap) once the excess
-#    passes 2.5 %.
+#  - the dc bench's figures (T0 t0_S and t0_mim_1v80, t0_high_S, t0_low_S,
+#    VREF, the charge, leg and supply currents, active_current): the bench
+#    solves an operating point for each supply; indep_dc follows the cell
+#    from 0 V up in one DC sweep and reads each figure at another pin (T0
+#    from its definition over the current at the stand-in's output; the MIM
+#    unit's capacitance from an AC analysis). Both read the settled state,
+#    so they agree far closer than the settling error the bench's old
+#    transient reading had (0.4 to 1.8 % in T0): within 0.1 % (the
+#    precision that matters for T0), which that error breaks. (Until issue
+#    17 both read a transient near 20 us, the independent deck timing T0 on
+#    a ramp, 1 to 2 % longer than the formula; they were held within 5 %.)
+#    t0_high_S and t0_low_S are compared as 1 + t0_high and 1 - t0_low (T0
+#    over its nominal value), so a small excess is not compared at 0.1 % of
+#    itself; a factor of 2 in T0 fails, and so does high for low (a sign
+#    swap) once the excess passes 0.05 %.
+#  - idle_current: both at the operating point, but at another gmin
+#    (bench 1e-15, independent 1e-16) and read near ngspice's current
+#    tolerance (1 pA): 5 %, at least 1 pA.
 #  - settle_error: another interval grid (indep_enable: S every 96 ns, R
 #    every 56 ns, the units as in the bench), the first intervals starting at
 #    the same leading edge and lasting as long; the later ones start
@@ -94,32 +109,28 @@ proc within_factor {a b f floor} {
 #    bus's edges and kickback fall in it, which the grids place differently:
 #    compared as 1 + t0_first_s (that interval's T0 over T0 final) within
 #    5 %, as T0.
-#  - T0 (t0_S, t0_mim_1v80, t0_final): 5 %, at least 20 ps (the timed T0
-#    differs from VREF x Cu / I by the stand-in's output conductance over the
-#    ramp and the ramp node's own capacitance: 1 to 2 % on the versions
-#    tried; T0 final is read on the same units as in the bench).
-#  - currents: 5 %, at least 1 pA (ngspice's current tolerance: the idle
-#    current is tens of pA); VREF: 5 %, at least 1 mV.
+#  - t0_final (the enable bench, read on the bus): 5 %, at least 20 ps.
 proc ref_close {fig unit a b} {
     switch -glob -- $fig {
-        t0_high_* { return [within [expr {1 + $a}] [expr {1 + $b}] 0.05 0] }
-        t0_low_*  { return [within [expr {1 - $a}] [expr {1 - $b}] 0.05 0] }
+        t0_high_* { return [within [expr {1 + $a}] [expr {1 + $b}] 1e-3 0] }
+        t0_low_*  { return [within [expr {1 - $a}] [expr {1 - $b}] 1e-3 0] }
+        t0_1v* - t0_mim_1v80 - vref_* - ichg_* - icmp1_* - icmp2_* - supply_* - active_current {
+            return [within $a $b 1e-3 0]
+        }
+        idle_current { return [within $a $b 0.05 1e-12] }
         t0_first_s { return [within [expr {1 + $a}] [expr {1 + $b}] 0.05 0] }
         settle_error { return [within_factor $a $b 1.5 1e-4] }
-    }
-    switch -- $unit {
-        s { return [within $a $b 0.05 20e-12] }
-        A { return [within $a $b 0.05 1e-12] }
-        V { return [within $a $b 0.05 1e-3] }
+        t0_final { return [within $a $b 0.05 20e-12] }
     }
     error "no independent tolerance for figure $fig (unit $unit)"
 }
 # A derived figure of the reference (the checker's a, the same derivation
 # taken here from the independent figures b):
 #  - ratio_spread (from the independent leg and charge currents, read at
-#    other pins and averaged over a window): 5 %, at least 1e-4 (a hundredth
-#    of its limit).
-#  - the sigmas of the mismatch run (another 40-sample run, seed 2): two
+#    other pins on the DC sweep): 5 %, at least 1e-4 (a hundredth of its
+#    limit).
+#  - the sigmas of the mismatch run (another 40-sample run, seed 2, one
+#    stand-in a copy, T0 timed on a ramp from the operating point): two
 #    independent 40-sample sigmas each carry about 11 % sampling uncertainty
 #    (one sigma), their ratio about 16 %; within a factor of 1.5 either way
 #    (2.5 of those sigmas; the seeds are fixed, so the outcome repeats), which
@@ -130,7 +141,7 @@ proc ref_derived_close {fig a b} {
     error "no independent comparison for derived figure $fig"
 }
 test reference_independent_tolerance_catches_factor_2_sign_and_swap {
-    foreach {fig u v} {t0_1v80 s 3.9e-9 t0_final s 4.2e-9 vref_1v62 V 0.9 ichg_1v98 A 2e-6 icmp1_1v80 A 7e-7 supply_1v80 A 2.4e-6 idle_current A 2.5e-11 settle_error 1 4e-4} {
+    foreach {fig u v} {t0_1v80 s 3.9e-9 t0_mim_1v80 s 3.9e-9 t0_final s 4.2e-9 vref_1v62 V 0.9 ichg_1v98 A 2e-6 icmp1_1v80 A 7e-7 icmp2_1v62 A 7e-7 supply_1v80 A 2.4e-6 active_current A 2.4e-6 idle_current A 2.5e-11 settle_error 1 4e-4} {
         assert {[ref_close $fig $u $v $v]} "$fig $v fails against itself"
         assert {![ref_close $fig $u [expr {2 * $v}] $v]} "factor 2 passes for $fig"
         assert {![ref_close $fig $u [expr {$v / 2}] $v]} "factor 1/2 passes for $fig"
@@ -138,6 +149,15 @@ test reference_independent_tolerance_catches_factor_2_sign_and_swap {
     }
     # two grids 1.35 apart pass
     assert {[ref_close settle_error 1 5.4e-4 4e-4] && [ref_close settle_error 1 4e-4 5.4e-4]}
+    # the dc bench's figures: a reading 0.4 % short (the least settling error
+    # the old 20 us reading had at the CI corners) fails, one 0.05 % off
+    # passes
+    foreach {fig u v} {t0_1v80 s 3.95e-9 t0_mim_1v80 s 3.95e-9 vref_1v98 V 0.81 ichg_1v62 A 1.78e-6 icmp2_1v98 A 5.9e-7 supply_1v62 A 2.2e-6 active_current A 2.34e-6} {
+        assert {![ref_close $fig $u [expr {0.996 * $v}] $v]} "0.4 % short passes for $fig"
+        assert {[ref_close $fig $u [expr {1.0005 * $v}] $v]} "0.05 % off fails for $fig"
+    }
+    assert {![ref_close t0_high_1v80 1 0.0061 0.0101]} "T0 0.4 % short passes for t0_high"
+    assert {![ref_close t0_low_1v80 1 -0.0061 -0.0101]} "T0 0.4 % short passes for t0_low"
     # t0_high, t0_low, t0_first_s: T0 doubled or halved fails, and so does a
     # swapped sign (high read as low) past 2.5 %
     set t0n 3.90625e-9
