@@ -6,7 +6,10 @@
 # (tests/test_budget.tcl). T0 = 1 µs / 2^8; Cu, the unit capacitor the budget
 # assumes, is DESIGN unit_cap (8.68 fF). Benches: cells/reference/bench.
 
-# ---- T0 = VREF x Cu / the charge current, at 1.62, 1.8 and 1.98 V (bench dc)
+# ---- T0 = VREF x Cu / the charge current, at 1.62, 1.8 and 1.98 V (bench dc:
+# the operating point with EN held high; until issue 17 a transient read
+# 20 us after EN, before the core had settled, which read T0 0.4 to 1.8 %
+# short)
 foreach {_s _v} {1v62 1.62 1v80 1.8 1v98 1.98} {
     cell_limit reference t0_high_$_s dc le 0.08 1 "Done edge" \
         "T0 (VREF x Cu over the source stand-in's current) at most 8 % above nominal at $_v V, at every corner: the converter's full scale 256 T0 runs long by as much and the done edge moves out by half the excess. The budget allows 10.43 % for its 0.05 T share; 8 % of it goes to the corners and supply, 2.4 % to mismatch at one sigma (t0_sigma)." \
@@ -35,7 +38,8 @@ cell_limit reference ratio_spread dc le 0.01 1 "DNL" \
     "The comparators' delays scale as the charge current over their bias current: with their bias mirrored from the same core as the charge current, the delays track T0 (the budget's choice). IBK1 / ichg within ± this of its value at tt 27 °C 1.8 V, at 1.62, 1.8 and 1.98 V: at the longest ramp delays (0.9 T0) it moves them by 0.009 T0 at most, a quarter of the comparator's residual limit read in T0 of its corner (0.034 T0)." \
     -derived cmp_residual_t0 -derive {relspread ratio_ {1v62 1v80 1v98} tt_27 1v80}
 
-# ---- supply current (bench dc)
+# ---- supply current (bench dc: operating points; the idle current with EN
+# low at gmin 1e-15, so that gmin adds far less than the cell's own leakage)
 cell_limit reference active_current dc le 2.5e-6 A "Energy per full-scale conversion at tt" \
     "The reference's share of the energy row (6.08 pJ over the 1.35 µs active time at 1.8 V), its two comparator legs included, EN high." \
     -derived ref_active -corners {tt_*}

@@ -92,13 +92,37 @@ capacitor on VREF would cut that and slow the start-up further.
 The limits are in `spec/cells/reference.tcl`, each with the row it serves,
 why, and the budget key it is derived from.
 
-- `dc`: EN rises at 10 ns; 20 µs later (transient, so that no state the
-  cell cannot start into is read) at 1.62, 1.8 and 1.98 V: VREF, the
-  stand-in's current with its output at half the threshold, the two leg
-  currents into the comparator's bias diode (nfet W/L 1/1), T0 = VREF x Cu /
-  the charge current (Cu = 8.68 fF, the budget's unit capacitor), its
-  excess and shortfall against 1 µs / 256, the leg-to-charge ratio, the
-  supply current (legs included); the idle current with EN low.
+- `dc`: at the operating point (`.op`) with EN held high, one for each
+  supply in one run, at 1.62, 1.8 and 1.98 V: VREF, the stand-in's current
+  with its output at half the threshold, the two leg currents into the
+  comparator's bias diode (nfet W/L 1/1), T0 = VREF x Cu / the charge
+  current (Cu = 8.68 fF, the budget's unit capacitor), its excess and
+  shortfall against 1 µs / 256, the leg-to-charge ratio, the supply current
+  (legs included); the idle current at the operating point with EN low,
+  with `.option gmin=1e-15` (the default 1e-12 S adds about 1.8 pA for
+  each reverse-biased junction, more than the cell's own leakage at 27 °C);
+  `t0_mim_1v80` with the real MIM unit's capacitance from a 30 ns
+  transient of its own. The loop has a second solution, the zero-current
+  state, which an operating point can land on (it did, once the start-up
+  devices were disconnected in a one-off run): after each operating point
+  the bench requires VREF above half the design threshold and the charge
+  current above 0.5 µA, or it prints an ERROR line and no figures for that
+  supply, which fails the check. The operating points agree with a
+  transient read 60 µs and 80 µs after EN within 0.002 % (T0, VREF and the
+  currents, at the CI corners and the three supplies, in both views; a
+  one-off run, not kept).
+  Until issue 17 this bench read every figure 20 µs after an EN edge in a
+  transient; the core had not settled by then, and its T0 read 0.4 to
+  1.8 % short of the operating point's over the CI corners and supplies
+  (tt 27 °C 1.8 V extracted: 3.900 ns then, 3.949 ns now; ff 85 °C: 3.794
+  and 3.858 ns). The T0 figures moved by that settling error, and so did
+  `t0_high_S`, `t0_low_S` and `t0_mim_1v80`; the supply currents fell by
+  0.6 to 1.7 %; the idle current fell to the cell's own leakage (ff 85 °C
+  extracted: 69 pA at the default gmin, 43 pA now). The extraction adds
+  only capacitance, which an operating point does not see: the extracted
+  and schematic dc figures now differ only where the devices are written
+  differently (the extraction gives each finger as a device of its own):
+  the same at tt 27 °C, up to 1.1 % in T0 at the other CI corners.
   Judged: `t0_high_S` <= 8 % and `t0_low_S` <= 10 % at every corner and
   supply (the budget's 10.43 % for the done edge: 8 % to corners and
   supply, 2.4 % to mismatch at one sigma), `ratio_spread` <= 1 % (the
@@ -113,15 +137,24 @@ why, and the budget key it is derived from.
   `t0_final`.
 - `mc`: 40 copies of the cell in one run, the kit's mismatch section,
   `.option seed=1`, at tt 27 °C (bench_corners), read at the operating
-  point: `t0_sigma` <= 2.4 % (listed), `leg_sigma` <= 2 %, the sigmas of
-  VREF and of the charge current printed. The stand-in there is 64 in
-  parallel, so its own mismatch is small beside the reference's (and
-  included); a transient read would have to wait out its 64-fold gate
-  capacitance on PB and PBC.
+  point with EN high: `t0_sigma` <= 2.4 % (listed), `leg_sigma` <= 2 %,
+  the sigmas of VREF and of the charge current printed. The stand-in there
+  is 64 in parallel, so its own mismatch is small beside the reference's
+  (and included); a transient read would have to wait out its 64-fold gate
+  capacitance on PB and PBC. Each copy is held to the same guard against
+  the zero-current state as in `dc` (an ERROR line and no figures for that
+  sample).
 
 The judged figures are those of the extracted layout; the schematic's are
 printed beside them. Every figure is compared with an independent
-simulation (`tests/cases/independent/reference`, `tests/test_design.tcl`).
+simulation (`tests/cases/independent/reference`, `tests/test_design.tcl`):
+`indep_dc` reaches the operating points by another route, one DC sweep of
+the supply from 0 V up (EN tied to it), reads the currents at other pins
+and the MIM unit by an AC analysis, and must agree with `dc` within 0.1 %
+(5 % for the idle current, read at gmin 1e-16); `indep_mc` draws 40 other
+samples (seed 2), one stand-in a copy, and times T0 on a ramp of 8 Cu
+from the operating point; its sigmas must lie within a factor 1.5 of the
+bench's.
 
 The bus-read T0 (`t0_final`) is about 10 % longer than VREF x Cu / I: the
 bus carries the comparator's input, the reset switch and the source's
