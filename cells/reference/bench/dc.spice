@@ -2,16 +2,17 @@
 * at the operating point (.op) with EN held high, one operating point for
 * each supply in one run (alter in the control block).
 * Until issue 17 this bench read every figure 20 us after an EN edge in a
-* transient: the core had not settled by then (its T0 read 0.9 to 1.7 %
-* short of the operating point's), so the T0 figures moved by that much
-* when the reading went to the operating point.
+* transient: the core had not settled by then (its T0 read 0.4 to 1.8 %
+* short of the operating point's over the CI corners and supplies), so the
+* T0 figures moved by that much when the reading went to the operating point.
 * The self-biased core has a second solution, the zero-current state, which
-* an operating point may land on: after each operating point the deck
-* requires VREF above half the design threshold (@VREF@/2) and the charge
-* current above 0.5 uA (a quarter of the budget's 2 uA source); otherwise it
-* prints an ERROR line, which holds no RESULT and which the judge takes for
-* an ngspice failure, and prints none of that supply's figures (each is then
-* missing, which fails the check too).
+* an operating point may land on (seen with the start-up devices cut off:
+* VREF 0.08 V, no charge current): after each operating point the deck
+* requires the charge current above 20 nA (1 % of the budget's 2 uA source;
+* a reference that runs, however low, is for the T0 limits to judge);
+* otherwise it prints an ERROR line, which holds no RESULT and which the
+* judge takes for an ngspice failure, and prints none of that supply's
+* figures (each is then missing, which fails the check too).
 * Loads: each comparator leg IBK1, IBK2 into the comparator's bias diode (an
 * nfet W=1 L=1, as in the comparator cell); PB and PBC drive a source
 * stand-in (bench/standin.inc) whose output is held at half the threshold.
@@ -87,7 +88,7 @@ foreach s 1v62 1v80 1v98
   let i1 = i(V1)
   let i2 = i(V2)
   let su = -i(VDD)
-  if (vr > @VREF@/2) and (ic > 0.5e-6)
+  if ic > 20e-9
     let t0 = vr * @CU@ / ic
     let hi = t0 / @T0@ - 1
     let lo = 1 - t0 / @T0@

@@ -11,11 +11,11 @@
 * run would have to wait out the stand-in's 64-fold gate capacitance on PB
 * and PBC, far past the core's own microsecond). The self-biased core has a
 * second solution, the zero-current state, which the operating point may
-* land on for some copy: each copy must read VREF above half the design
-* threshold (@VREF@/2) and a charge current above 0.5 uA a unit (a quarter
-* of the budget's 2 uA source); a copy that does not prints an ERROR line
-* (no RESULT; the judge takes it for an ngspice failure) and none of its
-* figures (missing: the sigmas then fail too).
+* land on for some copy: each copy must read a charge current above 20 nA
+* a unit (1 % of the budget's 2 uA source, as in the dc bench); a copy that
+* does not prints an ERROR line (no RESULT; the judge takes it for an
+* ngspice failure) and none of its figures (missing: the sigmas then fail
+* too).
 *   t0_sK      VREF x Cu / the stand-in's current
 *   vref_sK    VREF
 *   ichg_sK    the stand-in's current / 64
@@ -317,7 +317,7 @@ let ic1 = i(VS1)
 let ia1 = i(VA1)
 let ib1 = i(VB1)
 let ich = ic1 / 64
-if (vr1 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr1 * @CU@ / ich
   let leg = ia1 / ib1
   echo "RESULT t0_s1 $&t0"
@@ -332,7 +332,7 @@ let ic2 = i(VS2)
 let ia2 = i(VA2)
 let ib2 = i(VB2)
 let ich = ic2 / 64
-if (vr2 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr2 * @CU@ / ich
   let leg = ia2 / ib2
   echo "RESULT t0_s2 $&t0"
@@ -347,7 +347,7 @@ let ic3 = i(VS3)
 let ia3 = i(VA3)
 let ib3 = i(VB3)
 let ich = ic3 / 64
-if (vr3 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr3 * @CU@ / ich
   let leg = ia3 / ib3
   echo "RESULT t0_s3 $&t0"
@@ -362,7 +362,7 @@ let ic4 = i(VS4)
 let ia4 = i(VA4)
 let ib4 = i(VB4)
 let ich = ic4 / 64
-if (vr4 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr4 * @CU@ / ich
   let leg = ia4 / ib4
   echo "RESULT t0_s4 $&t0"
@@ -377,7 +377,7 @@ let ic5 = i(VS5)
 let ia5 = i(VA5)
 let ib5 = i(VB5)
 let ich = ic5 / 64
-if (vr5 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr5 * @CU@ / ich
   let leg = ia5 / ib5
   echo "RESULT t0_s5 $&t0"
@@ -392,7 +392,7 @@ let ic6 = i(VS6)
 let ia6 = i(VA6)
 let ib6 = i(VB6)
 let ich = ic6 / 64
-if (vr6 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr6 * @CU@ / ich
   let leg = ia6 / ib6
   echo "RESULT t0_s6 $&t0"
@@ -407,7 +407,7 @@ let ic7 = i(VS7)
 let ia7 = i(VA7)
 let ib7 = i(VB7)
 let ich = ic7 / 64
-if (vr7 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr7 * @CU@ / ich
   let leg = ia7 / ib7
   echo "RESULT t0_s7 $&t0"
@@ -422,7 +422,7 @@ let ic8 = i(VS8)
 let ia8 = i(VA8)
 let ib8 = i(VB8)
 let ich = ic8 / 64
-if (vr8 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr8 * @CU@ / ich
   let leg = ia8 / ib8
   echo "RESULT t0_s8 $&t0"
@@ -437,7 +437,7 @@ let ic9 = i(VS9)
 let ia9 = i(VA9)
 let ib9 = i(VB9)
 let ich = ic9 / 64
-if (vr9 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr9 * @CU@ / ich
   let leg = ia9 / ib9
   echo "RESULT t0_s9 $&t0"
@@ -452,7 +452,7 @@ let ic10 = i(VS10)
 let ia10 = i(VA10)
 let ib10 = i(VB10)
 let ich = ic10 / 64
-if (vr10 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr10 * @CU@ / ich
   let leg = ia10 / ib10
   echo "RESULT t0_s10 $&t0"
@@ -467,7 +467,7 @@ let ic11 = i(VS11)
 let ia11 = i(VA11)
 let ib11 = i(VB11)
 let ich = ic11 / 64
-if (vr11 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr11 * @CU@ / ich
   let leg = ia11 / ib11
   echo "RESULT t0_s11 $&t0"
@@ -482,7 +482,7 @@ let ic12 = i(VS12)
 let ia12 = i(VA12)
 let ib12 = i(VB12)
 let ich = ic12 / 64
-if (vr12 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr12 * @CU@ / ich
   let leg = ia12 / ib12
   echo "RESULT t0_s12 $&t0"
@@ -497,7 +497,7 @@ let ic13 = i(VS13)
 let ia13 = i(VA13)
 let ib13 = i(VB13)
 let ich = ic13 / 64
-if (vr13 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr13 * @CU@ / ich
   let leg = ia13 / ib13
   echo "RESULT t0_s13 $&t0"
@@ -512,7 +512,7 @@ let ic14 = i(VS14)
 let ia14 = i(VA14)
 let ib14 = i(VB14)
 let ich = ic14 / 64
-if (vr14 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr14 * @CU@ / ich
   let leg = ia14 / ib14
   echo "RESULT t0_s14 $&t0"
@@ -527,7 +527,7 @@ let ic15 = i(VS15)
 let ia15 = i(VA15)
 let ib15 = i(VB15)
 let ich = ic15 / 64
-if (vr15 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr15 * @CU@ / ich
   let leg = ia15 / ib15
   echo "RESULT t0_s15 $&t0"
@@ -542,7 +542,7 @@ let ic16 = i(VS16)
 let ia16 = i(VA16)
 let ib16 = i(VB16)
 let ich = ic16 / 64
-if (vr16 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr16 * @CU@ / ich
   let leg = ia16 / ib16
   echo "RESULT t0_s16 $&t0"
@@ -557,7 +557,7 @@ let ic17 = i(VS17)
 let ia17 = i(VA17)
 let ib17 = i(VB17)
 let ich = ic17 / 64
-if (vr17 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr17 * @CU@ / ich
   let leg = ia17 / ib17
   echo "RESULT t0_s17 $&t0"
@@ -572,7 +572,7 @@ let ic18 = i(VS18)
 let ia18 = i(VA18)
 let ib18 = i(VB18)
 let ich = ic18 / 64
-if (vr18 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr18 * @CU@ / ich
   let leg = ia18 / ib18
   echo "RESULT t0_s18 $&t0"
@@ -587,7 +587,7 @@ let ic19 = i(VS19)
 let ia19 = i(VA19)
 let ib19 = i(VB19)
 let ich = ic19 / 64
-if (vr19 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr19 * @CU@ / ich
   let leg = ia19 / ib19
   echo "RESULT t0_s19 $&t0"
@@ -602,7 +602,7 @@ let ic20 = i(VS20)
 let ia20 = i(VA20)
 let ib20 = i(VB20)
 let ich = ic20 / 64
-if (vr20 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr20 * @CU@ / ich
   let leg = ia20 / ib20
   echo "RESULT t0_s20 $&t0"
@@ -617,7 +617,7 @@ let ic21 = i(VS21)
 let ia21 = i(VA21)
 let ib21 = i(VB21)
 let ich = ic21 / 64
-if (vr21 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr21 * @CU@ / ich
   let leg = ia21 / ib21
   echo "RESULT t0_s21 $&t0"
@@ -632,7 +632,7 @@ let ic22 = i(VS22)
 let ia22 = i(VA22)
 let ib22 = i(VB22)
 let ich = ic22 / 64
-if (vr22 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr22 * @CU@ / ich
   let leg = ia22 / ib22
   echo "RESULT t0_s22 $&t0"
@@ -647,7 +647,7 @@ let ic23 = i(VS23)
 let ia23 = i(VA23)
 let ib23 = i(VB23)
 let ich = ic23 / 64
-if (vr23 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr23 * @CU@ / ich
   let leg = ia23 / ib23
   echo "RESULT t0_s23 $&t0"
@@ -662,7 +662,7 @@ let ic24 = i(VS24)
 let ia24 = i(VA24)
 let ib24 = i(VB24)
 let ich = ic24 / 64
-if (vr24 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr24 * @CU@ / ich
   let leg = ia24 / ib24
   echo "RESULT t0_s24 $&t0"
@@ -677,7 +677,7 @@ let ic25 = i(VS25)
 let ia25 = i(VA25)
 let ib25 = i(VB25)
 let ich = ic25 / 64
-if (vr25 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr25 * @CU@ / ich
   let leg = ia25 / ib25
   echo "RESULT t0_s25 $&t0"
@@ -692,7 +692,7 @@ let ic26 = i(VS26)
 let ia26 = i(VA26)
 let ib26 = i(VB26)
 let ich = ic26 / 64
-if (vr26 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr26 * @CU@ / ich
   let leg = ia26 / ib26
   echo "RESULT t0_s26 $&t0"
@@ -707,7 +707,7 @@ let ic27 = i(VS27)
 let ia27 = i(VA27)
 let ib27 = i(VB27)
 let ich = ic27 / 64
-if (vr27 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr27 * @CU@ / ich
   let leg = ia27 / ib27
   echo "RESULT t0_s27 $&t0"
@@ -722,7 +722,7 @@ let ic28 = i(VS28)
 let ia28 = i(VA28)
 let ib28 = i(VB28)
 let ich = ic28 / 64
-if (vr28 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr28 * @CU@ / ich
   let leg = ia28 / ib28
   echo "RESULT t0_s28 $&t0"
@@ -737,7 +737,7 @@ let ic29 = i(VS29)
 let ia29 = i(VA29)
 let ib29 = i(VB29)
 let ich = ic29 / 64
-if (vr29 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr29 * @CU@ / ich
   let leg = ia29 / ib29
   echo "RESULT t0_s29 $&t0"
@@ -752,7 +752,7 @@ let ic30 = i(VS30)
 let ia30 = i(VA30)
 let ib30 = i(VB30)
 let ich = ic30 / 64
-if (vr30 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr30 * @CU@ / ich
   let leg = ia30 / ib30
   echo "RESULT t0_s30 $&t0"
@@ -767,7 +767,7 @@ let ic31 = i(VS31)
 let ia31 = i(VA31)
 let ib31 = i(VB31)
 let ich = ic31 / 64
-if (vr31 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr31 * @CU@ / ich
   let leg = ia31 / ib31
   echo "RESULT t0_s31 $&t0"
@@ -782,7 +782,7 @@ let ic32 = i(VS32)
 let ia32 = i(VA32)
 let ib32 = i(VB32)
 let ich = ic32 / 64
-if (vr32 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr32 * @CU@ / ich
   let leg = ia32 / ib32
   echo "RESULT t0_s32 $&t0"
@@ -797,7 +797,7 @@ let ic33 = i(VS33)
 let ia33 = i(VA33)
 let ib33 = i(VB33)
 let ich = ic33 / 64
-if (vr33 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr33 * @CU@ / ich
   let leg = ia33 / ib33
   echo "RESULT t0_s33 $&t0"
@@ -812,7 +812,7 @@ let ic34 = i(VS34)
 let ia34 = i(VA34)
 let ib34 = i(VB34)
 let ich = ic34 / 64
-if (vr34 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr34 * @CU@ / ich
   let leg = ia34 / ib34
   echo "RESULT t0_s34 $&t0"
@@ -827,7 +827,7 @@ let ic35 = i(VS35)
 let ia35 = i(VA35)
 let ib35 = i(VB35)
 let ich = ic35 / 64
-if (vr35 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr35 * @CU@ / ich
   let leg = ia35 / ib35
   echo "RESULT t0_s35 $&t0"
@@ -842,7 +842,7 @@ let ic36 = i(VS36)
 let ia36 = i(VA36)
 let ib36 = i(VB36)
 let ich = ic36 / 64
-if (vr36 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr36 * @CU@ / ich
   let leg = ia36 / ib36
   echo "RESULT t0_s36 $&t0"
@@ -857,7 +857,7 @@ let ic37 = i(VS37)
 let ia37 = i(VA37)
 let ib37 = i(VB37)
 let ich = ic37 / 64
-if (vr37 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr37 * @CU@ / ich
   let leg = ia37 / ib37
   echo "RESULT t0_s37 $&t0"
@@ -872,7 +872,7 @@ let ic38 = i(VS38)
 let ia38 = i(VA38)
 let ib38 = i(VB38)
 let ich = ic38 / 64
-if (vr38 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr38 * @CU@ / ich
   let leg = ia38 / ib38
   echo "RESULT t0_s38 $&t0"
@@ -887,7 +887,7 @@ let ic39 = i(VS39)
 let ia39 = i(VA39)
 let ib39 = i(VB39)
 let ich = ic39 / 64
-if (vr39 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr39 * @CU@ / ich
   let leg = ia39 / ib39
   echo "RESULT t0_s39 $&t0"
@@ -902,7 +902,7 @@ let ic40 = i(VS40)
 let ia40 = i(VA40)
 let ib40 = i(VB40)
 let ich = ic40 / 64
-if (vr40 > @VREF@/2) and (ich > 0.5e-6)
+if ich > 20e-9
   let t0 = vr40 * @CU@ / ich
   let leg = ia40 / ib40
   echo "RESULT t0_s40 $&t0"

@@ -31,8 +31,8 @@
 *    operating point, read at the VDD pin). '.option gmin=1e-16' (the bench:
 *    1e-15): below the cell's own leakage, and another value than the
 *    bench's, so that a reading still moved by gmin would show.
-* A sweep that falls onto the zero-current state at a point read prints an
-* ERROR line (no RESULT; the judge takes it for an ngspice failure) and no
+* A sweep that falls onto the zero-current state at a point read (the
+* charge current under 20 nA, as in the bench) prints an ERROR line (no RESULT; the judge takes it for an ngspice failure) and no
 * figures for that supply; so does a read point that is not on the sweep.
 * Until issue 17 this deck read a transient 20 us after EN (averaged over
 * 19.95 to 20.05 us) and timed T0 on a ramp of 32 Cu; the bench then read
@@ -85,7 +85,7 @@ foreach s 1v62 1v80 1v98
   if abs(vv - $vl[$k]) > 1e-6
     echo "ERROR: the sweep point $&j is at $&vv V, not $vl[$k] V; no figures at this supply"
   else
-    if (vr > @VREF@/2) and (ic > 0.5e-6)
+    if ic > 20e-9
       let t0 = vr * @CU@ / ic
       let hi = t0 / @T0@ - 1
       let lo = 1 - t0 / @T0@

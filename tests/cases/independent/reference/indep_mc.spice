@@ -26,8 +26,8 @@
 *   indep_ichg_sK  the stand-in's mean current over the ramp, read at its
 *                  output (the bench: at the VS pin, output held at VREF/2)
 *   indep_leg_sK   IBK1 / IBK2 at the initial operating point
-* A copy on the zero-current state (VREF under half the threshold or the
-* charge current under 0.5 uA) prints an ERROR line (no RESULT; the judge
+* A copy on the zero-current state (the charge current under 20 nA, as in
+* the bench) prints an ERROR line (no RESULT; the judge
 * takes it for an ngspice failure) and no figures.
 * tests/test_design.tcl derives the relative sigmas of these (the same
 * derivation as the check) and compares each with the bench's: two
@@ -415,7 +415,7 @@ let vr = v(vref1)[0]
 let la = i(VLA1)[0]
 let lb = i(VLB1)[0]
 let ih = i(VO1)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c1)=v(vref1) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO1) from=1n to=$&tc
@@ -431,7 +431,7 @@ let vr = v(vref2)[0]
 let la = i(VLA2)[0]
 let lb = i(VLB2)[0]
 let ih = i(VO2)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c2)=v(vref2) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO2) from=1n to=$&tc
@@ -447,7 +447,7 @@ let vr = v(vref3)[0]
 let la = i(VLA3)[0]
 let lb = i(VLB3)[0]
 let ih = i(VO3)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c3)=v(vref3) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO3) from=1n to=$&tc
@@ -463,7 +463,7 @@ let vr = v(vref4)[0]
 let la = i(VLA4)[0]
 let lb = i(VLB4)[0]
 let ih = i(VO4)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c4)=v(vref4) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO4) from=1n to=$&tc
@@ -479,7 +479,7 @@ let vr = v(vref5)[0]
 let la = i(VLA5)[0]
 let lb = i(VLB5)[0]
 let ih = i(VO5)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c5)=v(vref5) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO5) from=1n to=$&tc
@@ -495,7 +495,7 @@ let vr = v(vref6)[0]
 let la = i(VLA6)[0]
 let lb = i(VLB6)[0]
 let ih = i(VO6)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c6)=v(vref6) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO6) from=1n to=$&tc
@@ -511,7 +511,7 @@ let vr = v(vref7)[0]
 let la = i(VLA7)[0]
 let lb = i(VLB7)[0]
 let ih = i(VO7)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c7)=v(vref7) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO7) from=1n to=$&tc
@@ -527,7 +527,7 @@ let vr = v(vref8)[0]
 let la = i(VLA8)[0]
 let lb = i(VLB8)[0]
 let ih = i(VO8)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c8)=v(vref8) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO8) from=1n to=$&tc
@@ -543,7 +543,7 @@ let vr = v(vref9)[0]
 let la = i(VLA9)[0]
 let lb = i(VLB9)[0]
 let ih = i(VO9)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c9)=v(vref9) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO9) from=1n to=$&tc
@@ -559,7 +559,7 @@ let vr = v(vref10)[0]
 let la = i(VLA10)[0]
 let lb = i(VLB10)[0]
 let ih = i(VO10)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c10)=v(vref10) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO10) from=1n to=$&tc
@@ -575,7 +575,7 @@ let vr = v(vref11)[0]
 let la = i(VLA11)[0]
 let lb = i(VLB11)[0]
 let ih = i(VO11)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c11)=v(vref11) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO11) from=1n to=$&tc
@@ -591,7 +591,7 @@ let vr = v(vref12)[0]
 let la = i(VLA12)[0]
 let lb = i(VLB12)[0]
 let ih = i(VO12)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c12)=v(vref12) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO12) from=1n to=$&tc
@@ -607,7 +607,7 @@ let vr = v(vref13)[0]
 let la = i(VLA13)[0]
 let lb = i(VLB13)[0]
 let ih = i(VO13)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c13)=v(vref13) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO13) from=1n to=$&tc
@@ -623,7 +623,7 @@ let vr = v(vref14)[0]
 let la = i(VLA14)[0]
 let lb = i(VLB14)[0]
 let ih = i(VO14)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c14)=v(vref14) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO14) from=1n to=$&tc
@@ -639,7 +639,7 @@ let vr = v(vref15)[0]
 let la = i(VLA15)[0]
 let lb = i(VLB15)[0]
 let ih = i(VO15)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c15)=v(vref15) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO15) from=1n to=$&tc
@@ -655,7 +655,7 @@ let vr = v(vref16)[0]
 let la = i(VLA16)[0]
 let lb = i(VLB16)[0]
 let ih = i(VO16)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c16)=v(vref16) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO16) from=1n to=$&tc
@@ -671,7 +671,7 @@ let vr = v(vref17)[0]
 let la = i(VLA17)[0]
 let lb = i(VLB17)[0]
 let ih = i(VO17)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c17)=v(vref17) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO17) from=1n to=$&tc
@@ -687,7 +687,7 @@ let vr = v(vref18)[0]
 let la = i(VLA18)[0]
 let lb = i(VLB18)[0]
 let ih = i(VO18)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c18)=v(vref18) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO18) from=1n to=$&tc
@@ -703,7 +703,7 @@ let vr = v(vref19)[0]
 let la = i(VLA19)[0]
 let lb = i(VLB19)[0]
 let ih = i(VO19)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c19)=v(vref19) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO19) from=1n to=$&tc
@@ -719,7 +719,7 @@ let vr = v(vref20)[0]
 let la = i(VLA20)[0]
 let lb = i(VLB20)[0]
 let ih = i(VO20)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c20)=v(vref20) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO20) from=1n to=$&tc
@@ -735,7 +735,7 @@ let vr = v(vref21)[0]
 let la = i(VLA21)[0]
 let lb = i(VLB21)[0]
 let ih = i(VO21)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c21)=v(vref21) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO21) from=1n to=$&tc
@@ -751,7 +751,7 @@ let vr = v(vref22)[0]
 let la = i(VLA22)[0]
 let lb = i(VLB22)[0]
 let ih = i(VO22)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c22)=v(vref22) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO22) from=1n to=$&tc
@@ -767,7 +767,7 @@ let vr = v(vref23)[0]
 let la = i(VLA23)[0]
 let lb = i(VLB23)[0]
 let ih = i(VO23)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c23)=v(vref23) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO23) from=1n to=$&tc
@@ -783,7 +783,7 @@ let vr = v(vref24)[0]
 let la = i(VLA24)[0]
 let lb = i(VLB24)[0]
 let ih = i(VO24)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c24)=v(vref24) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO24) from=1n to=$&tc
@@ -799,7 +799,7 @@ let vr = v(vref25)[0]
 let la = i(VLA25)[0]
 let lb = i(VLB25)[0]
 let ih = i(VO25)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c25)=v(vref25) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO25) from=1n to=$&tc
@@ -815,7 +815,7 @@ let vr = v(vref26)[0]
 let la = i(VLA26)[0]
 let lb = i(VLB26)[0]
 let ih = i(VO26)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c26)=v(vref26) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO26) from=1n to=$&tc
@@ -831,7 +831,7 @@ let vr = v(vref27)[0]
 let la = i(VLA27)[0]
 let lb = i(VLB27)[0]
 let ih = i(VO27)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c27)=v(vref27) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO27) from=1n to=$&tc
@@ -847,7 +847,7 @@ let vr = v(vref28)[0]
 let la = i(VLA28)[0]
 let lb = i(VLB28)[0]
 let ih = i(VO28)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c28)=v(vref28) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO28) from=1n to=$&tc
@@ -863,7 +863,7 @@ let vr = v(vref29)[0]
 let la = i(VLA29)[0]
 let lb = i(VLB29)[0]
 let ih = i(VO29)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c29)=v(vref29) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO29) from=1n to=$&tc
@@ -879,7 +879,7 @@ let vr = v(vref30)[0]
 let la = i(VLA30)[0]
 let lb = i(VLB30)[0]
 let ih = i(VO30)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c30)=v(vref30) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO30) from=1n to=$&tc
@@ -895,7 +895,7 @@ let vr = v(vref31)[0]
 let la = i(VLA31)[0]
 let lb = i(VLB31)[0]
 let ih = i(VO31)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c31)=v(vref31) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO31) from=1n to=$&tc
@@ -911,7 +911,7 @@ let vr = v(vref32)[0]
 let la = i(VLA32)[0]
 let lb = i(VLB32)[0]
 let ih = i(VO32)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c32)=v(vref32) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO32) from=1n to=$&tc
@@ -927,7 +927,7 @@ let vr = v(vref33)[0]
 let la = i(VLA33)[0]
 let lb = i(VLB33)[0]
 let ih = i(VO33)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c33)=v(vref33) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO33) from=1n to=$&tc
@@ -943,7 +943,7 @@ let vr = v(vref34)[0]
 let la = i(VLA34)[0]
 let lb = i(VLB34)[0]
 let ih = i(VO34)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c34)=v(vref34) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO34) from=1n to=$&tc
@@ -959,7 +959,7 @@ let vr = v(vref35)[0]
 let la = i(VLA35)[0]
 let lb = i(VLB35)[0]
 let ih = i(VO35)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c35)=v(vref35) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO35) from=1n to=$&tc
@@ -975,7 +975,7 @@ let vr = v(vref36)[0]
 let la = i(VLA36)[0]
 let lb = i(VLB36)[0]
 let ih = i(VO36)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c36)=v(vref36) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO36) from=1n to=$&tc
@@ -991,7 +991,7 @@ let vr = v(vref37)[0]
 let la = i(VLA37)[0]
 let lb = i(VLB37)[0]
 let ih = i(VO37)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c37)=v(vref37) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO37) from=1n to=$&tc
@@ -1007,7 +1007,7 @@ let vr = v(vref38)[0]
 let la = i(VLA38)[0]
 let lb = i(VLB38)[0]
 let ih = i(VO38)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c38)=v(vref38) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO38) from=1n to=$&tc
@@ -1023,7 +1023,7 @@ let vr = v(vref39)[0]
 let la = i(VLA39)[0]
 let lb = i(VLB39)[0]
 let ih = i(VO39)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c39)=v(vref39) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO39) from=1n to=$&tc
@@ -1039,7 +1039,7 @@ let vr = v(vref40)[0]
 let la = i(VLA40)[0]
 let lb = i(VLB40)[0]
 let ih = i(VO40)[0]
-if (vr > @VREF@/2) and (ih > 0.5e-6)
+if ih > 20e-9
   meas tran tc when v(c40)=v(vref40) rise=1 td=1n
   let t0 = (tc - 1e-9) / 8
   meas tran ic avg i(VO40) from=1n to=$&tc

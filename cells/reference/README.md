@@ -105,9 +105,10 @@ why, and the budget key it is derived from.
   transient of its own. The loop has a second solution, the zero-current
   state, which an operating point can land on (it did, once the start-up
   devices were disconnected in a one-off run): after each operating point
-  the bench requires VREF above half the design threshold and the charge
-  current above 0.5 µA, or it prints an ERROR line and no figures for that
-  supply, which fails the check. The operating points agree with a
+  the bench requires the charge current above 20 nA (1 % of the budget's
+  2 µA; a reference that runs, however low, is for the T0 limits to judge),
+  or it prints an ERROR line and no figures for that supply, which fails
+  the check. The operating points agree with a
   transient read 60 µs and 80 µs after EN within 0.002 % (T0, VREF and the
   currents, at the CI corners and the three supplies, in both views; a
   one-off run, not kept).
