@@ -92,13 +92,38 @@ capacitor on VREF would cut that and slow the start-up further.
 The limits are in `spec/cells/reference.tcl`, each with the row it serves,
 why, and the budget key it is derived from.
 
-- `dc`: EN rises at 10 ns; 20 µs later (transient, so that no state the
-  cell cannot start into is read) at 1.62, 1.8 and 1.98 V: VREF, the
-  stand-in's current with its output at half the threshold, the two leg
-  currents into the comparator's bias diode (nfet W/L 1/1), T0 = VREF x Cu /
-  the charge current (Cu = 8.68 fF, the budget's unit capacitor), its
-  excess and shortfall against 1 µs / 256, the leg-to-charge ratio, the
-  supply current (legs included); the idle current with EN low.
+- `dc`: at the operating point (`.op`) with EN held high, one for each
+  supply in one run, at 1.62, 1.8 and 1.98 V: VREF, the stand-in's current
+  with its output at half the threshold, the two leg currents into the
+  comparator's bias diode (nfet W/L 1/1), T0 = VREF x Cu / the charge
+  current (Cu = 8.68 fF, the budget's unit capacitor), its excess and
+  shortfall against 1 µs / 256, the leg-to-charge ratio, the supply current
+  (legs included); the idle current at the operating point with EN low,
+  with `.option gmin=1e-15` (the default 1e-12 S adds about 1.8 pA for
+  each reverse-biased junction, more than the cell's own leakage at 27 °C);
+  `t0_mim_1v80` with the real MIM unit's capacitance from a 30 ns
+  transient of its own. The loop has a second solution, the zero-current
+  state, which an operating point can land on (it did, once the start-up
+  devices were disconnected in a one-off run): after each operating point
+  the bench requires the charge current above 20 nA (1 % of the budget's
+  2 µA; a reference that runs, however low, is for the T0 limits to judge),
+  or it prints an ERROR line and no figures for that supply, which fails
+  the check. The operating points agree with a
+  transient read 60 µs and 80 µs after EN within 0.002 % (T0, VREF and the
+  currents, at the CI corners and the three supplies, in both views; a
+  one-off run, not kept).
+  Until issue 17 this bench read every figure 20 µs after an EN edge in a
+  transient; the core had not settled by then, and its T0 read 0.4 to
+  1.8 % short of the operating point's over the CI corners and supplies
+  (tt 27 °C 1.8 V extracted: 3.900 ns then, 3.949 ns now; ff 85 °C: 3.794
+  and 3.858 ns). The T0 figures moved by that settling error, and so did
+  `t0_high_S`, `t0_low_S` and `t0_mim_1v80`; the supply currents fell by
+  0.6 to 1.7 %; the idle current fell to the cell's own leakage (ff 85 °C
+  extracted: 69 pA at the default gmin, 43 pA now). The extraction adds
+  only capacitance, which an operating point does not see: the extracted
+  and schematic dc figures now differ only where the devices are written
+  differently (the extraction gives each finger as a device of its own):
+  the same at tt 27 °C, up to 1.1 % in T0 at the other CI corners.
   Judged: `t0_high_S` <= 8 % and `t0_low_S` <= 10 % at every corner and
   supply (the budget's 10.43 % for the done edge: 8 % to corners and
   supply, 2.4 % to mismatch at one sigma), `ratio_spread` <= 1 % (the
@@ -113,15 +138,24 @@ why, and the budget key it is derived from.
   `t0_final`.
 - `mc`: 40 copies of the cell in one run, the kit's mismatch section,
   `.option seed=1`, at tt 27 °C (bench_corners), read at the operating
-  point: `t0_sigma` <= 2.4 % (listed), `leg_sigma` <= 2 %, the sigmas of
-  VREF and of the charge current printed. The stand-in there is 64 in
-  parallel, so its own mismatch is small beside the reference's (and
-  included); a transient read would have to wait out its 64-fold gate
-  capacitance on PB and PBC.
+  point with EN high: `t0_sigma` <= 2.4 % (listed), `leg_sigma` <= 2 %,
+  the sigmas of VREF and of the charge current printed. The stand-in there
+  is 64 in parallel, so its own mismatch is small beside the reference's
+  (and included); a transient read would have to wait out its 64-fold gate
+  capacitance on PB and PBC. Each copy is held to the same guard against
+  the zero-current state as in `dc` (an ERROR line and no figures for that
+  sample).
 
 The judged figures are those of the extracted layout; the schematic's are
 printed beside them. Every figure is compared with an independent
-simulation (`tests/cases/independent/reference`, `tests/test_design.tcl`).
+simulation (`tests/cases/independent/reference`, `tests/test_design.tcl`):
+`indep_dc` reaches the operating points by another route, one DC sweep of
+the supply from 0 V up (EN tied to it), reads the currents at other pins
+and the MIM unit by an AC analysis, and must agree with `dc` within 0.1 %
+(5 % for the idle current, read at gmin 1e-16); `indep_mc` draws 40 other
+samples (seed 2), one stand-in a copy, and times T0 on a ramp of 8 Cu
+from the operating point; its sigmas must lie within a factor 1.5 of the
+bench's.
 
 The bus-read T0 (`t0_final`) is about 10 % longer than VREF x Cu / I: the
 bus carries the comparator's input, the reset switch and the source's
@@ -160,45 +194,45 @@ must fail).
 
 <!-- figures: generated by make readme from the run named below; do not edit -->
 
-Made by `tclsh flow/check.tcl reference all` (`make check CELL=reference`) at commit 04567b1, 1.8 V, corners tt_-40, tt_27, tt_85, ss_-40, ss_27, ss_85, ff_-40, ff_27, ff_85; extracted layout / schematic. The limits are those of spec/cells/reference.tcl (the budget, doc/budget.md); "listed" marks a limit the cell is known not to meet yet, printed on the unmet list.
+Made by `tclsh flow/check.tcl reference all` (`make check CELL=reference`) at commit dd7dfe6, 1.8 V, corners tt_-40, tt_27, tt_85, ss_-40, ss_27, ss_85, ff_-40, ff_27, ff_85; extracted layout / schematic. The limits are those of spec/cells/reference.tcl (the budget, doc/budget.md); "listed" marks a limit the cell is known not to meet yet, printed on the unmet list.
 
 | figure | limit | status | tt_-40 | tt_27 | tt_85 | ss_-40 | ss_27 | ss_85 | ff_-40 | ff_27 | ff_85 | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `t0_high_1v62` | <= 80.000 m1 | gate | -33.208 m1 / -30.948 m1 | 838.281 µ1 / 3.881 m1 | -11.196 m1 / -7.017 m1 | -4.415 m1 / -12.226 m1 | 35.268 m1 / 30.563 m1 | 22.434 m1 / 20.648 m1 | -59.985 m1 / -47.579 m1 | -30.349 m1 / -19.589 m1 | -25.893 m1 / -14.937 m1 | PASS |
-| `t0_low_1v62` | <= 100.000 m1 | gate | 33.208 m1 / 30.948 m1 | -838.281 µ1 / -3.881 m1 | 11.196 m1 / 7.017 m1 | 4.415 m1 / 12.226 m1 | -35.268 m1 / -30.563 m1 | -22.434 m1 / -20.648 m1 | 59.985 m1 / 47.579 m1 | 30.349 m1 / 19.589 m1 | 25.893 m1 / 14.937 m1 | PASS |
-| `t0_1v62` | reported | - | 3.777 ns / 3.785 ns | 3.910 ns / 3.921 ns | 3.863 ns / 3.879 ns | 3.889 ns / 3.858 ns | 4.044 ns / 4.026 ns | 3.994 ns / 3.987 ns | 3.672 ns / 3.720 ns | 3.788 ns / 3.830 ns | 3.805 ns / 3.848 ns | reported |
-| `vref_1v62` | reported | - | 826.504 mV / 826.144 mV | 811.901 mV / 811.332 mV | 808.215 mV / 807.296 mV | 849.738 mV / 850.797 mV | 835.497 mV / 836.182 mV | 832.867 mV / 833.084 mV | 803.424 mV / 801.634 mV | 788.311 mV / 786.472 mV | 780.538 mV / 778.356 mV | reported |
-| `ichg_1v62` | reported | - | 1.900 µA / 1.894 µA | 1.803 µA / 1.796 µA | 1.816 µA / 1.807 µA | 1.897 µA / 1.914 µA | 1.793 µA / 1.803 µA | 1.810 µA / 1.814 µA | 1.899 µA / 1.870 µA | 1.807 µA / 1.783 µA | 1.781 µA / 1.756 µA | reported |
-| `icmp1_1v62` | reported | - | 633.479 nA / 631.714 nA | 601.013 nA / 598.754 nA | 605.536 nA / 602.277 nA | 632.460 nA / 643.684 nA | 597.901 nA / 605.577 nA | 603.470 nA / 608.679 nA | 633.314 nA / 618.237 nA | 602.325 nA / 589.821 nA | 593.643 nA / 581.391 nA | reported |
-| `icmp2_1v62` | reported | - | 633.477 nA / 631.714 nA | 601.009 nA / 598.754 nA | 605.532 nA / 602.277 nA | 632.457 nA / 643.684 nA | 597.897 nA / 605.577 nA | 603.467 nA / 608.679 nA | 633.311 nA / 618.237 nA | 602.322 nA / 589.821 nA | 593.638 nA / 581.391 nA | reported |
-| `supply_1v62` | reported | - | 2.331 µA / 2.325 µA | 2.231 µA / 2.224 µA | 2.256 µA / 2.246 µA | 2.305 µA / 2.335 µA | 2.192 µA / 2.212 µA | 2.217 µA / 2.229 µA | 2.356 µA / 2.313 µA | 2.265 µA / 2.230 µA | 2.253 µA / 2.218 µA | reported |
-| `t0_high_1v80` | <= 80.000 m1 | gate | -34.784 m1 / -32.890 m1 | -1.525 m1 / 1.232 m1 | -14.073 m1 / -10.317 m1 | -6.249 m1 / -14.517 m1 | 32.455 m1 / 27.389 m1 | 19.081 m1 / 16.681 m1 | -61.394 m1 / -49.313 m1 | -32.430 m1 / -21.919 m1 | -28.703 m1 / -18.147 m1 | PASS |
-| `t0_low_1v80` | <= 100.000 m1 | gate | 34.784 m1 / 32.890 m1 | 1.525 m1 / -1.232 m1 | 14.073 m1 / 10.317 m1 | 6.249 m1 / 14.517 m1 | -32.455 m1 / -27.389 m1 | -19.081 m1 / -16.681 m1 | 61.394 m1 / 49.313 m1 | 32.430 m1 / 21.919 m1 | 28.703 m1 / 18.147 m1 | PASS |
-| `t0_1v80` | reported | - | 3.770 ns / 3.778 ns | 3.900 ns / 3.911 ns | 3.851 ns / 3.866 ns | 3.882 ns / 3.850 ns | 4.033 ns / 4.013 ns | 3.981 ns / 3.971 ns | 3.666 ns / 3.714 ns | 3.780 ns / 3.821 ns | 3.794 ns / 3.835 ns | reported |
-| `vref_1v80` | reported | - | 826.730 mV / 826.425 mV | 812.326 mV / 811.802 mV | 808.839 mV / 808.001 mV | 849.999 mV / 851.132 mV | 835.997 mV / 836.747 mV | 833.588 mV / 833.933 mV | 803.628 mV / 801.882 mV | 788.687 mV / 786.884 mV | 781.134 mV / 779.019 mV | reported |
-| `ichg_1v80` | reported | - | 1.903 µA / 1.899 µA | 1.808 µA / 1.802 µA | 1.823 µA / 1.814 µA | 1.901 µA / 1.919 µA | 1.799 µA / 1.810 µA | 1.818 µA / 1.823 µA | 1.903 µA / 1.874 µA | 1.811 µA / 1.788 µA | 1.787 µA / 1.763 µA | reported |
-| `icmp1_1v80` | reported | - | 634.622 nA / 633.134 nA | 602.735 nA / 600.672 nA | 607.773 nA / 604.816 nA | 633.746 nA / 645.356 nA | 599.875 nA / 607.841 nA | 605.983 nA / 611.675 nA | 634.372 nA / 619.507 nA | 603.895 nA / 591.525 nA | 595.814 nA / 583.796 nA | reported |
-| `icmp2_1v80` | reported | - | 634.619 nA / 633.134 nA | 602.731 nA / 600.672 nA | 607.768 nA / 604.816 nA | 633.743 nA / 645.356 nA | 599.871 nA / 607.841 nA | 605.978 nA / 611.675 nA | 634.369 nA / 619.507 nA | 603.891 nA / 591.525 nA | 595.809 nA / 583.796 nA | reported |
-| `supply_1v80` | reported | - | 2.490 µA / 2.485 µA | 2.372 µA / 2.365 µA | 2.387 µA / 2.377 µA | 2.451 µA / 2.482 µA | 2.320 µA / 2.340 µA | 2.336 µA / 2.349 µA | 2.530 µA / 2.488 µA | 2.419 µA / 2.384 µA | 2.396 µA / 2.362 µA | reported |
-| `t0_high_1v98` | <= 80.000 m1 | gate | -35.818 m1 / -33.969 m1 | -2.881 m1 / -232.236 µ1 | -15.724 m1 / -12.228 m1 | -7.378 m1 / -15.705 m1 | 30.917 m1 / 25.728 m1 | 17.198 m1 / 14.512 m1 | -62.358 m1 / -50.327 m1 | -33.631 m1 / -23.230 m1 | -30.343 m1 / -20.055 m1 | PASS |
-| `t0_low_1v98` | <= 100.000 m1 | gate | 35.818 m1 / 33.969 m1 | 2.881 m1 / 232.236 µ1 | 15.724 m1 / 12.228 m1 | 7.378 m1 / 15.705 m1 | -30.917 m1 / -25.728 m1 | -17.198 m1 / -14.512 m1 | 62.358 m1 / 50.327 m1 | 33.631 m1 / 23.230 m1 | 30.343 m1 / 20.055 m1 | PASS |
-| `t0_1v98` | reported | - | 3.766 ns / 3.774 ns | 3.895 ns / 3.905 ns | 3.845 ns / 3.858 ns | 3.877 ns / 3.845 ns | 4.027 ns / 4.007 ns | 3.973 ns / 3.963 ns | 3.663 ns / 3.710 ns | 3.775 ns / 3.816 ns | 3.788 ns / 3.828 ns | reported |
-| `vref_1v98` | reported | - | 826.881 mV / 826.581 mV | 812.569 mV / 812.063 mV | 809.198 mV / 808.410 mV | 850.163 mV / 851.307 mV | 836.271 mV / 837.043 mV | 833.994 mV / 834.398 mV | 803.769 mV / 802.028 mV | 788.904 mV / 787.115 mV | 781.483 mV / 779.415 mV | reported |
-| `ichg_1v98` | reported | - | 1.906 µA / 1.901 µA | 1.811 µA / 1.805 µA | 1.827 µA / 1.819 µA | 1.903 µA / 1.922 µA | 1.803 µA / 1.813 µA | 1.822 µA / 1.828 µA | 1.905 µA / 1.877 µA | 1.814 µA / 1.791 µA | 1.791 µA / 1.767 µA | reported |
-| `icmp1_1v98` | reported | - | 635.388 nA / 633.931 nA | 603.728 nA / 601.738 nA | 609.063 nA / 606.295 nA | 634.556 nA / 646.232 nA | 600.961 nA / 609.032 nA | 607.402 nA / 613.325 nA | 635.111 nA / 620.257 nA | 604.804 nA / 592.488 nA | 597.088 nA / 585.233 nA | reported |
-| `icmp2_1v98` | reported | - | 635.385 nA / 633.931 nA | 603.723 nA / 601.738 nA | 609.058 nA / 606.295 nA | 634.553 nA / 646.232 nA | 600.956 nA / 609.032 nA | 607.396 nA / 613.325 nA | 635.107 nA / 620.257 nA | 604.800 nA / 592.488 nA | 597.082 nA / 585.233 nA | reported |
-| `supply_1v98` | reported | - | 2.688 µA / 2.683 µA | 2.540 µA / 2.533 µA | 2.538 µA / 2.529 µA | 2.637 µA / 2.668 µA | 2.473 µA / 2.494 µA | 2.474 µA / 2.488 µA | 2.747 µA / 2.704 µA | 2.602 µA / 2.567 µA | 2.562 µA / 2.527 µA | reported |
-| `t0_mim_1v80` | reported | - | 3.777 ns / 3.784 ns | 3.907 ns / 3.918 ns | 3.858 ns / 3.872 ns | 3.888 ns / 3.856 ns | 4.040 ns / 4.020 ns | 3.987 ns / 3.978 ns | 3.673 ns / 3.720 ns | 3.786 ns / 3.827 ns | 3.800 ns / 3.842 ns | reported |
-| `ratio_spread` | <= 10.000 m1 | gate | 200.956 µ1 / 206.960 µ1 | 26.994 µ1 / 20.996 µ1 | 20.995 µ1 / 38.992 µ1 | 215.953 µ1 / 8.746 m1 | 23.995 µ1 / 7.445 m1 | 38.991 µ1 / 6.590 m1 | 173.962 µ1 / 8.635 m1 | 35.992 µ1 / 7.547 m1 | 8.998 µ1 / 6.812 m1 | PASS |
-| `active_current` | <= 2.500 µA at tt_-40, tt_27, tt_85 | gate | 2.490 µA / 2.485 µA | 2.372 µA / 2.365 µA | 2.387 µA / 2.377 µA | 2.451 µA / 2.482 µA | 2.320 µA / 2.340 µA | 2.336 µA / 2.349 µA | 2.530 µA / 2.488 µA | 2.419 µA / 2.384 µA | 2.396 µA / 2.362 µA | PASS |
-| `idle_current` | <= 150.000 nA | gate | 27.024 pA / 19.476 pA | 28.867 pA / 20.815 pA | 55.216 pA / 28.115 pA | 26.717 pA / 19.242 pA | 28.319 pA / 20.367 pA | 50.316 pA / 24.884 pA | 27.316 pA / 19.695 pA | 29.787 pA / 21.633 pA | 69.356 pA / 40.606 pA | PASS |
-| `settle_error` | <= 780.000 µ1 | unmet | 6.406 1 / 1.507 1 | 7.541 1 / 2.577 1 | 9.017 1 / 3.007 1 | 9.137 1 / 3.000 1 | 10.104 1 / 2.766 1 | 11.534 1 / 2.916 1 | 5.083 1 / 1.713 1 | 6.327 1 / 1.286 1 | 5.180 1 / 1.536 1 | FAIL |
-| `t0_first_s` | reported | - | 3.564 1 / -434.913 m1 | 4.883 1 / 97.350 m1 | 4.911 1 / 329.200 m1 | 4.925 1 / 347.857 m1 | 6.126 1 / 293.131 m1 | 6.160 1 / 298.380 m1 | 3.712 1 / 656.681 m1 | 3.544 1 / 1.131 1 | 5.039 1 / 1.536 1 | reported |
-| `t0_final` | reported | - | 4.149 ns / 4.188 ns | 4.297 ns / 4.344 ns | 4.269 ns / 4.321 ns | 4.258 ns / 4.263 ns | 4.429 ns / 4.449 ns | 4.401 ns / 4.433 ns | 4.042 ns / 4.118 ns | 4.177 ns / 4.249 ns | 4.197 ns / 4.271 ns | reported |
-| `t0_sigma` | <= 24.000 m1 at tt_27 | unmet | - / - | 100.445 m1 / 75.643 m1 | - / - | - / - | - / - | - / - | - / - | - / - | - / - | FAIL |
-| `vref_sigma` | reported at tt_27 | - | - / - | 20.652 m1 / 17.048 m1 | - / - | - / - | - / - | - / - | - / - | - / - | - / - | reported |
-| `ichg_sigma` | reported at tt_27 | - | - / - | 107.589 m1 / 90.735 m1 | - / - | - / - | - / - | - / - | - / - | - / - | - / - | reported |
-| `leg_sigma` | <= 20.000 m1 at tt_27 | gate | - / - | 14.113 m1 / 12.563 m1 | - / - | - / - | - / - | - / - | - / - | - / - | - / - | PASS |
+| `t0_high_1v62` | <= 8 % | gate | -2.573 % / -2.573 % | 1.109 % / 1.109 % | -0.04085 % / -0.01081 % | 0.2518 % / -0.8042 % | 4.491 % / 3.656 % | 3.219 % / 2.583 % | -5.198 % / -4.135 % | -1.953 % / -1.126 % | -1.225 % / -0.4962 % | PASS |
+| `t0_low_1v62` | <= 10 % | gate | 2.573 % / 2.573 % | -1.109 % / -1.109 % | 0.04085 % / 0.01081 % | -0.2518 % / 0.8042 % | -4.491 % / -3.656 % | -3.219 % / -2.583 % | 5.198 % / 4.135 % | 1.953 % / 1.126 % | 1.225 % / 0.4962 % | PASS |
+| `t0_1v62` | reported | - | 3.806 ns / 3.806 ns | 3.950 ns / 3.950 ns | 3.905 ns / 3.906 ns | 3.916 ns / 3.875 ns | 4.082 ns / 4.049 ns | 4.032 ns / 4.007 ns | 3.703 ns / 3.745 ns | 3.830 ns / 3.862 ns | 3.858 ns / 3.887 ns | reported |
+| `vref_1v62` | reported | - | 825.339 mV / 825.339 mV | 810.034 mV / 810.034 mV | 805.873 mV / 805.816 mV | 848.662 mV / 850.144 mV | 833.760 mV / 835.100 mV | 830.770 mV / 831.974 mV | 802.171 mV / 800.686 mV | 786.321 mV / 784.978 mV | 777.648 mV / 776.294 mV | reported |
+| `ichg_1v62` | reported | - | 1.882 µA / 1.882 µA | 1.780 µA / 1.780 µA | 1.791 µA / 1.791 µA | 1.881 µA / 1.904 µA | 1.773 µA / 1.790 µA | 1.788 µA / 1.802 µA | 1.880 µA / 1.856 µA | 1.782 µA / 1.764 µA | 1.749 µA / 1.734 µA | reported |
+| `icmp1_1v62` | reported | - | 627.696 nA / 627.696 nA | 593.501 nA / 593.500 nA | 597.207 nA / 596.983 nA | 627.259 nA / 640.468 nA | 591.105 nA / 601.276 nA | 596.210 nA / 604.777 nA | 626.947 nA / 613.451 nA | 594.124 nA / 583.686 nA | 583.208 nA / 573.976 nA | reported |
+| `icmp2_1v62` | reported | - | 627.696 nA / 627.696 nA | 593.501 nA / 593.500 nA | 597.207 nA / 596.983 nA | 627.259 nA / 640.468 nA | 591.105 nA / 601.276 nA | 596.210 nA / 604.777 nA | 626.947 nA / 613.451 nA | 594.124 nA / 583.686 nA | 583.208 nA / 573.976 nA | reported |
+| `supply_1v62` | reported | - | 2.312 µA / 2.312 µA | 2.206 µA / 2.206 µA | 2.229 µA / 2.228 µA | 2.288 µA / 2.324 µA | 2.170 µA / 2.197 µA | 2.193 µA / 2.216 µA | 2.334 µA / 2.297 µA | 2.238 µA / 2.209 µA | 2.218 µA / 2.193 µA | reported |
+| `t0_high_1v80` | <= 8 % | gate | -2.619 % / -2.619 % | 1.082 % / 1.082 % | -0.05908 % / -0.02905 % | 0.2031 % / -0.8521 % | 4.464 % / 3.63 % | 3.201 % / 2.565 % | -5.242 % / -4.18 % | -1.98 % / -1.153 % | -1.245 % / -0.5163 % | PASS |
+| `t0_low_1v80` | <= 10 % | gate | 2.619 % / 2.619 % | -1.082 % / -1.082 % | 0.05908 % / 0.02905 % | -0.2031 % / 0.8521 % | -4.464 % / -3.63 % | -3.201 % / -2.565 % | 5.242 % / 4.18 % | 1.98 % / 1.153 % | 1.245 % / 0.5163 % | PASS |
+| `t0_1v80` | reported | - | 3.804 ns / 3.804 ns | 3.949 ns / 3.949 ns | 3.904 ns / 3.905 ns | 3.914 ns / 3.873 ns | 4.081 ns / 4.048 ns | 4.031 ns / 4.006 ns | 3.701 ns / 3.743 ns | 3.829 ns / 3.861 ns | 3.858 ns / 3.886 ns | reported |
+| `vref_1v80` | reported | - | 825.389 mV / 825.389 mV | 810.070 mV / 810.070 mV | 805.904 mV / 805.847 mV | 848.713 mV / 850.194 mV | 833.795 mV / 835.135 mV | 830.800 mV / 832.004 mV | 802.222 mV / 800.736 mV | 786.359 mV / 785.015 mV | 777.681 mV / 776.328 mV | reported |
+| `ichg_1v80` | reported | - | 1.883 µA / 1.883 µA | 1.781 µA / 1.781 µA | 1.792 µA / 1.791 µA | 1.882 µA / 1.905 µA | 1.774 µA / 1.791 µA | 1.789 µA / 1.803 µA | 1.881 µA / 1.857 µA | 1.783 µA / 1.765 µA | 1.750 µA / 1.734 µA | reported |
+| `icmp1_1v80` | reported | - | 627.961 nA / 627.961 nA | 593.656 nA / 593.656 nA | 597.325 nA / 597.101 nA | 627.519 nA / 640.732 nA | 591.253 nA / 601.426 nA | 596.321 nA / 604.890 nA | 627.219 nA / 613.720 nA | 594.288 nA / 583.848 nA | 583.336 nA / 574.103 nA | reported |
+| `icmp2_1v80` | reported | - | 627.961 nA / 627.961 nA | 593.656 nA / 593.656 nA | 597.325 nA / 597.101 nA | 627.519 nA / 640.732 nA | 591.253 nA / 601.426 nA | 596.321 nA / 604.890 nA | 627.219 nA / 613.720 nA | 594.288 nA / 583.848 nA | 583.336 nA / 574.103 nA | reported |
+| `supply_1v80` | reported | - | 2.467 µA / 2.467 µA | 2.341 µA / 2.341 µA | 2.352 µA / 2.351 µA | 2.430 µA / 2.466 µA | 2.291 µA / 2.319 µA | 2.304 µA / 2.327 µA | 2.507 µA / 2.469 µA | 2.387 µA / 2.358 µA | 2.355 µA / 2.329 µA | reported |
+| `t0_high_1v98` | <= 8 % | gate | -2.652 % / -2.652 % | 1.062 % / 1.062 % | -0.07375 % / -0.04373 % | 0.1704 % / -0.884 % | 4.445 % / 3.61 % | 3.187 % / 2.551 % | -5.275 % / -4.214 % | -2.001 % / -1.174 % | -1.261 % / -0.5328 % | PASS |
+| `t0_low_1v98` | <= 10 % | gate | 2.652 % / 2.652 % | -1.062 % / -1.062 % | 0.07375 % / 0.04373 % | -0.1704 % / 0.884 % | -4.445 % / -3.61 % | -3.187 % / -2.551 % | 5.275 % / 4.214 % | 2.001 % / 1.174 % | 1.261 % / 0.5328 % | PASS |
+| `t0_1v98` | reported | - | 3.803 ns / 3.803 ns | 3.948 ns / 3.948 ns | 3.903 ns / 3.905 ns | 3.913 ns / 3.872 ns | 4.080 ns / 4.047 ns | 4.031 ns / 4.006 ns | 3.700 ns / 3.742 ns | 3.828 ns / 3.860 ns | 3.857 ns / 3.885 ns | reported |
+| `vref_1v98` | reported | - | 825.428 mV / 825.428 mV | 810.099 mV / 810.099 mV | 805.930 mV / 805.873 mV | 848.750 mV / 850.231 mV | 833.823 mV / 835.163 mV | 830.825 mV / 832.028 mV | 802.262 mV / 800.777 mV | 786.390 mV / 785.046 mV | 777.709 mV / 776.356 mV | reported |
+| `ichg_1v98` | reported | - | 1.884 µA / 1.884 µA | 1.781 µA / 1.781 µA | 1.792 µA / 1.792 µA | 1.883 µA / 1.906 µA | 1.774 µA / 1.791 µA | 1.789 µA / 1.803 µA | 1.882 µA / 1.858 µA | 1.783 µA / 1.765 µA | 1.750 µA / 1.734 µA | reported |
+| `icmp1_1v98` | reported | - | 628.169 nA / 628.169 nA | 593.784 nA / 593.784 nA | 597.424 nA / 597.200 nA | 627.714 nA / 640.929 nA | 591.372 nA / 601.546 nA | 596.413 nA / 604.982 nA | 627.439 nA / 613.937 nA | 594.426 nA / 583.985 nA | 583.446 nA / 574.212 nA | reported |
+| `icmp2_1v98` | reported | - | 628.169 nA / 628.169 nA | 593.784 nA / 593.784 nA | 597.424 nA / 597.200 nA | 627.714 nA / 640.929 nA | 591.372 nA / 601.546 nA | 596.413 nA / 604.982 nA | 627.439 nA / 613.937 nA | 594.426 nA / 583.985 nA | 583.446 nA / 574.212 nA | reported |
+| `supply_1v98` | reported | - | 2.664 µA / 2.664 µA | 2.506 µA / 2.506 µA | 2.499 µA / 2.499 µA | 2.614 µA / 2.651 µA | 2.441 µA / 2.469 µA | 2.437 µA / 2.460 µA | 2.721 µA / 2.683 µA | 2.568 µA / 2.539 µA | 2.516 µA / 2.490 µA | reported |
+| `t0_mim_1v80` | reported | - | 3.810 ns / 3.810 ns | 3.955 ns / 3.955 ns | 3.910 ns / 3.912 ns | 3.921 ns / 3.879 ns | 4.087 ns / 4.055 ns | 4.038 ns / 4.013 ns | 3.708 ns / 3.749 ns | 3.835 ns / 3.868 ns | 3.864 ns / 3.893 ns | reported |
+| `ratio_spread` | <= 1 % | gate | 0.0249 % / 0.0249 % | 0.004499 % / 0.004499 % | 0.005099 % / 0.005399 % | 0.027 % / 0.8813 % | 0.0033 % / 0.7493 % | 0.005999 % / 0.6638 % | 0.0219 % / 0.8648 % | 0.005099 % / 0.7595 % | 0.0039 % / 0.6875 % | PASS |
+| `active_current` | <= 2.500 µA at tt_-40, tt_27, tt_85 | gate | 2.467 µA / 2.467 µA | 2.341 µA / 2.341 µA | 2.352 µA / 2.351 µA | 2.430 µA / 2.466 µA | 2.291 µA / 2.319 µA | 2.304 µA / 2.327 µA | 2.507 µA / 2.469 µA | 2.387 µA / 2.358 µA | 2.355 µA / 2.329 µA | PASS |
+| `idle_current` | <= 150.000 nA | gate | 2.125 pA / 2.214 pA | 3.235 pA / 3.300 pA | 29.157 pA / 10.137 pA | 1.919 pA / 2.007 pA | 2.837 pA / 2.903 pA | 24.435 pA / 7.005 pA | 2.314 pA / 2.406 pA | 3.997 pA / 4.064 pA | 43.070 pA / 22.518 pA | PASS |
+| `settle_error` | <= 0.078 % | unmet | 640.6 % / 150.7 % | 754.1 % / 257.7 % | 901.7 % / 300.7 % | 913.7 % / 300 % | 1010 % / 276.6 % | 1153 % / 291.6 % | 508.3 % / 171.3 % | 632.7 % / 128.6 % | 518 % / 153.6 % | FAIL |
+| `t0_first_s` | reported | - | 356.4 % / -43.49 % | 488.3 % / 9.735 % | 491.1 % / 32.92 % | 492.4 % / 34.79 % | 612.6 % / 29.31 % | 616 % / 29.84 % | 371.2 % / 65.67 % | 354.4 % / 113.1 % | 503.9 % / 153.6 % | reported |
+| `t0_final` | reported | - | 4.149 ns / 4.188 ns | 4.297 ns / 4.344 ns | 4.269 ns / 4.321 ns | 4.259 ns / 4.263 ns | 4.429 ns / 4.449 ns | 4.401 ns / 4.433 ns | 4.042 ns / 4.118 ns | 4.177 ns / 4.249 ns | 4.197 ns / 4.271 ns | reported |
+| `t0_sigma` | <= 2.4 % at tt_27 | unmet | - / - | 10.04 % / 7.564 % | - / - | - / - | - / - | - / - | - / - | - / - | - / - | FAIL |
+| `vref_sigma` | reported at tt_27 | - | - / - | 2.065 % / 1.705 % | - / - | - / - | - / - | - / - | - / - | - / - | - / - | reported |
+| `ichg_sigma` | reported at tt_27 | - | - / - | 10.76 % / 9.074 % | - / - | - / - | - / - | - / - | - / - | - / - | - / - | reported |
+| `leg_sigma` | <= 2 % at tt_27 | gate | - / - | 1.411 % / 1.256 % | - / - | - / - | - / - | - / - | - / - | - / - | - / - | PASS |
 
 Verdict: `CHECK reference NOT SIGNED OFF: 2 listed limit(s) not met: settle_error, t0_sigma`
 
