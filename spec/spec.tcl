@@ -130,7 +130,8 @@ set DESIGN {
 # converged 0.3 % apart in VREF), the recovery delays by 2e-5, the
 # reference's settle_error and t0_sigma not at all. 5 % is five times the
 # largest move seen; the faults the ratchet is there for double their
-# figure (issue 17: the second-stage sink at half width).
+# figure (the second-stage sink at half width, found by a random fault
+# draw: tests/faults/list.tcl).
 set RATCHET_TOL 0.05
 set CELL_FIGURES {}
 proc cell_limit {cell figure bench kind limit unit row why args} {

@@ -273,7 +273,7 @@ puts "PROBLEM <$problem>"
 }
 
 # ---- a GDS read and written back by KLayout signs off like the one Magic
-# wrote (issue 17, item 6). Magic's `gds read` alone took ports, and their
+# wrote (a random fault draw found it). Magic's `gds read` alone took ports, and their
 # order, from the order of the elements in the stream, so the same layout
 # written by KLayout gave every label as a port. The sign-off now takes the
 # ports from the pin texts and their order from the port index each pin text

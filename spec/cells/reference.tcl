@@ -7,7 +7,7 @@
 # assumes, is DESIGN unit_cap (8.68 fF). Benches: cells/reference/bench.
 
 # ---- T0 = VREF x Cu / the charge current, at 1.62, 1.8 and 1.98 V (bench dc:
-# the operating point with EN held high; until issue 17 a transient read
+# the operating point with EN held high; until CI was fitted into its hour a transient read
 # 20 us after EN, before the core had settled, which read T0 0.4 to 1.8 %
 # short)
 foreach {_s _v} {1v62 1.62 1v80 1.8 1v98 1.98} {
@@ -54,7 +54,8 @@ cell_limit reference settle_error enable le 7.8e-4 1 "DNL" \
 # (the ratchet's tolerance for settle_error: it reads whichever bus
 # crossing falls in its window against a T0 final that is itself unsettled,
 # and was measured to swing by up to 50 % under changes that leave the
-# circuit alone (issue 16); it is held against worse than that)
+# circuit alone (measured for the issue on the reference that is awake when
+# the conversion starts); it is held against worse than that)
 cell_limit reference t0_first_s enable report {} 1 "DNL" \
     "The first S interval's T0 over its settled value, less 1 (printed beside settle_error)."
 cell_limit reference t0_final enable report {} s "Done edge" \

@@ -25,7 +25,7 @@
 # longer holds the bias branch (2.6 µA at tt) and its doubled tail stays
 # under the 5 µA share (4.6 µA): a listed miss, kept.
 # comparator_mirror_cap_20f and comparator_sink2_half were found open by a
-# random fault draw (issue 17, item 5). The mirror-node capacitance makes OUT
+# random fault draw. The mirror-node capacitance makes OUT
 # rise while the bus waits 50 mV below VREF: the figures of OUT before the
 # crossing catch it (and the overdrive delays, now judged positive, read
 # negative). The half-width second-stage sink doubles the recovery delays and

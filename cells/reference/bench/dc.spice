@@ -1,7 +1,7 @@
 * dc: the reference's outputs at the corner, at 1.62, 1.8 and 1.98 V, read
 * at the operating point (.op) with EN held high, one operating point for
 * each supply in one run (alter in the control block).
-* Until issue 17 this bench read every figure 20 us after an EN edge in a
+* Until CI was fitted into its hour this bench read every figure 20 us after an EN edge in a
 * transient: the core had not settled by then (its T0 read 0.4 to 1.8 %
 * short of the operating point's over the CI corners and supplies), so the
 * T0 figures moved by that much when the reading went to the operating point.

@@ -34,7 +34,7 @@
 * A sweep that falls onto the zero-current state at a point read (the
 * charge current under 20 nA, as in the bench) prints an ERROR line (no RESULT; the judge takes it for an ngspice failure) and no
 * figures for that supply; so does a read point that is not on the sweep.
-* Until issue 17 this deck read a transient 20 us after EN (averaged over
+* Until CI was fitted into its hour this deck read a transient 20 us after EN (averaged over
 * 19.95 to 20.05 us) and timed T0 on a ramp of 32 Cu; the bench then read
 * the same instant, which the core had not settled by.
 .option gmin=1e-16

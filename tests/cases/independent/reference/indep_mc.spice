@@ -35,7 +35,7 @@
 * sampling uncertainty, so their ratio about 16 %; they are held within a
 * factor of 1.5 of each other (2.5 of those sigmas), which a factor of 2
 * still breaks.
-* Until issue 17 this deck timed T0 on a ramp centred 20 us after an EN
+* Until CI was fitted into its hour this deck timed T0 on a ramp centred 20 us after an EN
 * edge, before the core had settled.
 *@mismatch
 .option seed=2

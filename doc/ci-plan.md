@@ -14,7 +14,8 @@ time; what is cut is simulation that was repeated or longer than its figure
 needs.
 
 **What this issue cut, and how** (each measured by the table above against
-the profile of the same tests before the change, issue 17's closing note):
+the profile of the same tests before the change, in the closing note of
+the issue that made this plan):
 
 1. *Planted faults at their own corners, against the sign-off's runs.* Each
    fault of `tests/faults/list.tcl` now names the corners it simulates at
@@ -29,7 +30,7 @@ the profile of the same tests before the change, issue 17's closing note):
 2. *DC figures from the operating point.* The reference's dc and mismatch
    benches and their independent decks read `.op` (EN held high) instead of
    a 20 µs transient, whose readings were not settled (the issue on the
-   reference's settling measured them 0.9 to 1.7 % short in T0).
+   reference's settling measured them 0.9 to 1.7 % short in T0 at 1.8 V;
 
 **What one cell may cost.** A cell's share of a CI run is a count, held by
 `tests/run.tcl` from the cost log (`spec/ci.tcl`): its ngspice runs (the

@@ -112,7 +112,7 @@ why, and the budget key it is derived from.
   transient read 60 µs and 80 µs after EN within 0.002 % (T0, VREF and the
   currents, at the CI corners and the three supplies, in both views; a
   one-off run, not kept).
-  Until issue 17 this bench read every figure 20 µs after an EN edge in a
+  Until CI was fitted into its hour this bench read every figure 20 µs after an EN edge in a
   transient; the core had not settled by then, and its T0 read 0.4 to
   1.8 % short of the operating point's over the CI corners and supplies
   (tt 27 °C 1.8 V extracted: 3.900 ns then, 3.949 ns now; ff 85 °C: 3.794
