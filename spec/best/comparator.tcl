@@ -1,6 +1,6 @@
 # spec/best/comparator.tcl: the best recorded values of comparator's listed figures,
 # per view and corner, that the ratchet of flow/check.tcl holds them to.
-# Written by make best CELL=comparator (flow/best.tcl) from the check of commit e97b76a
+# Written by make best CELL=comparator (flow/best.tcl) from the check of commit aff014c
 # (tclsh flow/check.tcl comparator ci), each the better of that run's value and the one recorded before.
 best comparator ramp_delay_k0 sch tt_27 1.38386e-09
 best comparator ramp_delay_k0 sch ss_-40 1.22679e-09
@@ -42,6 +42,16 @@ best comparator recovery_delay_k7 pex ss_-40 2.18067e-08
 best comparator recovery_delay_k7 pex ss_85 2.08037e-08
 best comparator recovery_delay_k7 pex ff_-40 2.11363e-08
 best comparator recovery_delay_k7 pex ff_85 2.17463e-08
+best comparator out_fall_time sch tt_27 1.89796e-10
+best comparator out_fall_time sch ss_-40 2.03392e-10
+best comparator out_fall_time sch ss_85 2.01311e-10
+best comparator out_fall_time sch ff_-40 1.80204e-10
+best comparator out_fall_time sch ff_85 2.19073e-10
+best comparator out_fall_time pex tt_27 1.12934e-09
+best comparator out_fall_time pex ss_-40 1.26843e-09
+best comparator out_fall_time pex ss_85 1.16936e-09
+best comparator out_fall_time pex ff_-40 1.09615e-09
+best comparator out_fall_time pex ff_85 1.39231e-09
 best comparator ramp_delay_k0_after_enable sch tt_27 1.36788e-09
 best comparator ramp_delay_k0_after_enable sch ss_-40 1.22432e-09
 best comparator ramp_delay_k0_after_enable sch ss_85 1.45329e-09
@@ -51,4 +61,4 @@ best comparator ramp_delay_k0_after_enable pex tt_27 2.46036e-09
 best comparator ramp_delay_k0_after_enable pex ss_-40 2.25925e-09
 best comparator ramp_delay_k0_after_enable pex ss_85 2.57893e-09
 best comparator ramp_delay_k0_after_enable pex ff_-40 2.21845e-09
-best comparator ramp_delay_k0_after_enable pex ff_85 2.41106e-09
+best comparator ramp_delay_k0_after_enable pex ff_85 2.41105e-09

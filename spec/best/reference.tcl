@@ -1,6 +1,6 @@
 # spec/best/reference.tcl: the best recorded values of reference's listed figures,
 # per view and corner, that the ratchet of flow/check.tcl holds them to.
-# Written by make best CELL=reference (flow/best.tcl) from the check of commit e97b76a
+# Written by make best CELL=reference (flow/best.tcl) from the check of commit aff014c
 # (tclsh flow/check.tcl reference ci), each the better of that run's value and the one recorded before.
 best reference settle_error sch tt_27 2.57679
 best reference settle_error sch ss_-40 2.99999
