@@ -147,10 +147,12 @@ and the plan for the cells still to come.
 
 See the unmet list printed at the end of `make signoff` and of the test run:
 the converter, the SRAM and the views are not built yet. The reference cell
-is laid out, extracted and meets its limits at the CI corners but one: its
-settling after EN (a listed limit, printed with its figure). The comparator
+is laid out, extracted and meets its limits at the CI corners but two: its
+settling after EN and the sigma of T0 over mismatch (listed limits, printed
+with their figures and held to their best recorded values). The comparator
 cell is laid out and extracted but not signed off: against the budget's
-limits its delay residual over corners, its k = 0 delay and its recovery
-(delay and OUT's fall time) miss (listed limits, printed with their
-figures), and its offset and supply benches are not built. The behavioural
+limits its delay residual over corners, its k = 0 delay (alone and just
+after EN) and its recovery (delay and OUT's fall time) miss (listed limits,
+printed with their figures and held to their best recorded values), and its
+offset bench and its ramp bench over the supply are not built. The behavioural
 model with its loop is in model/, the budget in doc/budget.md.
