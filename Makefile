@@ -16,7 +16,9 @@
 CELL    ?= comparator
 CELLS   ?= reference comparator
 TCLSH   ?= tclsh
-# corners of the CI short form; `make corners` runs all nine
+# corners of the CI short form; `make corners` runs all nine. VIEWS: both
+# by default (the extracted one judged, the schematic printed beside); CI's
+# short form passes VIEWS=pex (spec/ci.tcl, CI_VIEWS)
 CORNERS ?= ci
 VIEWS   ?= sch pex
 
@@ -44,13 +46,13 @@ sim: uses
 # (the loop step: the comparator's delays; other cells have none)
 LOOP_comparator = yes
 check:
-	$(TCLSH) flow/check.tcl $(CELL) $(CORNERS)
+	$(TCLSH) flow/check.tcl $(CELL) $(CORNERS) -views "$(VIEWS)"
 	$(if $(LOOP_$(CELL)),$(TCLSH) model/cell_loop.tcl $(CELL))
 corners:
 	$(MAKE) uses CELL=$(CELL)
 	$(MAKE) pex CELL=$(CELL)
 	$(TCLSH) flow/sim.tcl $(CELL) "$(VIEWS)" all
-	$(TCLSH) flow/check.tcl $(CELL) all
+	$(TCLSH) flow/check.tcl $(CELL) all -views "$(VIEWS)"
 	$(if $(LOOP_$(CELL)),$(TCLSH) model/cell_loop.tcl $(CELL))
 # the reference's T0 with a real MIM unit at tt and at the kit's capacitor
 # corners hh and ll (FETs at tt; outside the specification's corners)

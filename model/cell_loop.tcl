@@ -59,7 +59,10 @@ proc cell_loop::main {argv} {
     lappend lines "== $cell: per-step delays through the behavioural loop (model/cell_loop.tcl)"
     lappend lines "   weights compensated for the delays at $ref; T0 held at its nominal value ([format %.4f [expr {$::T0 * 1e9}]] ns) at every corner; the comparator's ramp delays k = 0..7 alone are the per-step overheads (no control or switch delay); from [string map [list $ROOT/ {}] [file normalize $ff]]"
     lappend lines [format "%-5s %-8s %10s %10s %10s %10s %8s %12s" view corner "DNL min" "DNL max" "INL min" "INL max" missing "done edge/T"]
-    foreach view {pex sch} {
+    # the views the check read (CI's short form reads the extracted one alone)
+    set views {pex sch}
+    if {[info exists ::FIGURES_RUN($cell)] && [dict exists $::FIGURES_RUN($cell) views]} { set views [lsort -decreasing [dict get $::FIGURES_RUN($cell) views]] }
+    foreach view $views {
         set delays {}
         set corners {}
         foreach e [dict get $::FIGURES($cell) figures] {

@@ -9,6 +9,15 @@
 # judged by it.
 set SIM_TIMEOUT 1200
 
+# CI_VIEWS: the views CI's short form simulates, judges and compares with
+# the independent decks: the extracted layout, in which every cell limit is
+# judged. The schematic view, printed beside it and judged nowhere, runs
+# under make sim, make corners and make signoff (VIEWS defaults to both);
+# in CI it is simulated only where a planted fault patches the schematic
+# (tests/test_faults.tcl: the patched and the unpatched copy, at the fault's
+# corners). It halved the sign-off's ngspice time (doc/ci-time.md).
+set CI_VIEWS {pex}
+
 # CI_SHARES: each cell's share of one CI run (tclsh tests/run.tcl, every test
 # file), as counts of ngspice runs and of ngspice's Newton iterations summed
 # over those runs (flow/costs.tcl; the iterations stand for simulated work:

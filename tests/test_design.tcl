@@ -2,11 +2,13 @@
 # targets of the README, in the work tree (it leaves build/ for the unmet
 # list), for each cell in turn, the reference first (the comparator's benches
 # include the reference's extraction): layout, DRC, LVS, extraction, the
-# benches at the CI corners in both views, and the figure check, whose table
-# it prints. Then every reported figure of the cell against an independent
+# benches at the CI corners in CI's views (spec/ci.tcl, CI_VIEWS: the
+# extracted layout, where every limit is judged; the schematic view runs
+# under make sim, make corners and make signoff), and the figure check, whose
+# table it prints. Then every figure the check reports against an independent
 # simulation (tests/cases/independent/CELL: other decks, other sources,
-# another measuring method, the current read at the other pin), in both views
-# at tt 27 °C and ff 85 °C, and the derived figures against the same
+# another measuring method, the current read at the other pin), in the same
+# views at tt 27 °C and ff 85 °C, and the derived figures against the same
 # derivations taken here from the independent figures.
 # The comparator: one deck for the ramp and overdrive benches, one for
 # supply, one for enable, one for recovery; 5 % (at least 20 ps) for delays,
@@ -24,12 +26,16 @@
 # settling error its old transient reading had); each is checked on planted
 # values.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+# CI's views: the extracted layout, where the figures are judged (spec/ci.tcl)
+source -encoding utf-8 [file join $ROOT spec ci.tcl]
 
 # the make steps of one cell, in order
 proc make_steps {cell} {
     foreach s {gds drc lvs pex sim check} {
         test "${cell}_make_$s" [list apply {{cell s} {
-            lassign [run_in $::ROOT [list make -s $s CELL=$cell]] rc out
+            # sim and check in CI's views (spec/ci.tcl, CI_VIEWS)
+            set v [expr {$s in {sim check} ? [list "VIEWS=\"$::CI_VIEWS\""] : {}}]
+            lassign [run_in $::ROOT [concat [list make -s $s CELL=$cell] $v]] rc out
             if {$s eq "check"} { puts stderr $out }
             if {$rc} { error "make $s failed: [string range $out end-2000 end]" }
         }} $cell $s]
@@ -58,7 +64,7 @@ proc run_indep {cell} {
     }
     set rc 0; set out ""
     dict for {cs decks} $groups {
-        lassign [run_in $::ROOT [list tclsh flow/sim.tcl $cell {"sch pex"} [join $cs ,] -out [file join $::ROOT build $cell indep] -benches [file join $::ROOT tests cases independent $cell] -only [join $decks ,]]] r o
+        lassign [run_in $::ROOT [list tclsh flow/sim.tcl $cell "\"$::CI_VIEWS\"" [join $cs ,] -out [file join $::ROOT build $cell indep] -benches [file join $::ROOT tests cases independent $cell] -only [join $decks ,]]] r o
         set rc [expr {$rc || $r}]; append out $o\n
     }
     return [list $rc $out]
@@ -264,7 +270,7 @@ proc checked_value {cell fig view c} {
 make_steps reference
 lassign [lindex [costed reference_independent_decks {run_indep reference}] 1] rc o
 test reference_independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
-foreach view {sch pex} {
+foreach view $CI_VIEWS {
     foreach c $CORN {
         foreach f [cell_figures reference] {
             set fig [dict get $f figure]; set bench [dict get $f bench]; set unit [dict get $f unit]
@@ -315,7 +321,7 @@ set SIM [file join $ROOT build $CELL sim]
 set IND [file join $ROOT build $CELL indep]
 lassign [lindex [costed comparator_independent_decks {run_indep $CELL}] 1] rc o
 test independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
-foreach view {sch pex} {
+foreach view $CI_VIEWS {
     foreach c $CORN {
         foreach f [cell_figures $CELL] {
             set fig [dict get $f figure]; set bench [dict get $f bench]; set unit [dict get $f unit]
@@ -338,7 +344,7 @@ foreach view {sch pex} {
 
 # the derived residual (the checker's greatest |delay_k(c) - delay_k(tt 27)|
 # over k) against the same taken here from the independent delays
-foreach view {sch pex} {
+foreach view $CI_VIEWS {
     test "independent_ramp_delay_residual_$view" [list apply {{view} {
         set ff [file join $::ROOT build $::CELL figures.tcl]
         source $ff
@@ -365,7 +371,7 @@ foreach view {sch pex} {
 source -encoding utf-8 [file join $ROOT spec budget.tcl]
 source [file join $ROOT model weights.tcl]
 source [file join $ROOT model mkweights.tcl]
-foreach {view c} {pex ff_85 pex ss_85 sch ff_-40} {
+foreach {view c} {pex ff_85 pex ss_85 pex ff_-40} {
     test "independent_cell_loop_${view}_$c" [list apply {{view c} {
         source [file join $::ROOT build $::CELL figures.tcl]
         set d {}

@@ -43,7 +43,11 @@ XLab outa 0 0 vddl vddl lab sky130_fd_sc_hd__inv_1
 XLba outb 0 0 vddl vddl lba sky130_fd_sc_hd__inv_1
 XLbb outb 0 0 vddl vddl lbb sky130_fd_sc_hd__inv_1
 .control
-tran 20p 900n
+* Maximum step 50 ps: the runs at 20 ps (the step before CI was fitted into
+* its hour) and at 50 ps agree within 0.25 % on every figure here (extracted,
+* tt 27 °C and ss 85 °C), with 2.5 times fewer iterations; the independent
+* deck keeps its 20 ps.
+tran 20p 900n 0 50p
 let dva = v(inpa) - v(vrefa)
 let dvb = v(inpb) - v(vrefb)
 * OUT must have risen before the reset (else the case did not happen)
