@@ -33,7 +33,7 @@ the issue that made this plan):
    time. CI now runs the sign-off's benches, its check and the independent
    comparisons in the extracted view (`CI_VIEWS` in `spec/ci.tcl`); `make
    sim`, `make corners` and `make signoff` still run both views, and the
-   cells' READMEs give both from `make corners`. A fault planted in the
+   cells' READMEs give both (`make readme` after such a run). A fault planted in the
    schematic is still simulated in the schematic, patched and unpatched, at
    its own corners.
 3. *No finer step than a figure needs.* The comparator's recovery bench ran
