@@ -3,11 +3,15 @@
 # figures behind each value are in doc/ci-time.md (make ci-time).
 #
 # SIM_TIMEOUT: the guard against a hung simulator, in seconds a run: ten
-# times the slowest ngspice run measured on two cores (doc/ci-time.md names
-# that run). A run that reaches it is killed and fails, naming its bench,
-# view and corner. It is a guard, not a limit on the design: no figure is
-# judged by it.
-set SIM_TIMEOUT 1200
+# times the slowest ngspice run measured on two cores: 300 s, the
+# comparator's independent delay deck (indep_delay, extracted, tt 27 °C) in
+# .ci/run pinned to two cores at commit d77def8 (doc/ci-time.md gives the
+# slowest run of its own measurement). A run that reaches it is killed and
+# fails, naming its bench, view and corner. It is a guard, not a limit on
+# the design: no figure is judged by it. (A run that hung for all of it
+# would still take CI past its hour; the guard makes it fail rather than
+# hang.)
+set SIM_TIMEOUT 3000
 
 # CI_VIEWS: the views CI's short form simulates, judges and compares with
 # the independent decks: the extracted layout, in which every cell limit is
@@ -25,4 +29,16 @@ set CI_VIEWS {pex}
 # on the machine). tests/run.tcl fails the cell that passes either count,
 # and any cell that runs ngspice without a share here. Wall time is printed
 # (doc/ci-time.md), never gated.
-set CI_SHARES { reference {runs 100000 iterations 1000000000} comparator {runs 100000 iterations 1000000000} }
+#
+# The shares: what each cell spent in .ci/run pinned to two cores at commit
+# d77def8 (the comparator 47 runs and 1027918 iterations, the reference 19
+# runs and 1372190 iterations), with a fifth more of each for the drift of
+# the iteration count under changes that leave the benches alone (the same
+# decks with another sparse solver, .option klu, at tt 27 °C extracted, at
+# commit e97b76a: the comparator's ramp +32 %, recovery +3 %, enable +34 %,
+# the reference's enable 0 % and mc +6 %). A new bench or fault of a cell, or a longer one, passes its
+# share: the plan in doc/ci-plan.md says where it makes room first.
+set CI_SHARES {
+    reference  {runs 23 iterations 1650000}
+    comparator {runs 57 iterations 1240000}
+}
