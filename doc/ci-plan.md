@@ -78,6 +78,21 @@ is held down:
   run the converter's transistor-level netlist on a few codes only, with
   the behavioural loop over the extracted weights for the full code range.
 
+**Where the room comes from.** The headroom above gives each cell still to
+come little more than a minute and a half of the two cores: not enough for
+a cell benched as the comparator is. Before the next cells land, the two
+costliest items of the table make room, both in blocks that their own open
+issues rebuild:
+
+- the reference's enable bench, a 15 µs transient at every CI corner, with
+  its independent deck (the issue on the reference that is awake when the
+  conversion starts replaces its reading with T0 read against the operating
+  point over the window that matters, which needs no 15 µs run);
+- the comparator's benches and independent delay deck, which give each
+  comparator instance its own reference (13 of them in that deck; the
+  comparator's redesign issue shares one reference between two comparators
+  as the converter does).
+
 A cell that needs more than its allowance makes room elsewhere first (a
 shorter form, a shared stand-in) and says so with the measured counts; the
 share in `spec/ci.tcl` then changes in the same commit as the plan here.
