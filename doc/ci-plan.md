@@ -78,9 +78,9 @@ is held down:
   run the converter's transistor-level netlist on a few codes only, with
   the behavioural loop over the extracted weights for the full code range.
 
-**Where the room comes from.** The headroom above gives each cell still to
-come little more than a minute and a half of the two cores: not enough for
-a cell benched as the comparator is. Before the next cells land, the two
+**Where the room comes from.** The headroom above, divided among the cells
+still to come, is a few core-minutes each: not enough for a cell benched as
+the comparator is. Before the next cells land, the two
 costliest items of the table make room, both in blocks that their own open
 issues rebuild:
 
