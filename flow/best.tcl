@@ -21,10 +21,10 @@ source $ff
 set run $FIGURES_RUN($cell)
 if {[dict get $run corners] ne $CORNERS_CI} { puts stderr "best: the last check ran at [dict get $run corners], not the CI corners $CORNERS_CI"; exit 1 }
 if {[string match "*uncommitted*" [dict get $run commit]]} { puts stderr "best: the last check ran on uncommitted sources ([dict get $run commit]): commit first, so that the file names the run"; exit 1 }
-set old [expr {$reset ? {} : [load_best $cell]}]
 # entries of the views this check did not run are kept as they were (a check
 # of the extracted view alone, CI's short form, leaves the schematic's)
 set kept [load_best $cell]
+set old [expr {$reset ? {} : $kept}]
 set lines {}
 set kinds {}
 set benchof {}

@@ -118,13 +118,17 @@ foreach rpt [lsort [glob -nocomplain -directory $build */check.rpt]] {
             set u [dict get $e unit]
             set w [expr {[dict exists $e worst pex] ? [dict get $e worst pex] : {}}]
             if {[llength $w]} {
-                set fig "[format %.4g [lindex $w 1]] $u at [lindex $w 0] (extracted)"
+                set fig "[eng [lindex $w 1] $u] at [lindex $w 0] (extracted)"
+                # the ratchet's best recorded value there (spec/best/CELL.tcl)
+                if {![catch {load_best $cell} bst] && [dict exists $bst [list [dict get $e figure] pex [lindex $w 0]]]} {
+                    append fig "; best recorded there [eng [dict get $bst [list [dict get $e figure] pex [lindex $w 0]]] $u]"
+                }
             } elseif {[dict get $e verdict] eq "NOT MEASURED"} {
                 set fig "no figure: its bench is not built"
             } else {
                 set fig "no figure: a run failed or printed none (the check's report says which)"
             }
-            set lim [expr {[dict get $e kind] eq "report" ? "reported" : "[dict get $e kind] [format %.4g [dict get $e limit]] $u"}]
+            set lim [expr {[dict get $e kind] eq "report" ? "reported" : [entry_limit_text $e]}]
             puts "    UNMET cell limit $cell [dict get $e figure] ($lim, row [dict get $e row]): [dict get $e verdict]: $fig"
             incr n
         }

@@ -140,16 +140,56 @@ proc unplant {dir view corner bench fig} {
     write_file $f $t
 }
 # The best recorded values (flow/judge.tcl's ratchet) of a cell's listed
-# figures as a planted run set DIR gives them, written as a best file in DIR
-# for check.tcl -best; returns its path
-proc best_file_of {cell figs corners dir} {
+# figures as a planted run set DIR gives them: a dict {figure view corner}
+# -> value; best_text writes such a dict as a best file's text; best_file_of
+# writes it as a best file in DIR for check.tcl -best and returns its path
+proc best_values_of {cell figs corners dir} {
     set r [judge_cell $cell $figs {sch pex} pex $corners $dir]
-    set t "# best values of the planted runs in this folder (tests/lib.tcl, best_file_of)\n"
+    set b {}
     foreach e [dict get $r figures] {
         if {[dict get $e status] ne "unmet" || ![dict exists $e values]} { continue }
-        dict for {v cs} [dict get $e values] { dict for {c x} $cs { append t "best $cell [dict get $e figure] $v $c $x\n" } }
+        dict for {v cs} [dict get $e values] { dict for {c x} $cs { dict set b [list [dict get $e figure] $v $c] $x } }
     }
+    return $b
+}
+proc best_text {cell best} {
+    set t "# best values of planted runs (tests/lib.tcl)\n"
+    dict for {k v} $best { lassign $k fig view c; append t "best $cell $fig $view $c $v\n" }
+    return $t
+}
+proc best_file_of {cell figs corners dir} {
     set p [file join $dir best.tcl]
-    write_file $p $t
+    write_file $p [best_text $cell [best_values_of $cell $figs $corners $dir]]
     return $p
+}
+# A cell's figure by name (from the spec's figures in ::FIGS, which each
+# judge test file sets), and a figure's entry in a judge_cell result
+proc fig_of {name} {
+    foreach f $::FIGS { if {[dict get $f figure] eq $name} { return $f } }
+    error "no figure $name"
+}
+proc entry_of {res fig} {
+    foreach e [dict get $res figures] { if {[dict get $e figure] eq $fig} { return $e } }
+    error "no figure $fig"
+}
+# A folder holding a stand-in TOOL (a shell script) to put first on PATH
+proc fake_bin {tool script} {
+    set d [tmpdir fakebin]
+    write_file [file join $d $tool] "#!/bin/sh\n$script\n"
+    file attributes [file join $d $tool] -permissions 0755
+    return $d
+}
+# Runs BODY (in the caller) with DIR first on PATH. A stand-in tool's runs
+# are no simulation: they are kept out of CI's cost log (flow/costs.tcl),
+# or logged to LOG when one is given (a test of the log itself).
+proc with_path {dir body {log ""}} {
+    set old $::env(PATH)
+    set ::env(PATH) "$dir:$old"
+    set ci [expr {[info exists ::env(UXBAL_COSTLOG)] ? $::env(UXBAL_COSTLOG) : ""}]
+    if {$log ne ""} { set ::env(UXBAL_COSTLOG) $log } else { unset -nocomplain ::env(UXBAL_COSTLOG) }
+    set rc [catch {uplevel 1 $body} r]
+    set ::env(PATH) $old
+    if {$ci ne ""} { set ::env(UXBAL_COSTLOG) $ci } else { unset -nocomplain ::env(UXBAL_COSTLOG) }
+    if {$rc} { error $r }
+    return $r
 }

@@ -4,26 +4,7 @@
 # a fresh copy of the repository.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# a folder of stand-in tools that exit 0 and do nothing (or write garbage)
-proc fake_bin {tool script} {
-    set d [tmpdir fakebin]
-    write_file [file join $d $tool] "#!/bin/sh\n$script\n"
-    file attributes [file join $d $tool] -permissions 0755
-    return $d
-}
-# (a stand-in tool's runs are no simulation: they are kept out of the cost
-# log of flow/costs.tcl, whose shares count ngspice's real runs)
-proc with_path {dir body} {
-    set old $::env(PATH)
-    set ::env(PATH) "$dir:$old"
-    set log [expr {[info exists ::env(UXBAL_COSTLOG)] ? $::env(UXBAL_COSTLOG) : ""}]
-    unset -nocomplain ::env(UXBAL_COSTLOG)
-    set rc [catch {uplevel 1 $body} r]
-    set ::env(PATH) $old
-    if {$log ne ""} { set ::env(UXBAL_COSTLOG) $log }
-    if {$rc} { error $r }
-    return $r
-}
+# (fake_bin and with_path: tests/lib.tcl)
 proc step {dir script} { run_in $dir [list tclsh flow/$script.tcl comparator] }
 # a fresh copy with its layout drawn
 proc copy_with_gds {} {

@@ -281,10 +281,6 @@ garble out_while_below_in_schematic_missing { unplant $d sch ff_85 enable out_wh
 # tiny negative value fail the check whatever the figure's kind and status,
 # a tiny positive one does not; a listed figure (its limit known unmet), a
 # reported one and gated ones
-proc fig_of {fig} {
-    foreach f $::FIGS { if {[dict get $f figure] eq $fig} { return $f } }
-    error "no figure $fig"
-}
 foreach {fig bench} {recovery_delay_k1 recovery od_delay_50mV overdrive rise_before_reset_k1 recovery enable_settle enable out_fall_time recovery} {
     test "${fig}_is_marked_positive" [list apply {{fig} { assert {[dict get [fig_of $fig] positive] == 1} }} $fig]
     foreach c $CORN {

@@ -31,20 +31,12 @@ proc judge {dir {corners {}}} {
     if {$corners eq {}} { set corners $::CORN }
     judge_cell reference $::FIGS {sch pex} pex $corners $dir
 }
-proc entry_of {res fig} {
-    foreach e [dict get $res figures] { if {[dict get $e figure] eq $fig} { return $e } }
-    error "no figure $fig"
-}
 proc verdict_of {res fig} { dict get [entry_of $res $fig] verdict }
 proc must_fail {dir} { set r [judge $dir]; if {[dict get $r pass]} { error "gate passed where it must fail" } ; return $r }
 proc failing {res} {
     set out {}
     foreach e [dict get $res figures] { if {[dict get $e verdict] ne "PASS" && [dict get $e verdict] ne "reported"} { lappend out [dict get $e figure] } }
     return $out
-}
-proc fig_of {name} {
-    foreach f $::FIGS { if {[dict get $f figure] eq $name} { return $f } }
-    error "no figure $name in spec/cells/reference.tcl"
 }
 
 # ---- the base case reads: every run, every figure, at every corner and view

@@ -10,14 +10,6 @@ set BASE [file join $TESTS_DIR cases judge base]
 set FIGS [cell_figures comparator]
 set CORN [corner_set ci]
 set TOL $RATCHET_TOL
-proc fig_of {name} {
-    foreach f $::FIGS { if {[dict get $f figure] eq $name} { return $f } }
-    error "no figure $name"
-}
-proc entry_of {res fig} {
-    foreach e [dict get $res figures] { if {[dict get $e figure] eq $fig} { return $e } }
-    error "no figure $fig"
-}
 # the comparator's listed figures read from one bench line each (not derived)
 set LISTED {}
 foreach f $FIGS {
@@ -37,15 +29,7 @@ proc listed_copy {} {
     }
     return $d
 }
-proc best_of {d} {
-    set r [judge_cell comparator $::FIGS {sch pex} pex $::CORN $d]
-    set b {}
-    foreach e [dict get $r figures] {
-        if {[dict get $e status] ne "unmet"} { continue }
-        foreach v {sch pex} { foreach c $::CORN { if {[dict exists $e values $v $c]} { dict set b [list [dict get $e figure] $v $c] [dict get $e values $v $c] } } }
-    }
-    return $b
-}
+proc best_of {d} { best_values_of comparator $::FIGS $::CORN $d }
 proc rjudge {d best} { judge_cell comparator $::FIGS {sch pex} pex $::CORN $d $best }
 
 test ratchet_design_state_passes_not_signed_off {
@@ -174,14 +158,9 @@ test ratchet_with_a_best_at_some_corners_judges_those {
 }
 
 # ---- the best file: its reader, and check.tcl with it
-proc best_text {best} {
-    set t "# planted\n"
-    dict for {k v} $best { lassign $k fig view c; append t "best comparator $fig $view $c $v\n" }
-    return $t
-}
 test load_best_reads_what_it_is_given {
     set d [listed_copy]; set best [best_of $d]
-    set p [file join $d best.tcl]; write_file $p [best_text $best]
+    set p [file join $d best.tcl]; write_file $p [best_text comparator $best]
     assert_eq [lsort [dict keys [load_best comparator $p]]] [lsort [dict keys $best]]
     assert_eq [load_best comparator [file join $d none.tcl]] {}
 }
@@ -205,7 +184,7 @@ test load_best_value_given_twice_fails {
 test check_script_applies_the_ratchet {
     set ck [file join $ROOT flow check.tcl]
     set d [listed_copy]; set best [best_of $d]
-    set p [file join $d best.tcl]; write_file $p [best_text $best]
+    set p [file join $d best.tcl]; write_file $p [best_text comparator $best]
     set rc [catch {exec tclsh $ck comparator ci -sim $d -report [file join $d r.txt] -best $p} o]
     assert {$rc == 0} "the design's state failed: $o"
     assert {[string match "*CHECK comparator NOT SIGNED OFF*" $o]}
@@ -369,21 +348,11 @@ test costs_table_names_the_costliest_first {
 }
 # flow/sim.tcl logs each run with ngspice's own count, and "-" for a run
 # that printed none; the guard kills a hung run and names its bench
-proc fake_ngspice {script} {
-    set d [tmpdir fakebin]
-    write_file [file join $d ngspice] "#!/bin/sh\n$script\n"
-    file attributes [file join $d ngspice] -permissions 0755
-    return $d
-}
+proc fake_ngspice {script} { fake_bin ngspice $script }
 proc sim_with {fake args} {
     set d [repo_copy simcost]
     set log [file join $d costs.txt]
-    set old $::env(PATH); set ::env(PATH) "$fake:$old"
-    set ci [expr {[info exists ::env(UXBAL_COSTLOG)] ? $::env(UXBAL_COSTLOG) : ""}]
-    set ::env(UXBAL_COSTLOG) $log
-    set r [run_in $d [concat [list tclsh flow/sim.tcl reference sch tt_27 -only dc -jobs 1] $args]]
-    set ::env(PATH) $old
-    if {$ci ne ""} { set ::env(UXBAL_COSTLOG) $ci } else { unset ::env(UXBAL_COSTLOG) }
+    set r [with_path $fake { run_in $d [concat [list tclsh flow/sim.tcl reference sch tt_27 -only dc -jobs 1] $args] } $log]
     return [list $d $log {*}$r]
 }
 test sim_logs_each_run_with_its_iterations {
@@ -410,13 +379,7 @@ test sim_guard_kills_a_hung_run_and_names_it {
     set t [read_file $f]
     assert {[regsub -line {^set SIM_TIMEOUT .*$} $t {set SIM_TIMEOUT 2} t]} "no SIM_TIMEOUT line in spec/ci.tcl"
     write_file $f $t
-    set old $::env(PATH); set ::env(PATH) "$fake:$old"
-    # (a stand-in's run is kept out of CI's cost log)
-    set ci [expr {[info exists ::env(UXBAL_COSTLOG)] ? $::env(UXBAL_COSTLOG) : ""}]
-    unset -nocomplain ::env(UXBAL_COSTLOG)
-    lassign [run_in $d {tclsh flow/sim.tcl reference sch tt_27 -only dc -jobs 1}] rc o
-    set ::env(PATH) $old
-    if {$ci ne ""} { set ::env(UXBAL_COSTLOG) $ci }
+    lassign [with_path $fake { run_in $d {tclsh flow/sim.tcl reference sch tt_27 -only dc -jobs 1} }] rc o
     assert {$rc != 0} "a hung run passed"
     assert {[regexp -line {^TIME-OUT: bench dc of reference, view sch, corner tt_27: killed by the hung-simulator guard after 2 s$} $o]} $o
     assert {[regexp -line {hung-simulator guard 2 s a run} $o]} "the guard's value is not printed: $o"
