@@ -128,7 +128,8 @@ set DESIGN {
 # ramp, recovery and enable benches, the reference's enable and mc benches)
 # the listed delays moved by up to 1.0 % (the references' operating point
 # converged 0.3 % apart in VREF), the recovery delays by 2e-5, the
-# reference's settle_error and t0_sigma not at all. 5 % is five times the
+# reference's settle_error (a reading since replaced by settle_worst) and
+# t0_sigma not at all. 5 % is five times the
 # largest move seen; the faults the ratchet is there for double their
 # figure (the second-stage sink at half width, found by a random fault
 # draw: tests/faults/list.tcl).

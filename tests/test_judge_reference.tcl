@@ -233,7 +233,7 @@ test vref_and_ichg_sigma_far_out_are_printed {
 }
 
 # ---- the worst corner named, unequal inputs in both orders
-foreach fig {t0_high_1v62 t0_low_1v98 idle_current settle_error} {
+foreach fig {t0_high_1v62 t0_low_1v98 idle_current settle_worst} {
     set f [fig_of $fig]
     test "${fig}_worst_corner_named_in_both_orders" [list apply {{fig bench lim} {
         foreach {c1 v1 c2 v2} [list ss_-40 [expr {0.2 * $lim}] ff_85 [expr {0.4 * $lim}]  ss_-40 [expr {0.4 * $lim}] ff_85 [expr {0.2 * $lim}]] {
@@ -288,7 +288,7 @@ garble missing_figure         { unplant $d pex tt_27 dc idle_current }
 garble missing_report_figure  { unplant $d pex ss_-40 dc vref_1v98 }
 garble unparsed_value         { plant $d pex tt_27 dc t0_high_1v80 8e-2x }
 garble empty_value            { plant $d pex ff_85 enable t0_first_s {} }
-garble meas_failed            { plant $d pex ss_85 enable settle_error {$&worst} }
+garble meas_failed            { plant $d pex ss_85 enable settle_worst {$&worst} }
 garble unparsed_sample        { plant $d pex [lindex $::MC_CORN 0] mc t0_s3 1.2ns }
 garble duplicated_figure      { set f [file join $d pex tt_27 dc out.txt]; write_file $f "[read_file $f]RESULT active_current 1e-6\n" }
 garble ngspice_error          { set f [file join $d pex ss_85 dc out.txt]; write_file $f "Error: unknown subckt: xref en vref pb pbc ibk1 ibk2 vdd 0 reference\n[read_file $f]" }

@@ -90,6 +90,15 @@ cell_limit comparator offset_sigma mc le 1.75e-3 V "Monte Carlo samples with no 
     "Input offset, one sigma over the kit's mismatch models: the comparators' part of the random S/R share of DNL (0.20 LSB at one sigma, with 0.15 % to the sources), which also keeps 36 of 40 Monte Carlo samples free of missing codes in the budget's sampled run. Its bench (a fixed-seed 40-sample run, make mc) is the comparator's redesign issue's." \
     -derived cmp_offset_sigma -status unmeasured
 
+# ---- what the comparators may leave on VREF (the reference's interface:
+# cells/reference/README.md): VREF is a node of the reference held by its
+# capacitance (0.42 pF extracted at tt 27 °C, the present cell) against the
+# charge the comparators' inputs put on it; T0 moves with VREF, and the
+# reference's settling share is 0.078 % of T0 (budget key settle_error).
+cell_limit comparator vref_charge kickback le 1.35e-16 C "DNL" \
+    "The net charge one comparator leaves on its INN (VREF) over a full-scale conversion, every crossing and reset counted: the two comparators together at most 0.078 % x VREF (0.81 V) x C_VREF (0.42 pF, the present reference extracted) = 0.27 fC, half each, so that VREF and T0 stay within the reference's settling share. Its bench (kickback) is the comparator's redesign issue's; the figure moves with the reference's C_VREF (1.8 pF in the fourth attempt, cells/reference/README.md: 0.58 fC each)." \
+    -status unmeasured
+
 # ---- the request's bench of delay against overdrive (printed)
 # Positive: the step is the only cause; OUT before it is a false crossing.
 foreach od {5 10 20 50 100} {

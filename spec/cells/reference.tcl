@@ -47,19 +47,26 @@ cell_limit reference idle_current dc le 150e-9 A "Idle supply current" \
     "The reference's share of the idle row, EN low, at every corner." \
     -derived ref_idle
 
-# ---- settling after EN (bench enable)
-cell_limit reference settle_error enable le 7.8e-4 1 "DNL" \
-    "Each interval's own T0, read on the bus (time to reach VREF over its unit count), within 0.078 % of its settled value through the conversion that starts the enable set-up time (250 ns) after EN, both comparators and both sources switched on by the same EN edge (the reference's settling share of DNL, 0.05 LSB)." \
-    -derived settle_error -status unmet -ratchet_tol 0.5
-# (the ratchet's tolerance for settle_error: it reads whichever bus
-# crossing falls in its window against a T0 final that is itself unsettled,
-# and was measured to swing by up to 50 % under changes that leave the
-# circuit alone (measured for the issue on the reference that is awake when
-# the conversion starts); it is held against worse than that)
+# ---- settling after EN (bench enable: T0 from VREF and the charge current
+# against the operating point with EN held high, at every time step; the bus
+# intervals against a reading long after)
+cell_limit reference settle_worst enable le 7.8e-4 1 "DNL" \
+    "T0 (VREF x Cu over the charge current) within 0.078 % of its operating point at every point from the leading edge of TIn (the enable set-up time, 250 ns, after EN) to the end of a full-scale conversion, both comparators and both sources switched on by the same EN edge and the sources steering (the reference's settling share of DNL, 0.05 LSB). Not met by the present core, whose slowest time constant is microseconds (cells/reference/README.md): listed." \
+    -derived settle_error -status unmet
+cell_limit reference settle_t1pc enable report {} s "DNL" \
+    "The time from EN after which T0 stays within 1 % of its operating point (printed)."
+cell_limit reference settle_t01pc enable report {} s "DNL" \
+    "The same within 0.1 % (printed)."
+cell_limit reference settle_tshare enable report {} s "DNL" \
+    "The same within the settling share, 0.078 % (printed; settle_worst is what is judged: this time must fall under the enable set-up time, 250 ns, for it to pass)."
+cell_limit reference bus_error_s enable report {} 1 "DNL" \
+    "The greatest deviation of an S interval's T0, read on the bus (its time to reach VREF over 16 units), within the conversion, from the same bus's reading long after (printed: it holds the comparator's delay and its kickback on VREF beside the reference's settling)."
+cell_limit reference bus_error_r enable report {} 1 "DNL" \
+    "The same for bus R (8 units) (printed)."
 cell_limit reference t0_first_s enable report {} 1 "DNL" \
-    "The first S interval's T0 over its settled value, less 1 (printed beside settle_error)."
+    "The first S interval's T0 over T0 final, less 1 (printed)."
 cell_limit reference t0_final enable report {} s "Done edge" \
-    "T0 read on bus S long after EN (printed: the transient reading of what the dc bench gives from currents)."
+    "T0 read on bus S long after EN (88 us; printed: the transient reading of what the dc bench gives from currents)."
 
 # ---- mismatch (bench mc: 40 copies, the kit's mismatch sections, seed 1)
 cell_limit reference t0_sigma mc le 0.024 1 "Done edge" \

@@ -4,12 +4,14 @@
 * Forty copies of the reference, each with its own loads, in one run: every
 * device instance gets its own draw, so copy K is sample K.
 * Loads of each copy: the two comparator bias diodes (nfet W=1 L=1) and a
-* source stand-in (bench/standin.inc) of 64 devices in parallel, whose own
-* mismatch (about 1/8 of one stand-in's) is then small beside the reference's
-* and is included in the figures.
-* Per sample K (1..40), at the operating point with EN high (a transient
-* run would have to wait out the stand-in's 64-fold gate capacitance on PB
-* and PBC, far past the core's own microsecond). The self-biased core has a
+* source stand-in (bench/standin.inc: nine units, each its own instance and
+* so its own mismatch draw), whose own mismatch is included in the figures:
+* T0 is what a bus source of the stand-in's units sees, its units' mismatch
+* beside the reference's. (Until the bench read every unit on its own, the
+* stand-in was one instance of 64 in parallel with `m=`, which the kit gives
+* one draw of one unit's size.)
+* Per sample K (1..40), at the operating point with EN high (the
+* reference's own settling takes tens of microseconds: the enable bench). The self-biased core has a
 * second solution, the zero-current state, which the operating point may
 * land on for some copy: each copy must read a charge current above 20 nA
 * a unit (1 % of the budget's 2 uA source, as in the dc bench); a copy that
@@ -18,7 +20,7 @@
 * too).
 *   t0_sK      VREF x Cu / the stand-in's current
 *   vref_sK    VREF
-*   ichg_sK    the stand-in's current / 64
+*   ichg_sK    the stand-in's current
 *   leg_sK     IBK1 / IBK2 (the two comparators' bias currents)
 * The checker derives from them (spec/cells/reference.tcl) the relative
 * sigma of T0, VREF, the charge current and the leg ratio.
@@ -36,287 +38,287 @@ XDA1 k1a k1a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB1 ib1b k1b 0
 XDB1 k1b k1b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS1 vdds vs1 0
-XS1 pb1 pbc1 sel vdds bus bus vs1 vdds standin M=64
+XS1 pb1 pbc1 sel vdds bus bus vs1 vdds standin
 XREF2 en vref2 pb2 pbc2 ib2a ib2b vdd 0 reference
 VA2 ib2a k2a 0
 XDA2 k2a k2a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB2 ib2b k2b 0
 XDB2 k2b k2b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS2 vdds vs2 0
-XS2 pb2 pbc2 sel vdds bus bus vs2 vdds standin M=64
+XS2 pb2 pbc2 sel vdds bus bus vs2 vdds standin
 XREF3 en vref3 pb3 pbc3 ib3a ib3b vdd 0 reference
 VA3 ib3a k3a 0
 XDA3 k3a k3a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB3 ib3b k3b 0
 XDB3 k3b k3b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS3 vdds vs3 0
-XS3 pb3 pbc3 sel vdds bus bus vs3 vdds standin M=64
+XS3 pb3 pbc3 sel vdds bus bus vs3 vdds standin
 XREF4 en vref4 pb4 pbc4 ib4a ib4b vdd 0 reference
 VA4 ib4a k4a 0
 XDA4 k4a k4a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB4 ib4b k4b 0
 XDB4 k4b k4b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS4 vdds vs4 0
-XS4 pb4 pbc4 sel vdds bus bus vs4 vdds standin M=64
+XS4 pb4 pbc4 sel vdds bus bus vs4 vdds standin
 XREF5 en vref5 pb5 pbc5 ib5a ib5b vdd 0 reference
 VA5 ib5a k5a 0
 XDA5 k5a k5a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB5 ib5b k5b 0
 XDB5 k5b k5b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS5 vdds vs5 0
-XS5 pb5 pbc5 sel vdds bus bus vs5 vdds standin M=64
+XS5 pb5 pbc5 sel vdds bus bus vs5 vdds standin
 XREF6 en vref6 pb6 pbc6 ib6a ib6b vdd 0 reference
 VA6 ib6a k6a 0
 XDA6 k6a k6a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB6 ib6b k6b 0
 XDB6 k6b k6b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS6 vdds vs6 0
-XS6 pb6 pbc6 sel vdds bus bus vs6 vdds standin M=64
+XS6 pb6 pbc6 sel vdds bus bus vs6 vdds standin
 XREF7 en vref7 pb7 pbc7 ib7a ib7b vdd 0 reference
 VA7 ib7a k7a 0
 XDA7 k7a k7a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB7 ib7b k7b 0
 XDB7 k7b k7b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS7 vdds vs7 0
-XS7 pb7 pbc7 sel vdds bus bus vs7 vdds standin M=64
+XS7 pb7 pbc7 sel vdds bus bus vs7 vdds standin
 XREF8 en vref8 pb8 pbc8 ib8a ib8b vdd 0 reference
 VA8 ib8a k8a 0
 XDA8 k8a k8a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB8 ib8b k8b 0
 XDB8 k8b k8b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS8 vdds vs8 0
-XS8 pb8 pbc8 sel vdds bus bus vs8 vdds standin M=64
+XS8 pb8 pbc8 sel vdds bus bus vs8 vdds standin
 XREF9 en vref9 pb9 pbc9 ib9a ib9b vdd 0 reference
 VA9 ib9a k9a 0
 XDA9 k9a k9a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB9 ib9b k9b 0
 XDB9 k9b k9b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS9 vdds vs9 0
-XS9 pb9 pbc9 sel vdds bus bus vs9 vdds standin M=64
+XS9 pb9 pbc9 sel vdds bus bus vs9 vdds standin
 XREF10 en vref10 pb10 pbc10 ib10a ib10b vdd 0 reference
 VA10 ib10a k10a 0
 XDA10 k10a k10a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB10 ib10b k10b 0
 XDB10 k10b k10b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS10 vdds vs10 0
-XS10 pb10 pbc10 sel vdds bus bus vs10 vdds standin M=64
+XS10 pb10 pbc10 sel vdds bus bus vs10 vdds standin
 XREF11 en vref11 pb11 pbc11 ib11a ib11b vdd 0 reference
 VA11 ib11a k11a 0
 XDA11 k11a k11a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB11 ib11b k11b 0
 XDB11 k11b k11b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS11 vdds vs11 0
-XS11 pb11 pbc11 sel vdds bus bus vs11 vdds standin M=64
+XS11 pb11 pbc11 sel vdds bus bus vs11 vdds standin
 XREF12 en vref12 pb12 pbc12 ib12a ib12b vdd 0 reference
 VA12 ib12a k12a 0
 XDA12 k12a k12a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB12 ib12b k12b 0
 XDB12 k12b k12b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS12 vdds vs12 0
-XS12 pb12 pbc12 sel vdds bus bus vs12 vdds standin M=64
+XS12 pb12 pbc12 sel vdds bus bus vs12 vdds standin
 XREF13 en vref13 pb13 pbc13 ib13a ib13b vdd 0 reference
 VA13 ib13a k13a 0
 XDA13 k13a k13a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB13 ib13b k13b 0
 XDB13 k13b k13b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS13 vdds vs13 0
-XS13 pb13 pbc13 sel vdds bus bus vs13 vdds standin M=64
+XS13 pb13 pbc13 sel vdds bus bus vs13 vdds standin
 XREF14 en vref14 pb14 pbc14 ib14a ib14b vdd 0 reference
 VA14 ib14a k14a 0
 XDA14 k14a k14a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB14 ib14b k14b 0
 XDB14 k14b k14b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS14 vdds vs14 0
-XS14 pb14 pbc14 sel vdds bus bus vs14 vdds standin M=64
+XS14 pb14 pbc14 sel vdds bus bus vs14 vdds standin
 XREF15 en vref15 pb15 pbc15 ib15a ib15b vdd 0 reference
 VA15 ib15a k15a 0
 XDA15 k15a k15a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB15 ib15b k15b 0
 XDB15 k15b k15b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS15 vdds vs15 0
-XS15 pb15 pbc15 sel vdds bus bus vs15 vdds standin M=64
+XS15 pb15 pbc15 sel vdds bus bus vs15 vdds standin
 XREF16 en vref16 pb16 pbc16 ib16a ib16b vdd 0 reference
 VA16 ib16a k16a 0
 XDA16 k16a k16a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB16 ib16b k16b 0
 XDB16 k16b k16b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS16 vdds vs16 0
-XS16 pb16 pbc16 sel vdds bus bus vs16 vdds standin M=64
+XS16 pb16 pbc16 sel vdds bus bus vs16 vdds standin
 XREF17 en vref17 pb17 pbc17 ib17a ib17b vdd 0 reference
 VA17 ib17a k17a 0
 XDA17 k17a k17a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB17 ib17b k17b 0
 XDB17 k17b k17b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS17 vdds vs17 0
-XS17 pb17 pbc17 sel vdds bus bus vs17 vdds standin M=64
+XS17 pb17 pbc17 sel vdds bus bus vs17 vdds standin
 XREF18 en vref18 pb18 pbc18 ib18a ib18b vdd 0 reference
 VA18 ib18a k18a 0
 XDA18 k18a k18a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB18 ib18b k18b 0
 XDB18 k18b k18b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS18 vdds vs18 0
-XS18 pb18 pbc18 sel vdds bus bus vs18 vdds standin M=64
+XS18 pb18 pbc18 sel vdds bus bus vs18 vdds standin
 XREF19 en vref19 pb19 pbc19 ib19a ib19b vdd 0 reference
 VA19 ib19a k19a 0
 XDA19 k19a k19a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB19 ib19b k19b 0
 XDB19 k19b k19b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS19 vdds vs19 0
-XS19 pb19 pbc19 sel vdds bus bus vs19 vdds standin M=64
+XS19 pb19 pbc19 sel vdds bus bus vs19 vdds standin
 XREF20 en vref20 pb20 pbc20 ib20a ib20b vdd 0 reference
 VA20 ib20a k20a 0
 XDA20 k20a k20a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB20 ib20b k20b 0
 XDB20 k20b k20b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS20 vdds vs20 0
-XS20 pb20 pbc20 sel vdds bus bus vs20 vdds standin M=64
+XS20 pb20 pbc20 sel vdds bus bus vs20 vdds standin
 XREF21 en vref21 pb21 pbc21 ib21a ib21b vdd 0 reference
 VA21 ib21a k21a 0
 XDA21 k21a k21a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB21 ib21b k21b 0
 XDB21 k21b k21b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS21 vdds vs21 0
-XS21 pb21 pbc21 sel vdds bus bus vs21 vdds standin M=64
+XS21 pb21 pbc21 sel vdds bus bus vs21 vdds standin
 XREF22 en vref22 pb22 pbc22 ib22a ib22b vdd 0 reference
 VA22 ib22a k22a 0
 XDA22 k22a k22a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB22 ib22b k22b 0
 XDB22 k22b k22b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS22 vdds vs22 0
-XS22 pb22 pbc22 sel vdds bus bus vs22 vdds standin M=64
+XS22 pb22 pbc22 sel vdds bus bus vs22 vdds standin
 XREF23 en vref23 pb23 pbc23 ib23a ib23b vdd 0 reference
 VA23 ib23a k23a 0
 XDA23 k23a k23a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB23 ib23b k23b 0
 XDB23 k23b k23b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS23 vdds vs23 0
-XS23 pb23 pbc23 sel vdds bus bus vs23 vdds standin M=64
+XS23 pb23 pbc23 sel vdds bus bus vs23 vdds standin
 XREF24 en vref24 pb24 pbc24 ib24a ib24b vdd 0 reference
 VA24 ib24a k24a 0
 XDA24 k24a k24a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB24 ib24b k24b 0
 XDB24 k24b k24b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS24 vdds vs24 0
-XS24 pb24 pbc24 sel vdds bus bus vs24 vdds standin M=64
+XS24 pb24 pbc24 sel vdds bus bus vs24 vdds standin
 XREF25 en vref25 pb25 pbc25 ib25a ib25b vdd 0 reference
 VA25 ib25a k25a 0
 XDA25 k25a k25a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB25 ib25b k25b 0
 XDB25 k25b k25b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS25 vdds vs25 0
-XS25 pb25 pbc25 sel vdds bus bus vs25 vdds standin M=64
+XS25 pb25 pbc25 sel vdds bus bus vs25 vdds standin
 XREF26 en vref26 pb26 pbc26 ib26a ib26b vdd 0 reference
 VA26 ib26a k26a 0
 XDA26 k26a k26a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB26 ib26b k26b 0
 XDB26 k26b k26b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS26 vdds vs26 0
-XS26 pb26 pbc26 sel vdds bus bus vs26 vdds standin M=64
+XS26 pb26 pbc26 sel vdds bus bus vs26 vdds standin
 XREF27 en vref27 pb27 pbc27 ib27a ib27b vdd 0 reference
 VA27 ib27a k27a 0
 XDA27 k27a k27a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB27 ib27b k27b 0
 XDB27 k27b k27b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS27 vdds vs27 0
-XS27 pb27 pbc27 sel vdds bus bus vs27 vdds standin M=64
+XS27 pb27 pbc27 sel vdds bus bus vs27 vdds standin
 XREF28 en vref28 pb28 pbc28 ib28a ib28b vdd 0 reference
 VA28 ib28a k28a 0
 XDA28 k28a k28a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB28 ib28b k28b 0
 XDB28 k28b k28b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS28 vdds vs28 0
-XS28 pb28 pbc28 sel vdds bus bus vs28 vdds standin M=64
+XS28 pb28 pbc28 sel vdds bus bus vs28 vdds standin
 XREF29 en vref29 pb29 pbc29 ib29a ib29b vdd 0 reference
 VA29 ib29a k29a 0
 XDA29 k29a k29a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB29 ib29b k29b 0
 XDB29 k29b k29b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS29 vdds vs29 0
-XS29 pb29 pbc29 sel vdds bus bus vs29 vdds standin M=64
+XS29 pb29 pbc29 sel vdds bus bus vs29 vdds standin
 XREF30 en vref30 pb30 pbc30 ib30a ib30b vdd 0 reference
 VA30 ib30a k30a 0
 XDA30 k30a k30a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB30 ib30b k30b 0
 XDB30 k30b k30b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS30 vdds vs30 0
-XS30 pb30 pbc30 sel vdds bus bus vs30 vdds standin M=64
+XS30 pb30 pbc30 sel vdds bus bus vs30 vdds standin
 XREF31 en vref31 pb31 pbc31 ib31a ib31b vdd 0 reference
 VA31 ib31a k31a 0
 XDA31 k31a k31a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB31 ib31b k31b 0
 XDB31 k31b k31b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS31 vdds vs31 0
-XS31 pb31 pbc31 sel vdds bus bus vs31 vdds standin M=64
+XS31 pb31 pbc31 sel vdds bus bus vs31 vdds standin
 XREF32 en vref32 pb32 pbc32 ib32a ib32b vdd 0 reference
 VA32 ib32a k32a 0
 XDA32 k32a k32a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB32 ib32b k32b 0
 XDB32 k32b k32b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS32 vdds vs32 0
-XS32 pb32 pbc32 sel vdds bus bus vs32 vdds standin M=64
+XS32 pb32 pbc32 sel vdds bus bus vs32 vdds standin
 XREF33 en vref33 pb33 pbc33 ib33a ib33b vdd 0 reference
 VA33 ib33a k33a 0
 XDA33 k33a k33a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB33 ib33b k33b 0
 XDB33 k33b k33b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS33 vdds vs33 0
-XS33 pb33 pbc33 sel vdds bus bus vs33 vdds standin M=64
+XS33 pb33 pbc33 sel vdds bus bus vs33 vdds standin
 XREF34 en vref34 pb34 pbc34 ib34a ib34b vdd 0 reference
 VA34 ib34a k34a 0
 XDA34 k34a k34a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB34 ib34b k34b 0
 XDB34 k34b k34b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS34 vdds vs34 0
-XS34 pb34 pbc34 sel vdds bus bus vs34 vdds standin M=64
+XS34 pb34 pbc34 sel vdds bus bus vs34 vdds standin
 XREF35 en vref35 pb35 pbc35 ib35a ib35b vdd 0 reference
 VA35 ib35a k35a 0
 XDA35 k35a k35a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB35 ib35b k35b 0
 XDB35 k35b k35b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS35 vdds vs35 0
-XS35 pb35 pbc35 sel vdds bus bus vs35 vdds standin M=64
+XS35 pb35 pbc35 sel vdds bus bus vs35 vdds standin
 XREF36 en vref36 pb36 pbc36 ib36a ib36b vdd 0 reference
 VA36 ib36a k36a 0
 XDA36 k36a k36a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB36 ib36b k36b 0
 XDB36 k36b k36b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS36 vdds vs36 0
-XS36 pb36 pbc36 sel vdds bus bus vs36 vdds standin M=64
+XS36 pb36 pbc36 sel vdds bus bus vs36 vdds standin
 XREF37 en vref37 pb37 pbc37 ib37a ib37b vdd 0 reference
 VA37 ib37a k37a 0
 XDA37 k37a k37a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB37 ib37b k37b 0
 XDB37 k37b k37b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS37 vdds vs37 0
-XS37 pb37 pbc37 sel vdds bus bus vs37 vdds standin M=64
+XS37 pb37 pbc37 sel vdds bus bus vs37 vdds standin
 XREF38 en vref38 pb38 pbc38 ib38a ib38b vdd 0 reference
 VA38 ib38a k38a 0
 XDA38 k38a k38a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB38 ib38b k38b 0
 XDB38 k38b k38b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS38 vdds vs38 0
-XS38 pb38 pbc38 sel vdds bus bus vs38 vdds standin M=64
+XS38 pb38 pbc38 sel vdds bus bus vs38 vdds standin
 XREF39 en vref39 pb39 pbc39 ib39a ib39b vdd 0 reference
 VA39 ib39a k39a 0
 XDA39 k39a k39a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB39 ib39b k39b 0
 XDB39 k39b k39b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS39 vdds vs39 0
-XS39 pb39 pbc39 sel vdds bus bus vs39 vdds standin M=64
+XS39 pb39 pbc39 sel vdds bus bus vs39 vdds standin
 XREF40 en vref40 pb40 pbc40 ib40a ib40b vdd 0 reference
 VA40 ib40a k40a 0
 XDA40 k40a k40a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VB40 ib40b k40b 0
 XDB40 k40b k40b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 VS40 vdds vs40 0
-XS40 pb40 pbc40 sel vdds bus bus vs40 vdds standin M=64
+XS40 pb40 pbc40 sel vdds bus bus vs40 vdds standin
 .control
 op
 let vr1 = v(vref1)
 let ic1 = i(VS1)
 let ia1 = i(VA1)
 let ib1 = i(VB1)
-let ich = ic1 / 64
+let ich = ic1
 if ich > 20e-9
   let t0 = vr1 * @CU@ / ich
   let leg = ia1 / ib1
@@ -331,7 +333,7 @@ let vr2 = v(vref2)
 let ic2 = i(VS2)
 let ia2 = i(VA2)
 let ib2 = i(VB2)
-let ich = ic2 / 64
+let ich = ic2
 if ich > 20e-9
   let t0 = vr2 * @CU@ / ich
   let leg = ia2 / ib2
@@ -346,7 +348,7 @@ let vr3 = v(vref3)
 let ic3 = i(VS3)
 let ia3 = i(VA3)
 let ib3 = i(VB3)
-let ich = ic3 / 64
+let ich = ic3
 if ich > 20e-9
   let t0 = vr3 * @CU@ / ich
   let leg = ia3 / ib3
@@ -361,7 +363,7 @@ let vr4 = v(vref4)
 let ic4 = i(VS4)
 let ia4 = i(VA4)
 let ib4 = i(VB4)
-let ich = ic4 / 64
+let ich = ic4
 if ich > 20e-9
   let t0 = vr4 * @CU@ / ich
   let leg = ia4 / ib4
@@ -376,7 +378,7 @@ let vr5 = v(vref5)
 let ic5 = i(VS5)
 let ia5 = i(VA5)
 let ib5 = i(VB5)
-let ich = ic5 / 64
+let ich = ic5
 if ich > 20e-9
   let t0 = vr5 * @CU@ / ich
   let leg = ia5 / ib5
@@ -391,7 +393,7 @@ let vr6 = v(vref6)
 let ic6 = i(VS6)
 let ia6 = i(VA6)
 let ib6 = i(VB6)
-let ich = ic6 / 64
+let ich = ic6
 if ich > 20e-9
   let t0 = vr6 * @CU@ / ich
   let leg = ia6 / ib6
@@ -406,7 +408,7 @@ let vr7 = v(vref7)
 let ic7 = i(VS7)
 let ia7 = i(VA7)
 let ib7 = i(VB7)
-let ich = ic7 / 64
+let ich = ic7
 if ich > 20e-9
   let t0 = vr7 * @CU@ / ich
   let leg = ia7 / ib7
@@ -421,7 +423,7 @@ let vr8 = v(vref8)
 let ic8 = i(VS8)
 let ia8 = i(VA8)
 let ib8 = i(VB8)
-let ich = ic8 / 64
+let ich = ic8
 if ich > 20e-9
   let t0 = vr8 * @CU@ / ich
   let leg = ia8 / ib8
@@ -436,7 +438,7 @@ let vr9 = v(vref9)
 let ic9 = i(VS9)
 let ia9 = i(VA9)
 let ib9 = i(VB9)
-let ich = ic9 / 64
+let ich = ic9
 if ich > 20e-9
   let t0 = vr9 * @CU@ / ich
   let leg = ia9 / ib9
@@ -451,7 +453,7 @@ let vr10 = v(vref10)
 let ic10 = i(VS10)
 let ia10 = i(VA10)
 let ib10 = i(VB10)
-let ich = ic10 / 64
+let ich = ic10
 if ich > 20e-9
   let t0 = vr10 * @CU@ / ich
   let leg = ia10 / ib10
@@ -466,7 +468,7 @@ let vr11 = v(vref11)
 let ic11 = i(VS11)
 let ia11 = i(VA11)
 let ib11 = i(VB11)
-let ich = ic11 / 64
+let ich = ic11
 if ich > 20e-9
   let t0 = vr11 * @CU@ / ich
   let leg = ia11 / ib11
@@ -481,7 +483,7 @@ let vr12 = v(vref12)
 let ic12 = i(VS12)
 let ia12 = i(VA12)
 let ib12 = i(VB12)
-let ich = ic12 / 64
+let ich = ic12
 if ich > 20e-9
   let t0 = vr12 * @CU@ / ich
   let leg = ia12 / ib12
@@ -496,7 +498,7 @@ let vr13 = v(vref13)
 let ic13 = i(VS13)
 let ia13 = i(VA13)
 let ib13 = i(VB13)
-let ich = ic13 / 64
+let ich = ic13
 if ich > 20e-9
   let t0 = vr13 * @CU@ / ich
   let leg = ia13 / ib13
@@ -511,7 +513,7 @@ let vr14 = v(vref14)
 let ic14 = i(VS14)
 let ia14 = i(VA14)
 let ib14 = i(VB14)
-let ich = ic14 / 64
+let ich = ic14
 if ich > 20e-9
   let t0 = vr14 * @CU@ / ich
   let leg = ia14 / ib14
@@ -526,7 +528,7 @@ let vr15 = v(vref15)
 let ic15 = i(VS15)
 let ia15 = i(VA15)
 let ib15 = i(VB15)
-let ich = ic15 / 64
+let ich = ic15
 if ich > 20e-9
   let t0 = vr15 * @CU@ / ich
   let leg = ia15 / ib15
@@ -541,7 +543,7 @@ let vr16 = v(vref16)
 let ic16 = i(VS16)
 let ia16 = i(VA16)
 let ib16 = i(VB16)
-let ich = ic16 / 64
+let ich = ic16
 if ich > 20e-9
   let t0 = vr16 * @CU@ / ich
   let leg = ia16 / ib16
@@ -556,7 +558,7 @@ let vr17 = v(vref17)
 let ic17 = i(VS17)
 let ia17 = i(VA17)
 let ib17 = i(VB17)
-let ich = ic17 / 64
+let ich = ic17
 if ich > 20e-9
   let t0 = vr17 * @CU@ / ich
   let leg = ia17 / ib17
@@ -571,7 +573,7 @@ let vr18 = v(vref18)
 let ic18 = i(VS18)
 let ia18 = i(VA18)
 let ib18 = i(VB18)
-let ich = ic18 / 64
+let ich = ic18
 if ich > 20e-9
   let t0 = vr18 * @CU@ / ich
   let leg = ia18 / ib18
@@ -586,7 +588,7 @@ let vr19 = v(vref19)
 let ic19 = i(VS19)
 let ia19 = i(VA19)
 let ib19 = i(VB19)
-let ich = ic19 / 64
+let ich = ic19
 if ich > 20e-9
   let t0 = vr19 * @CU@ / ich
   let leg = ia19 / ib19
@@ -601,7 +603,7 @@ let vr20 = v(vref20)
 let ic20 = i(VS20)
 let ia20 = i(VA20)
 let ib20 = i(VB20)
-let ich = ic20 / 64
+let ich = ic20
 if ich > 20e-9
   let t0 = vr20 * @CU@ / ich
   let leg = ia20 / ib20
@@ -616,7 +618,7 @@ let vr21 = v(vref21)
 let ic21 = i(VS21)
 let ia21 = i(VA21)
 let ib21 = i(VB21)
-let ich = ic21 / 64
+let ich = ic21
 if ich > 20e-9
   let t0 = vr21 * @CU@ / ich
   let leg = ia21 / ib21
@@ -631,7 +633,7 @@ let vr22 = v(vref22)
 let ic22 = i(VS22)
 let ia22 = i(VA22)
 let ib22 = i(VB22)
-let ich = ic22 / 64
+let ich = ic22
 if ich > 20e-9
   let t0 = vr22 * @CU@ / ich
   let leg = ia22 / ib22
@@ -646,7 +648,7 @@ let vr23 = v(vref23)
 let ic23 = i(VS23)
 let ia23 = i(VA23)
 let ib23 = i(VB23)
-let ich = ic23 / 64
+let ich = ic23
 if ich > 20e-9
   let t0 = vr23 * @CU@ / ich
   let leg = ia23 / ib23
@@ -661,7 +663,7 @@ let vr24 = v(vref24)
 let ic24 = i(VS24)
 let ia24 = i(VA24)
 let ib24 = i(VB24)
-let ich = ic24 / 64
+let ich = ic24
 if ich > 20e-9
   let t0 = vr24 * @CU@ / ich
   let leg = ia24 / ib24
@@ -676,7 +678,7 @@ let vr25 = v(vref25)
 let ic25 = i(VS25)
 let ia25 = i(VA25)
 let ib25 = i(VB25)
-let ich = ic25 / 64
+let ich = ic25
 if ich > 20e-9
   let t0 = vr25 * @CU@ / ich
   let leg = ia25 / ib25
@@ -691,7 +693,7 @@ let vr26 = v(vref26)
 let ic26 = i(VS26)
 let ia26 = i(VA26)
 let ib26 = i(VB26)
-let ich = ic26 / 64
+let ich = ic26
 if ich > 20e-9
   let t0 = vr26 * @CU@ / ich
   let leg = ia26 / ib26
@@ -706,7 +708,7 @@ let vr27 = v(vref27)
 let ic27 = i(VS27)
 let ia27 = i(VA27)
 let ib27 = i(VB27)
-let ich = ic27 / 64
+let ich = ic27
 if ich > 20e-9
   let t0 = vr27 * @CU@ / ich
   let leg = ia27 / ib27
@@ -721,7 +723,7 @@ let vr28 = v(vref28)
 let ic28 = i(VS28)
 let ia28 = i(VA28)
 let ib28 = i(VB28)
-let ich = ic28 / 64
+let ich = ic28
 if ich > 20e-9
   let t0 = vr28 * @CU@ / ich
   let leg = ia28 / ib28
@@ -736,7 +738,7 @@ let vr29 = v(vref29)
 let ic29 = i(VS29)
 let ia29 = i(VA29)
 let ib29 = i(VB29)
-let ich = ic29 / 64
+let ich = ic29
 if ich > 20e-9
   let t0 = vr29 * @CU@ / ich
   let leg = ia29 / ib29
@@ -751,7 +753,7 @@ let vr30 = v(vref30)
 let ic30 = i(VS30)
 let ia30 = i(VA30)
 let ib30 = i(VB30)
-let ich = ic30 / 64
+let ich = ic30
 if ich > 20e-9
   let t0 = vr30 * @CU@ / ich
   let leg = ia30 / ib30
@@ -766,7 +768,7 @@ let vr31 = v(vref31)
 let ic31 = i(VS31)
 let ia31 = i(VA31)
 let ib31 = i(VB31)
-let ich = ic31 / 64
+let ich = ic31
 if ich > 20e-9
   let t0 = vr31 * @CU@ / ich
   let leg = ia31 / ib31
@@ -781,7 +783,7 @@ let vr32 = v(vref32)
 let ic32 = i(VS32)
 let ia32 = i(VA32)
 let ib32 = i(VB32)
-let ich = ic32 / 64
+let ich = ic32
 if ich > 20e-9
   let t0 = vr32 * @CU@ / ich
   let leg = ia32 / ib32
@@ -796,7 +798,7 @@ let vr33 = v(vref33)
 let ic33 = i(VS33)
 let ia33 = i(VA33)
 let ib33 = i(VB33)
-let ich = ic33 / 64
+let ich = ic33
 if ich > 20e-9
   let t0 = vr33 * @CU@ / ich
   let leg = ia33 / ib33
@@ -811,7 +813,7 @@ let vr34 = v(vref34)
 let ic34 = i(VS34)
 let ia34 = i(VA34)
 let ib34 = i(VB34)
-let ich = ic34 / 64
+let ich = ic34
 if ich > 20e-9
   let t0 = vr34 * @CU@ / ich
   let leg = ia34 / ib34
@@ -826,7 +828,7 @@ let vr35 = v(vref35)
 let ic35 = i(VS35)
 let ia35 = i(VA35)
 let ib35 = i(VB35)
-let ich = ic35 / 64
+let ich = ic35
 if ich > 20e-9
   let t0 = vr35 * @CU@ / ich
   let leg = ia35 / ib35
@@ -841,7 +843,7 @@ let vr36 = v(vref36)
 let ic36 = i(VS36)
 let ia36 = i(VA36)
 let ib36 = i(VB36)
-let ich = ic36 / 64
+let ich = ic36
 if ich > 20e-9
   let t0 = vr36 * @CU@ / ich
   let leg = ia36 / ib36
@@ -856,7 +858,7 @@ let vr37 = v(vref37)
 let ic37 = i(VS37)
 let ia37 = i(VA37)
 let ib37 = i(VB37)
-let ich = ic37 / 64
+let ich = ic37
 if ich > 20e-9
   let t0 = vr37 * @CU@ / ich
   let leg = ia37 / ib37
@@ -871,7 +873,7 @@ let vr38 = v(vref38)
 let ic38 = i(VS38)
 let ia38 = i(VA38)
 let ib38 = i(VB38)
-let ich = ic38 / 64
+let ich = ic38
 if ich > 20e-9
   let t0 = vr38 * @CU@ / ich
   let leg = ia38 / ib38
@@ -886,7 +888,7 @@ let vr39 = v(vref39)
 let ic39 = i(VS39)
 let ia39 = i(VA39)
 let ib39 = i(VB39)
-let ich = ic39 / 64
+let ich = ic39
 if ich > 20e-9
   let t0 = vr39 * @CU@ / ich
   let leg = ia39 / ib39
@@ -901,7 +903,7 @@ let vr40 = v(vref40)
 let ic40 = i(VS40)
 let ia40 = i(VA40)
 let ib40 = i(VB40)
-let ich = ic40 / 64
+let ich = ic40
 if ich > 20e-9
   let t0 = vr40 * @CU@ / ich
   let leg = ia40 / ib40

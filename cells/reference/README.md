@@ -48,7 +48,7 @@ source the benches bias from PB and PBC until the source cells exist).
   implant does not bound (a few pA on a picofarad move it by millivolts in
   a millisecond).
 
-## How the design was reached (three recorded attempts)
+## How the design was reached (four recorded attempts)
 
 The block has no resistor and no clock: VREF over the charge current is an
 effective resistance made of MOS properties, and its temperature,
@@ -75,17 +75,81 @@ kept in the repository; the figures below are the ones they printed):
    0.9 V; the search reached T0 -10 % / +24 %, sigma 11.5 %, loop gain
    0.6 to 0.7. Not taken.
 
+4. Track while idle, hold while converting (the schematic
+   `attempts/track_hold.spice`, written by `attempts/track_hold.tcl`; one-off
+   runs of the schematic, their decks not kept; not laid out): the loop of
+   attempt 2 kept on while EN is low at a 24th of its current (every length
+   of the loop 24 times, in series pieces of at most 20 µm; W of the triode
+   and the VREF diode kept at 1.375 and 1.2 µm, since narrower ones, W 0.6
+   and 0.5 µm, spread T0 by -14.5 / +22 % over the corners), the output
+   units' gate lines PB and PBC following the core's through transmission
+   gates while EN is low and held (floating) while EN is high, the
+   comparator legs' and the sources' unit drains pulled to VDD while EN is
+   low, a replica (pfets on PB whose tied source and drain rise with EN) for
+   the switch-on kick, 1.8 pF of MIM on VREF and on PBC. Read at the
+   tracked operating point (EN low, the charge current of a copy of the
+   stand-in whose gates follow PB and PBC): T0 -8.1 / +2.6 % over the nine
+   corners and 1.62 to 1.98 V (a 0.5 % longer triode then centred it); the
+   sigma of T0 1.92 % over 40 samples (tt, seed 1, each unit of the
+   stand-in its own instance); VREF 0.80 to 0.85 V; 32 to 93 nA with EN
+   low, the most at ff 85 °C 1.98 V, where the start-up's pull-up (gate at
+   VREF) is strongly on: not yet a start-up that senses the core's current.
+   What stops it there: with the bias lines held, every switching event of
+   the outputs moves them. Without the replica EN's edge moves PB by -65 mV
+   (T0 -44 %); a replica of 6.66 units brought that to 0 at one point, but
+   the held T0 then stood -0.8 to +9.4 % from the tracked one over the nine
+   corners at 1.8 V (mostly with temperature: the units' channel charge
+   changes with their inversion level, the replica's does not the same
+   way); and through a conversion the sources' steering moved PB by 1 to
+   2 mV at each edge and PBC by several mV between edges, so that T0 read
+   at points more than 5 ns from an edge moved by -3.4 to +0.7 % against
+   the reading after the conversion (tt 27 °C), and the intervals read on
+   bus S by ±0.18 %, on bus R by ±0.45 % (maximum step 0.5 ns): far from the
+   0.078 % share. The held lines need a source cell that switches without
+   moving its gate lines (the interface below), and more capacitance on
+   them, before the hold can be judged; the layout needs series stacks of
+   up to 53 pieces, which the two-row engine does not draw yet.
+
 Two limits are not met and stand on the unmet list with their figures:
-the sigma of T0 over mismatch (`t0_sigma`, above) and the settling.
-Settling within 0.078 % of T0 in the 250 ns enable set-up time is not met
-(`settle_error`): at about 2.4 µA in all, with the
-device areas that mismatch needs, the core's slowest time constant is near
-a microsecond; a reference fast enough would need several times the
-current or a bias kept alive through the idle time, both against the
-energy and idle rows. Even settled, the intervals read on the buses scatter
-by about 1.3 % between the buses: the comparators' kickback on the
-high-impedance VREF node (the independent deck sees the same); a decoupling
-capacitor on VREF would cut that and slow the start-up further.
+the sigma of T0 over mismatch (`t0_sigma`, above) and the settling
+(`settle_worst`): at about 2.4 µA in all, with the device areas that
+mismatch needs, the core's slowest time constant is microseconds; T0 comes
+within 0.078 % of its operating point only some 42 µs after EN (the enable
+bench's `settle_tshare`), against the 250 ns enable set-up time. A
+reference fast enough would need several times the current or a bias kept
+alive through the idle time (attempt 4), both against the energy and idle
+rows at this stage.
+
+## The interface the next cells must keep
+
+- The comparators on VREF. VREF is the gate of the long diode, held by its
+  own capacitance against charge the comparators put on it: 0.34 pF in the
+  schematic, 0.42 pF extracted (tt 27 °C, the cell alone at its operating
+  point, read by an AC current into VREF at 10 to 100 MHz, where the
+  admittance is the capacitance's; a one-off run). T0 moves with VREF, and
+  the reference's settling share is 0.078 % of T0: the net charge the two
+  comparators leave on VREF over one conversion must stay under
+  0.078 % x 0.81 V x 0.42 pF = 0.27 fC, half each. The comparator's limit
+  `vref_charge` (spec/cells/comparator.tcl, not yet measured: its
+  kickback bench is the comparator's redesign issue's, "The comparator
+  brought to the budget") holds it. A charge that flows in at a crossing
+  and out at the reset within an interval moves T0 only for that time; the
+  loop restores the rest within microseconds, longer than a conversion. In
+  the fourth attempt (1.8 pF on VREF) the allowance is 1.15 fC, 0.58 fC
+  each.
+- The bus sources on PB and PBC. While EN is low the reference pulls PB
+  and PBC to VDD, which turns every unit off: a source needs no switch of
+  its own for the idle time. While EN is high a source keeps the
+  reference's unit (pfet W=2 L=8 on PB, its cascode W=2 L=2 on PBC, units
+  alone mirror to ratio: the pfet threshold depends on width) and steers
+  its current between the bus and a dummy, never switching its units off
+  during a conversion, as the stand-in (bench/standin.inc) does: each
+  switch of a unit's current moves PB, which the whole loop has to settle.
+  In the fourth attempt the sources would also pull their units' drains to
+  VDD and turn both steering switches off while EN is low, and switch
+  without moving their gate lines: there a source's steering edge moved
+  the held PB by 0.1 to 0.2 mV for about 10 ns with 10 pF on it, and by 1
+  to 2 mV with none.
 
 ## Limits and benches
 
@@ -129,20 +193,42 @@ why, and the budget key it is derived from.
   supply, 2.4 % to mismatch at one sigma), `ratio_spread` <= 1 % (the
   comparators' delays in T0 of their corner), `active_current` <= 2.5 µA at
   tt, `idle_current` <= 150 nA.
-- `enable`: EN rises; the reference, both comparators (schematic netlist)
-  and both stand-ins switch on together; from the enable set-up time on,
-  bus S (16 Cu) and bus R (8 Cu) charge to VREF and reset, again and again,
-  with the comparators answering; each interval's T0 read on the bus against
-  the bus's last interval 15 µs later. Gear integration (the trapezoidal
-  rule rings after an enable edge). `settle_error` (listed), `t0_first_s`,
-  `t0_final`.
+- `enable`: first the operating point with EN held high (`.op`), then a
+  transient from the operating point with EN low: EN rises at 10 ns; the
+  reference, both comparators (schematic netlist) and both stand-ins switch
+  on together; from the leading edge of TIn (250 ns after EN) to the end of
+  a full-scale conversion (1.1 µs later) bus S (16 Cu) and bus R (8 Cu)
+  charge to VREF and reset, again and again, with the comparators
+  answering; then both stay reset until a second pass of the same pattern
+  88 µs after EN. T0(t) = VREF x Cu over the charge current, read on a copy
+  of the stand-in whose gates follow PB and PBC through ideal
+  voltage-controlled sources (it loads neither node), against T0 at the
+  operating point: `settle_worst` (listed), the greatest error from the
+  leading edge to the end of the conversion at every time step more than
+  3 ns from a bus edge (within 3 ns the copy's reading holds its own
+  gate-capacitance current and the sources' switching glitch on PB, which
+  the bus readings take in); `settle_t1pc`, `settle_t01pc`, `settle_tshare`,
+  the time from EN after which T0 stays within 1 %, 0.1 % and 0.078 % (an
+  ERROR line if it is still outside 88 µs after EN); the intervals' T0 read
+  on the buses against each bus's reading long after (`bus_error_s`,
+  `bus_error_r`, `t0_first_s`, `t0_final`). Gear integration (the
+  trapezoidal rule rings after an enable edge), maximum step 2 ns (the
+  settling times agreed within 0.01 % between 0.5, 1, 2 and 5 ns; the bus
+  readings moved by up to 0.13 %). This bench replaced one that read
+  `settle_error`, whichever bus crossing fell in its window against a T0
+  "final" 15 µs after EN that was itself some 7 % short, and swung by up
+  to 50 % under changes that left the circuit alone.
 - `mc`: 40 copies of the cell in one run, the kit's mismatch section,
   `.option seed=1`, at tt 27 °C (bench_corners), read at the operating
   point with EN high: `t0_sigma` <= 2.4 % (listed), `leg_sigma` <= 2 %,
-  the sigmas of VREF and of the charge current printed. The stand-in there
-  is 64 in parallel, so its own mismatch is small beside the reference's
-  (and included); a transient read would have to wait out its 64-fold gate
-  capacitance on PB and PBC. Each copy is held to the same guard against
+  the sigmas of VREF and of the charge current printed. Each copy's
+  stand-in draws each of its nine units as an instance of its own, so T0
+  holds the units' mismatch beside the reference's, as a bus source of
+  those units would see it. (Until the issue on the reference that is
+  awake when the conversion starts, the stand-in was one instance of 64 in
+  parallel with `m=`, which the kit gives one draw of one unit's size: the
+  units' own mismatch was then not a small part, as that bench said, but
+  one unit's draw on all 576.) Each copy is held to the same guard against
   the zero-current state as in `dc` (an ERROR line and no figures for that
   sample).
 
