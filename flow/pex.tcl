@@ -158,6 +158,8 @@ flow::write_file [file join $sdir .spiceinit] "[flow::read_file $spinit]\nset nu
 set lib [file join $pdk libs.tech combined sky130.lib.spice]
 set src {}
 set ok_meas {}
+# the control block's first command (runs the deck's analysis)
+set runcmd run
 foreach p $ports {
     switch -regexp -- $p {
         {^(VDD|VPWR|VCC)$}  { lappend src "V$p $p 0 1.8" }
@@ -180,7 +182,11 @@ if {$cell eq "comparator"} {
         if {![regexp {^(VDD|VPWR|VCC|VSS|VGND|GND)$} $p]} { lappend src "R$p $p mid 1meg" }
     }
     lappend src "VMID mid 0 0.9"
-    set ana ".op"
+    # the operating point from the control block: a deck `.op` is run again
+    # after it in batch mode and prints every model's parameters, NaN ones
+    # as "<<NAN, error = 7>>"
+    set ana ""
+    set runcmd op
     # the port voltages ('print all' also prints model parameters as NaN)
     set ctl "print [join [lmap p $ports {format v(%s) $p}] { }]"
 }
@@ -192,7 +198,7 @@ X1 $ports $cell
 [join $src \n]
 $ana
 .control
-run
+$runcmd
 $ctl
 .endc
 .end

@@ -337,3 +337,103 @@ foreach {name opt want} {
         }
     }} $opt $want]
 }
+
+# ---- the layout engine's series stacks and sections (flow/magic/rows.tcl
+# row_cell -series and -sections, flow/magic/draw.tcl draw_mos NS): the test
+# input tests/cases/stacktest (written by the project; not a product cell, so
+# never under cells/) placed as cells/stacktest in a copy. `make gds drc lvs`
+# there must sign off clean, read from the reports: Magic's, KLayout's and
+# the guard-ring deck's DRC counts all 0, netgen's match with the port order
+# ok. With one stack piece's L changed by 2 % in the copy's schematic (one of
+# the ten pieces of NB; netgen compares each piece, it does not add them up),
+# LVS must fail on that piece.
+proc copy_with_stacktest {} {
+    set d [repo_copy stack]
+    set c [file join $d cells stacktest]
+    file mkdir $c
+    foreach f {stacktest.spice layout.tcl} {
+        file copy [file join $::ROOT tests cases stacktest $f] [file join $c $f]
+    }
+    return $d
+}
+# The value of the one line `KEY value` of build/CELL/FILE in DIR; an error
+# if the report is missing, or has no such line, or more than one
+proc report_value {dir cell file key} {
+    set f [file join $dir build $cell $file]
+    if {![file exists $f]} { error "no $file" }
+    set ls [regexp -all -inline -line "^[string map {. \\.} $key](?: |:).*\$" [read_file $f]]
+    if {[llength $ls] != 1} { error "$file: [llength $ls] lines '$key ...'" }
+    return [string trimleft [string range [lindex $ls 0] [string length $key] end] ": "]
+}
+# errors unless build/CELL/drc.rpt says DRC PASS with Magic's, KLayout's and
+# the guard-ring deck's counts all 0
+proc assert_drc_clean {dir cell} {
+    foreach k {magic_drc_errors klayout_drc_errors guard_ring_errors} {
+        set v [report_value $dir $cell drc.rpt $k]
+        if {$v ne "0"} { error "drc.rpt: $k $v" }
+    }
+    set v [report_value $dir $cell drc.rpt DRC]
+    if {$v ne "PASS"} { error "drc.rpt: DRC $v" }
+}
+# errors unless build/CELL/lvs.rpt says LVS PASS, netgen's match, port order ok
+proc assert_lvs_match {dir cell} {
+    foreach {k want} {netgen_result match port_order ok LVS PASS} {
+        set v [report_value $dir $cell lvs.rpt $k]
+        if {$v ne $want} { error "lvs.rpt: $k $v" }
+    }
+}
+# the two checks above on planted reports: the clean ones pass; a missing or
+# empty report, each line dropped, garbled or doubled, each count 1, each
+# verdict FAIL must fail
+test stacktest_report_checks_fail_on_missing_or_garbled_reports {
+    set d [tmpdir stackrpt]
+    set b [file join $d build x]
+    file mkdir $b
+    set good(drc) "magic_drc_errors 0\nklayout_drc_errors 0\nguard_ring_errors 0\nDRC PASS\n"
+    set good(lvs) "netgen_result match\nport_order ok\nLVS PASS\n"
+    foreach s {drc lvs} {
+        set chk [expr {$s eq "drc" ? "assert_drc_clean" : "assert_lvs_match"}]
+        set f [file join $b $s.rpt]
+        file delete $f
+        assert {[catch {$chk $d x}]} "$chk passed with no $s.rpt"
+        write_file $f $good($s)
+        if {[catch {$chk $d x} e]} { error "$chk failed on a clean report: $e" }
+        set bad [list "" "garbage <item\n" "[string toupper $good($s)]"]
+        set lines [split [string trim $good($s)] \n]
+        foreach l $lines {
+            lappend bad [join [lsearch -all -inline -not -exact $lines $l] \n]\n
+            lappend bad "$good($s)$l\n"
+            lappend bad [string map [list $l [string map {" 0" " 1" PASS FAIL match property_errors " ok" " differs: x vs y"} $l]] $good($s)]
+        }
+        lappend bad [string map {PASS "FAIL: x"} $good($s)] "$good($s)[string toupper $s] FAIL: x\n"
+        foreach t $bad {
+            if {$t eq $good($s)} { error "a planted bad $s.rpt is the clean one" }
+            write_file $f $t
+            assert {[catch {$chk $d x}]} "$chk passed on: [string map {\n |} $t]"
+        }
+    }
+}
+test stacktest_series_stacks_and_sections_sign_off_clean {
+    set d [copy_with_stacktest]
+    lassign [run_in $d [list make gds drc lvs CELL=stacktest]] rc out
+    set tail [string range $out end-1500 end]
+    # the engine drew what the case is for: stacks (more transistors than
+    # table devices) in three sections
+    assert {[regexp -line {^layout: stacktest .* 12 devices \(199 transistors\), 2 MIM caps, 3 sections$} $out]} "no layout line of 3 sections and 199 transistors: $tail"
+    assert_drc_clean $d stacktest
+    assert_lvs_match $d stacktest
+}
+test stacktest_lvs_with_one_stack_piece_L_2pct_off_fails {
+    set d [copy_with_stacktest]
+    set f [file join $d cells stacktest stacktest.spice]
+    set t [read_file $f]
+    assert {[regsub -line {^(XNB_5 nb_4 VB nb_5 VSS sky130_fd_pr__nfet_01v8 W=8) L=2$} $t {\1 L=2.04} t] == 1} "no piece XNB_5 with L=2 in the schematic"
+    write_file $f $t
+    lassign [run_in $d [list make gds lvs CELL=stacktest]] rc out
+    assert {[catch {assert_lvs_match $d stacktest}]} "LVS passed with NB_5's L 2 % off"
+    assert_eq [report_value $d stacktest lvs.rpt netgen_result] property_errors
+    assert {[string match "FAIL*" [report_value $d stacktest lvs.rpt LVS]]} "lvs.rpt has no LVS FAIL"
+    # the failure is the damaged piece's
+    set o [read_file [file join $d build stacktest lvs.out]]
+    assert {[regexp {:NB_5:\s*\n\s*l circuit1: 2\s+circuit2: 2\.04} $o]} "lvs.out does not name NB_5's L"
+}

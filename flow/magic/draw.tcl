@@ -5,6 +5,9 @@
 # painted box by box.
 #
 # Procs:
+#   origin X Y                      shift everything painted or boxed after
+#                                   it by X Y (default 0 0; rows.tcl draws
+#                                   each section of a cell in its own frame)
 #   rect LAYER X1 Y1 X2 Y2          paint one box
 #   contact TYPE X1 Y1 X2 Y2        paint a contact area (ndc pdc psc nsc pc mcon via1
 #                                   via2 via3 mimcc)
@@ -16,8 +19,9 @@
 #   track Y X1 X2                   horizontal met2 track (width [track_w])
 #   pin NAME LAYER X1 Y1 X2 Y2 IDX ?CLASS?
 #                                   label + `port make IDX` (+ `port class`)
-#   draw_mos TYPE X0 Y0 W L NF SDGAP PADDIR
-#                                   contacted nfet/pfet, returns terminals
+#   draw_mos TYPE X0 Y0 W L NF SDGAP PADDIR ?NS?
+#                                   contacted nfet/pfet, returns terminals;
+#                                   NS > 1: a series stack of NS gates
 #   mim_cap X0 Y0 W L YB YT         one cap_mim_m3_1 with its plates brought
 #                                   to YB (bottom) and YT (top) on metal3,
 #                                   returns the two via2 points
@@ -29,10 +33,27 @@ source [file join [file dirname [info script]] rules.tcl]
 # ---------------------------------------------------------------- basics
 proc fmt {x} { return [format %.3f [snap $x]] }
 
+# the drawing origin: every box below is given in the frame whose lower-left
+# corner sits at ::draw::ox ::draw::oy (0 0 unless a caller moves it)
+namespace eval draw {
+    variable ox 0
+    variable oy 0
+}
+proc origin {x y} {
+    set ::draw::ox $x
+    set ::draw::oy $y
+}
+# set the box to X1 Y1 X2 Y2 of the current frame
+proc box_at {x1 y1 x2 y2} {
+    set ox $::draw::ox; set oy $::draw::oy
+    box values [fmt [expr {$x1 + $ox}]]um [fmt [expr {$y1 + $oy}]]um \
+               [fmt [expr {$x2 + $ox}]]um [fmt [expr {$y2 + $oy}]]um
+}
+
 proc rect {layer x1 y1 x2 y2} {
     if {$x2 < $x1} { lassign [list $x2 $x1] x1 x2 }
     if {$y2 < $y1} { lassign [list $y2 $y1] y1 y2 }
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    box_at $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -126,7 +147,7 @@ proc track {y x1 x2} { wire met2 $x1 $y $x2 $y [track_w] }
 
 # Pin: a label on LAYER over the box, made a port with an explicit index.
 proc pin {name layer x1 y1 x2 y2 idx {class ""}} {
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    box_at $x1 $y1 $x2 $y2
     label $name c $layer
     port make $idx
     if {$class ne ""} { port class $class }
@@ -134,24 +155,28 @@ proc pin {name layer x1 y1 x2 y2 idx {class ""}} {
 }
 
 # ---------------------------------------------------------------- MOSFET
-# draw_mos TYPE X0 Y0 W L NF SDGAP PADDIR
+# draw_mos TYPE X0 Y0 W L NF SDGAP PADDIR ?NS?
 #   TYPE   nfet | pfet
 #   X0 Y0  lower-left corner of the diffusion
 #   W      width of one finger (vertical), L gate length (horizontal)
 #   NF     number of fingers (gates); S/D columns alternate S D S D ...
 #   SDGAP  distance from a S/D contact to the gate (>= licon.11)
 #   PADDIR up | down: side of the diffusion where the gate pads sit
+#   NS     (default 1) NS > 1 with NF = 1: a series stack, NS gates of
+#          length L poly.2 apart on one diffusion, no contact between them;
+#          the S column at the left end, the D column at the right end
 # Draws diffusion, gates, contacted S/D columns with li and mcon strips,
 # contacted poly pads with li and mcon (one per gate; gates of a multi-finger
-# device are joined by a poly bar through the pads).
+# device or of a stack are joined by a poly bar through the pads).
 # Returns a dict:
 #   S, D  lists of {x ylo yhi}: column centre and the mcon strip extent
 #   G     list of {x ylo yhi}: pad centre and its pc extent (the first pad
 #         carries the mcon and met1 landing)
 #   bbox  {x1 y1 x2 y2} of everything drawn (poly, li, diff)
 #   diff  {x1 y1 x2 y2}
-proc draw_mos {type x0 y0 W L nf sdgap paddir} {
+proc draw_mos {type x0 y0 W L nf sdgap paddir {ns 1}} {
     if {$W < [r difftap_2] - 1e-9} { error "draw_mos: W=$W below difftap.2 [r difftap_2]" }
+    if {$ns > 1 && $nf != 1} { error "draw_mos: a stack of $ns gates must have nf = 1" }
     if {$L < [r poly_1a] - 1e-9}   { error "draw_mos: L=$L below poly.1a [r poly_1a]" }
     if {$sdgap < [r licon_11] - 1e-9} { error "draw_mos: S/D gap $sdgap below licon.11" }
     switch $type {
@@ -164,7 +189,7 @@ proc draw_mos {type x0 y0 W L nf sdgap paddir} {
     set x1 $x0
     set y1 $y0
     set y2 [expr {$y0 + $W}]
-    set xw [expr {2 * $e5c + ($nf + 1) * $c + $nf * ($L + 2 * $sdgap)}]
+    set xw [mos_width $L $nf $sdgap $ns]
     set x2 [expr {$x0 + $xw}]
     rect $dl $x1 $y1 $x2 $y2
 
@@ -173,8 +198,11 @@ proc draw_mos {type x0 y0 W L nf sdgap paddir} {
     set cy2 [expr {$y2 - [r licon_5a]}]
     set S {}; set D {}; set G {}
     set gates {}
+    # contact to contact: one gate, or the whole stack (gates poly.2 apart)
+    set cpitch [expr {$c + 2 * $sdgap + $L}]
+    if {$ns > 1} { set cpitch [expr {$c + 2 * $sdgap + $ns * $L + ($ns - 1) * [r poly_2]}] }
     for {set k 0} {$k <= $nf} {incr k} {
-        set cx1 [expr {$x1 + $e5c + $k * ($c + 2 * $sdgap + $L)}]
+        set cx1 [expr {$x1 + $e5c + $k * $cpitch}]
         set cx2 [expr {$cx1 + $c}]
         set xc  [expr {($cx1 + $cx2) / 2.0}]
         contact $cl $cx1 $cy1 $cx2 $cy2
@@ -184,7 +212,9 @@ proc draw_mos {type x0 y0 W L nf sdgap paddir} {
                   [expr {$xc + [strap_w] / 2.0}] [expr {$cy2 + [r met1_5]}]
         if {$k % 2 == 0} { lappend S [list $xc $cy1 $cy2] } else { lappend D [list $xc $cy1 $cy2] }
         if {$k < $nf} {
-            lappend gates [expr {$cx2 + $sdgap + $L / 2.0}]
+            for {set i 0} {$i < $ns} {incr i} {
+                lappend gates [expr {$cx2 + $sdgap + $L / 2.0 + $i * ($L + [r poly_2])}]
+            }
         }
     }
 
@@ -217,8 +247,8 @@ proc draw_mos {type x0 y0 W L nf sdgap paddir} {
         }
         lappend G [list $gx $pc1 $pc2]
     }
-    # poly bar joining the pads of a multi-finger device
-    if {$nf > 1} {
+    # poly bar joining the pads of a multi-finger device or of a stack
+    if {[llength $gates] > 1} {
         rect poly [expr {[lindex $gates 0] - $padx}] [expr {$pc1 - [r licon_8]}] \
                   [expr {[lindex $gates end] + $padx}] [expr {$pc2 + [r licon_8]}]
     }
@@ -235,8 +265,12 @@ proc draw_mos {type x0 y0 W L nf sdgap paddir} {
                 diff [list $x1 $y1 $x2 $y2]]
 }
 
-# Width of the diffusion draw_mos makes (for placement before drawing).
-proc mos_width {L nf sdgap} {
+# Width of the diffusion draw_mos makes (for placement before drawing);
+# NS > 1: a stack of NS gates (nf = 1), poly.2 apart.
+proc mos_width {L nf sdgap {ns 1}} {
+    if {$ns > 1} {
+        return [expr {2 * [r licon_5c] + 2 * [r licon_1] + 2 * $sdgap + $ns * $L + ($ns - 1) * [r poly_2]}]
+    }
     return [expr {2 * [r licon_5c] + ($nf + 1) * [r licon_1] + $nf * ($L + 2 * $sdgap)}]
 }
 # S/D contact-to-gate gap that puts S, G and D straps one strap pitch apart.
