@@ -21,10 +21,12 @@
 # The reference: one deck for each bench (dc, enable, mc); the tolerances and
 # why are at ref_close and ref_derived_close below.
 # The tolerances catch a factor of 2, a swapped edge, sign or sense (t0_high,
-# t0_low, t0_first_s: a factor of 2 in T0, and a swapped sign past 2.5 %;
-# the reference's dc figures also a reading 0.4 % off, less than the
-# settling error its old transient reading had); each is checked on planted
-# values.
+# t0_low: a factor of 2 in T0, and a swapped sign past 2.5 %; t0_first_s the
+# same past 1.5 %; the reference's dc figures also a reading 0.4 % off, less
+# than the settling error its old transient reading had; the reference's
+# settling times a swap of their levels, its worst errors the least reading
+# for the greatest; its bus readings past 0.5 of T0 within a factor of 1.75,
+# why at ref_close); each is checked on planted values, in both orders.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 # CI's views: the extracted layout, where the figures are judged (spec/ci.tcl)
 source -encoding utf-8 [file join $ROOT spec ci.tcl]
@@ -142,19 +144,47 @@ proc within_factor {a b f floor} {
 #  - idle_current: both at the operating point, but at another gmin
 #    (bench 1e-15, independent 1e-16) and read near ngspice's current
 #    tolerance (1 pA): 5 %, at least 1 pA.
-#  - settle_error: another interval grid (indep_enable: S every 96 ns, R
-#    every 56 ns, the units as in the bench), the first intervals starting at
-#    the same leading edge and lasting as long; the later ones start
-#    elsewhere, and the other bus's edges and kickback fall at other points
-#    of each: within a factor of 1.5 either way and of the same sign (a
-#    factor of 2 fails), or within 1e-4 of each other (an eighth of its
-#    limit: about the integration's scatter of the crossing times on settled
-#    intervals).
-#  - t0_first_s: the first S interval's deviation depends on where the other
-#    bus's edges and kickback fall in it, which the grids place differently:
-#    compared as 1 + t0_first_s (that interval's T0 over T0 final) within
-#    5 %, as T0.
-#  - t0_final (the enable bench, read on the bus): 5 %, at least 20 ps.
+#  - the enable bench's figures: indep_enable runs the same circuit and the
+#    same conversion pattern in the window, and reads T0op from a DC sweep
+#    of the supply (the bench: .op), the quiet points and the bus crossings
+#    on the waveforms (the bench: from the grid's phase, and meas), the
+#    settling times at the copy's OUT pin (the bench: VS), the late readings
+#    at 62 us on another grid (the bench: 88 us); its header says how they
+#    differ. Measured, both views at tt 27 and ff 85 (independent against
+#    bench; the bench's extracted tt 27 run from a copy with one more copy
+#    source, its own run failing on a division by zero at 40 ps):
+#     settle_worst: -0.3 to +0.5 % (1.40 against 1.39 to 8.49 against
+#       8.48): the window's greatest reading is its first quiet point, on
+#       another time step in each (up to one 2 ns step apart) on a reading
+#       that falls by up to 1 %/ns there. Within 5 % (or 2e-5, the
+#       transient's own agreement with the operating point); a factor of 2,
+#       a swapped sign and the window's least reading for its greatest
+#       (0.46 to 0.55 against 1.10 to 8.49) fail.
+#     settle_t1pc, settle_t01pc, settle_tshare (times): +0.07 to +0.15 %
+#       (the OUT pin's reading holds the copy's gate current through PB's
+#       slow tail). Within 1 % (or 10 ns, five steps, for a time near 0);
+#       a factor of 2, a sign and a swap of levels fail (0.1 % and the
+#       share, 0.078 %, are 3.7 to 3.9 % apart; 1 % and 0.1 % 54 %).
+#     t0_final: -0.18 to -0.36 % (the late grid places R's edges and its
+#       comparator's kickback elsewhere in S's intervals). Within 1 %.
+#     bus_error_s, bus_error_r, t0_first_s (an interval's T0 read on its
+#       bus over the bus's late reading, less 1): compared as 1 + x, as T0,
+#       within 3 % (measured: bus_error_s within 0.35 %, t0_first_s within
+#       1.9 %, the late readings within 0.72 %); a factor of 2 in T0 fails,
+#       and so do a factor of 2 in the deviation past 6.5 %, a swapped sign
+#       past 1.5 % and the least deviation for the greatest. But two
+#       readings at least 0.5 from 0 on the same side (the interval's T0 off
+#       by half of itself or more) are compared within a factor of 1.75 of
+#       each other, which a factor of 2 still breaks: before the
+#       reference starts (0.4 to 0.7 us after EN at these corners, VREF
+#       down to -90 mV) a bus pulled a little below 0 V by its switches
+#       crosses VREF or not by margins of 0.1 mV, and the reading is that
+#       of a crossing made or missed. Measured: bus_error_r 0.891 against
+#       0.999 (schematic ff 85) and 4.58 against 6.93 (extracted ff 85).
+#       Every bus figure of the present core is past 0.5 but the least
+#       deviations (t0_first_s 0.0204 at schematic tt 27), so these compare
+#       to a factor of 1.75 only until the reference runs at the leading
+#       edge (the 4.58 / 6.93 pair is 1.51 apart).
 proc ref_close {fig unit a b} {
     switch -glob -- $fig {
         t0_high_* { return [within [expr {1 + $a}] [expr {1 + $b}] 1e-3 0] }
@@ -163,9 +193,13 @@ proc ref_close {fig unit a b} {
             return [within $a $b 1e-3 0]
         }
         idle_current { return [within $a $b 0.05 1e-12] }
-        t0_first_s { return [within [expr {1 + $a}] [expr {1 + $b}] 0.05 0] }
-        settle_error { return [within_factor $a $b 1.5 1e-4] }
-        t0_final { return [within $a $b 0.05 20e-12] }
+        settle_worst { return [within $a $b 0.05 2e-5] }
+        settle_t1pc - settle_t01pc - settle_tshare { return [within $a $b 0.01 10e-9] }
+        t0_final { return [within $a $b 0.01 0] }
+        bus_error_s - bus_error_r - t0_first_s {
+            if {($a >= 0.5 && $b >= 0.5) || ($a <= -0.5 && $b <= -0.5)} { return [within_factor $a $b 1.75 0] }
+            return [within [expr {1 + $a}] [expr {1 + $b}] 0.03 0]
+        }
     }
     error "no independent tolerance for figure $fig (unit $unit)"
 }
@@ -186,14 +220,43 @@ proc ref_derived_close {fig a b} {
     error "no independent comparison for derived figure $fig"
 }
 test reference_independent_tolerance_catches_factor_2_sign_and_swap {
-    foreach {fig u v} {t0_1v80 s 3.9e-9 t0_mim_1v80 s 3.9e-9 t0_final s 4.2e-9 vref_1v62 V 0.9 ichg_1v98 A 2e-6 icmp1_1v80 A 7e-7 icmp2_1v62 A 7e-7 supply_1v80 A 2.4e-6 active_current A 2.4e-6 idle_current A 2.5e-11 settle_error 1 4e-4} {
+    foreach {fig u v} {t0_1v80 s 3.9e-9 t0_mim_1v80 s 3.9e-9 t0_final s 4.69e-9 vref_1v62 V 0.9 ichg_1v98 A 2e-6 icmp1_1v80 A 7e-7 icmp2_1v62 A 7e-7 supply_1v80 A 2.4e-6 active_current A 2.4e-6 idle_current A 2.5e-11 settle_worst 1 1.39 settle_worst 1 8.48 settle_worst 1 4e-4 settle_t1pc s 2.65e-5 settle_t01pc s 4.08e-5 settle_tshare s 4.24e-5 settle_tshare s 2e-7 bus_error_s 1 0.3 bus_error_r 1 0.12} {
         assert {[ref_close $fig $u $v $v]} "$fig $v fails against itself"
-        assert {![ref_close $fig $u [expr {2 * $v}] $v]} "factor 2 passes for $fig"
-        assert {![ref_close $fig $u [expr {$v / 2}] $v]} "factor 1/2 passes for $fig"
-        assert {![ref_close $fig $u [expr {-$v}] $v]} "sign swap passes for $fig"
+        foreach w [list [expr {2 * $v}] [expr {$v / 2}] [expr {-$v}]] what {{factor 2} {factor 1/2} {sign swap}} {
+            assert {![ref_close $fig $u $w $v]} "$what passes for $fig $v"
+            assert {![ref_close $fig $u $v $w]} "$what passes for $fig $v (the other order)"
+        }
     }
-    # two grids 1.35 apart pass
-    assert {[ref_close settle_error 1 5.4e-4 4e-4] && [ref_close settle_error 1 4e-4 5.4e-4]}
+    # the enable bench's figures: the two decks' readings of the design
+    # (bench, independent: both views at tt 27 and ff 85) pass, in both
+    # orders
+    foreach {fig u a b} {
+        settle_worst 1 1.39479 1.40224  settle_worst 1 1.09899 1.09598  settle_worst 1 8.47614 8.48578  settle_worst 1 3.15652 3.15725
+        settle_t1pc s 2.64975e-5 2.65358e-5  settle_t01pc s 4.08122e-5 4.08545e-5  settle_tshare s 4.2357e-5 4.24004e-5
+        settle_t1pc s 2.99358e-5 2.99787e-5  settle_t01pc s 4.6347e-5 4.63929e-5  settle_tshare s 4.81189e-5 4.81657e-5
+        t0_final s 4.69417e-9 4.67721e-9  t0_final s 4.62792e-9 4.61949e-9
+        bus_error_s 1 0.910158 0.910257  bus_error_s 1 1.31686 1.32354  bus_error_s 1 4.37662 4.39477
+        bus_error_r 1 2.28439 2.30841  bus_error_r 1 0.891144 0.999286  bus_error_r 1 4.58347 6.92791
+        t0_first_s 1 0.0204048 0.00126935  t0_first_s 1 1.31686 1.32354  t0_first_s 1 4.47813 4.48787
+    } {
+        assert {[ref_close $fig $u $a $b] && [ref_close $fig $u $b $a]} "the decks' readings $a and $b of $fig fail"
+    }
+    # ... and swaps fail, in both orders: the window's least reading for its
+    # greatest; the 0.1 % time for the share's, 1 % for 0.1 %; the least
+    # deviation of an interval for the greatest (schematic tt 27: S 0.0204
+    # and 0.910, R 0.107 and 2.28); S's reading for R's below 0.5; a swapped
+    # sign of the first interval's (0.0204, 4.0 % apart as T0); a reading
+    # past 0.5 against one within it, and past 0.5 on the other side
+    foreach {fig u a b} {
+        settle_worst 1 0.487044 1.39479  settle_worst 1 0.547827 8.47614
+        settle_tshare s 4.08122e-5 4.2357e-5  settle_t01pc s 4.6347e-5 4.81189e-5  settle_t01pc s 2.64975e-5 4.08122e-5
+        bus_error_s 1 0.0204048 0.910158  bus_error_r 1 0.106839 2.28439  bus_error_s 1 0.12 0.3
+        t0_first_s 1 -0.0204048 0.0204048  t0_first_s 1 0.45 0.55  t0_first_s 1 -0.6 0.6  bus_error_r 1 0.3 0.6
+        bus_error_r 1 4.58347 9.16694  bus_error_s 1 0.910158 1.820316  t0_first_s 1 -0.6 -1.2
+    } {
+        assert {![ref_close $fig $u $a $b]} "$a against $b passes for $fig"
+        assert {![ref_close $fig $u $b $a]} "$b against $a passes for $fig"
+    }
     # the dc bench's figures: a reading 0.4 % short (the least settling error
     # the old 20 us reading had at the CI corners) fails, one 0.05 % off
     # passes
@@ -204,9 +267,9 @@ test reference_independent_tolerance_catches_factor_2_sign_and_swap {
     assert {![ref_close t0_high_1v80 1 0.0061 0.0101]} "T0 0.4 % short passes for t0_high"
     assert {![ref_close t0_low_1v80 1 -0.0061 -0.0101]} "T0 0.4 % short passes for t0_low"
     # t0_high, t0_low, t0_first_s: T0 doubled or halved fails, and so does a
-    # swapped sign (high read as low) past 2.5 %
+    # swapped sign (high read as low) past 2.5 % (t0_first_s: 1.5 %)
     set t0n 3.90625e-9
-    foreach {fig v} {t0_high_1v80 0.07 t0_low_1v62 0.08 t0_high_1v98 -0.05 t0_low_1v80 -0.06 t0_first_s 0.06 t0_first_s -0.04} {
+    foreach {fig v} {t0_high_1v80 0.07 t0_low_1v62 0.08 t0_high_1v98 -0.05 t0_low_1v80 -0.06 t0_first_s 0.06 t0_first_s -0.04 t0_first_s 0.0204} {
         set sgn [expr {[string match t0_low* $fig] ? -1 : 1}]
         set t0 [expr {$t0n * (1 + $sgn * $v)}]
         assert {[ref_close $fig 1 $v $v]} "$fig $v fails against itself"

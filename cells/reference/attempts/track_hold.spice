@@ -1,4 +1,4 @@
-* track_hold.spice: written by track_hold.tcl (cw=30 ld=19.92 lr=19.78 lrep=8 nd=53 nr=35 nrep=6 ns2=5 wd=1.2 wfrac=1.32 wr=1.375 wrep=2 wtg=0.42); do not edit
+* track_hold.spice: written by track_hold.tcl (cw=30 cwb=70 cwc=70 ld=19.92 lr=19.78 lrep=8 nd=53 nr=35 nrep=6 ns2=20 wd=1.2 wfrac=0.6 wr=1.375 wrep=2 wtg=0.42); do not edit
 .subckt reference_th EN VREF PB PBC IBK1 IBK2 VDD VSS
 * EN inverted (enb) and buffered (enk, the replica's drive)
 XIP enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
@@ -164,7 +164,7 @@ XPB_20 PB_19 pbck VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=19.2
 XNB_1 pbck n1 NB_1 VSS sky130_fd_pr__nfet_01v8 W=1 L=16
 XNB_2 NB_1 n1 NB_2 VSS sky130_fd_pr__nfet_01v8 W=1 L=16
 XNB_3 NB_2 n1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
-* start-up (not finished: the pull-up, gate at VREF, draws tens of nA at ff 85 C)
+* start-up (not finished: its pull-up has its gate at VREF; no start-up bench yet)
 XS1 pbk st VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8
 XS1B pbck st VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8
 XS3 st VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2
@@ -172,7 +172,22 @@ XS2_1 st VREF S2_1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
 XS2_2 S2_1 VREF S2_2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
 XS2_3 S2_2 VREF S2_3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
 XS2_4 S2_3 VREF S2_4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
-XS2_5 S2_4 VREF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_5 S2_4 VREF S2_5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_6 S2_5 VREF S2_6 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_7 S2_6 VREF S2_7 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_8 S2_7 VREF S2_8 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_9 S2_8 VREF S2_9 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_10 S2_9 VREF S2_10 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_11 S2_10 VREF S2_11 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_12 S2_11 VREF S2_12 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_13 S2_12 VREF S2_13 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_14 S2_13 VREF S2_14 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_15 S2_14 VREF S2_15 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_16 S2_15 VREF S2_16 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_17 S2_16 VREF S2_17 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_18 S2_17 VREF S2_18 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_19 S2_18 VREF S2_19 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XS2_20 S2_19 VREF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
 * the outputs' bias lines: tracking the core while EN is low, held while EN is high
 XTPN PB enb pbk VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTPP PB EN pbk VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
@@ -185,7 +200,7 @@ XRK3 enk PB enk VDD sky130_fd_pr__pfet_01v8 W=2 L=8
 XRK4 enk PB enk VDD sky130_fd_pr__pfet_01v8 W=2 L=8
 XRK5 enk PB enk VDD sky130_fd_pr__pfet_01v8 W=2 L=8
 XRK6 enk PB enk VDD sky130_fd_pr__pfet_01v8 W=2 L=8
-XRKF enk PB enk VDD sky130_fd_pr__pfet_01v8 W=1.32 L=8
+XRKF enk PB enk VDD sky130_fd_pr__pfet_01v8 W=0.6 L=8
 * the comparator legs: units on the held PB, their drains pulled to VDD and cut off while EN is low
 XL1 y1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=8 nf=3
 XU1 y1 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
@@ -195,7 +210,8 @@ XL2 y2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=8 nf=3
 XU2 y2 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XW2 z2 enb y2 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XK2 IBK2 PBC z2 VDD sky130_fd_pr__pfet_01v8 W=6 L=2 nf=3
-* MIM on VREF and on the held cascode line
+* MIM on VREF and on the held lines
 XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
-XCC PBC VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCB PB VDD sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+XCC PBC VDD sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
 .ends reference_th

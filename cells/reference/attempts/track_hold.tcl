@@ -16,12 +16,14 @@
 #              tied source and drain driven from 0 to VDD by EN
 #   ns2        the start-up pull-up: ns2 pfets W=0.42 L=20 in series, gate
 #              at VREF
-#   cw         the two MIM capacitors (VREF to VSS, PBC to VDD), W = L = cw
+#   cw         the MIM capacitor on VREF (to VSS), W = L = cw
+#   cwb cwc    the MIM capacitors on the held lines PB and PBC (to VDD),
+#              W = L = cwb and cwc
 array set P {
     nr 35 lr 19.78 wr 1.375
     nd 53 ld 19.92 wd 1.2
-    nrep 6 wrep 2 lrep 8 wfrac 1.32
-    ns2 5 cw 30 wtg 0.42
+    nrep 6 wrep 2 lrep 8 wfrac 0.6
+    ns2 20 cw 30 cwb 70 cwc 70 wtg 0.42
 }
 foreach a $argv { lassign [split $a =] k v; set P($k) $v }
 set out {}
@@ -59,7 +61,7 @@ stack P3 pfet x3 pbk VDD VDD 2 19.2 10
 dev C3 VREF pbck x3 VDD pfet 0.5 12
 stack PB pfet pbck pbck VDD VDD 0.42 19.2 20
 stack NB nfet pbck n1 VSS VSS 1 16 3
-lappend out "* start-up (not finished: the pull-up, gate at VREF, draws tens of nA at ff 85 C)"
+lappend out "* start-up (not finished: its pull-up has its gate at VREF; no start-up bench yet)"
 dev S1 pbk st VSS VSS nfet 0.42 8
 dev S1B pbck st VSS VSS nfet 0.42 8
 dev S3 st VREF VSS VSS nfet 1 2
@@ -79,9 +81,10 @@ foreach i {1 2} {
     dev W$i z$i enb y$i VDD pfet 1 0.15
     dev K$i IBK$i PBC z$i VDD pfet 6 2 nf=3
 }
-lappend out "* MIM on VREF and on the held cascode line"
+lappend out "* MIM on VREF and on the held lines"
 lappend out "XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 W=$P(cw) L=$P(cw) MF=1"
-lappend out "XCC PBC VDD sky130_fd_pr__cap_mim_m3_1 W=$P(cw) L=$P(cw) MF=1"
+lappend out "XCB PB VDD sky130_fd_pr__cap_mim_m3_1 W=$P(cwb) L=$P(cwb) MF=1"
+lappend out "XCC PBC VDD sky130_fd_pr__cap_mim_m3_1 W=$P(cwc) L=$P(cwc) MF=1"
 lappend out ".ends reference_th"
 set f [open [file join [file dirname [file normalize [info script]]] track_hold.spice] w]
 puts $f [join $out \n]

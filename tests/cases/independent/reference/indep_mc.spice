@@ -5,13 +5,15 @@
 * Forty copies of the reference in one run, copy K sample K, EN held high.
 * Loads of each copy: the two comparator bias diodes (nfet W=1 L=1), their
 * currents read at the diodes' VSS side (the bench: at the IBK side), and
-* one source stand-in (bench/standin.inc; the bench: 64 in parallel), its
-* output on a capacitor of 8 unit capacitors (8 Cu) held at 0 V by an
-* ideal switch. Each sample then carries one stand-in's own mismatch (the
-* bench: an eighth of it): its charge current sigma came out near 1 % on a
-* test deck (40 stand-ins on one reference), beside the reference's own;
-* where the reference's T0 sigma is some 2 % or more, that moves the figure
-* by a few % at most.
+* one source stand-in (bench/standin.inc, as in the bench: nine units, each
+* an instance of its own and so its own mismatch draw; no `m=` anywhere),
+* its output on a capacitor of 8 unit capacitors (8 Cu) held at 0 V by an
+* ideal switch. Each sample then carries one stand-in's own mismatch beside
+* the reference's, as the bench's samples do (about 0.5 % in the current of
+* nine separate units W/L 2/8, 40 samples at tt_mm: the flow notes). (Until
+* the bench's stand-in became nine separate units it was one `m=64`
+* instance, which the kit gives one draw of one unit's size; this deck
+* never used `m=`.)
 * The bench reads every figure at the operating point (.op). Here the
 * transient's initial operating point (EN high) is the settled state, and T0
 * is timed from it: the switch releases the 8 Cu at 1 ns and the stand-in
