@@ -75,40 +75,23 @@ kept in the repository; the figures below are the ones they printed):
    0.9 V; the search reached T0 -10 % / +24 %, sigma 11.5 %, loop gain
    0.6 to 0.7. Not taken.
 
-4. Track while idle, hold while converting (the schematic
-   `attempts/track_hold.spice`, written by `attempts/track_hold.tcl`; one-off
-   runs of the schematic, their decks not kept; not laid out): the loop of
-   attempt 2 kept on while EN is low at a 24th of its current (every length
-   of the loop 24 times, in series pieces of at most 20 µm; W of the triode
-   and the VREF diode kept at 1.375 and 1.2 µm, since narrower ones, W 0.6
-   and 0.5 µm, spread T0 by -14.5 / +22 % over the corners), the output
-   units' gate lines PB and PBC following the core's through transmission
-   gates while EN is low and held (floating) while EN is high, the
-   comparator legs' and the sources' unit drains pulled to VDD while EN is
-   low, a replica (pfets on PB whose tied source and drain rise with EN) for
-   the switch-on kick, 1.8 pF of MIM on VREF and on PBC. Read at the
-   tracked operating point (EN low, the charge current of a copy of the
-   stand-in whose gates follow PB and PBC): T0 -8.1 / +2.6 % over the nine
-   corners and 1.62 to 1.98 V (a 0.5 % longer triode then centred it); the
-   sigma of T0 1.92 % over 40 samples (tt, seed 1, each unit of the
-   stand-in its own instance); VREF 0.80 to 0.85 V; 32 to 93 nA with EN
-   low, the most at ff 85 °C 1.98 V, where the start-up's pull-up (gate at
-   VREF) is strongly on: not yet a start-up that senses the core's current.
-   What stops it there: with the bias lines held, every switching event of
-   the outputs moves them. Without the replica EN's edge moves PB by -65 mV
-   (T0 -44 %); a replica of 6.66 units brought that to 0 at one point, but
-   the held T0 then stood -0.8 to +9.4 % from the tracked one over the nine
-   corners at 1.8 V (mostly with temperature: the units' channel charge
-   changes with their inversion level, the replica's does not the same
-   way); and through a conversion the sources' steering moved PB by 1 to
-   2 mV at each edge and PBC by several mV between edges, so that T0 read
-   at points more than 5 ns from an edge moved by -3.4 to +0.7 % against
-   the reading after the conversion (tt 27 °C), and the intervals read on
-   bus S by ±0.18 %, on bus R by ±0.45 % (maximum step 0.5 ns): far from the
-   0.078 % share. The held lines need a source cell that switches without
-   moving its gate lines (the interface below), and more capacitance on
-   them, before the hold can be judged; the layout needs series stacks of
-   up to 53 pieces, which the two-row engine does not draw yet.
+4. Track while idle, hold while converting (`attempts/`: the schematic,
+   its layout and its benches, with what was measured and why it is not the
+   cell yet, in `attempts/README.md`): the loop of attempt 2 kept on while
+   EN is low at a 24th of its current (every length of the loop 24 times,
+   in series pieces of at most 20 µm), the output units' gate lines PB and
+   PBC following the core's through transmission gates while EN is low and
+   held on 10 pF of MIM each while EN is high, the units' drains pulled to
+   VDD while EN is low, a replica for the switch-on kick, 1.8 pF of MIM on
+   VREF. Drawn (592.5 x 70.9 µm, DRC and LVS clean) and simulated: T0
+   -5.1 / +3.2 % over the CI corners and supplies extracted, the sigma of T0
+   2.37 % (schematic), 32 to 67 nA idle, 1.2 to 1.3 µA active, settled
+   within a few 0.1 % at the leading edge and within about 0.2 % through
+   the conversion (the sources' switching moves the held bias), a start-up
+   of 5 to 8 ms from a VDD ramp. Not yet the cell: its settling is three
+   times its share, its sigma has no margin, and the comparator's benches,
+   which give each comparator a reference of its own, ran some ten times
+   longer with it, past CI's hour.
 
 Two limits are not met and stand on the unmet list with their figures:
 the sigma of T0 over mismatch (`t0_sigma`, above) and the settling
@@ -135,8 +118,9 @@ rows at this stage.
   brought to the budget") holds it. A charge that flows in at a crossing
   and out at the reset within an interval moves T0 only for that time; the
   loop restores the rest within microseconds, longer than a conversion. In
-  the fourth attempt (1.8 pF on VREF) the allowance is 1.15 fC, 0.58 fC
-  each.
+  the fourth attempt VREF carries 6.4 pF extracted (its diode's gates and
+  1.8 pF of MIM) and its core restores it only over milliseconds: the
+  allowance there is 4.1 fC, 2.0 fC each.
 - The bus sources on PB and PBC. While EN is low the reference pulls PB
   and PBC to VDD, which turns every unit off: a source needs no switch of
   its own for the idle time. While EN is high a source keeps the
@@ -146,10 +130,13 @@ rows at this stage.
   during a conversion, as the stand-in (bench/standin.inc) does: each
   switch of a unit's current moves PB, which the whole loop has to settle.
   In the fourth attempt the sources would also pull their units' drains to
-  VDD and turn both steering switches off while EN is low, and switch
-  without moving their gate lines: there a source's steering edge moved
-  the held PB by 0.1 to 0.2 mV for about 10 ns with 10 pF on it, and by 1
-  to 2 mV with none.
+  VDD and turn both steering switches off while EN is low (its
+  `bench/standin.inc` has the pin EN for it), keep their bus branch's inner
+  node up while steering to the dummy, and switch with as little charge as
+  they can: there a source's steering edge moved the held PB by 0.1 to
+  0.2 mV for about 10 ns with 10 pF on it, by 1 to 2 mV with none, and the
+  reference's replica is sized for two sources of nine units and the two
+  legs switching on at EN.
 
 ## Limits and benches
 

@@ -1,0 +1,70 @@
+# reference: the fourth attempt (track while idle, hold while converting)
+
+A candidate for the cell, drawn and simulated but not signed off and not
+the cell: `cells/reference/reference.spice` and `layout.tcl` are still the
+EN-gated core. The sign-off does not read this folder.
+
+Files:
+
+- `track_hold.tcl` writes `track_hold.spice` (subckt `reference_th`, the
+  pins of the cell: EN VREF PB PBC IBK1 IBK2 VDD VSS; 204 transistors, the
+  series stacks as one instance a piece, and three MIM capacitors). The
+  sizes and what each key sets are at its head.
+- `track_hold_layout.tcl`: its drawing, with the row engine's series stacks
+  and four sections and the three MIM capacitors in one row over their
+  right end; 592.5 x 70.9 µm.
+- `bench/`: `dc`, `enable`, `mc`, `startup` for it, and `standin.inc` (the
+  bus source of nine units with the pin EN that pulls its units' drain to
+  its supply while EN is low). Each deck's head says what it reads.
+
+To run them, in a clone (never in the shared tree, the sign-off loops over
+`cells/`): make a throw-away cell folder `cells/reference_th/` holding
+`reference_th.spice` (a copy of `track_hold.spice`), `layout.tcl` (a copy of
+`track_hold_layout.tcl`) and `bench/` (a copy of this `bench/`); then
+`make gds drc lvs pex CELL=reference_th` (read `build/reference_th/drc.rpt`,
+`lvs.rpt`, `pex.rpt`) and
+`tclsh flow/sim.tcl reference_th sch tt_27 -only dc` (or `pex`, another
+corner, another bench). No limits are written for `reference_th`, so
+`flow/check.tcl` has nothing to judge: read the RESULT lines.
+
+## What was measured (one-off runs of these files, tests/ does not run them)
+
+At the commit that added this folder, on the schematic (sch) or the
+extraction (pex) of a throw-away cell as above:
+
+| figure | run | value |
+|---|---|---|
+| layout | `make drc lvs pex` | Magic, KLayout and guard-ring DRC 0; netgen "Circuits match uniquely.", port order ok; PEX ran |
+| T0 high / low (dc, held, 1.35 µs after EN) | pex, tt_27 ss_-40 ss_85 ff_-40 ff_85, 1.62 to 1.98 V | -5.14 % (ff_-40, 1.62 V) to +3.24 % (ss_85, 1.98 V); limits +8 / -10 % |
+| T0 held over T0 tracked (`hold_1v80`) | pex, the same corners | +0.02 to +1.97 % |
+| idle current (EN low, gmin 1e-15) | pex, the same corners | 31.8 to 66.7 nA (ff_85); limit 150 nA |
+| active current (legs included) | pex, the same corners | 1.22 to 1.29 µA; limit 2.5 µA at tt |
+| leg-to-charge ratio | pex, the same corners | 0.33278 to 0.33358 (within 0.15 % of tt 27 °C's 0.33328 at 1.8 V; limit 1 %) |
+| sigma of T0 (40 samples, seed 1, held, 120 ns after EN) | sch, tt_27 | 2.37 % (limit 2.4 %); VREF 0.48 %, charge current 2.81 %, legs 1.28 % |
+| settle_worst (quiet points) | sch / pex, tt_27 | 0.197 % / 0.245 % (limit 0.078 %) |
+| bus intervals after the first, against long after | sch / pex, tt_27 | S 0.125 % / 0.094 %, R 0.247 % / 0.199 % |
+| first interval of each bus | sch, tt_27 | S +9.6 %, R +131 % (the stand-in's bus branch, off since EN, starts it late) |
+| start-up, fast (1 µs) and slow (1 ms) ramps, to 1 % | sch, ss_-40 | 5.8 ms and 7.5 ms to 1.62 V, 7.6 ms and 5.3 ms to 1.98 V |
+| C_VREF (AC, 10 to 100 MHz) | sch / pex, tt_27 | 5.6 pF / 6.4 pF (mostly the VREF diode's gates) |
+
+## Why it is not the cell yet
+
+- Settling: `settle_worst` is three times its share. The held PB moves with
+  every edge of the sources (0.1 to 0.2 mV for about 10 ns with the
+  stand-in's switches) and with the first interval of each bus (the
+  stand-in's bus branch, off since EN, takes charge back from the units'
+  drains for some 20 ns). Source cells that keep that branch's inner node
+  up and switch with less charge, or more capacitance on PB, would bring it
+  in.
+- The sigma of T0 (2.37 %, schematic) has no margin: the switch-on kick is
+  -12 % of T0 and its spread over mismatch adds about 1.4 % to the tracked
+  sigma (1.92 %); 20 pF on PB would halve that part.
+- CI's hour: the comparator's benches instantiate one reference for each
+  comparator (8 in `ramp`, 13 in the independent delay deck); with 204
+  transistors and some 700 extracted capacitors a reference, a comparator
+  bench ran about ten times longer (the ramp bench at ss -40 °C past 6
+  minutes of CPU, not finished when read). The mismatch bench (40 copies,
+  a transient) took 18 minutes on a loaded machine, the start-up bench (four
+  copies, 20 ms) some 20 minutes of CPU a corner. The comparator's benches
+  have to share references (the comparator's redesign issue plans one for
+  two comparators) before this cell can replace the present one.
