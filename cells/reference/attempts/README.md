@@ -47,6 +47,22 @@ extraction (pex) of a throw-away cell as above:
 | start-up, fast (1 µs) and slow (1 ms) ramps, to 1 % | sch, ss_-40 | 5.8 ms and 7.5 ms to 1.62 V, 7.6 ms and 5.3 ms to 1.98 V |
 | C_VREF (AC, 10 to 100 MHz) | sch / pex, tt_27 | 5.6 pF / 6.4 pF (mostly the VREF diode's gates) |
 
+Two changes tried on the schematic at tt 27 °C, 1.8 V (one-off runs, the
+decks not kept), which point at what would bring the settling in:
+
+- a stand-in that steers below its cascode (the nine units and their
+  cascode always joined, two nfet switches W 1 L 0.15 from the cascode's
+  drain to the bus or the dummy), so that no inner node of a branch sits
+  off: the first intervals came to +0.4 % (S) and +0.13 % (R) of the later
+  ones (against +9.6 % and +131 % with `bench/standin.inc`), T0 at points
+  more than 15 ns from a bus edge within 0.006 to 0.098 % of its value
+  after the conversion;
+- that stand-in and 20 pF on PB (a 100 x 100 µm MIM in place of 70 x 70):
+  T0 at those points within -0.002 to +0.057 %, inside the 0.078 % share;
+  the intervals read on the buses within 0.03 % of each other but for a
+  few within 1.2 % short, where the other comparator's switching falls
+  near the crossing (the comparator's kickback on VREF).
+
 ## Why it is not the cell yet
 
 - Settling: `settle_worst` is three times its share. The held PB moves with
