@@ -84,14 +84,20 @@ the comparator is. Before the next cells land, the two
 costliest items of the table make room, both in blocks that their own open
 issues rebuild:
 
-- the reference's enable bench, a 15 µs transient at every CI corner, with
-  its independent deck (the issue on the reference that is awake when the
-  conversion starts replaces its reading with T0 read against the operating
-  point over the window that matters, which needs no 15 µs run);
+- the reference's enable bench, once a 15 µs transient at every CI corner,
+  with its independent deck: it now reads T0 against the operating point
+  at every step (the issue on the reference that is awake when the
+  conversion starts), about 100 000 ngspice iterations a run where it took
+  160 000 to 220 000, its independent deck about 80 000 where it took
+  240 000; it still runs to 89 µs, because the present core settles over
+  some 40 µs, and a reference that holds its bias would need a few;
 - the comparator's benches and independent delay deck, which give each
   comparator instance its own reference (13 of them in that deck; the
   comparator's redesign issue shares one reference between two comparators
-  as the converter does).
+  as the converter does). The reference that holds its bias
+  (cells/reference/attempts) has 204 transistors and some 700 extracted
+  capacitors: with it the comparator's benches ran about ten times longer,
+  so it cannot replace the present one before they share references.
 
 A cell that needs more than its allowance makes room elsewhere first (a
 shorter form, a shared stand-in) and says so with the measured counts; the
