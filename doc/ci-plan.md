@@ -96,8 +96,10 @@ issues rebuild:
   comparator's redesign issue shares one reference between two comparators
   as the converter does). The reference that holds its bias
   (cells/reference/attempts) has 204 transistors and some 700 extracted
-  capacitors: with it the comparator's benches ran about ten times longer,
-  so it cannot replace the present one before they share references.
+  capacitors: with it the comparator's ramp bench took 475 s against 124 s
+  and its independent delay deck some 2100 s against 461 s (a loaded
+  machine), so it cannot replace the present one before they share
+  references.
 
 A cell that needs more than its allowance makes room elsewhere first (a
 shorter form, a shared stand-in) and says so with the measured counts; the

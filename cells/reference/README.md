@@ -90,8 +90,10 @@ kept in the repository; the figures below are the ones they printed):
    the conversion (the sources' switching moves the held bias), a start-up
    of 5 to 8 ms from a VDD ramp. Not yet the cell: its settling is three
    times its share, its sigma has no margin, and the comparator's benches,
-   which give each comparator a reference of its own, ran some ten times
-   longer with it, past CI's hour.
+   which give each comparator a reference of its own, ran about four times
+   longer with it (the independent delay deck some 2100 s against 461 s),
+   past CI's hour; and with the legs alone on it (no sources on PB) the
+   comparators' delays came out 3 to 9 % longer.
 
 Two limits are not met and stand on the unmet list with their figures:
 the sigma of T0 over mismatch (`t0_sigma`, above) and the settling

@@ -77,10 +77,23 @@ decks not kept), which point at what would bring the settling in:
   sigma (1.92 %); 20 pF on PB would halve that part.
 - CI's hour: the comparator's benches instantiate one reference for each
   comparator (8 in `ramp`, 13 in the independent delay deck); with 204
-  transistors and some 700 extracted capacitors a reference, a comparator
-  bench ran about ten times longer (the ramp bench at ss -40 °C past 6
-  minutes of CPU, not finished when read). The mismatch bench (40 copies,
-  a transient) took 18 minutes on a loaded machine, the start-up bench (four
-  copies, 20 ms) some 20 minutes of CPU a corner. The comparator's benches
-  have to share references (the comparator's redesign issue plans one for
-  two comparators) before this cell can replace the present one.
+  transistors and some 700 extracted capacitors a reference (4.6 times the
+  present one's devices), the ramp bench took 475 s against 124 s and the
+  independent delay deck some 2100 s against 461 s, near the 3000 s
+  hung-simulator guard (a loaded machine; the comparator's benches then
+  enabled the reference by their own EN edge). The mismatch bench (40
+  copies, a transient) took 18 minutes, the start-up bench (four copies,
+  20 ms) some 20 minutes of CPU a corner, on the same loaded machine. The
+  comparator's benches have to share references (the comparator's
+  redesign issue plans one for two comparators) before this cell can
+  replace the present one.
+- In the comparator's benches, whose references drive the two legs and
+  nothing on PB and PBC, the comparators' active current came out 4.7 to
+  11 % lower than with the present cell and their delays 3 to 9 % longer,
+  past the ratchet of the listed ones; in the dc bench, with the two
+  sources on PB, the legs read 0.602 µA at tt 27 °C (the present cell
+  0.594 µA). The likely cause, not checked: the replica is sized for two
+  sources and the two legs switching on at EN, and without the sources it
+  gives back more charge than was taken, so the held PB stands high. A
+  bench that takes its bias from this cell must then carry the design load
+  on PB (or the replica must follow the load).
