@@ -289,6 +289,8 @@ garble missing_report_figure  { unplant $d pex ss_-40 dc vref_1v98 }
 garble unparsed_value         { plant $d pex tt_27 dc t0_high_1v80 8e-2x }
 garble empty_value            { plant $d pex ff_85 enable t0_first_s {} }
 garble meas_failed            { plant $d pex ss_85 enable settle_worst {$&worst} }
+garble settle_time_not_known  { set f [file join $d pex ss_-40 enable out.txt]; unplant $d pex ss_-40 enable settle_tshare; write_file $f "[read_file $f]ERROR: T0 is still 0.00106636 from its operating point 88 us after EN: settle_tshare not known\n" }
+garble window_too_few_points  { set f [file join $d pex tt_27 enable out.txt]; write_file $f "[read_file $f]ERROR: only 12 points of the window read\n" }
 garble unparsed_sample        { plant $d pex [lindex $::MC_CORN 0] mc t0_s3 1.2ns }
 garble duplicated_figure      { set f [file join $d pex tt_27 dc out.txt]; write_file $f "[read_file $f]RESULT active_current 1e-6\n" }
 garble ngspice_error          { set f [file join $d pex ss_85 dc out.txt]; write_file $f "Error: unknown subckt: xref en vref pb pbc ibk1 ibk2 vdd 0 reference\n[read_file $f]" }
