@@ -89,9 +89,15 @@ model-cases:
 # tests), then table 5.5 of the dissertation out of its copy
 REFS ?= ../shared/references
 FIXREFS = tests/fixtures/references
+# the cases that issues name (input, expected answer, where it comes from),
+# copied unchanged from the shared folder into tests/fixtures/cases/c-ID;
+# tests/test_cases.tcl runs them
+CASES ?= ../shared/cases
+CASE_IDS = c-001 c-002
 fixtures:
 	mkdir -p $(FIXREFS)
 	install -m 644 $(REFS)/readout-request.md $(REFS)/clockless-stb-tdc-dissertation.txt $(FIXREFS)/
+	for c in $(CASE_IDS); do mkdir -p tests/fixtures/cases/$$c && install -m 644 $(CASES)/$$c/* tests/fixtures/cases/$$c/ || exit 1; done
 	$(TCLSH) flow/fixture_copy.tcl $(FIXREFS)/clockless-stb-tdc-dissertation.txt tests/fixtures/dissertation-table-5-5.txt
 # copy the specification table out of the request (its copy in tests/fixtures), unchanged
 spec-copy:

@@ -225,7 +225,7 @@ proc judge_cell {cell figs views judged corners simdir {best -}} {
     }
     set out {}; set pass [expr {[llength $problems] == 0}]; set unmet {}; set met_now {}; set worse {}
     foreach f $figs {
-        set status gate; set derive {}; set positive 0; set ratchet_tol $::RATCHET_TOL
+        set status gate; set derive {}; set positive 0; set leakage 0; set ratchet_tol $::RATCHET_TOL
         dict with f {}
         set entry [dict create figure $figure kind $kind limit $limit unit $unit row $row bench $bench status $status]
         if {$status eq "unmeasured"} {
@@ -272,8 +272,29 @@ proc judge_cell {cell figs views judged corners simdir {best -}} {
         if {![llength $jc]} { lappend problems "figure $figure: none of the corners [join $corners {, }] is one it is judged at ([dict get $f at_corners])"; set pass 0 }
         # a verdict for each view; only the judged view's gates
         dict set entry positive $positive
+        dict set entry leakage $leakage
         foreach view $views {
             set w [dict get $entry worst $view]
+            # a leakage figure (spec/spec.tcl, LEAKAGE): at every corner its
+            # bench ran at, the reading positive and gmin's share of it
+            # (from the second reading at step x gmin) within the share
+            set leakbad {}
+            if {$leakage} {
+                set st [dict get $::LEAKAGE step]; set smax [dict get $::LEAKAGE share]
+                foreach corner $bc {
+                    if {![dict exists $entry values $view $corner]} { continue }
+                    set v [dict get $entry values $view $corner]
+                    set r $RUN($view,$corner,$bench)
+                    if {![dict exists $r values ${figure}_at_step_gmin]} {
+                        lappend leakbad "$corner: no reading at $st x gmin (${figure}_at_step_gmin)"; continue
+                    }
+                    if {$v <= 0} { lappend leakbad "$corner: a leakage current of [eng $v A], not positive"; continue }
+                    set share [expr {([dict get $r values ${figure}_at_step_gmin] - $v) / ($st - 1.0) / $v}]
+                    dict set entry gmin_share $view $corner $share
+                    if {abs($share) > $smax} { lappend leakbad "$corner: gmin carries [format %.3g [expr {100.0 * $share}]] % of the reading, more than [format %g [expr {100.0 * $smax}]] %: not the devices' leakage" }
+                }
+            }
+            dict set entry leakage_bad $view $leakbad
             # a delay that must be positive: every corner its bench ran at,
             # judged or not, whatever the kind and status
             set nonpos {}
@@ -295,6 +316,7 @@ proc judge_cell {cell figs views judged corners simdir {best -}} {
                 }
             }
             if {[llength $nonpos] && $v ne "MISSING"} { set v FAIL }
+            if {[llength $leakbad] && $v ne "MISSING"} { set v FAIL }
             dict set entry view_verdict $view $v
         }
         set verdict [dict get $entry view_verdict $judged]
@@ -305,6 +327,11 @@ proc judge_cell {cell figs views judged corners simdir {best -}} {
         if {[llength [dict get $entry nonpositive $judged]]} {
             set pass 0
             lappend problems "figure $figure: not positive at [join [dict get $entry nonpositive $judged] {, }] ($judged): a time of zero or less (OUT moved before its cause)"
+        } elseif {[llength [dict get $entry leakage_bad $judged]]} {
+            # a leakage reading that is not the devices' own fails the check
+            # whatever the figure's status: the figure was not measured
+            set pass 0
+            foreach x [dict get $entry leakage_bad $judged] { lappend problems "figure $figure ($judged) $x" }
         } elseif {$verdict eq "FAIL"} { if {$status eq "unmet"} { lappend unmet $figure } else { set pass 0 } }
         # a listed limit met now: the check fails until it is made a gate
         if {$status eq "unmet" && $verdict eq "PASS" && $best ne "-"} {
@@ -398,6 +425,14 @@ proc format_judgement {cell res judged corners} {
         set line [format "%-${w}s" [dict get $e figure]]
         foreach c $corners { append line " $c: [view_pair $e $judged $c];" }
         append t "$line\n"
+        # a leakage figure: gmin's share of each reading (spec/spec.tcl, LEAKAGE)
+        if {[dict exists $e gmin_share $judged]} {
+            set line [format "%-${w}s" "  gmin's share"]
+            foreach c $corners {
+                if {[dict exists $e gmin_share $judged $c]} { append line " $c: [format %.3f [expr {100.0 * [dict get $e gmin_share $judged $c]}]] %;" }
+            }
+            append t "$line\n"
+        }
     }
     foreach p [dict get $res problems] { append t "PROBLEM $p\n" }
     foreach f [dict get $res met_now] { append t "MET NOW: $cell $f, make it a gate\n" }

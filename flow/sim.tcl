@@ -11,6 +11,14 @@
 # bench that includes another cell's netlist: a missing one fails the run).
 # A bench whose text holds the line '*@mismatch' is run with the kit's
 # mismatch section of its corner (tt_mm, ss_mm, ff_mm) instead of tt, ss, ff.
+# A line '*@leakage NAME EXPR' in a control block reads the leakage figure
+# NAME = EXPR by the method of spec/spec.tcl (LEAKAGE): it is written out
+# here as two operating points, at gmin = step x gmin and at gmin, each
+# printing its RESULT line (NAME_at_step_gmin, NAME); the deck is left at
+# that gmin; the checker judges gmin's share from the two.
+# -dut FILE: the cell's netlist is FILE (in every view given) instead of the
+# schematic or the extraction: a case's fixed netlist run through the
+# cell's own benches (tests/test_cases.tcl).
 # Corners hh_T and ll_T (the kit's high and low capacitor sections, FETs at
 # tt) are accepted for figures that are printed, not judged.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -21,11 +29,11 @@ load_spec
 source -encoding utf-8 [file join $ROOT spec ci.tcl]
 
 set args $argv
-set outdir ""; set jobs 0; set benchdir ""; set only ""
+set outdir ""; set jobs 0; set benchdir ""; set only ""; set dutfile ""
 while {[set i [lsearch -glob $args -*]] >= 0} {
     set opt [lindex $args $i]; set val [lindex $args $i+1]
     set args [lreplace $args $i $i+1]
-    switch -- $opt { -out { set outdir $val } -jobs { set jobs $val } -benches { set benchdir [file normalize $val] } -only { set only [split $val ,] } default { puts stderr "unknown option $opt"; exit 2 } }
+    switch -- $opt { -out { set outdir $val } -jobs { set jobs $val } -benches { set benchdir [file normalize $val] } -only { set only [split $val ,] } -dut { set dutfile [file normalize $val] } default { puts stderr "unknown option $opt"; exit 2 } }
 }
 lassign $args cell views cornerset
 if {$cell eq "" || $views eq "" || $cornerset eq ""} { puts stderr "usage: sim.tcl CELL VIEWS CORNERS ?-out DIR? ?-jobs N?"; exit 2 }
@@ -52,11 +60,28 @@ if {[llength $only]} {
 if {![llength $benches]} { puts stderr "no benches in $benchdir"; exit 1 }
 
 proc dut_netlist {cell view} {
+    if {$::dutfile ne ""} { return $::dutfile }
     switch -- $view {
         sch { return [file join $::ROOT cells $cell $cell.spice] }
         pex { return [file join $::ROOT build $cell ${cell}_pex.spice] }
         default { error "unknown view $view" }
     }
+}
+
+# the '*@leakage NAME EXPR' lines of a deck written out (spec/spec.tcl,
+# LEAKAGE); a line that does not parse is an error
+proc expand_leakage {text} {
+    set g [dict get $::LEAKAGE gmin]; set st [dict get $::LEAKAGE step]
+    set out {}
+    foreach l [split $text \n] {
+        if {![regexp {^\*@leakage\M} $l]} { lappend out $l; continue }
+        if {![regexp {^\*@leakage\s+([A-Za-z0-9_]+)\s+(\S.*?)\s*$} $l -> name expr]} { error "a '*@leakage' line does not parse: $l" }
+        set g2 [expr {$st * $g}]
+        lappend out "* $name: leakage read by flow/sim.tcl (spec/spec.tcl, LEAKAGE), at gmin $g2 and $g" \
+            "option gmin=$g2" "op" "let lk_v = $expr" "echo \"RESULT ${name}_at_step_gmin \$&lk_v\"" \
+            "option gmin=$g" "op" "let lk_v = $expr" "echo \"RESULT $name \$&lk_v\""
+    }
+    return [join $out \n]
 }
 
 # one job = one deck in its own folder
@@ -78,6 +103,7 @@ foreach view $views {
             set body [string map [list @VDD@ $vdd @VREF@ $vref @CU@ [dict get $DESIGN unit_cap] @T0@ $T0 @VMID@ [expr {$vdd / 2.0}] @V90@ [expr {0.9 * $vdd}] @V10@ [expr {0.1 * $vdd}] \
                 @CELLS@ [file join $ROOT cells] @BUILD@ [file join $ROOT build]] $body]
             if {[regexp {@[A-Z0-9_]+@} $body tok]} { puts stderr "$b: unknown token $tok"; exit 1 }
+            if {[catch {expand_leakage $body} body]} { puts stderr "$b: $body"; exit 1 }
             set section $proc
             if {[regexp -line {^\*@mismatch\s*$} $body]} {
                 if {$proc ni {tt ss ff}} { puts stderr "$b: no mismatch section for corner $corner"; exit 1 }

@@ -83,6 +83,34 @@ set DESIGN {
     unit_cap 8.68e-15
 }
 
+# ---- how a leakage figure is read -------------------------------------------
+# A supply current drawn while the cell is off (an idle current: a few pA to
+# a few hundred nA) is the devices' leakage only where ngspice's gmin (a
+# conductance it puts across every junction, 1e-12 S by default: about
+# 1.8 pA a junction reverse-biased at 1.8 V) carries a negligible part of
+# it. A bench reads such a figure with the line
+#     *@leakage NAME EXPR
+# in its control block, which flow/sim.tcl writes out as two operating
+# points: EXPR at gmin = step x LEAKAGE gmin, then at LEAKAGE gmin (where the
+# deck is left), printing RESULT NAME (the second reading) and RESULT
+# NAME_at_step_gmin (the first). gmin's current is proportional to gmin, so
+# its share of the reading is (first - second) / (step - 1) / second; the
+# checker (flow/judge.tcl) fails a figure marked -leakage whose share passes
+# LEAKAGE share at any corner, or whose reading is not positive (a supply
+# current into an idle cell), or whose second reading is missing.
+# gmin 1e-15: extracted, at the CI corners, the greatest shares are at
+# -40 °C, where the leakage is least: the comparator 0.53 % and 0.74 % at
+# ss -40 °C (1.94 pA; the default gmin's share was 84 %: 12.17 pA read), the
+# reference 1.24 % at ss -40 °C (1.92 pA) and 1.06 % at ff -40 °C. 1e-16 is not used: at ss and ff
+# -40 °C the comparator's supply bench (the comparator and its reference, EN
+# low) came out wrong without a message (-0.12 uA and +0.54 uA into the
+# comparator's VDD pin). step 10: a
+# second point far enough to read the share, at which every operating point
+# converged. share 2 %: a fifth of the 10 % within which the idle-current
+# case holds the figure (tests/test_cases.tcl), 1.6 times the greatest share
+# seen (1.24 %).
+set LEAKAGE {gmin 1e-15 step 10 share 0.02}
+
 # ---- cell-level limits derived from the rows -------------------------------
 # Each cell has its own limits file, spec/cells/CELL.tcl, read here; each
 # limit names the row it serves, why, and (where the budget derives it) the
@@ -103,6 +131,9 @@ set DESIGN {
 #   -ratchet_tol X  the ratchet's tolerance for this figure (default
 #                   RATCHET_TOL, below), where its own repeatability needs
 #                   another; the reason beside it
+#   -leakage        the figure is a leakage current read by '*@leakage'
+#                   (above, LEAKAGE): its gmin share is judged at every
+#                   corner its bench runs at, whatever its kind and status
 #   -positive       the figure (a delay, or another time read from its
 #                   cause, unit s) must be greater than zero at every
 #                   corner its bench runs at, in the judged view, whatever
@@ -140,6 +171,10 @@ proc cell_limit {cell figure bench kind limit unit row why args} {
     set i [lsearch -exact $args -positive]
     set positive [expr {$i >= 0}]
     if {$positive} { set args [lreplace $args $i $i] }
+    set i [lsearch -exact $args -leakage]
+    set leakage [expr {$i >= 0}]
+    if {$leakage} { set args [lreplace $args $i $i] }
+    if {$leakage && $unit ne "A"} { error "cell_limit $cell $figure: -leakage is for currents (unit A), not $unit" }
     set o [dict merge [list -derived {} -corners {} -status gate -derive {} -ratchet_tol $::RATCHET_TOL] $args]
     foreach k [dict keys $o] { if {$k ni {-derived -corners -status -derive -ratchet_tol}} { error "cell_limit $cell $figure: unknown option $k" } }
     if {![string is double -strict [dict get $o -ratchet_tol]] || [dict get $o -ratchet_tol] < 0} { error "cell_limit $cell $figure: bad -ratchet_tol" }
@@ -148,7 +183,7 @@ proc cell_limit {cell figure bench kind limit unit row why args} {
     if {$kind ni {lt le gt ge report}} { error "cell_limit $cell $figure: unknown kind $kind" }
     foreach f $::CELL_FIGURES { if {[dict get $f cell] eq $cell && [dict get $f figure] eq $figure} { error "cell_limit: $cell $figure given twice" } }
     lappend ::CELL_FIGURES [dict create cell $cell figure $figure bench $bench kind $kind limit $limit unit $unit row $row why $why \
-        derived [dict get $o -derived] at_corners [dict get $o -corners] status [dict get $o -status] derive [dict get $o -derive] positive $positive ratchet_tol [dict get $o -ratchet_tol]]
+        derived [dict get $o -derived] at_corners [dict get $o -corners] status [dict get $o -status] derive [dict get $o -derive] positive $positive leakage $leakage ratchet_tol [dict get $o -ratchet_tol]]
 }
 # bench_corners CELL BENCH GLOBS: a bench that runs only at the corners
 # matching GLOBS (a long run that one corner is enough for, such as a

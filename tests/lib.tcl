@@ -125,11 +125,18 @@ proc copy_runs {base tag} {
     foreach v {sch pex} { file copy [file join $base $v] [file join $d $v] }
     return $d
 }
-# Sets one figure's value in one run's out.txt (it must be there already)
+# Sets one figure's value in one run's out.txt (it must be there already).
+# A leakage figure's second reading (FIG_at_step_gmin, spec/spec.tcl
+# LEAKAGE), where the run has one, is scaled with it, so that gmin's share
+# stays what it was; plant that line itself to change the share.
 proc plant {dir view corner bench fig value} {
     set f [file join $dir $view $corner $bench out.txt]
     set t [read_file $f]
+    if {![regexp -line "^RESULT $fig (\\S+)\\s*\$" $t -> old]} { error "no $fig in $f" }
     if {![regsub -line "^RESULT $fig .*\$" $t "RESULT $fig $value" t]} { error "no $fig in $f" }
+    if {[regexp -line "^RESULT ${fig}_at_step_gmin (\\S+)\\s*\$" $t -> comp] && [string is double -strict $old] && $old != 0 && [string is double -strict $value]} {
+        regsub -line "^RESULT ${fig}_at_step_gmin .*\$" $t "RESULT ${fig}_at_step_gmin [expr {$value * $comp / $old}]" t
+    }
     write_file $f $t
 }
 # Removes one figure's line from one run's out.txt
@@ -192,4 +199,76 @@ proc with_path {dir body {log ""}} {
     if {$ci ne ""} { set ::env(UXBAL_COSTLOG) $ci } else { unset -nocomplain ::env(UXBAL_COSTLOG) }
     if {$rc} { error $r }
     return $r
+}
+# The leakage gate (flow/judge.tcl; spec/spec.tcl, -leakage and LEAKAGE) on
+# planted runs of CELL: for each leakage figure of FIGS and each corner of
+# CORNERS, gmin's share of the reading (planted through its second reading,
+# FIG_at_step_gmin) just past the share fails the check and just inside
+# passes, on each side (a share above +share and below -share), one corner
+# at a time; a reading of zero fails; a missing second reading fails; a
+# listed figure fails the check all the same; the schematic's share past is
+# printed, not judged. FRESH and JUDGE: the test file's procs (a fresh copy
+# of its base case; judge_cell on a folder).
+proc leakage_gate_cases {cell figs corners fresh judge} {
+    set st [dict get $::LEAKAGE step]; set smax [dict get $::LEAKAGE share]
+    set leaks [lmap f $figs { expr {[dict get $f leakage] ? $f : [continue]} }]
+    if {![llength $leaks]} { error "leakage_gate_cases: $cell has no leakage figure" }
+    foreach f $leaks {
+        set fig [dict get $f figure]; set bench [dict get $f bench]
+        foreach c $corners {
+            if {![bench_runs_at $cell $bench $c]} { continue }
+            foreach side {1 -1} sname {above below} {
+                foreach k {1.001 0.999} kname {past inside} {
+                    test "leakage_${fig}_gmin_share_just_${kname}_${sname}_at_${c}" [list apply {{fig bench c share kname fresh judge st} {
+                        set d [$fresh]
+                        set v 2e-12
+                        plant $d pex $c $bench $fig $v
+                        plant $d pex $c $bench ${fig}_at_step_gmin [expr {$v * (1 + ($st - 1) * $share)}]
+                        set r [$judge $d]
+                        set e [entry_of $r $fig]
+                        if {$kname eq "past"} {
+                            assert {![dict get $r pass]} "passed with gmin's share at [expr {100 * $share}] %"
+                            assert_eq [dict get $e verdict] FAIL
+                            assert {[string match "*figure $fig (pex) $c: gmin carries*" [join [dict get $r problems] |]]} "no problem names the corner: [dict get $r problems]"
+                        } else {
+                            assert {![string match "*gmin carries*" [join [dict get $r problems] |]]} "[dict get $r problems]"
+                            assert {[dict get $e verdict] ne "FAIL"} "failed with gmin's share at [expr {100 * $share}] %"
+                        }
+                    }} $fig $bench $c [expr {$side * $k * $smax}] $kname $fresh $judge $st]
+                }
+            }
+            test "leakage_${fig}_zero_at_${c}_fails" [list apply {{fig bench c fresh judge} {
+                set d [$fresh]
+                plant $d pex $c $bench $fig 0
+                set r [$judge $d]
+                assert {![dict get $r pass]} "passed with a leakage reading of zero"
+            }} $fig $bench $c $fresh $judge]
+            test "leakage_${fig}_second_reading_missing_at_${c}_fails" [list apply {{fig bench c fresh judge} {
+                set d [$fresh]
+                unplant $d pex $c $bench ${fig}_at_step_gmin
+                set r [$judge $d]
+                assert {![dict get $r pass]} "passed without the reading at step x gmin"
+                assert_eq [dict get [entry_of $r $fig] verdict] FAIL
+            }} $fig $bench $c $fresh $judge]
+        }
+        # the last corner: a listed figure fails the check all the same; the
+        # schematic's share past is printed, not judged
+        set c [lindex [lmap x $corners { expr {[bench_runs_at $cell $bench $x] ? $x : [continue]} }] end]
+        test "leakage_${fig}_gmin_share_past_fails_a_listed_figure_too" [list apply {{cell figs fig bench c fresh st smax corners} {
+            set d [$fresh]
+            plant $d pex $c $bench $fig 2e-12
+            plant $d pex $c $bench ${fig}_at_step_gmin [expr {2e-12 * (1 + ($st - 1) * 1.5 * $smax)}]
+            set lf [lmap f $figs { expr {[dict get $f figure] eq $fig ? [dict replace $f status unmet] : $f} }]
+            set r [judge_cell $cell $lf {sch pex} pex $corners $d]
+            assert {![dict get $r pass]} "a listed leakage figure with gmin's share past passed the check"
+        }} $cell $figs $fig $bench $c $fresh $st $smax $corners]
+        test "leakage_${fig}_gmin_share_past_in_schematic_only_is_printed" [list apply {{cell fig bench c fresh judge st smax corners} {
+            set d [$fresh]
+            plant $d sch $c $bench $fig 2e-12
+            plant $d sch $c $bench ${fig}_at_step_gmin [expr {2e-12 * (1 + ($st - 1) * 1.5 * $smax)}]
+            set r [$judge $d]
+            assert {![string match "*gmin carries*" [join [dict get $r problems] |]]} "the schematic's share is judged: [dict get $r problems]"
+            assert_eq [dict get [entry_of $r $fig] view_verdict sch] FAIL
+        }} $cell $fig $bench $c $fresh $judge $st $smax $corners]
+    }
 }

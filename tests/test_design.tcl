@@ -12,8 +12,10 @@
 # derivations taken here from the independent figures.
 # The comparator: one deck for the ramp and overdrive benches, one for
 # supply, one for enable, one for recovery; 5 % (at least 20 ps) for delays,
-# 5 % (at least 0.3 nA) for currents, 5 % (at least 10 mV) for OUT's level
-# before the crossing (why at close_enough). The enable bench's instance held
+# 5 % (at least 0.3 nA) for currents, 5 % (at least 10 fA) for the idle
+# currents, which are leakage (why at leak_close; compared at all five CI
+# corners), 5 % (at least 10 mV) for OUT's level before the crossing (why at
+# close_enough). The enable bench's instance held
 # 50 mV below VREF (out_while_below_after_enable) is compared with the
 # overdrive instances of indep_delay, which rest there from EN to their step
 # (INDEP_FIGURE_DECK; indep_enable gets no comparator of its own for it, to
@@ -54,13 +56,32 @@ set INDEP_FIGURE_DECK {
     comparator {out_while_below_after_enable indep_delay}
 }
 set CORN {tt_27 ff_85}
+# the decks run at all five CI corners instead: those that hold a leakage
+# figure (a few pA at -40 °C against 2 nA to 94 nA at 85 °C: the corners CORN
+# alone left the least readings compared with nothing)
+set INDEP_DECK_CORNERS {
+    reference {indep_dc ci}
+    comparator {indep_current ci}
+}
+# the corners an independent deck runs at and is compared at, among those
+# its bench runs at (spec: bench_corners)
+proc indep_corners {cell bench deck} {
+    set cs $::CORN
+    if {[dict exists $::INDEP_DECK_CORNERS $cell $deck]} { set cs [corner_set [dict get $::INDEP_DECK_CORNERS $cell $deck]] }
+    return [lmap c $cs { expr {[bench_runs_at $cell $bench $c] ? $c : [continue]} }]
+}
+# the independent deck that reads a figure of a cell
+proc indep_deck_of {cell fig bench} {
+    if {[dict exists $::INDEP_FIGURE_DECK $cell $fig]} { return [dict get $::INDEP_FIGURE_DECK $cell $fig] }
+    return [dict get $::INDEP_DECKS $cell $bench]
+}
 # the independent decks of a cell, on the netlists the sign-off just used,
-# each at the corners of CORN that its bench runs at (spec: bench_corners);
-# returns {rc output}
+# each at the corners of CORN that its bench runs at (spec: bench_corners),
+# or at those of INDEP_DECK_CORNERS; returns {rc output}
 proc run_indep {cell} {
     set groups {}
     dict for {bench deck} [dict get $::INDEP_DECKS $cell] {
-        set cs [lmap c $::CORN { expr {[bench_runs_at $cell $bench $c] ? $c : [continue]} }]
+        set cs [indep_corners $cell $bench $deck]
         if {![llength $cs]} { return [list 1 "bench $bench of $cell runs at none of $::CORN"] }
         if {![dict exists $groups $cs] || $deck ni [dict get $groups $cs]} { dict lappend groups $cs $deck }
     }
@@ -92,6 +113,31 @@ proc close_enough {unit a b} {
         default { error "no independent tolerance for unit $unit" }
     }
     return [expr {abs($a - $b) <= max(0.05 * abs($b), $floor)}]
+}
+# A leakage figure (spec/spec.tcl: -leakage, LEAKAGE): the bench reads it at
+# gmin 1e-15 S with gmin's share judged within 2 %; the independent decks
+# take two readings, at 1e-14 and 2e-15 S, at the other pin, and extrapolate
+# them to gmin = 0 (the figure's definition). Measured, extracted, at the CI
+# corners: within 0.7 % (the comparator) and 2.6 % (the reference at
+# ss -40 °C, where its share is 1.24 %). Within 5 %, at least 10 fA (0.5 %
+# of the least reading, 1.92 pA): a factor of 2 and a swapped sign fail for
+# any reading above 20 fA; so does a reading at ngspice's default gmin
+# (12.17 pA against 1.93 pA at ss -40 °C).
+proc leak_close {a b} { expr {abs($a - $b) <= max(0.05 * abs($b), 1e-14)} }
+test independent_leakage_tolerance_catches_factor_2_sign_and_default_gmin {
+    foreach v {1.92e-12 1.94e-12 87e-12 705e-12 2.31e-9 94.1e-9} {
+        assert {[leak_close $v $v]}
+        foreach w [list [expr {2 * $v}] [expr {$v / 2}] [expr {-$v}]] what {{factor 2} {factor 1/2} {sign swap}} {
+            assert {![leak_close $w $v]} "$what passes for $v"
+            assert {![leak_close $v $w]} "$what passes for $v (the other order)"
+        }
+    }
+    # the readings of the design (bench, independent) pass in both orders
+    foreach {a b} {1.94062e-12 1.93042e-12  1.94508e-12 1.93091e-12  1.91884e-12 1.87029e-12  2.31347e-12 2.26679e-12  3.23479e-12 3.18595e-12} {
+        assert {[leak_close $a $b] && [leak_close $b $a]} "$a against $b fails"
+    }
+    # the default gmin's reading of the comparator at ss -40 °C fails
+    assert {![leak_close 12.1717e-12 1.93042e-12] && ![leak_close 1.93042e-12 12.1717e-12]} "the default gmin's reading passes"
 }
 test independent_tolerance_catches_factor_2_and_sign {
     foreach {u v} {s 1.3e-9 s 4e-9 A 2.8e-6 A 94e-9 A 1.2e-9 V 0.025 V 0.3 V 0.85} {
@@ -141,9 +187,8 @@ proc within_factor {a b f floor} {
 #    over its nominal value), so a small excess is not compared at 0.1 % of
 #    itself; a factor of 2 in T0 fails, and so does high for low (a sign
 #    swap) once the excess passes 0.05 %.
-#  - idle_current: both at the operating point, but at another gmin
-#    (bench 1e-15, independent 1e-16) and read near ngspice's current
-#    tolerance (1 pA): 5 %, at least 1 pA.
+#  - idle_current: a leakage figure, compared by leak_close (above): the
+#    bench at gmin 1e-15 S, the independent deck extrapolated to gmin = 0.
 #  - the enable bench's figures: indep_enable runs the same circuit and the
 #    same conversion pattern in the window, and reads T0op from a DC sweep
 #    of the supply (the bench: .op), the quiet points and the bus crossings
@@ -192,7 +237,7 @@ proc ref_close {fig unit a b} {
         t0_1v* - t0_mim_1v80 - vref_* - ichg_* - icmp1_* - icmp2_* - supply_* - active_current {
             return [within $a $b 1e-3 0]
         }
-        idle_current { return [within $a $b 0.05 1e-12] }
+        idle_current { return [leak_close $a $b] }
         settle_worst { return [within $a $b 0.05 2e-5] }
         settle_t1pc - settle_t01pc - settle_tshare { return [within $a $b 0.01 10e-9] }
         t0_final { return [within $a $b 0.01 0] }
@@ -220,7 +265,7 @@ proc ref_derived_close {fig a b} {
     error "no independent comparison for derived figure $fig"
 }
 test reference_independent_tolerance_catches_factor_2_sign_and_swap {
-    foreach {fig u v} {t0_1v80 s 3.9e-9 t0_mim_1v80 s 3.9e-9 t0_final s 4.69e-9 vref_1v62 V 0.9 ichg_1v98 A 2e-6 icmp1_1v80 A 7e-7 icmp2_1v62 A 7e-7 supply_1v80 A 2.4e-6 active_current A 2.4e-6 idle_current A 2.5e-11 settle_worst 1 1.39 settle_worst 1 8.48 settle_worst 1 4e-4 settle_t1pc s 2.65e-5 settle_t01pc s 4.08e-5 settle_tshare s 4.24e-5 settle_tshare s 2e-7 bus_error_s 1 0.3 bus_error_r 1 0.12} {
+    foreach {fig u v} {t0_1v80 s 3.9e-9 t0_mim_1v80 s 3.9e-9 t0_final s 4.69e-9 vref_1v62 V 0.9 ichg_1v98 A 2e-6 icmp1_1v80 A 7e-7 icmp2_1v62 A 7e-7 supply_1v80 A 2.4e-6 active_current A 2.4e-6 idle_current A 2.5e-11 idle_current A 1.9e-12 settle_worst 1 1.39 settle_worst 1 8.48 settle_worst 1 4e-4 settle_t1pc s 2.65e-5 settle_t01pc s 4.08e-5 settle_tshare s 4.24e-5 settle_tshare s 2e-7 bus_error_s 1 0.3 bus_error_r 1 0.12} {
         assert {[ref_close $fig $u $v $v]} "$fig $v fails against itself"
         foreach w [list [expr {2 * $v}] [expr {$v / 2}] [expr {-$v}]] what {{factor 2} {factor 1/2} {sign swap}} {
             assert {![ref_close $fig $u $w $v]} "$what passes for $fig $v"
@@ -334,12 +379,13 @@ make_steps reference
 lassign [lindex [costed reference_independent_decks {run_indep reference}] 1] rc o
 test reference_independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
 foreach view $CI_VIEWS {
-    foreach c $CORN {
-        foreach f [cell_figures reference] {
-            set fig [dict get $f figure]; set bench [dict get $f bench]; set unit [dict get $f unit]
-            # unmeasured: no bench yet; a bench run at some corners only is
-            # compared there
-            if {[dict get $f status] eq "unmeasured" || ![bench_runs_at reference $bench $c]} { continue }
+    foreach f [cell_figures reference] {
+        set fig [dict get $f figure]; set bench [dict get $f bench]; set unit [dict get $f unit]
+        # unmeasured: no bench yet
+        if {[dict get $f status] eq "unmeasured"} { continue }
+        # compared at the corners its deck ran at (a bench run at some
+        # corners only is compared there)
+        foreach c [indep_corners reference $bench [indep_deck_of reference $fig $bench]] {
             if {[dict get $f derive] ne {}} {
                 test "reference_independent_${fig}_${view}_$c" [list apply {{view c fig derive} {
                     set a [checked_value reference $fig $view $c]
@@ -385,22 +431,25 @@ set IND [file join $ROOT build $CELL indep]
 lassign [lindex [costed comparator_independent_decks {run_indep $CELL}] 1] rc o
 test independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
 foreach view $CI_VIEWS {
-    foreach c $CORN {
-        foreach f [cell_figures $CELL] {
-            set fig [dict get $f figure]; set bench [dict get $f bench]; set unit [dict get $f unit]
-            # an unmeasured figure has no bench yet; a derived one is compared below
-            if {[dict get $f status] eq "unmeasured" || [dict get $f derive] ne {}} { continue }
-            test "independent_${fig}_${view}_$c" [list apply {{view c fig bench unit} {
+    foreach f [cell_figures $CELL] {
+        set fig [dict get $f figure]; set bench [dict get $f bench]; set unit [dict get $f unit]
+        # an unmeasured figure has no bench yet; a derived one is compared below
+        if {[dict get $f status] eq "unmeasured" || [dict get $f derive] ne {}} { continue }
+        set ib [indep_deck_of $CELL $fig $bench]
+        foreach c [indep_corners $CELL $bench $ib] {
+            test "independent_${fig}_${view}_$c" [list apply {{view c fig bench unit ib leak} {
                 set a [read_run [file join $::SIM $view $c $bench]]
                 assert {[dict get $a ok]} [dict get $a why]
-                set ib [dict get $::INDEP_DECKS $::CELL $bench]
-                if {[dict exists $::INDEP_FIGURE_DECK $::CELL $fig]} { set ib [dict get $::INDEP_FIGURE_DECK $::CELL $fig] }
                 set b [read_run [file join $::IND $view $c $ib]]
                 assert {[dict get $b ok]} [dict get $b why]
                 set va [dict get [dict get $a values] $fig]
                 set vb [dict get [dict get $b values] indep_$fig]
-                assert {[close_enough $unit $va $vb]} "bench $va, independent $vb"
-            }} $view $c $fig $bench $unit]
+                if {$leak} {
+                    assert {[leak_close $va $vb]} "bench $va, independent $vb"
+                } else {
+                    assert {[close_enough $unit $va $vb]} "bench $va, independent $vb"
+                }
+            }} $view $c $fig $bench $unit $ib [dict get $f leakage]]
         }
     }
 }

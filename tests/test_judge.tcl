@@ -428,3 +428,6 @@ test cell_readme_writes_between_its_markers_and_fails_without_them {
     assert {[catch {exec tclsh [file join $::ROOT flow cell_readme.tcl] comparator -figures $f -loop $lp -readme $rd 2>@1}]} "a README without markers was written"
     assert {[catch {exec tclsh [file join $::ROOT flow cell_readme.tcl] comparator -figures [file join [tmpdir cr] none.tcl] -loop $lp -readme $rd 2>@1}]} "missing figures passed"
 }
+
+# ---- the leakage gate (spec/spec.tcl, LEAKAGE): the idle currents
+leakage_gate_cases comparator $FIGS $CORN fresh judge

@@ -338,3 +338,6 @@ test check_script_exit_codes_reference {
     set e [tmpdir judgeref]
     assert {[catch {exec tclsh $ck reference ci -sim $e -report [file join $e r.txt] -best $b}]} "missing results passed"
 }
+
+# ---- the leakage gate (spec/spec.tcl, LEAKAGE): the idle current
+leakage_gate_cases reference $FIGS $CORN fresh judge

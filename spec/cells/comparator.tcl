@@ -52,11 +52,11 @@ cell_limit comparator out_fall_time recovery lt [expr {0.25 * $T0}] s "DNL" \
 
 # ---- supply current
 cell_limit comparator idle_current_inp_low supply le 150e-9 A "Idle supply current" \
-    "The comparators' share of the idle row is 300 nA for two (budget): 150 nA each with EN low and the bus at 0 V (the idle state), at every corner." \
-    -derived cmp_idle
+    "The comparators' share of the idle row is 300 nA for two (budget): 150 nA each with EN low and the bus at 0 V (the idle state), at every corner. Leakage: read at gmin 1e-15 S, gmin's share judged (spec/spec.tcl, LEAKAGE)." \
+    -derived cmp_idle -leakage
 cell_limit comparator idle_current_inp_high supply le 150e-9 A "Idle supply current" \
     "The same with the bus input left at VDD, the other state an idle bus can be in." \
-    -derived cmp_idle
+    -derived cmp_idle -leakage
 cell_limit comparator active_current_below supply le 5e-6 A "Energy per full-scale conversion at tt" \
     "The comparators' share of the energy row is 24.3 pJ for two over the active time (enable set-up time, T and 0.1 T: 1.35 µs) at 1.8 V: 5 µA each. Judged with the bus below the threshold, where a comparator spends all but the per-step overheads of a conversion; at tt (the row's corners), the others printed." \
     -derived cmp_active -corners {tt_*}

@@ -39,13 +39,13 @@ cell_limit reference ratio_spread dc le 0.01 1 "DNL" \
     -derived cmp_residual_t0 -derive {relspread ratio_ {1v62 1v80 1v98} tt_27 1v80}
 
 # ---- supply current (bench dc: operating points; the idle current with EN
-# low at gmin 1e-15, so that gmin adds far less than the cell's own leakage)
+# low read as leakage, spec/spec.tcl LEAKAGE: gmin's share judged)
 cell_limit reference active_current dc le 2.5e-6 A "Energy per full-scale conversion at tt" \
     "The reference's share of the energy row (6.08 pJ over the 1.35 µs active time at 1.8 V), its two comparator legs included, EN high." \
     -derived ref_active -corners {tt_*}
 cell_limit reference idle_current dc le 150e-9 A "Idle supply current" \
-    "The reference's share of the idle row, EN low, at every corner." \
-    -derived ref_idle
+    "The reference's share of the idle row, EN low, at every corner. Leakage: read at gmin 1e-15 S, gmin's share judged (spec/spec.tcl, LEAKAGE)." \
+    -derived ref_idle -leakage
 
 # ---- settling after EN (bench enable: T0 from VREF and the charge current
 # against the operating point with EN held high, at every time step; the bus

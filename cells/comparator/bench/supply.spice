@@ -3,6 +3,12 @@
 * idle_current_inp_high  EN low, bus input at VDD
 * active_current_below   EN high, bus below the threshold (during a conversion)
 * active_current_above   EN high, bus above the threshold
+* The idle currents are leakage, read by the '*@leakage' lines below
+* (spec/spec.tcl, LEAKAGE; flow/sim.tcl writes each out as two operating
+* points, at gmin 1e-14 and 1e-15 S, and the checker judges gmin's share of
+* the reading): at ngspice's default gmin (1e-12 S across every junction)
+* they were mostly gmin's current below 85 °C (ss -40 °C: 12.2 pA read
+* against 1.9 pA of leakage). The active ones run at that gmin too.
 * The current is that of the VDD pin, the cell's only supply; its bias
 * current comes in at IB from the reference (whose own supply current is the
 * reference's, judged with the reference), and it is off with EN low. OUT
@@ -24,13 +30,9 @@ X0 inp vref en ib out vdd 0 comparator
 XLa out 0 0 vddl vddl la sky130_fd_sc_hd__inv_1
 XLb out 0 0 vddl vddl lb sky130_fd_sc_hd__inv_1
 .control
-op
-let ia = -i(VDD)
-echo "RESULT idle_current_inp_low $&ia"
+*@leakage idle_current_inp_low -i(VDD)
 alter VIN dc=@VDD@
-op
-let ib = -i(VDD)
-echo "RESULT idle_current_inp_high $&ib"
+*@leakage idle_current_inp_high -i(VDD)
 alter VIN dc=0
 alter VEN dc=@VDD@
 op

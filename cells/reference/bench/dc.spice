@@ -28,17 +28,16 @@
 *                (its two comparator legs included, the stand-in's current
 *                not: it has its own supply)
 * active_current = supply_1v80.
-* idle_current: EN low, 1.8 V, at the operating point, read at the VDD pin,
-*   with '.option gmin=1e-15' (for the whole deck): the default gmin
-*   (1e-12 S) adds about 1.8 pA for each junction reverse-biased at 1.8 V,
-*   more than this cell's own leakage at 27 C (at 1e-12 it read 21 pA at
-*   tt 27 C, 1e-15 reads 3.3 pA; ff 85 C extracted: 69 and 43 pA). At 1e-15
-*   the idle point converged by Newton (with ngspice's own gmin stepping)
-*   at the CI corners in both views; 1e-16 read within 1 % of it where it
-*   converged, but at ss and ff -40 C (extracted) gmin and source stepping
-*   failed at 1e-16 and ngspice's fallback (a transient operating point)
-*   left the floating inner nodes elsewhere. Read to ngspice's current
-*   tolerance (abstol, 1 pA).
+* idle_current: EN low, 1.8 V, at the operating point, read at the VDD pin
+*   by the '*@leakage' line below (spec/spec.tcl, LEAKAGE: operating points
+*   at gmin 1e-14 and 1e-15 S, gmin's share of the reading judged by the
+*   checker): the default gmin (1e-12 S) adds about 1.8 pA for each
+*   junction reverse-biased at 1.8 V, more than this cell's own leakage at
+*   27 C (at 1e-12 it read 21 pA at tt 27 C, 1e-15 reads 3.3 pA). 1e-16 is
+*   not used: at ss and ff -40 C (extracted) gmin and source stepping
+*   failed there and ngspice's fallback (a transient operating point) left
+*   the floating inner nodes elsewhere. The rest of the deck runs at
+*   '.option gmin=1e-15' too.
 * t0_mim_1v80: T0 with a real unit capacitor, a cap_mim_m3_1 of W = L =
 *   1.935 um (8.69 fF at the nominal capacitor parameters), its capacitance
 *   measured in a short transient of its own after the 1.8 V operating point
@@ -71,9 +70,7 @@ ICU 0 cu PWL(0 0 10n 0 10.01n 1u 20n 1u 20.01n 0)
 RCU cu 0 1e15
 .control
 * ---- idle: EN low, 1.8 V
-op
-let idle = -i(VDD)
-echo "RESULT idle_current $&idle"
+*@leakage idle_current -i(VDD)
 * ---- EN high, one operating point a supply (k counts the supplies; the
 * loop's values are shell variables, which every plot sees)
 alter VENX dc=1

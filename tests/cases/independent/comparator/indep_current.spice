@@ -5,7 +5,12 @@
 * The bias current comes in at IB and leaves at VSS: it is read through a
 * 0 V source at IB and taken off the VSS current.
 *  - idle (EN low): a DC sweep of the bus input, 0 V and VDD (a transient run
-*    would need tens of µs for the floating nodes to settle at pA to nA);
+*    would need tens of µs for the floating nodes to settle at pA to nA),
+*    at two values of gmin, 1e-14 and 2e-15 S, and the devices' leakage
+*    taken as the straight line through the two readings at gmin = 0
+*    (gmin's current is proportional to gmin): the figure's definition,
+*    the current with no gmin. The bench reads at 1e-15 S and judges
+*    gmin's share of its reading instead;
 *  - active (EN high): the average over a transient run, the bus at VDD from
 *    100 to 300 ns, then at 0 V from 300 to 500 ns.
 * VREF and IB come from the reference cell's extracted netlist, as in the
@@ -35,11 +40,23 @@ XT inpt vreft ent ibt outt vdd vsst comparator
 XLTa outt 0 0 vddl vddl lta sky130_fd_sc_hd__inv_1
 XLTb outt 0 0 vddl vddl ltb sky130_fd_sc_hd__inv_1
 .control
+option gmin=1e-14
 dc VIN 0 @VDD@ @VDD@
-let ilo = i(VSSM)[0] - i(VIB)[0]
-let ihi = i(VSSM)[1] - i(VIB)[1]
+let alo = i(VSSM)[0] - i(VIB)[0]
+let ahi = i(VSSM)[1] - i(VIB)[1]
+* (shell variables: the next sweep is another plot, which does not see these vectors)
+set alo = "$&alo"
+set ahi = "$&ahi"
+option gmin=2e-15
+dc VIN 0 @VDD@ @VDD@
+let blo = i(VSSM)[0] - i(VIB)[0]
+let bhi = i(VSSM)[1] - i(VIB)[1]
+let ilo = blo - ($alo - blo) * 2e-15 / (1e-14 - 2e-15)
+let ihi = bhi - ($ahi - bhi) * 2e-15 / (1e-14 - 2e-15)
 echo "RESULT indep_idle_current_inp_low $&ilo"
 echo "RESULT indep_idle_current_inp_high $&ihi"
+* the active part at ngspice's default gmin, as before
+option gmin=1e-12
 tran 100p 500n
 let icell = i(VSST) - i(VIBT)
 meas tran iab avg icell from=200n to=300n

@@ -28,16 +28,20 @@
 *    transient and reads its voltage.
 *  - idle current: copy 0, EN tied to 0 V, on the same swept supply, read at
 *    its VSS pin plus its legs at the 1.8 V point (the bench: its own
-*    operating point, read at the VDD pin). '.option gmin=1e-16' (the bench:
-*    1e-15): below the cell's own leakage, and another value than the
-*    bench's, so that a reading still moved by gmin would show.
+*    operating point, read at the VDD pin), by its definition, the devices'
+*    current with no gmin: the sweep is run at gmin 1e-14 S first (for this
+*    reading alone) and then at 2e-15 S (every figure), and the idle
+*    reading taken on the straight line through the two at gmin = 0
+*    (gmin's current is proportional to gmin). The bench reads at 1e-15 S
+*    and judges gmin's share of its reading instead. (1e-16 S, used here
+*    before, gave operating points off without a message at -40 C.)
 * A sweep that falls onto the zero-current state at a point read (the
 * charge current under 20 nA, as in the bench) prints an ERROR line (no RESULT; the judge takes it for an ngspice failure) and no
 * figures for that supply; so does a read point that is not on the sweep.
 * Until CI was fitted into its hour this deck read a transient 20 us after EN (averaged over
 * 19.95 to 20.05 us) and timed T0 on a ramp of 32 Cu; the bench then read
 * the same instant, which the core had not settled by.
-.option gmin=1e-16
+.option gmin=2e-15
 .include @CELLS@/reference/bench/standin.inc
 VDD vdd 0 1.8
 VH h 0 {@VREF@/2}
@@ -70,6 +74,12 @@ ac lin 1 1e6 1e6
 let cmim = -imag(i(VCM)) / (2 * pi * 1e6)
 set cmim = "$&cmim"
 echo "INFO unit capacitor (AC, 1 MHz): $&cmim F"
+* the idle reading at gmin 1e-14 (the sweep's 1.8 V point, index 30)
+option gmin=1e-14
+dc VDD 0 1.98 0.06
+let iidle_a = i(VSS0)[30] + i(VLA0)[30] + i(VLB0)[30]
+set iidle_a = "$&iidle_a"
+option gmin=2e-15
 dc VDD 0 1.98 0.06
 set vl = ( 1.62 1.8 1.98 )
 set il = ( 27 30 33 )
@@ -101,7 +111,8 @@ foreach s 1v62 1v80 1v98
         echo "RESULT indep_active_current $&su"
         let t0m = vr * $cmim / ic
         echo "RESULT indep_t0_mim_1v80 $&t0m"
-        let iidle = i(VSS0)[j] + i(VLA0)[j] + i(VLB0)[j]
+        let iidle_b = i(VSS0)[j] + i(VLA0)[j] + i(VLB0)[j]
+        let iidle = iidle_b - ($iidle_a - iidle_b) * 2e-15 / (1e-14 - 2e-15)
         echo "RESULT indep_idle_current $&iidle"
       end
     else

@@ -152,8 +152,11 @@ why, and the budget key it is derived from.
   current (Cu = 8.68 fF, the budget's unit capacitor), its excess and
   shortfall against 1 µs / 256, the leg-to-charge ratio, the supply current
   (legs included); the idle current at the operating point with EN low,
-  with `.option gmin=1e-15` (the default 1e-12 S adds about 1.8 pA for
-  each reverse-biased junction, more than the cell's own leakage at 27 °C);
+  read as leakage (`*@leakage`, spec/spec.tcl `LEAKAGE`: at gmin 1e-15 S,
+  with a second operating point at 1e-14 S from which the checker takes
+  gmin's share of the reading and fails it past 2 %; the default 1e-12 S
+  adds about 1.8 pA for each reverse-biased junction, more than the cell's
+  own leakage);
   `t0_mim_1v80` with the real MIM unit's capacitance from a 30 ns
   transient of its own. The loop has a second solution, the zero-current
   state, which an operating point can land on (it did, once the start-up
@@ -227,7 +230,9 @@ simulation (`tests/cases/independent/reference`, `tests/test_design.tcl`):
 `indep_dc` reaches the operating points by another route, one DC sweep of
 the supply from 0 V up (EN tied to it), reads the currents at other pins
 and the MIM unit by an AC analysis, and must agree with `dc` within 0.1 %
-(5 % for the idle current, read at gmin 1e-16); `indep_mc` draws 40 other
+(the idle current within 5 %, at least 10 fA: two sweeps, at gmin 1e-14
+and 2e-15 S, extrapolated to gmin = 0; it runs at all five CI corners);
+`indep_mc` draws 40 other
 samples (seed 2), one stand-in a copy, and times T0 on a ramp of 8 Cu
 from the operating point; its sigmas must lie within a factor 1.5 of the
 bench's.
