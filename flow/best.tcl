@@ -33,9 +33,9 @@ foreach e [dict get $FIGURES($cell) figures] {
     if {[dict get $e status] ne "unmet"} { continue }
     set fig [dict get $e figure]; set kind [dict get $kinds $fig]
     foreach view [dict get $run views] {
-        # the CI corners its bench runs at (a mismatch bench: one)
-        foreach c $CORNERS_CI {
-            if {![bench_runs_at $cell [dict get $benchof $fig] $c]} { continue }
+        # the CI corners its bench runs at (a mismatch bench: one; a swept
+        # bench: every point of the temperature grid at each process)
+        foreach c [bench_corner_list $cell [dict get $benchof $fig] $CORNERS_CI] {
             if {![dict exists $e values $view $c]} { puts stderr "best: $fig has no $view value at $c in the last check"; exit 1 }
             set v [dict get $e values $view $c]
             if {[dict exists $old [list $fig $view $c]]} {
@@ -51,7 +51,7 @@ foreach e [dict get $FIGURES($cell) figures] {
     }
     foreach view {sch pex} {
         if {$view in [dict get $run views]} { continue }
-        foreach c $CORNERS_CI {
+        foreach c [bench_corner_list $cell [dict get $benchof $fig] $CORNERS_CI] {
             if {[dict exists $kept [list $fig $view $c]]} { lappend lines [format "best %s %s %s %s %.6g" $cell $fig $view $c [dict get $kept [list $fig $view $c]]] }
         }
     }

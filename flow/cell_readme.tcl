@@ -25,16 +25,23 @@ lappend t $BEGIN
 lappend t ""
 lappend t "Made by `[dict get $run command]` (`make check CELL=$cell`) at commit [dict get $run commit], 1.8 V, corners [join $corners {, }]; extracted layout / schematic. The limits are those of spec/cells/$cell.tcl (the budget, doc/budget.md); \"listed\" marks a limit the cell is known not to meet yet, printed on the unmet list."
 lappend t ""
-set hdr "| figure | limit | status | [join $corners { | }] | verdict |"
+set sw [lsort -unique [lmap e [dict get $res figures] { expr {[dict exists $e swept] && [dict get $e swept] ? [dict get $e bench] : [continue]} }]]
+if {[llength $sw]} {
+    lappend t "The operating-point bench[expr {[llength $sw] > 1 ? {es} : {}}] ([join $sw {, }]) ran over the temperature grid ([lindex [temp_grid] 0] to [lindex [temp_grid] end] °C in $TEMP_STEP °C steps and 27 °C) at each process of those corners (spec/spec.tcl, bench_sweep): their figures are judged at every point of the grid, and the worst column names the point. The other benches ran at the corners alone."
+    lappend t ""
+}
+set hdr "| figure | limit | status | [join $corners { | }] | worst ($judged) | verdict |"
 lappend t $hdr
-lappend t "|[string repeat {---|} [expr {[llength $corners] + 4}]]"
+lappend t "|[string repeat {---|} [expr {[llength $corners] + 5}]]"
 foreach e [dict get $res figures] {
     set u [dict get $e unit]
     set lt [entry_limit_text $e]
-    if {[dict exists $e judged_corners] && [dict get $e judged_corners] ne $corners} { append lt " at [join [dict get $e judged_corners] {, }]" }
+    if {[dict exists $e at_corners] && [llength [dict get $e at_corners]]} { append lt " at [join [dict get $e at_corners] {, }]" }
     set st [expr {[dict get $e kind] eq "report" ? "-" : [dict get $e status]}]
     set row "| `[dict get $e figure]` | $lt | $st |"
     foreach c $corners { append row " [view_pair $e $judged $c] |" }
+    set w [dict get $e worst $judged]
+    append row " [expr {[llength $w] ? "[eng [lindex $w 1] $u] ([lindex $w 0])" : "-"}] |"
     append row " [dict get $e verdict] |"
     lappend t $row
 }

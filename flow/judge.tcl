@@ -5,8 +5,13 @@
 set NGSPICE_FAIL_PATTERNS {
     {*error*} {*abort*} {*timestep too small*} {*singular matrix*}
     {*convergence*} {*interrupted*} {*could not find*} {*unknown subckt*}
-    {*fatal*}
+    {*fatal*} {*source stepping failed*}
 }
+# ('source stepping failed': ngspice found no operating point by Newton,
+# gmin stepping or source stepping; it goes on with the last iterate or a
+# transient operating point, which have given figures off by orders of
+# magnitude without another message: a leakage reading of -181 nA at tt
+# -30 °C with the reference's inner nodes floating)
 
 # Reads one run folder (out.txt and rc). Returns a dict: ok (0/1), why, values
 # (a dict figure -> value). Every RESULT line must parse; nothing is guessed.
@@ -212,11 +217,12 @@ proc judge_cell {cell figs views judged corners simdir {best -}} {
         set st [expr {[dict exists $f status] ? [dict get $f status] : "gate"}]
         if {$st ne "unmeasured" && [dict get $f bench] ni $benches} { lappend benches [dict get $f bench] }
     }
-    # read every run
+    # read every run: each bench at the corners it runs at for this corner
+    # list (spec/spec.tcl, bench_corner_list: a bench swept over the
+    # temperature grid at every point of the grid at each process)
     foreach view $views {
-        foreach corner $corners {
-            foreach bench $benches {
-                if {![bench_runs_at $cell $bench $corner]} { continue }
+        foreach bench $benches {
+            foreach corner [bench_corner_list $cell $bench $corners] {
                 set r [read_run [file join $simdir $view $corner $bench]]
                 if {![dict get $r ok]} { lappend problems "$view $corner $bench: [dict get $r why]" }
                 set RUN($view,$corner,$bench) $r
@@ -225,9 +231,9 @@ proc judge_cell {cell figs views judged corners simdir {best -}} {
     }
     set out {}; set pass [expr {[llength $problems] == 0}]; set unmet {}; set met_now {}; set worse {}
     foreach f $figs {
-        set status gate; set derive {}; set positive 0; set leakage 0; set ratchet_tol $::RATCHET_TOL
+        set status gate; set derive {}; set positive 0; set leakage 0; set at_corners {}; set ratchet_tol $::RATCHET_TOL
         dict with f {}
-        set entry [dict create figure $figure kind $kind limit $limit unit $unit row $row bench $bench status $status]
+        set entry [dict create figure $figure kind $kind limit $limit unit $unit row $row bench $bench status $status at_corners $at_corners swept [bench_swept $cell $bench]]
         if {$status eq "unmeasured"} {
             dict set entry verdict "NOT MEASURED"
             foreach view $views { dict set entry worst $view {}; dict set entry view_verdict $view "NOT MEASURED" }
@@ -235,8 +241,9 @@ proc judge_cell {cell figs views judged corners simdir {best -}} {
             lappend out $entry
             continue
         }
-        # the corners its bench runs at (all, unless the spec restricts it)
-        set bc [lmap c $corners { expr {[bench_runs_at $cell $bench $c] ? $c : [continue]} }]
+        # the corners its bench runs at (all, unless the spec restricts it;
+        # the grid's, for a swept bench)
+        set bc [bench_corner_list $cell $bench $corners]
         set jc [figure_corners $f $bc]
         dict set entry judged_corners $jc
         foreach view $views {
@@ -400,6 +407,8 @@ proc view_pair {e judged c} {
 
 proc format_judgement {cell res judged corners} {
     set t "== $cell: figures against the specification, worst over corners [join $corners {, }]\n"
+    set sw [lsort -unique [lmap e [dict get $res figures] { expr {[dict exists $e swept] && [dict get $e swept] ? [dict get $e bench] : [continue]} }]]
+    if {[llength $sw]} { append t "   bench[expr {[llength $sw] > 1 ? {es} : {}}] [join $sw {, }] over the temperature grid ([join [temp_grid] {, }] °C) at each process of those corners (spec/spec.tcl, bench_sweep)\n" }
     append t "   judged view: $judged[expr {$judged eq {pex} ? { (extracted layout)} : { (schematic)}}]; schematic (sch) figures beside\n"
     # the figure column as wide as the longest name (26 at least)
     set w 26
@@ -413,7 +422,7 @@ proc format_judgement {cell res judged corners} {
         if {[dict exists $e view_verdict sch]} { set sv "sch [dict get $e view_verdict sch]" }
         set st [dict get $e status]
         set lt [entry_limit_text $e]
-        if {[dict exists $e judged_corners] && [dict get $e judged_corners] ne $corners} { append lt " at [join [dict get $e judged_corners] ,]" }
+        if {[dict exists $e at_corners] && [llength [dict get $e at_corners]]} { append lt " at [join [dict get $e at_corners] ,]" }
         append t [format "%-${w}s %-24s %-14s %-9s %-14s %-9s %-14s %-12s %s\n" [dict get $e figure] $lt \
             [expr {[llength $wj] ? [eng [lindex $wj 1] $u] : "-"}] [lindex $wj 0] \
             [expr {[llength $ws] ? [eng [lindex $ws 1] $u] : "-"}] [lindex $ws 0] \
@@ -425,6 +434,21 @@ proc format_judgement {cell res judged corners} {
         set line [format "%-${w}s" [dict get $e figure]]
         foreach c $corners { append line " $c: [view_pair $e $judged $c];" }
         append t "$line\n"
+        # a figure of a bench swept over the temperature grid: its least and
+        # greatest over every point of the grid (judged or not), per view
+        if {[dict exists $e swept] && [dict get $e swept] && [dict exists $e values]} {
+            set line [format "%-${w}s" "  over the grid"]
+            foreach view [list $judged sch] {
+                if {![dict exists $e values $view]} { continue }
+                set pairs {}
+                dict for {c x} [dict get $e values $view] { lappend pairs [list $c $x] }
+                if {![llength $pairs]} { continue }
+                lassign [worst_of ge $pairs] lc lv
+                lassign [worst_of le $pairs] gc gv
+                append line " $view: least [eng $lv [dict get $e unit]] at $lc, greatest [eng $gv [dict get $e unit]] at $gc;"
+            }
+            append t "$line\n"
+        }
         # a leakage figure: gmin's share of each reading (spec/spec.tcl, LEAKAGE)
         if {[dict exists $e gmin_share $judged]} {
             set line [format "%-${w}s" "  gmin's share"]

@@ -102,3 +102,39 @@ proc spec_differences {request_text copy_lines readings} {
     }
     return $diffs
 }
+
+# The output of a run swept over the temperature grid (spec/spec.tcl,
+# bench_sweep: one ngspice run a process, its deck printing 'TEMP T' before
+# each temperature's figures), split into a run folder a corner, as a run a
+# corner would have left them: OUTROOT/PROCESS_T/BENCH/{out.txt,rc}. TEXT is
+# all that ngspice printed, RC its exit code, TEMPS the grid. The lines
+# before the first 'TEMP' line (ngspice's own start) go to every corner; the
+# lines after 'TEMP T', up to the next, to corner PROCESS_T alone, so that an
+# error printed while T was simulated fails that corner. A temperature of
+# the grid with no section, or with two, and a section of a temperature not
+# on the grid leave an ERROR line in the corners concerned (every corner,
+# for one off the grid); each corner gets RC. Returns the corners written.
+proc split_sweep_run {text rc outroot bench proc temps} {
+    set head {}; set sec {}; set cur ""; set stray {}
+    foreach l [split $text \n] {
+        if {[regexp {^TEMP (\S+)\s*$} $l -> t]} {
+            if {![string is integer -strict $t] || $t ni $temps} { lappend stray "ERROR: sim.tcl: a section of temperature '$t', not on the grid"; set cur ""; continue }
+            if {[dict exists $sec $t]} { dict lappend sec $t "ERROR: sim.tcl: a second section of temperature $t" }
+            set cur $t
+            dict lappend sec $t "* the section of $t °C of the swept run ../../${proc}_sweep/$bench (flow/lib.tcl, split_sweep_run)"
+            continue
+        }
+        if {$cur eq ""} { lappend head $l } else { dict lappend sec $cur $l }
+    }
+    set out {}
+    foreach t $temps {
+        set dir [file join $outroot ${proc}_$t $bench]
+        file delete -force $dir; file mkdir $dir
+        set body [concat $head $stray]
+        if {[dict exists $sec $t]} { set body [concat $body [dict get $sec $t]] } else { lappend body "ERROR: sim.tcl: the swept run printed no section for $t °C" }
+        write_file [file join $dir out.txt] "[join $body \n]\n"
+        write_file [file join $dir rc] "$rc\n"
+        lappend out ${proc}_$t
+    }
+    return $out
+}

@@ -8,7 +8,9 @@
 # build/CELL/sim/VIEW/CORNER/BENCH/. Judging is check.tcl's job.
 # Tokens a bench may hold: @VDD@ @VREF@ @CU@ @T0@ @VMID@ @V90@ @V10@ (values of
 # spec/spec.tcl; @CU@ the unit capacitor), @CELLS@ and @BUILD@ (the folders cells/ and build/, for a
-# bench that includes another cell's netlist: a missing one fails the run).
+# bench that includes another cell's netlist: a missing one fails the run),
+# @TEMPS@ (the temperature grid of spec/spec.tcl, 'T1 T2 ...': a bench that
+# holds it is swept, below).
 # A bench whose text holds the line '*@mismatch' is run with the kit's
 # mismatch section of its corner (tt_mm, ss_mm, ff_mm) instead of tt, ss, ff.
 # A line '*@leakage NAME EXPR' in a control block reads the leakage figure
@@ -76,7 +78,7 @@ proc expand_leakage {text} {
     foreach l [split $text \n] {
         if {![regexp {^\*@leakage\M} $l]} { lappend out $l; continue }
         if {![regexp {^\*@leakage\s+([A-Za-z0-9_]+)\s+(\S.*?)\s*$} $l -> name expr]} { error "a '*@leakage' line does not parse: $l" }
-        set g2 [expr {$st * $g}]
+        set g2 [format %g [expr {$st * $g}]]
         lappend out "* $name: leakage read by flow/sim.tcl (spec/spec.tcl, LEAKAGE), at gmin $g2 and $g" \
             "option gmin=$g2" "op" "let lk_v = $expr" "echo \"RESULT ${name}_at_step_gmin \$&lk_v\"" \
             "option gmin=$g" "op" "let lk_v = $expr" "echo \"RESULT $name \$&lk_v\""
@@ -84,24 +86,40 @@ proc expand_leakage {text} {
     return [join $out \n]
 }
 
-# one job = one deck in its own folder
+# one job = one deck in its own folder. A deck that holds the token
+# @TEMPS@ is swept over the temperature grid (spec/spec.tcl, temp_grid): one
+# run a process of the corner set, in the folder VIEW/PROCESS_sweep/BENCH,
+# its output split afterwards into a run folder a corner (flow/lib.tcl,
+# split_sweep_run)
 set queue {}
+set grid [temp_grid]
 foreach view $views {
     set dut [dut_netlist $cell $view]
     if {![file exists $dut]} { puts stderr "missing netlist for view $view: $dut"; exit 1 }
+    set swept_done {}
     foreach corner [corner_set $cornerset] {
         if {![regexp {^(tt|ss|ff|hh|ll)_(-?[0-9]+)$} $corner -> proc temp]} { puts stderr "bad corner $corner"; exit 2 }
         foreach b $benches {
             set bench [file rootname [file tail $b]]
-            # a bench restricted to some corners (spec: bench_corners) runs there alone
-            if {![bench_runs_at $cell $bench $corner]} { continue }
-            set dir [file join $outdir $view $corner $bench]
-            file delete -force $dir; file mkdir $dir
             set body [read_file $b]
+            set swept [string match *@TEMPS@* $body]
+            if {$swept} {
+                # once a process: the run holds the whole grid
+                if {"$proc,$bench" in $swept_done} { continue }
+                lappend swept_done "$proc,$bench"
+                if {[regexp -line {^\*@mismatch\s*$} $body]} { puts stderr "$b: a mismatch bench is not swept over temperature"; exit 1 }
+                set label ${proc}_sweep; set temp 27
+            } else {
+                # a bench restricted to some corners (spec: bench_corners) runs there alone
+                if {![bench_runs_at $cell $bench $corner]} { continue }
+                set label $corner
+            }
+            set dir [file join $outdir $view $label $bench]
+            file delete -force $dir; file mkdir $dir
             set vdd [dict get $SPEC_GLOBAL vdd]
             set vref [dict get $DESIGN vref]
             set body [string map [list @VDD@ $vdd @VREF@ $vref @CU@ [dict get $DESIGN unit_cap] @T0@ $T0 @VMID@ [expr {$vdd / 2.0}] @V90@ [expr {0.9 * $vdd}] @V10@ [expr {0.1 * $vdd}] \
-                @CELLS@ [file join $ROOT cells] @BUILD@ [file join $ROOT build]] $body]
+                @CELLS@ [file join $ROOT cells] @BUILD@ [file join $ROOT build] @TEMPS@ [join $grid { }]] $body]
             if {[regexp {@[A-Z0-9_]+@} $body tok]} { puts stderr "$b: unknown token $tok"; exit 1 }
             if {[catch {expand_leakage $body} body]} { puts stderr "$b: $body"; exit 1 }
             set section $proc
@@ -109,7 +127,7 @@ foreach view $views {
                 if {$proc ni {tt ss ff}} { puts stderr "$b: no mismatch section for corner $corner"; exit 1 }
                 set section ${proc}_mm
             }
-            set head "* $bench for $cell, view $view, corner $corner: written by flow/sim.tcl\n"
+            set head "* $bench for $cell, view $view, [expr {$swept ? "process $proc over the temperature grid [join $grid {, }] °C" : "corner $corner"}]: written by flow/sim.tcl\n"
             append head ".lib \"$models\" $section\n.include \"$hdlib\"\n.include \"$dut\"\n.temp $temp\n"
             # after the bench's own control block, ngspice's count of its
             # iterations (flow/costs.tcl: the count CI holds each cell to)
@@ -120,7 +138,7 @@ foreach view $views {
             write_file [file join $dir deck.spice] "$head*[string range $body 1 end]"
             file copy -force $spinit [file join $dir .spiceinit]
             set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
-            lappend queue [list $dir $view $corner $bench]
+            lappend queue [list $dir $view $label $bench [expr {$swept ? $proc : ""}]]
         }
     }
 }
@@ -144,15 +162,20 @@ while {[llength $pending] || [llength $active]} {
     after 200
     set still {}
     foreach j $active {
-        lassign $j d view corner bench
+        lassign $j d view corner bench sweptproc
         if {[file exists [file join $d rc]] && [string trim [read_file [file join $d rc]]] ne ""} {
             set secs [expr {([clock milliseconds] - $::t_start($d)) / 1000.0}]
             set rc [string trim [read_file [file join $d rc]]]
             if {$rc != 0} { incr failed }
-            if {$rc == 124} { puts "TIME-OUT: bench $bench of $cell, view $view, corner $corner: killed by the hung-simulator guard after $SIM_TIMEOUT s" }
+            if {$rc == 124} { puts "TIME-OUT: bench $bench of $cell, view $view, corner $corner[expr {$sweptproc ne {} ? " (process $sweptproc over the temperature grid)" : {}}]: killed by the hung-simulator guard after $SIM_TIMEOUT s" }
             set it [expr {[file exists [file join $d out.txt]] ? [costs::iterations [read_file [file join $d out.txt]]] : "-"}]
             costs::log run [costs::tag] $cell $view $corner $bench [format %.1f $secs] $it $rc
             puts "ran [file join {*}[lrange [file split $d] end-2 end]] rc=$rc [format %.1f $secs] s"
+            # a swept run: a run folder a corner of the grid
+            if {$sweptproc ne ""} {
+                set text [expr {[file exists [file join $d out.txt]] ? [read_file [file join $d out.txt]] : "ERROR: sim.tcl: the swept run left no output"}]
+                split_sweep_run $text $rc [file join $outdir $view] $bench $sweptproc $grid
+            }
         } else { lappend still $j }
     }
     set active $still

@@ -98,18 +98,22 @@ set DESIGN {
 # checker (flow/judge.tcl) fails a figure marked -leakage whose share passes
 # LEAKAGE share at any corner, or whose reading is not positive (a supply
 # current into an idle cell), or whose second reading is missing.
-# gmin 1e-15: extracted, at the CI corners, the greatest shares are at
-# -40 °C, where the leakage is least: the comparator 0.53 % and 0.74 % at
-# ss -40 °C (1.94 pA; the default gmin's share was 84 %: 12.17 pA read), the
-# reference 1.24 % at ss -40 °C (1.92 pA) and 1.06 % at ff -40 °C. 1e-16 is not used: at ss and ff
-# -40 °C the comparator's supply bench (the comparator and its reference, EN
-# low) came out wrong without a message (-0.12 uA and +0.54 uA into the
-# comparator's VDD pin). step 10: a
-# second point far enough to read the share, at which every operating point
-# converged. share 2 %: a fifth of the 10 % within which the idle-current
-# case holds the figure (tests/test_cases.tcl), 1.6 times the greatest share
-# seen (1.24 %).
-set LEAKAGE {gmin 1e-15 step 10 share 0.02}
+# gmin 2e-15: over the temperature grid (below), extracted, the greatest
+# shares are at -40 °C, where the leakage is least: the reference 2.5 % at
+# ss -40 °C (1.94 pA), the comparator 1.5 % there (1.96 pA; the default
+# gmin's share was 84 %: 12.17 pA read against 1.94 pA). 1e-15 read half
+# those shares at the CI corners, but over the grid the reference's
+# operating point with EN low failed at it (tt, ss and ff -30 °C: ngspice
+# reported convergence and read 25 pA against 2.4 pA on either side; other
+# points: gmin and source stepping failed), where at 2e-15 every point of
+# the grid converged in both views. 1e-16: the comparator's operating
+# points with its reference's EN low came out wrong without a message at
+# ss and ff -40 °C (-0.12 uA and +0.54 uA into the comparator's VDD pin).
+# step 10: a second point far enough to read the share, at which every
+# operating point converged. share 5 %: half the 10 % within which the
+# idle-current case holds the figure (tests/test_cases.tcl), twice the
+# greatest share seen (2.5 %).
+set LEAKAGE {gmin 2e-15 step 10 share 0.05}
 
 # ---- cell-level limits derived from the rows -------------------------------
 # Each cell has its own limits file, spec/cells/CELL.tcl, read here; each
@@ -192,6 +196,7 @@ proc cell_limit {cell figure bench kind limit unit row why args} {
 set BENCH_CORNERS {}
 proc bench_corners {cell bench globs} {
     if {[dict exists $::BENCH_CORNERS $cell,$bench]} { error "bench_corners: $cell $bench given twice" }
+    if {[info exists ::BENCH_SWEEP] && [dict exists $::BENCH_SWEEP $cell,$bench]} { error "bench_corners: $cell $bench is swept over the temperature grid (bench_sweep)" }
     if {![llength $globs]} { error "bench_corners: $cell $bench: no corners" }
     dict set ::BENCH_CORNERS $cell,$bench $globs
 }
@@ -199,6 +204,57 @@ proc bench_runs_at {cell bench corner} {
     if {![dict exists $::BENCH_CORNERS $cell,$bench]} { return 1 }
     foreach g [dict get $::BENCH_CORNERS $cell,$bench] { if {[string match $g $corner]} { return 1 } }
     return 0
+}
+# The temperature grid. The specification's range is -40 to 85 °C at tt, ss
+# and ff; the CI corners hold its ends (and 27 °C at tt) alone, and a figure
+# that a design makes flat over temperature (the reference's T0: curvature
+# compensated) has its extremes inside the range (the reference's T0 excess
+# at ss 1.62 V: +0.21 % at -40 °C, +4.48 % at 25 °C, +3.21 % at 85 °C). An
+# operating-point bench is therefore judged over the grid: every
+# TEMP_STEP from the range's low end to its high end, and 27 °C, at each
+# process of the corner set (tt, ss, ff for the CI set and for the nine
+# corners alike). bench_sweep CELL BENCH declares such a bench; its deck
+# holds the token @TEMPS@ (the grid) and loops over it, printing the line
+# 'TEMP T' before each temperature's figures; flow/sim.tcl runs it once a
+# process and splits its output into a run folder a corner (PROCESS_T), so
+# that the checker reads and judges every point of the grid as a corner.
+# A transient bench runs at the corners of the set alone: a figure of it
+# whose worst lies between them is not found (README.md says so).
+set TEMP_RANGE {-40 85}
+set TEMP_STEP 5
+proc temp_grid {} {
+    lassign $::TEMP_RANGE lo hi
+    set g {}
+    for {set t $lo} {$t <= $hi} {incr t $::TEMP_STEP} { lappend g $t }
+    foreach t $::temps { if {$t ni $g} { lappend g $t } }
+    return [lsort -integer $g]
+}
+set BENCH_SWEEP {}
+proc bench_sweep {cell bench} {
+    if {[dict exists $::BENCH_SWEEP $cell,$bench]} { error "bench_sweep: $cell $bench given twice" }
+    if {[dict exists $::BENCH_CORNERS $cell,$bench]} { error "bench_sweep: $cell $bench is restricted to some corners (bench_corners)" }
+    dict set ::BENCH_SWEEP $cell,$bench 1
+}
+proc bench_swept {cell bench} { dict exists $::BENCH_SWEEP $cell,$bench }
+# The processes of a corner list, in the order they first appear
+proc corner_processes {corners} {
+    set ps {}
+    foreach c $corners {
+        if {![regexp {^([a-z]+)_(-?[0-9]+)$} $c -> p t]} { error "bad corner $c" }
+        if {$p ni $ps} { lappend ps $p }
+    }
+    return $ps
+}
+# The corners a bench runs at and is read at, for a corner list: a swept
+# bench, the grid at each process of the list; another, the corners of the
+# list it runs at (bench_corners)
+proc bench_corner_list {cell bench corners} {
+    if {[bench_swept $cell $bench]} {
+        set out {}
+        foreach p [corner_processes $corners] { foreach t [temp_grid] { lappend out ${p}_$t } }
+        return $out
+    }
+    return [lmap c $corners { expr {[bench_runs_at $cell $bench $c] ? $c : [continue]} }]
 }
 foreach _f [lsort [glob -nocomplain -directory [file join $_here cells] *.tcl]] {
     source -encoding utf-8 $_f

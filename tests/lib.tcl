@@ -119,10 +119,21 @@ proc boundary {ok lo hi} {
     return $lo
 }
 # The judge's planted-result cases (tests/test_judge*.tcl): a fresh copy of a
-# base case's two views (BASE/sch, BASE/pex) in a temp folder
+# base case's two views (BASE/sch, BASE/pex) in a temp folder. A swept run
+# kept there (VIEW/PROCESS_sweep/BENCH, spec/spec.tcl bench_sweep) is split
+# into a run a corner of the grid, by the proc flow/sim.tcl splits with
+# (flow/lib.tcl, split_sweep_run)
 proc copy_runs {base tag} {
     set d [tmpdir $tag]
-    foreach v {sch pex} { file copy [file join $base $v] [file join $d $v] }
+    foreach v {sch pex} {
+        file copy [file join $base $v] [file join $d $v]
+        foreach sw [glob -nocomplain -directory [file join $d $v] -type d *_sweep] {
+            set proc [string range [file tail $sw] 0 end-6]
+            foreach bd [glob -nocomplain -directory $sw -type d *] {
+                split_sweep_run [read_file [file join $bd out.txt]] [string trim [read_file [file join $bd rc]]] [file join $d $v] [file tail $bd] $proc [temp_grid]
+            }
+        }
+    }
     return $d
 }
 # Sets one figure's value in one run's out.txt (it must be there already).

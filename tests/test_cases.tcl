@@ -10,6 +10,16 @@
 #         the checker's leakage gate passing on those runs. The same with
 #         the method at ngspice's default gmin (a planted patch,
 #         tests/cases/c001_default_gmin.patch) must fail.
+#  c-002: the reference's T0, whose worst lies inside the temperature
+#         range: the dc bench on the case's extracted netlist at the CI
+#         corners (swept over the temperature grid, spec/spec.tcl
+#         bench_sweep) and the check of its figures; the greatest T0 excess
+#         the check judges and reports over the three supplies must be the
+#         case's +4.475 % within 0.05 percentage points, its greatest
+#         shortfall 5.294 % within the same, each at the corner the case
+#         names, and the points on the way within the same. With the dc
+#         bench judged at the CI corners alone (a planted patch,
+#         tests/cases/c002_no_sweep.patch) the case must fail.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set CASES [file join $TESTS_DIR fixtures cases]
@@ -97,4 +107,98 @@ test leakage_line_that_does_not_parse_fails_sim {
     assert {$rc == 0} $out
     lassign [run_in $d [list tclsh flow/sim.tcl comparator pex tt_27 -only supply -dut [file join $::CASES c-001 comparator_extracted.spice] -out [file join $d build x]]] rc out
     assert {$rc != 0 && [string match "*does not parse*" $out]} $out
+}
+
+# ---- c-002
+# The expected lines of c-002: greatest and least, {value corner-process
+# temperature supply}, and the points on the way at 1.62 V {process temp
+# value}, values in percent; any other line than these, a comment or a
+# blank is an error
+proc c002_expected {} {
+    set out [dict create points {}]
+    foreach l [split [read_file [file join $::CASES c-002 expected.txt]] \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} { continue }
+        if {[regexp {^(greatest|least)\s+([-+0-9.]+) %\s+(tt|ss|ff)\s+(-?[0-9]+) C\s+([0-9.]+) V} $l -> k v p t vdd]} {
+            dict set out $k [list $v $p $t $vdd]; continue
+        }
+        if {[regexp {^(tt|ss|ff) -?[0-9]+ [-+][0-9.]+( \| (tt|ss|ff) -?[0-9]+ [-+][0-9.]+)*$} $l]} {
+            foreach part [split $l |] {
+                lassign [string trim $part] p t v
+                dict lappend out points [list $p $t $v]
+            }
+            continue
+        }
+        error "c-002 expected.txt: a line does not parse: $l"
+    }
+    foreach k {greatest least} { if {![dict exists $out $k]} { error "c-002 expected.txt: no $k line" } }
+    if {[llength [dict get $out points]] < 5} { error "c-002 expected.txt: [llength [dict get $out points]] points on the way" }
+    return $out
+}
+# The dc bench on c-002's netlist in copy D at the CI corners and the check
+# of its figures; returns the check's figures of the reference (a dict
+# figure -> entry)
+proc c002_run {d} {
+    set sim [file join $d build case-c002 sim]
+    set net [file join $::CASES c-002 reference_extracted.spice]
+    lassign [run_in $d [list tclsh flow/sim.tcl reference pex ci -only dc -dut $net -out $sim]] rc out
+    if {$rc} { error "sim.tcl on the case's netlist failed: [string range $out end-800 end]" }
+    set rd [file join $d build case-c002]
+    lassign [run_in $d [list tclsh flow/check.tcl reference ci -views pex -judged pex -only dc -sim $sim -report [file join $rd check.rpt]]] crc cout
+    if {![regexp -line {^CHECK reference (PASS|FAIL|NOT SIGNED OFF)} $cout]} { error "no verdict from the check: [string range $cout end-800 end]" }
+    if {[regexp -line {^PROBLEM (.*)$} $cout -> p]} { error "the check could not read the runs: $p" }
+    source [file join $rd figures.tcl]
+    set out {}
+    foreach e [dict get $FIGURES(reference) figures] { dict set out [dict get $e figure] $e }
+    return $out
+}
+# The misses of the check's figures against c-002: a list of texts
+proc c002_misses {figs} {
+    set x [c002_expected]; set tol 0.05
+    set miss {}
+    # the greatest excess judged over the three supplies, and the greatest
+    # shortfall, each with its corner
+    set best {}
+    foreach k {high low} {
+        set w {}
+        foreach s {1v62 1v80 1v98} {
+            set e [dict get $figs t0_${k}_$s]
+            lassign [dict get $e worst pex] c v
+            if {$w eq {} || $v > [lindex $w 1]} { set w [list $c $v $s] }
+        }
+        dict set best $k [list [lindex $w 0] [expr {100.0 * [lindex $w 1]}] [lindex $w 2]]
+    }
+    lassign [dict get $x greatest] gv gp gt gvdd
+    lassign [dict get $best high] c v s
+    if {abs($v - $gv) > $tol} { lappend miss "greatest T0 excess judged [format %+.3f $v] % at $c $s, expected $gv %" }
+    if {![string match ${gp}_* $c] || abs([lindex [split $c _] 1] - $gt) > 2} { lappend miss "greatest T0 excess at $c, expected near ${gp}_$gt" }
+    lassign [dict get $x least] lv lp lt lvdd
+    lassign [dict get $best low] c v s
+    if {abs(-$v - $lv) > $tol} { lappend miss "greatest T0 shortfall judged [format %+.3f [expr {-$v}]] % at $c $s, expected $lv %" }
+    if {$c ne "${lp}_$lt"} { lappend miss "greatest T0 shortfall at $c, expected ${lp}_$lt" }
+    # the points on the way, at 1.62 V
+    set e [dict get $figs t0_high_1v62]
+    foreach pt [dict get $x points] {
+        lassign $pt p t v
+        if {![dict exists $e values pex ${p}_$t]} { lappend miss "no T0 excess at ${p}_$t"; continue }
+        set got [expr {100.0 * [dict get $e values pex ${p}_$t]}]
+        if {abs($got - $v) > $tol} { lappend miss "T0 excess at ${p}_$t 1.62 V: [format %+.3f $got] %, expected $v %" }
+    }
+    return $miss
+}
+
+test case_c002_expected_values_parse { c002_expected }
+
+test case_c002_worst_t0_inside_the_range {
+    set d [repo_copy c002]
+    set miss [c002_misses [c002_run $d]]
+    assert {![llength $miss]} [join $miss {; }]
+}
+
+# the dc bench judged at the CI corners alone: the case must fail
+test case_c002_fails_judged_at_the_ci_corners_alone {
+    set d [repo_copy c002ns]
+    apply_patch $d tests/cases/c002_no_sweep.patch
+    set miss [c002_misses [c002_run $d]]
+    assert {[string match "*greatest T0 excess judged +3.2*" [join $miss |]]} "the case did not fail on the greatest excess: $miss"
 }

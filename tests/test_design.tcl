@@ -56,19 +56,27 @@ set INDEP_FIGURE_DECK {
     comparator {out_while_below_after_enable indep_delay}
 }
 set CORN {tt_27 ff_85}
-# the decks run at all five CI corners instead: those that hold a leakage
-# figure (a few pA at -40 °C against 2 nA to 94 nA at 85 °C: the corners CORN
-# alone left the least readings compared with nothing)
-set INDEP_DECK_CORNERS {
-    reference {indep_dc ci}
-    comparator {indep_current ci}
+# the decks that hold a leakage figure run over the temperature grid, as
+# their benches do (spec/spec.tcl, bench_sweep): the deck holds the token
+# @TEMPS@, flow/sim.tcl runs it once a process of the CI corners and splits
+# its output into a run a point of the grid; each figure is compared at
+# every point (before the benches were swept these decks ran at the five CI
+# corners: at CORN alone the least leakage readings, a few pA at -40 °C
+# against 2 nA to 94 nA at 85 °C, were compared with nothing)
+proc deck_swept {cell deck} {
+    string match *@TEMPS@* [read_file [file join $::ROOT tests cases independent $cell $deck.spice]]
 }
-# the corners an independent deck runs at and is compared at, among those
-# its bench runs at (spec: bench_corners)
+# the corners an independent deck runs at and is compared at: CORN among
+# those its bench runs at (spec: bench_corners), or, for a deck swept over
+# the temperature grid, every point of the grid at each process of the CI
+# corners (its bench must be swept too)
 proc indep_corners {cell bench deck} {
-    set cs $::CORN
-    if {[dict exists $::INDEP_DECK_CORNERS $cell $deck]} { set cs [corner_set [dict get $::INDEP_DECK_CORNERS $cell $deck]] }
-    return [lmap c $cs { expr {[bench_runs_at $cell $bench $c] ? $c : [continue]} }]
+    if {[deck_swept $cell $deck]} {
+        if {![bench_swept $cell $bench]} { error "the independent deck $deck is swept over the temperature grid and its bench $bench is not" }
+        return [bench_corner_list $cell $bench $::CORNERS_CI]
+    }
+    if {[bench_swept $cell $bench]} { error "the bench $bench is swept over the temperature grid and its independent deck $deck is not" }
+    return [lmap c $::CORN { expr {[bench_runs_at $cell $bench $c] ? $c : [continue]} }]
 }
 # the independent deck that reads a figure of a cell
 proc indep_deck_of {cell fig bench} {
@@ -87,6 +95,8 @@ proc run_indep {cell} {
     }
     set rc 0; set out ""
     dict for {cs decks} $groups {
+        # a swept deck runs once a process of these corners (sim.tcl)
+        if {[deck_swept $cell [lindex $decks 0]]} { set cs $::CORNERS_CI }
         lassign [run_in $::ROOT [list tclsh flow/sim.tcl $cell "\"$::CI_VIEWS\"" [join $cs ,] -out [file join $::ROOT build $cell indep] -benches [file join $::ROOT tests cases independent $cell] -only [join $decks ,]]] r o
         set rc [expr {$rc || $r}]; append out $o\n
     }
@@ -115,15 +125,17 @@ proc close_enough {unit a b} {
     return [expr {abs($a - $b) <= max(0.05 * abs($b), $floor)}]
 }
 # A leakage figure (spec/spec.tcl: -leakage, LEAKAGE): the bench reads it at
-# gmin 1e-15 S with gmin's share judged within 2 %; the independent decks
+# gmin 2e-15 S with gmin's share judged within 5 %; the independent decks
 # take two readings, at 1e-14 and 2e-15 S, at the other pin, and extrapolate
-# them to gmin = 0 (the figure's definition). Measured, extracted, at the CI
-# corners: within 0.7 % (the comparator) and 2.6 % (the reference at
-# ss -40 °C, where its share is 1.24 %). Within 5 %, at least 10 fA (0.5 %
-# of the least reading, 1.92 pA): a factor of 2 and a swapped sign fail for
-# any reading above 20 fA; so does a reading at ngspice's default gmin
-# (12.17 pA against 1.93 pA at ss -40 °C).
-proc leak_close {a b} { expr {abs($a - $b) <= max(0.05 * abs($b), 1e-14)} }
+# them to gmin = 0 (the figure's definition), so the two differ by gmin's
+# share of the bench's reading. Measured, extracted, over the temperature
+# grid: within 1.5 % (the comparator) and 3.8 % (the reference at ss
+# -40 °C, where its share is 2.5 %). Within 8 % (the share's bound and 3 %
+# for the two routes), at least 10 fA (0.5 % of the least reading,
+# 1.92 pA): a factor of 2 and a swapped sign fail for any reading above
+# 20 fA; so does a reading at ngspice's default gmin (12.17 pA against
+# 1.93 pA at ss -40 °C).
+proc leak_close {a b} { expr {abs($a - $b) <= max(0.08 * abs($b), 1e-14)} }
 test independent_leakage_tolerance_catches_factor_2_sign_and_default_gmin {
     foreach v {1.92e-12 1.94e-12 87e-12 705e-12 2.31e-9 94.1e-9} {
         assert {[leak_close $v $v]}
@@ -133,7 +145,7 @@ test independent_leakage_tolerance_catches_factor_2_sign_and_default_gmin {
         }
     }
     # the readings of the design (bench, independent) pass in both orders
-    foreach {a b} {1.94062e-12 1.93042e-12  1.94508e-12 1.93091e-12  1.91884e-12 1.87029e-12  2.31347e-12 2.26679e-12  3.23479e-12 3.18595e-12} {
+    foreach {a b} {1.95945e-12 1.93091e-12  8.7052e-11 8.70233e-11  1.94188e-12 1.87029e-12  2.33889e-12 2.26679e-12  3.25848e-12 3.18595e-12} {
         assert {[leak_close $a $b] && [leak_close $b $a]} "$a against $b fails"
     }
     # the default gmin's reading of the comparator at ss -40 °C fails
@@ -188,7 +200,7 @@ proc within_factor {a b f floor} {
 #    itself; a factor of 2 in T0 fails, and so does high for low (a sign
 #    swap) once the excess passes 0.05 %.
 #  - idle_current: a leakage figure, compared by leak_close (above): the
-#    bench at gmin 1e-15 S, the independent deck extrapolated to gmin = 0.
+#    bench at gmin 2e-15 S, the independent deck extrapolated to gmin = 0.
 #  - the enable bench's figures: indep_enable runs the same circuit and the
 #    same conversion pattern in the window, and reads T0op from a DC sweep
 #    of the supply (the bench: .op), the quiet points and the bus crossings
@@ -378,6 +390,41 @@ proc checked_value {cell fig view c} {
 make_steps reference
 lassign [lindex [costed reference_independent_decks {run_indep reference}] 1] rc o
 test reference_independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
+# each figure against the independent deck's at the corners the deck ran
+# at: a test a corner, or, over the temperature grid, one test a figure for
+# all its points (each point that disagrees is named)
+proc ref_compare {view c fig bench unit derive} {
+    if {$derive ne {}} {
+        set a [checked_value reference $fig $view $c]
+        set ind [file join $::ROOT build reference indep $view]
+        if {$fig eq "ratio_spread"} {
+            set r0 [read_run [file join $ind tt_27 indep_dc]]
+            set r [read_run [file join $ind $c indep_dc]]
+            if {![dict get $r0 ok] || ![dict get $r ok]} { return "$c: [dict get $r0 why] [dict get $r why]" }
+            set b [indep_ratio_spread [dict get $r0 values] [dict get $r values]]
+        } elseif {[regexp {^(t0|vref|ichg|leg)_sigma$} $fig -> p]} {
+            set r [read_run [file join $ind $c indep_mc]]
+            if {![dict get $r ok]} { return "$c: [dict get $r why]" }
+            lassign $derive how prefix kmin kmax
+            set b [indep_rel_sigma [dict get $r values] indep_$prefix $kmin $kmax]
+        } else {
+            error "no independent derivation of $fig"
+        }
+        if {![ref_derived_close $fig $a $b]} { return "$c: check $a, independent $b" }
+        return ""
+    }
+    set a [read_run [file join $::ROOT build reference sim $view $c $bench]]
+    if {![dict get $a ok]} { return "$c: [dict get $a why]" }
+    set ib [dict get $::INDEP_DECKS reference $bench]
+    set b [read_run [file join $::ROOT build reference indep $view $c $ib]]
+    if {![dict get $b ok]} { return "$c: [dict get $b why]" }
+    if {![dict exists $a values $fig]} { return "$c: the bench printed no $fig" }
+    if {![dict exists $b values indep_$fig]} { return "$c: the independent deck printed no indep_$fig" }
+    set va [dict get $a values $fig]
+    set vb [dict get $b values indep_$fig]
+    if {![ref_close $fig $unit $va $vb]} { return "$c: bench $va, independent $vb" }
+    return ""
+}
 foreach view $CI_VIEWS {
     foreach f [cell_figures reference] {
         set fig [dict get $f figure]; set bench [dict get $f bench]; set unit [dict get $f unit]
@@ -385,38 +432,21 @@ foreach view $CI_VIEWS {
         if {[dict get $f status] eq "unmeasured"} { continue }
         # compared at the corners its deck ran at (a bench run at some
         # corners only is compared there)
-        foreach c [indep_corners reference $bench [indep_deck_of reference $fig $bench]] {
-            if {[dict get $f derive] ne {}} {
-                test "reference_independent_${fig}_${view}_$c" [list apply {{view c fig derive} {
-                    set a [checked_value reference $fig $view $c]
-                    set ind [file join $::ROOT build reference indep $view]
-                    if {$fig eq "ratio_spread"} {
-                        set r0 [read_run [file join $ind tt_27 indep_dc]]
-                        set r [read_run [file join $ind $c indep_dc]]
-                        assert {[dict get $r0 ok] && [dict get $r ok]} "[dict get $r0 why] [dict get $r why]"
-                        set b [indep_ratio_spread [dict get $r0 values] [dict get $r values]]
-                    } elseif {[regexp {^(t0|vref|ichg|leg)_sigma$} $fig -> p]} {
-                        set r [read_run [file join $ind $c indep_mc]]
-                        assert {[dict get $r ok]} [dict get $r why]
-                        lassign $derive how prefix kmin kmax
-                        set b [indep_rel_sigma [dict get $r values] indep_$prefix $kmin $kmax]
-                    } else {
-                        error "no independent derivation of $fig"
-                    }
-                    assert {[ref_derived_close $fig $a $b]} "check $a, independent $b"
-                }} $view $c $fig [dict get $f derive]]
-                continue
-            }
-            test "reference_independent_${fig}_${view}_$c" [list apply {{view c fig bench unit} {
-                set a [read_run [file join $::ROOT build reference sim $view $c $bench]]
-                assert {[dict get $a ok]} [dict get $a why]
-                set ib [dict get $::INDEP_DECKS reference $bench]
-                set b [read_run [file join $::ROOT build reference indep $view $c $ib]]
-                assert {[dict get $b ok]} [dict get $b why]
-                set va [dict get [dict get $a values] $fig]
-                set vb [dict get [dict get $b values] indep_$fig]
-                assert {[ref_close $fig $unit $va $vb]} "bench $va, independent $vb"
-            }} $view $c $fig $bench $unit]
+        set deck [indep_deck_of reference $fig $bench]
+        set cs [indep_corners reference $bench $deck]
+        if {[deck_swept reference $deck]} {
+            test "reference_independent_${fig}_${view}_over_the_grid" [list apply {{view cs fig bench unit derive} {
+                set bad {}
+                foreach c $cs { set m [ref_compare $view $c $fig $bench $unit $derive]; if {$m ne ""} { lappend bad $m } }
+                assert {![llength $bad]} "[llength $bad] of [llength $cs] points: [join [lrange $bad 0 9] {; }]"
+            }} $view $cs $fig $bench $unit [dict get $f derive]]
+            continue
+        }
+        foreach c $cs {
+            test "reference_independent_${fig}_${view}_$c" [list apply {{view c fig bench unit derive} {
+                set m [ref_compare $view $c $fig $bench $unit $derive]
+                assert {$m eq ""} $m
+            }} $view $c $fig $bench $unit [dict get $f derive]]
         }
     }
 }
@@ -430,25 +460,38 @@ set SIM [file join $ROOT build $CELL sim]
 set IND [file join $ROOT build $CELL indep]
 lassign [lindex [costed comparator_independent_decks {run_indep $CELL}] 1] rc o
 test independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
+proc cmp_compare {view c fig bench unit ib leak} {
+    set a [read_run [file join $::SIM $view $c $bench]]
+    if {![dict get $a ok]} { return "$c: [dict get $a why]" }
+    set b [read_run [file join $::IND $view $c $ib]]
+    if {![dict get $b ok]} { return "$c: [dict get $b why]" }
+    if {![dict exists $a values $fig]} { return "$c: the bench printed no $fig" }
+    if {![dict exists $b values indep_$fig]} { return "$c: the independent deck printed no indep_$fig" }
+    set va [dict get $a values $fig]
+    set vb [dict get $b values indep_$fig]
+    set ok [expr {$leak ? [leak_close $va $vb] : [close_enough $unit $va $vb]}]
+    if {!$ok} { return "$c: bench $va, independent $vb" }
+    return ""
+}
 foreach view $CI_VIEWS {
     foreach f [cell_figures $CELL] {
         set fig [dict get $f figure]; set bench [dict get $f bench]; set unit [dict get $f unit]
         # an unmeasured figure has no bench yet; a derived one is compared below
         if {[dict get $f status] eq "unmeasured" || [dict get $f derive] ne {}} { continue }
         set ib [indep_deck_of $CELL $fig $bench]
-        foreach c [indep_corners $CELL $bench $ib] {
+        set cs [indep_corners $CELL $bench $ib]
+        if {[deck_swept $CELL $ib]} {
+            test "independent_${fig}_${view}_over_the_grid" [list apply {{view cs fig bench unit ib leak} {
+                set bad {}
+                foreach c $cs { set m [cmp_compare $view $c $fig $bench $unit $ib $leak]; if {$m ne ""} { lappend bad $m } }
+                assert {![llength $bad]} "[llength $bad] of [llength $cs] points: [join [lrange $bad 0 9] {; }]"
+            }} $view $cs $fig $bench $unit $ib [dict get $f leakage]]
+            continue
+        }
+        foreach c $cs {
             test "independent_${fig}_${view}_$c" [list apply {{view c fig bench unit ib leak} {
-                set a [read_run [file join $::SIM $view $c $bench]]
-                assert {[dict get $a ok]} [dict get $a why]
-                set b [read_run [file join $::IND $view $c $ib]]
-                assert {[dict get $b ok]} [dict get $b why]
-                set va [dict get [dict get $a values] $fig]
-                set vb [dict get [dict get $b values] indep_$fig]
-                if {$leak} {
-                    assert {[leak_close $va $vb]} "bench $va, independent $vb"
-                } else {
-                    assert {[close_enough $unit $va $vb]} "bench $va, independent $vb"
-                }
+                set m [cmp_compare $view $c $fig $bench $unit $ib $leak]
+                assert {$m eq ""} $m
             }} $view $c $fig $bench $unit $ib [dict get $f leakage]]
         }
     }

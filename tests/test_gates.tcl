@@ -107,7 +107,8 @@ test sim_mismatch_section_and_bench_corners {
     set deck [read_file [file join $d build reference sim sch tt_27 mc deck.spice]]
     assert {[regexp -line {^\.lib "[^"]+" tt_mm$} $deck]} "the mismatch bench does not read tt_mm"
     assert {![file exists [file join $d build reference sim sch ss_85 mc]]} "the mismatch bench ran at ss_85"
-    set deck [read_file [file join $d build reference sim sch ss_85 dc deck.spice]]
+    # the dc bench, swept over the temperature grid: one run for process ss
+    set deck [read_file [file join $d build reference sim sch ss_sweep dc deck.spice]]
     assert {[regexp -line {^\.lib "[^"]+" ss$} $deck]} "the dc bench does not read ss"
     assert {[string first [file join $d cells reference bench standin.inc] $deck] >= 0} "@CELLS@ not replaced by the cells folder"
     assert {![regexp {@[A-Z0-9_]+@} $deck]} "a token left in the deck"

@@ -224,7 +224,7 @@ foreach fig {ramp_delay_k0 idle_current_inp_low enable_settle out_before_crossin
     test "${fig}_worst_corner_named_in_both_orders" [list apply {{fig bench} {
         foreach {c1 v1 c2 v2} {tt_27 1e-10 ff_85 2e-10  tt_27 2e-10 ff_85 1e-10} {
             set d [fresh]
-            foreach c $::CORN { plant $d pex $c $bench $fig 5e-11 }
+            foreach c [bench_corner_list comparator $bench $::CORN] { plant $d pex $c $bench $fig 5e-11 }
             plant $d pex $c1 $bench $fig $v1; plant $d pex $c2 $bench $fig $v2
             set r [judge $d]
             foreach e [dict get $r figures] {

@@ -12,8 +12,9 @@ set BASE [file join $TESTS_DIR cases judge reference]
 set FIGS [cell_figures reference]
 set CORN [corner_set ci]
 # the corners a bench runs at (the mismatch bench: tt 27 °C alone, spec:
-# bench_corners), and those a figure is judged at
-proc bench_corn {bench} { lmap c $::CORN { expr {[bench_runs_at reference $bench $c] ? $c : [continue]} } }
+# bench_corners; the dc bench, swept, every point of the temperature grid
+# at each process: spec bench_sweep), and those a figure is judged at
+proc bench_corn {bench} { bench_corner_list reference $bench $::CORN }
 proc judged_corn {f} {
     # read from the spec's -corners globs here, not through the judge's proc
     set g [dict get $f at_corners]
@@ -25,6 +26,14 @@ proc judged_corn {f} {
     return $out
 }
 set MC_CORN [bench_corn mc]
+# the corners a per-corner case is planted at: those a figure is judged at
+# among the CI corners and, for a bench swept over the temperature grid, an
+# inside point of the range at each process (the grid's other points are
+# judged the same way: tests/test_sweep.tcl plants at every one of them)
+set INSIDE_POINTS {tt_-20 ss_25 ff_50}
+proc case_corn {f} {
+    lmap c [judged_corn $f] { expr {$c in $::CORN || $c in $::INSIDE_POINTS ? $c : [continue]} }
+}
 
 proc fresh {} { copy_runs $::BASE judgeref }
 proc judge {dir {corners {}}} {
@@ -40,7 +49,7 @@ proc failing {res} {
 }
 
 # ---- the base case reads: every run, every figure, at every corner and view
-set BASE_RES [judge $BASE]
+set BASE_RES [judge [fresh]]
 test judge_reference_base_reads_every_run_and_figure {
     assert {![llength [dict get $::BASE_RES problems]]} "[dict get $::BASE_RES problems]"
     foreach e [dict get $::BASE_RES figures] {
@@ -70,8 +79,15 @@ proc past_inside {kind lim} {
     }
 }
 # a copy whose judged figures all meet their limits (plain figures at half
-# the limit; the derived ones from flat samples), both views
+# the limit; the derived ones from flat samples), both views; made once and
+# copied for each case
 proc inside_copy {} {
+    if {![info exists ::INSIDE_TEMPLATE]} { set ::INSIDE_TEMPLATE [make_inside_copy] }
+    set d [tmpdir judgerefin]
+    foreach v {sch pex} { file copy [file join $::INSIDE_TEMPLATE $v] [file join $d $v] }
+    return $d
+}
+proc make_inside_copy {} {
     set d [fresh]
     foreach f $::FIGS {
         if {[dict get $f kind] eq "report" || [dict get $f derive] ne {}} { continue }
@@ -105,7 +121,7 @@ foreach f $FIGS {
     if {$status ni {gate unmet}} { error "figure $fig: status $status has no case here" }
     lassign [past_inside $kind $lim] past inside
     set jc [judged_corn $f]
-    foreach c $jc {
+    foreach c [case_corn $f] {
         if {$status eq "gate"} {
             test "${fig}_just_past_at_${c}_fails" [list apply {{fig bench c past} {
                 set d [inside_copy]; plant $d pex $c $bench $fig $past
@@ -132,7 +148,7 @@ foreach f $FIGS {
     }
     # a corner the figure is not judged at: printed, not judged
     foreach c [bench_corn $bench] {
-        if {$c in $jc} { continue }
+        if {$c in $jc || ($c ni $::CORN && $c ni $::INSIDE_POINTS)} { continue }
         test "${fig}_far_past_at_unjudged_${c}_is_printed_not_judged" [list apply {{fig bench c lim} {
             set d [inside_copy]; set v [expr {10 * $lim}]
             plant $d pex $c $bench $fig $v
@@ -141,8 +157,15 @@ foreach f $FIGS {
             assert_eq [verdict_of $r $fig] PASS
             assert {$c ni [dict get [entry_of $r $fig] judged_corners]}
             set t [format_judgement reference $r pex $::CORN]
-            assert {[regexp -line "^$fig .* $c: [eng $v [dict get [fig_of $fig] unit]] /" $t]} "the value at $c is not printed"
-            assert {[regexp -line "^$fig .*<= \\S+ \\S+ at [join [dict get [entry_of $r $fig] judged_corners] ,] " $t]} "the judged corners are not printed"
+            # printed: at a corner of the set on the figure's per-corner line,
+            # at a point of the grid inside the range as the greatest over it
+            if {$c in $::CORN} {
+                assert {[regexp -line "^$fig .* $c: [eng $v [dict get [fig_of $fig] unit]] /" $t]} "the value at $c is not printed"
+            } else {
+                assert {[string first "pex: least" $t] >= 0 && [string first "greatest [eng $v [dict get [fig_of $fig] unit]] at $c;" $t] >= 0} "the value at $c is not printed as the greatest over the grid"
+            }
+            set limline [lsearch -inline -regexp [split $t \n] "^$fig "]
+            assert {[string first " at [join [dict get [fig_of $fig] at_corners] ,] " $limline] >= 0} "the judged corners are not printed: $limline"
         }} $fig $bench $c $lim]
     }
     # the schematic is printed, not judged
@@ -236,9 +259,12 @@ test vref_and_ichg_sigma_far_out_are_printed {
 foreach fig {t0_high_1v62 t0_low_1v98 idle_current settle_worst} {
     set f [fig_of $fig]
     test "${fig}_worst_corner_named_in_both_orders" [list apply {{fig bench lim} {
-        foreach {c1 v1 c2 v2} [list ss_-40 [expr {0.2 * $lim}] ff_85 [expr {0.4 * $lim}]  ss_-40 [expr {0.4 * $lim}] ff_85 [expr {0.2 * $lim}]] {
+        set pairs [list ss_-40 [expr {0.2 * $lim}] ff_85 [expr {0.4 * $lim}]  ss_-40 [expr {0.4 * $lim}] ff_85 [expr {0.2 * $lim}]]
+        # a swept bench: a point inside the range against a corner of the set
+        if {[bench_swept reference $bench]} { lappend pairs ss_25 [expr {0.2 * $lim}] ss_85 [expr {0.4 * $lim}]  ss_25 [expr {0.4 * $lim}] ss_85 [expr {0.2 * $lim}] }
+        foreach {c1 v1 c2 v2} $pairs {
             set d [inside_copy]
-            foreach c $::CORN { plant $d pex $c $bench $fig [expr {0.1 * $lim}] }
+            foreach c [bench_corn $bench] { plant $d pex $c $bench $fig [expr {0.1 * $lim}] }
             plant $d pex $c1 $bench $fig $v1; plant $d pex $c2 $bench $fig $v2
             set w [dict get [entry_of [judge $d] $fig] worst pex]
             assert_eq [lindex $w 0] [expr {$v1 > $v2 ? $c1 : $c2}]

@@ -361,10 +361,11 @@ test sim_logs_each_run_with_its_iterations {
     set l [costs::read $log]
     assert_eq [llength [dict get $l runs]] 1
     set r [lindex [dict get $l runs] 0]
-    assert_eq [list [dict get $r cell] [dict get $r view] [dict get $r corner] [dict get $r bench] [dict get $r iter] [dict get $r rc]] {reference sch tt_27 dc 4242 0}
+    # (the dc bench is swept over the temperature grid: one run for process tt)
+    assert_eq [list [dict get $r cell] [dict get $r view] [dict get $r corner] [dict get $r bench] [dict get $r iter] [dict get $r rc]] {reference sch tt_sweep dc 4242 0}
     assert_eq [dict get $r tag] "test_ratchet.tcl:sim_logs_each_run_with_its_iterations"
     # the deck sim.tcl wrote asks ngspice for the count after the bench's own control block
-    assert {[regexp {\n\.control\nrusage totiter\n\.endc\n\.end\n$} [read_file [file join $d build reference sim sch tt_27 dc deck.spice]]]} "no rusage block at the deck's end"
+    assert {[regexp {\n\.control\nrusage totiter\n\.endc\n\.end\n$} [read_file [file join $d build reference sim sch tt_sweep dc deck.spice]]]} "no rusage block at the deck's end"
 }
 test sim_run_without_a_count_is_uncounted {
     lassign [sim_with [fake_ngspice {exit 0}]] d log rc o
@@ -381,11 +382,12 @@ test sim_guard_kills_a_hung_run_and_names_it {
     write_file $f $t
     lassign [with_path $fake { run_in $d {tclsh flow/sim.tcl reference sch tt_27 -only dc -jobs 1} }] rc o
     assert {$rc != 0} "a hung run passed"
-    assert {[regexp -line {^TIME-OUT: bench dc of reference, view sch, corner tt_27: killed by the hung-simulator guard after 2 s$} $o]} $o
+    assert {[regexp -line {^TIME-OUT: bench dc of reference, view sch, corner tt_sweep \(process tt over the temperature grid\): killed by the hung-simulator guard after 2 s$} $o]} $o
     assert {[regexp -line {hung-simulator guard 2 s a run} $o]} "the guard's value is not printed: $o"
     lassign [run_in $d {tclsh flow/check.tcl reference tt_27 -views sch -judged sch -only dc}] rc o
     assert {$rc != 0} "the check passed a timed-out run"
-    assert {[regexp -line {^PROBLEM sch tt_27 dc: ngspice exit code 124 \(time-out\)$} $o]} $o
+    # every point of the grid carries the swept run's exit code
+    foreach c {tt_-40 tt_27 tt_85} { assert {[regexp -line "^PROBLEM sch $c dc: ngspice exit code 124 \\(time-out\\)\$" $o]} $o }
 }
 test ci_shares_and_guard_are_set {
     source -encoding utf-8 [file join $ROOT spec ci.tcl]

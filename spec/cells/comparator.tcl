@@ -52,7 +52,7 @@ cell_limit comparator out_fall_time recovery lt [expr {0.25 * $T0}] s "DNL" \
 
 # ---- supply current
 cell_limit comparator idle_current_inp_low supply le 150e-9 A "Idle supply current" \
-    "The comparators' share of the idle row is 300 nA for two (budget): 150 nA each with EN low and the bus at 0 V (the idle state), at every corner. Leakage: read at gmin 1e-15 S, gmin's share judged (spec/spec.tcl, LEAKAGE)." \
+    "The comparators' share of the idle row is 300 nA for two (budget): 150 nA each with EN low and the bus at 0 V (the idle state), at every corner. Leakage: read at gmin 2e-15 S, gmin's share judged (spec/spec.tcl, LEAKAGE)." \
     -derived cmp_idle -leakage
 cell_limit comparator idle_current_inp_high supply le 150e-9 A "Idle supply current" \
     "The same with the bus input left at VDD, the other state an idle bus can be in." \
@@ -122,3 +122,7 @@ cell_limit comparator rise_before_reset_k7 recovery lt [expr {4 * $T0}] s "DNL" 
     "The k = 7 recovery case holds only if OUT rose before the bench resets the bus (4 T0 after the crossing)." \
     -positive
 unset _outlow
+# the supply bench reads operating points: judged over the temperature grid
+# (spec/spec.tcl, TEMP_STEP) at each process (the active current at tt over
+# -40 to 85 °C, the energy row's range)
+bench_sweep comparator supply

@@ -44,7 +44,7 @@ cell_limit reference active_current dc le 2.5e-6 A "Energy per full-scale conver
     "The reference's share of the energy row (6.08 pJ over the 1.35 µs active time at 1.8 V), its two comparator legs included, EN high." \
     -derived ref_active -corners {tt_*}
 cell_limit reference idle_current dc le 150e-9 A "Idle supply current" \
-    "The reference's share of the idle row, EN low, at every corner. Leakage: read at gmin 1e-15 S, gmin's share judged (spec/spec.tcl, LEAKAGE)." \
+    "The reference's share of the idle row, EN low, at every corner. Leakage: read at gmin 2e-15 S, gmin's share judged (spec/spec.tcl, LEAKAGE)." \
     -derived ref_idle -leakage
 
 # ---- settling after EN (bench enable: T0 from VREF and the charge current
@@ -84,3 +84,7 @@ cell_limit reference leg_sigma mc le 0.02 1 "DNL" \
 # the mismatch run is long (40 copies of the cell): at tt 27 °C alone, where
 # its limits are read
 bench_corners reference mc {tt_27}
+# the dc bench reads operating points: judged over the temperature grid
+# (spec/spec.tcl, TEMP_STEP) at each process, its T0 being curvature
+# compensated (its extremes lie inside the range)
+bench_sweep reference dc

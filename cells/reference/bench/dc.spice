@@ -1,6 +1,9 @@
 * dc: the reference's outputs at the corner, at 1.62, 1.8 and 1.98 V, read
 * at the operating point (.op) with EN held high, one operating point for
-* each supply in one run (alter in the control block).
+* each supply in one run (alter in the control block), at every temperature
+* of the grid (-40 to 85 °C in 5 °C steps and 27 °C) at the corner's process
+* (spec/spec.tcl: bench_sweep): T0 is curvature compensated, and its
+* extremes lie inside the range, not at its ends.
 * Until CI was fitted into its hour this bench read every figure 20 us after an EN edge in a
 * transient: the core had not settled by then (its T0 read 0.4 to 1.8 %
 * short of the operating point's over the CI corners and supplies), so the
@@ -30,14 +33,12 @@
 * active_current = supply_1v80.
 * idle_current: EN low, 1.8 V, at the operating point, read at the VDD pin
 *   by the '*@leakage' line below (spec/spec.tcl, LEAKAGE: operating points
-*   at gmin 1e-14 and 1e-15 S, gmin's share of the reading judged by the
+*   at gmin 2e-14 and 2e-15 S, gmin's share of the reading judged by the
 *   checker): the default gmin (1e-12 S) adds about 1.8 pA for each
-*   junction reverse-biased at 1.8 V, more than this cell's own leakage at
-*   27 C (at 1e-12 it read 21 pA at tt 27 C, 1e-15 reads 3.3 pA). 1e-16 is
-*   not used: at ss and ff -40 C (extracted) gmin and source stepping
-*   failed there and ngspice's fallback (a transient operating point) left
-*   the floating inner nodes elsewhere. The rest of the deck runs at
-*   '.option gmin=1e-15' too.
+*   junction reverse-biased at 1.8 V, more than this cell's own leakage
+*   (2 to 40 pA over the grid). Why 2e-15 S and not less: spec/spec.tcl,
+*   LEAKAGE. The operating points with EN high run at that gmin too (the
+*   '*@leakage' lines leave the deck there).
 * t0_mim_1v80: T0 with a real unit capacitor, a cap_mim_m3_1 of W = L =
 *   1.935 um (8.69 fF at the nominal capacitor parameters), its capacitance
 *   measured in a short transient of its own after the 1.8 V operating point
@@ -46,7 +47,7 @@
 *   (hh_27, ll_27: FETs at tt) it gives T0 there; printed, not judged (the
 *   capacitor corners are outside the specification's corner set).
 .option method=gear
-.option gmin=1e-15
+.option gmin=2e-15
 VDD  vdd  0 @VDD@
 VDDS vdds 0 @VDD@
 * EN = VENX x VDD: VENX 0 for the idle point, 1 for the others
@@ -69,7 +70,16 @@ ICU 0 cu PWL(0 0 10n 0 10.01n 1u 20n 1u 20.01n 0)
 * (a 1e15 ohm path keeps the node defined: 8.7 s against the 30 ns read)
 RCU cu 0 1e15
 .control
+* every figure at each temperature of the grid (spec/spec.tcl: bench_sweep;
+* flow/sim.tcl splits the output at the TEMP lines into a run a corner);
+* each pass sets EN and the supplies itself
+foreach tc @TEMPS@
+option temp=$tc
+echo "TEMP $tc"
 * ---- idle: EN low, 1.8 V
+alter VENX dc=0
+alter VDD dc=@VDD@
+alter VDDS dc=@VDD@
 *@leakage idle_current -i(VDD)
 * ---- EN high, one operating point a supply (k counts the supplies; the
 * loop's values are shell variables, which every plot sees)
@@ -115,6 +125,7 @@ foreach s 1v62 1v80 1v98
   end
   let kk = $k + 1
   set k = "$&kk"
+end
 end
 .endc
 .end

@@ -32,7 +32,7 @@
 *    current with no gmin: the sweep is run at gmin 1e-14 S first (for this
 *    reading alone) and then at 2e-15 S (every figure), and the idle
 *    reading taken on the straight line through the two at gmin = 0
-*    (gmin's current is proportional to gmin). The bench reads at 1e-15 S
+*    (gmin's current is proportional to gmin). The bench reads at 2e-15 S
 *    and judges gmin's share of its reading instead. (1e-16 S, used here
 *    before, gave operating points off without a message at -40 C.)
 * A sweep that falls onto the zero-current state at a point read (the
@@ -74,15 +74,20 @@ ac lin 1 1e6 1e6
 let cmim = -imag(i(VCM)) / (2 * pi * 1e6)
 set cmim = "$&cmim"
 echo "INFO unit capacitor (AC, 1 MHz): $&cmim F"
-* the idle reading at gmin 1e-14 (the sweep's 1.8 V point, index 30)
+* every figure at each temperature of the grid (flow/sim.tcl splits the
+* output at the TEMP lines into a run a corner)
+foreach tc @TEMPS@
+option temp=$tc
+echo "TEMP $tc"
+* the idle reading at gmin 1e-14 (the sweep's 1.8 V point, index 1)
 option gmin=1e-14
-dc VDD 0 1.98 0.06
-let iidle_a = i(VSS0)[30] + i(VLA0)[30] + i(VLB0)[30]
+dc VDD 1.62 1.98 0.18
+let iidle_a = i(VSS0)[1] + i(VLA0)[1] + i(VLB0)[1]
 set iidle_a = "$&iidle_a"
 option gmin=2e-15
-dc VDD 0 1.98 0.06
+dc VDD 1.62 1.98 0.18
 set vl = ( 1.62 1.8 1.98 )
-set il = ( 27 30 33 )
+set il = ( 0 1 2 )
 set k = 1
 foreach s 1v62 1v80 1v98
   let j = $il[$k]
@@ -121,6 +126,7 @@ foreach s 1v62 1v80 1v98
   end
   let kk = $k + 1
   set k = "$&kk"
+end
 end
 .endc
 .end

@@ -65,6 +65,25 @@ writes a cell's figures into its README from its last check.
     make uses  CELL=comparator   # extracts the cells whose netlists its benches include (the reference)
     make capcorners              # the reference's T0 with a real MIM unit at the kit's capacitor corners (printed)
 
+Corners and temperatures. The specification's range is tt, ss and ff at
+-40 to 85 °C. `make check` and `make signoff` judge the five CI corners (tt
+27 °C; ss and ff at -40 and 85 °C; `make corners`: the nine of tt, ss, ff
+at -40, 27, 85 °C), except the operating-point benches (the reference's
+`dc`, the comparator's `supply`), which run over a temperature grid at each
+process of those corners, -40 to 85 °C in 5 °C steps and 27 °C
+(`spec/spec.tcl`, `bench_sweep`), and are judged at every point of it: a
+figure that the design makes flat over temperature, such as the
+reference's T0, has its worst inside the range (the worst column of
+`cells/reference/README.md`'s figure table names the point). The transient
+benches (delays, settling, mismatch) run at the corners alone: a
+transient figure whose worst lies between them is not found by the
+sign-off, and no check shows that none does.
+
+Idle currents are leakage, read by the method of `spec/spec.tcl`
+(`LEAKAGE`: at gmin 2e-15 S, with gmin's share of the reading judged at
+every corner): at ngspice's default gmin the reading below 85 °C was
+mostly gmin's own current.
+
 The cells are `reference` (threshold and bias) and `comparator`; the
 comparator's benches take VREF and their bias from the reference's extracted
 netlist, so the reference is extracted first (`make sim` does it through

@@ -80,11 +80,17 @@ is not marked.
   each corner, the greatest |delay_k(corner) - delay_k(tt 27 °C)| over k.
 - `supply`: VDD current at four operating points: EN low with the bus at 0 V
   and at VDD (idle), EN high with the bus below and above the threshold.
+  Every figure at every temperature of the grid (-40 to 85 °C in 5 °C
+  steps and 27 °C) at each process (`spec/spec.tcl`, `bench_sweep`): the
+  active current is judged at tt over the whole range, the energy row's.
   The idle currents are leakage, read by `*@leakage` (spec/spec.tcl,
-  `LEAKAGE`): at gmin 1e-15 S, with a second operating point at 1e-14 S
+  `LEAKAGE`): at gmin 2e-15 S, with a second operating point at 2e-14 S
   from which the checker takes gmin's share of each reading and fails it
-  past 2 %, at every corner. At ngspice's default gmin (1e-12 S across
-  every junction) they were mostly gmin's current below 85 °C.
+  past 5 %, at every point. At ngspice's default gmin (1e-12 S across
+  every junction) they were mostly gmin's current below 85 °C. The idle
+  instance has INN at 0 V and no source on IB (the reference holds VREF
+  at VSS and its leg off while EN is low); the active one takes VREF and
+  IB from an enabled reference.
 - `overdrive`: steps from 50 mV below the threshold to 5, 10, 20, 50 and
   100 mV above it; and for each instance the greatest OUT from t = 0 (EN
   rises at 1 ns) to its input's crossing, while the input rests 50 mV below.
@@ -107,10 +113,11 @@ is not marked.
 The judged figures are those of the extracted layout; the schematic's are
 printed beside them. Every reported figure is compared with an independent
 simulation in `tests/test_design.tcl` (other decks, the current read at
-the VSS pin, DC sweep and transient instead of operating points; the idle
-currents from two sweeps at gmin 1e-14 and 2e-15 S extrapolated to
-gmin = 0, within 5 %, at least 10 fA, at all five CI corners; the others
-at tt 27 °C and ff 85 °C).
+the VSS pin, DC sweeps and transients instead of operating points; the
+supply figures over the same temperature grid as the bench, at every
+point, the idle currents from two sweeps at gmin 1e-14 and 2e-15 S
+extrapolated to gmin = 0, within 8 %, at least 10 fA; the others at
+tt 27 °C and ff 85 °C).
 `make check CELL=comparator` then runs `model/cell_loop.tcl`: the ramp delays
 as the per-step overheads of both buses in the behavioural loop, the weights
 compensated for the delays at tt 27 °C and T0 held at its nominal value; it

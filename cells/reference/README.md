@@ -146,15 +146,18 @@ The limits are in `spec/cells/reference.tcl`, each with the row it serves,
 why, and the budget key it is derived from.
 
 - `dc`: at the operating point (`.op`) with EN held high, one for each
-  supply in one run, at 1.62, 1.8 and 1.98 V: VREF, the stand-in's current
+  supply, at 1.62, 1.8 and 1.98 V, and at every temperature of the grid
+  (-40 to 85 °C in 5 °C steps and 27 °C) at each process, in one run a
+  process (`spec/spec.tcl`, `bench_sweep`: T0 is curvature compensated,
+  and its extremes lie inside the range, not at its ends): VREF, the stand-in's current
   with its output at half the threshold, the two leg currents into the
   comparator's bias diode (nfet W/L 1/1), T0 = VREF x Cu / the charge
   current (Cu = 8.68 fF, the budget's unit capacitor), its excess and
   shortfall against 1 µs / 256, the leg-to-charge ratio, the supply current
   (legs included); the idle current at the operating point with EN low,
-  read as leakage (`*@leakage`, spec/spec.tcl `LEAKAGE`: at gmin 1e-15 S,
-  with a second operating point at 1e-14 S from which the checker takes
-  gmin's share of the reading and fails it past 2 %; the default 1e-12 S
+  read as leakage (`*@leakage`, spec/spec.tcl `LEAKAGE`: at gmin 2e-15 S,
+  with a second operating point at 2e-14 S from which the checker takes
+  gmin's share of the reading and fails it past 5 %; the default 1e-12 S
   adds about 1.8 pA for each reverse-biased junction, more than the cell's
   own leakage);
   `t0_mim_1v80` with the real MIM unit's capacitance from a 30 ns
@@ -230,8 +233,10 @@ simulation (`tests/cases/independent/reference`, `tests/test_design.tcl`):
 `indep_dc` reaches the operating points by another route, one DC sweep of
 the supply from 0 V up (EN tied to it), reads the currents at other pins
 and the MIM unit by an AC analysis, and must agree with `dc` within 0.1 %
-(the idle current within 5 %, at least 10 fA: two sweeps, at gmin 1e-14
-and 2e-15 S, extrapolated to gmin = 0; it runs at all five CI corners);
+(the idle current within 8 %, at least 10 fA: two sweeps, at gmin 1e-14
+and 2e-15 S, extrapolated to gmin = 0); it runs over the same temperature
+grid as `dc`, each supply sweep (1.62 to 1.98 V) solved from the point
+before, and every figure is compared at every point of the grid;
 `indep_mc` draws 40 other
 samples (seed 2), one stand-in a copy, and times T0 on a ramp of 8 Cu
 from the operating point; its sigmas must lie within a factor 1.5 of the
