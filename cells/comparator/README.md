@@ -2,13 +2,13 @@
 
 The continuous-time comparator that becomes KS and KR of the converter: OUT
 rises when the bus input INP ramps above the threshold INN (VREF, from the
-reference cell `cells/reference`, 0.78 to 0.85 V over the corners). Its bias
-current comes in at IB from the same reference, which also biases the bus
-sources, so that the comparator's delays and T0 come from one current. EN
-high enables it; EN low shunts IB and holds every internal node at a rail,
-so between conversions it draws only leakage (and the reference's IB is off
-then too). Devices:
-`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` only.
+reference cell `cells/reference`, whose figure table gives it as
+`vref_1v80`). Its bias current comes in at IB from the same reference,
+which also biases the bus sources, so that the comparator's delays and T0
+come from one current. EN high enables it; EN low shunts IB and holds every
+internal node at a rail, so between conversions it draws only leakage (and
+the reference's IB is off then too). Devices: `sky130_fd_pr__nfet_01v8` and
+`sky130_fd_pr__pfet_01v8` only.
 
 Files: `comparator.spice` (schematic netlist), `layout.tcl` (Magic drawing
 script), `bench/` (ngspice decks: `ramp`, `supply`, `overdrive`, `enable`,
@@ -19,17 +19,18 @@ script), `bench/` (ngspice decks: `ramp`, `supply`, `overdrive`, `enable`,
 `.subckt comparator INP INN EN IB OUT VDD VSS`, 17 devices.
 
 - Enable inverter MEP/MEN makes `enb`.
-- Bias: the reference's current (IBK1 or IBK2, 0.6 µA at tt) comes in at IB
-  into the nfet diode XMD; XMOFF shunts IB to VSS when EN is low (the
-  reference's leg then flows there and never stops, so nothing the
+- Bias: the reference's current (IBK1 or IBK2, three of its mirror units;
+  its figure table gives it as `icmp1_1v80` and `icmp2_1v80`) comes in at
+  IB into the nfet diode XMD (1/1); XMOFF shunts IB to VSS when EN is low
+  (the reference's leg then flows there and never stops, so nothing the
   reference feeds switches). Until this issue the bias was made inside the
   cell by a 16 µm long pfet XMR from VDD, which followed neither T0 nor the
   supply; XMR is gone. The cell's supply current (its VDD pin) no longer
   holds its bias branch, which the reference's supply carries.
-- First stage: nfet pair XM1 (INN) / XM2 (INP) on the tail XMT (4.5/1, about
-  3.1 µA at tt), pfet mirror XM3/XM4; its output `o1` rests at VDD while the
-  bus is below the threshold and falls when it crosses. XMPU holds `o1` at
-  VDD when EN is low.
+- First stage: nfet pair XM1 (INN) / XM2 (INP) on the tail XMT (4.5/1, a
+  mirror of XMD at 4.5 times its width), pfet mirror XM3/XM4; its output
+  `o1` rests at VDD while the bus is below the threshold and falls when it
+  crosses. XMPU holds `o1` at VDD when EN is low.
 - Second stage: pfet XM5 (gate `o1`) against the nfet sink XM6 (mirror of
   IB); XMPD holds `o2` low when EN is low.
 - Output: two inverters (XMI1/XMI2, XMI3/XMI4), rail to rail; OUT is low
@@ -101,10 +102,8 @@ is not marked.
   gives the greatest OUT from EN to the end (490 ns). It shares the S
   instance's reference (IB from that reference's second comparator leg IBK2,
   INN on the same VREF node), as KS and KR share one in the converter; the S
-  instance's input is static at 0 V, so it does not kick VREF. Since the
-  third instance loads IBK2 (a dummy diode before), the S instance's
-  settling reads about 1.7 ns shorter (47.55 to 45.87 ns in the schematic,
-  62.42 to 60.72 ns extracted, at tt 27 °C).
+  instance's input is static at 0 V, so it does not kick VREF. The third
+  instance loads IBK2, which a dummy diode loaded before it was added.
 - `recovery`: the bus ramps through the threshold (k = 1 and k = 7), is
   reset to 0 V after OUT has answered (2 T0 and 4 T0 after the crossing),
   and stays there: the time from the bus falling through the threshold to
@@ -132,17 +131,9 @@ comparators, enabled from the start of the run so that the comparator is
 timed against a settled reference (the reference's own start-up is judged
 with the reference). The ramps are fractions of that VREF, so each crosses
 the threshold at the end of its interval whatever VREF is, as the bus does.
-The figures that moved, against those of this README at commit 5887423 (run
-at 6a3866c with an ideal 0.9 V threshold and the bias made in the cell):
-VREF fell to 0.78 to 0.85 V and the bias current to 0.6 µA, so the delays
-grew (k = 7 by 0.3 to 2.2 ns, the recovery by up to 6 ns at ff 85 °C); the
-residual over the corners fell at three of the four corners (2.68 ns to
-2.11 ns at ff 85 °C, 2.15 ns to 0.77 ns at ss 85 °C) and rose at ss -40 °C
-(0.37 to 0.60 ns), the delays now following the reference's current; the
-cell's own supply current fell by its former bias branch (3.86 to 2.63 µA
-at tt 27 °C, EN high, bus below the threshold); the idle current did not
-move. The table
-below is the present run.
+Before the reference existed, the benches used an ideal 0.9 V threshold and
+the bias made in the cell. The table below gives the figures of the run it
+names.
 
 ## Figures
 
@@ -224,8 +215,9 @@ From the fault table of the test run (`tests/faults/list.tcl`):
 - bias diode XMD at half width in the schematic and the drawing script (LVS
   agrees): the tail current roughly doubles; the active-current limit (the
   energy share, 5 µA at tt) caught it while the cell made its own bias, but
-  with the bias branch now in the reference the cell draws 2.6 µA and the
-  fault only 4.6 µA: a listed miss;
+  with the bias branch now in the reference the patched cell's supply
+  current stays under that limit: a listed miss (the fault table gives the
+  patched and unpatched `active_current_below`);
 - output nfet XMI4 at half width in both: OUT falls more slowly; the recovery
   limit is named for it, but the unpatched design already misses that limit
   by far, so the gate cannot tell the fault apart: a listed miss;
@@ -235,18 +227,17 @@ From the fault table of the test run (`tests/faults/list.tcl`):
   gate of XM3/XM4, drain of XM1), schematic only: when EN rises the node
   falls slowly, XM4 stays nearly off and OUT rises although the bus waits
   50 mV below VREF (a false crossing). Caught (must) by the figures of OUT
-  before the crossing: `out_before_crossing_*mV` 1.81 to 1.84 V and
-  `out_while_below_after_enable` 1.82 V against 0.24 mV and 0.19 mV
-  unpatched at the CI corners (schematic), and by the overdrive delays, now
-  judged positive, which read -156 to -160 ns;
+  before the crossing (`out_before_crossing_*mV`,
+  `out_while_below_after_enable`), and by the overdrive delays, now judged
+  positive, which read negative; the fault table gives the patched and
+  unpatched figures at the fault's corner;
 - the second stage's sink XM6 at half width in the schematic and the drawing
   script (LVS and DRC pass on the patched copy): the recovery delays and
-  OUT's fall time about double (k = 1: 21.5 to 23.8 ns become 31.4 to
-  44.5 ns; fall time 1.10 to 1.39 ns become 1.51 to 2.35 ns, extracted, CI
-  corners), but their limits are listed unmet and the unpatched design
-  already misses them, so the figure gate cannot tell the fault apart; it is
-  listed `must` for the hold of listed figures at their best recorded value,
-  which is not in this repository yet: until then the fault test fails;
+  OUT's fall time grow (the fault table gives the patched and unpatched
+  figures), but their limits are listed unmet and the unpatched design
+  already misses them, so a listed figure's own verdict cannot tell the
+  fault apart; it is listed `must` for the hold of listed figures at their
+  best recorded value (spec/best/comparator.tcl);
 - one W 1.1 % past the netgen tolerance, two ports swapped, a met2 short, an
   opened OUT track, the largest poly shape cut out of the GDS alone (the
   `.mag` as drawn): LVS fails; diffusion spacing cut to 0.20 µm: DRC fails;
@@ -278,7 +269,7 @@ capacitors over the rows (`-caps`); the comparator has none. Moving the
 engine out of `layout.tcl` left the drawing unchanged: the GDS before and
 after differ by nothing (KLayout XOR on every layer, labels compared too).
 
-Floorplan, from bottom to top (18.33 × 14.95 µm with the present table):
+Floorplan, from bottom to top:
 
 - The bottom segment of the p+ guard ring, with the **VSS** met1 rail on it
   running the full cell width.
@@ -368,24 +359,27 @@ What each step checks (`drc`, `lvs` and `pex` read
 
 What was run:
 
-- With the present table, all four steps pass:
-  - DRC: Magic 0, KLayout 0, guard ring 0.
-  - LVS: "Circuits match uniquely", port order ok.
-  - PEX: 18 devices and 70 capacitors. Total capacitance (with MT at
-    4.5 µm) is INP 2.03 fF, o1 3.82 fF, o2 7.58 fF. OUT switches when
-    INP = 0.8968 V (tt).
-- While the layout was drawn, these damaged copies were tried once, outside the test suite, in
-  throw-away copies (the fixed list that CI runs is `tests/faults/list.tcl`;
-  its table is in the Faults section above); each failed the gate named:
+`make readme` writes the layout figures (DRC counts, LVS result, extracted
+devices and capacitors, each net's total capacitance, the PEX check's
+switching point) from the reports of `make drc`, `make lvs` and `make pex`
+into the generated block of layout figures below.
 
-  | fault | failed gate |
-  |-------|-------------|
-  | met1 short between two nets | LVS |
-  | a via1 removed (net opened) | LVS |
-  | difftap_3 lowered to 0.20 in rules.tcl | DRC |
-  | p+ ring not drawn | guard-ring check and DRC |
-  | p+ ring with a gap | guard-ring check and DRC |
-  | p+ ring without contacts | guard-ring check and DRC |
-  | schematic W ×1.011 | LVS, property error |
-  | schematic W ×1.009 | none: LVS passes |
-  | INP/INN swapped on the schematic's .subckt line | LVS, port order |
+<!-- layout: generated by make readme from the reports named below; do not edit -->
+<!-- end of the generated layout figures -->
+
+While the layout was drawn, these damaged copies were tried once, outside
+the test suite, in throw-away copies (the fixed list that CI runs is
+`tests/faults/list.tcl`; its table is in the Faults section above); each
+failed the gate named:
+
+| fault | failed gate |
+|-------|-------------|
+| met1 short between two nets | LVS |
+| a via1 removed (net opened) | LVS |
+| difftap_3 lowered to 0.20 in rules.tcl | DRC |
+| p+ ring not drawn | guard-ring check and DRC |
+| p+ ring with a gap | guard-ring check and DRC |
+| p+ ring without contacts | guard-ring check and DRC |
+| schematic W ×1.011 | LVS, property error |
+| schematic W ×1.009 | none: LVS passes |
+| INP/INN swapped on the schematic's .subckt line | LVS, port order |

@@ -32,8 +32,9 @@ source the benches bias from PB and PBC until the source cells exist).
   cascode 2/2 on PBC (PB is the mirror gate, taken at the drain of the
   cascode XC2: a low-voltage cascode; XPB/XNB make PBC). The pfet threshold
   depends on width, so only identical units mirror to ratio: the legs IBK1
-  and IBK2 are three units each (0.6 µA at tt), the bus source stand-in nine
-  (1.8 µA), and the interface the source cells must keep is that unit.
+  and IBK2 are three units each, the bus source stand-in nine (the figure
+  table below gives their currents as `icmp1_*`, `icmp2_*` and `ichg_*`),
+  and the interface the source cells must keep is that unit.
 - Start-up: XS3 holds `st` low once VREF is up; while VREF is low, the weak
   pull-up XS2a..c lifts `st` and XS1/XS1B pull PB and PBC down, which starts
   the loop.
@@ -54,26 +55,23 @@ The block has no resistor and no clock: VREF over the charge current is an
 effective resistance made of MOS properties, and its temperature,
 process and supply terms must cancel. Three topologies were sized by
 parameter searches over the nine corners (their scripts and tables are not
-kept in the repository; the figures below are the ones they printed):
+kept in the repository, so no figure of theirs is given here):
 
 1. A long nfet biased near its zero-temperature-coefficient gate voltage
-   (about 0.9 V) with VREF = a diode's Vgs plus a PTAT voltage (an ideal
-   source in that search): T0 within ±1.3 % over temperature at each
-   process corner, but ±13 % over process. Not taken.
+   with VREF = a diode's Vgs plus a PTAT voltage (an ideal source in that
+   search): T0 held over temperature at each process corner, but not over
+   process. Not taken.
 2. The loop above (the Oguey / beta-multiplier kind, triode nfet with its
-   gate at VREF): T0 within -3.6 % / +1.0 % over the 27 points at first
-   sizes, but its loop gain is near 0.9, which amplifies device offsets
-   about ten times (sigma of T0 14 % over 40 mismatch samples) and slows
-   its settling (a time constant near 1.2 µs). Taken, with every device's
-   area raised four times (W and L doubled; the two longest in series),
-   which kept the corners within about ±6 % and brought the sigma of T0 down
-   to 8 to 10 % (the operating points of 40 copies), still far past its
-   2.4 % share (listed); the settling stayed slow.
+   gate at VREF): its loop gain is close to one, which amplifies device
+   offsets and slows its settling. Taken, with every device's area raised
+   four times (W and L doubled; the two longest in series) against
+   mismatch; the sigma of T0 and the settling still miss their limits
+   (listed: the figure table below gives both).
 3. A zero-temperature-coefficient nfet with VREF from a diode plus a
    weak-inversion ΔVgs, sized for a loop gain under 0.5: at this current
    budget the ΔVgs devices cannot be held in weak inversion at VREF near
-   0.9 V; the search reached T0 -10 % / +24 %, sigma 11.5 %, loop gain
-   0.6 to 0.7. Not taken.
+   0.9 V; the search reached neither the T0 limits nor that loop gain. Not
+   taken.
 
 4. Track while idle, hold while converting (`attempts/`: the schematic,
    its layout and its benches, with what was measured and why it is not the
@@ -83,46 +81,46 @@ kept in the repository; the figures below are the ones they printed):
    PBC following the core's through transmission gates while EN is low and
    held on 10 pF of MIM each while EN is high, the units' drains pulled to
    VDD while EN is low, a replica for the switch-on kick, 1.8 pF of MIM on
-   VREF. Drawn (592.5 x 70.9 µm, DRC and LVS clean) and simulated: T0
-   -5.1 / +3.2 % over the CI corners and supplies extracted, the sigma of T0
-   2.37 % (schematic), 32 to 67 nA idle, 1.2 to 1.3 µA active, settled
-   within a few 0.1 % at the leading edge and within about 0.2 % through
-   the conversion (the sources' switching moves the held bias), a start-up
-   of 5 to 8 ms from a VDD ramp. Not yet the cell: its settling is three
-   times its share, its sigma has no margin, and the comparator's benches,
-   which give each comparator a reference of its own, ran about four times
-   longer with it (the independent delay deck some 2100 s against 461 s),
-   past CI's hour; and with the legs alone on it (no sources on PB) the
-   comparators' delays came out 3 to 9 % longer.
+   VREF. Drawn (DRC and LVS clean) and simulated in one-off runs at commit
+   510e102 and after. The fourth attempt's README, sections "What was
+   measured" and "Why it is not the cell yet", gives the figures of those
+   runs, each with the commit of its run (none is a figure of the present
+   cell), and why the attempt is not the cell yet: its settling, the sigma
+   of T0 with no margin, the time of the comparator's benches (which give
+   each comparator a reference of its own) with it, and the comparators'
+   bias with the legs alone on it.
 
 Two limits are not met and stand on the unmet list with their figures:
 the sigma of T0 over mismatch (`t0_sigma`, above) and the settling
-(`settle_worst`): at about 2.4 µA in all, with the device areas that
-mismatch needs, the core's slowest time constant is microseconds; T0 comes
-within 0.078 % of its operating point only some 42 µs after EN (the enable
-bench's `settle_tshare`), against the 250 ns enable set-up time. A
-reference fast enough would need several times the current or a bias kept
-alive through the idle time (attempt 4), both against the energy and idle
-rows at this stage.
+(`settle_worst`): at the cell's supply current (`active_current`), with
+the device areas that mismatch needs, the core settles slowly: T0 comes
+within 0.078 % of its operating point only after the time the figure table
+gives as `settle_tshare` (the enable bench), against the 250 ns enable
+set-up time. A reference fast enough would need several times the current
+or a bias kept alive through the idle time (attempt 4), both against the
+energy and idle rows at this stage.
 
 ## The interface the next cells must keep
 
 - The comparators on VREF. VREF is the gate of the long diode, held by its
-  own capacitance against charge the comparators put on it: 0.34 pF in the
-  schematic, 0.42 pF extracted (tt 27 °C, the cell alone at its operating
-  point, read by an AC current into VREF at 10 to 100 MHz, where the
-  admittance is the capacitance's; a one-off run). T0 moves with VREF, and
-  the reference's settling share is 0.078 % of T0: the net charge the two
-  comparators leave on VREF over one conversion must stay under
-  0.078 % x 0.81 V x 0.42 pF = 0.27 fC, half each. The comparator's limit
-  `vref_charge` (spec/cells/comparator.tcl, not yet measured: its
-  kickback bench is the comparator's redesign issue's, "The comparator
-  brought to the budget") holds it. A charge that flows in at a crossing
-  and out at the reset within an interval moves T0 only for that time; the
-  loop restores the rest within microseconds, longer than a conversion. In
-  the fourth attempt VREF carries 6.4 pF extracted (its diode's gates and
-  1.8 pF of MIM) and its core restores it only over milliseconds: the
-  allowance there is 4.1 fC, 2.0 fC each.
+  own capacitance against charge the comparators put on it (at commit
+  db4a81b, in a one-off run not remade since and not the present figure:
+  0.34 pF in the schematic, 0.42 pF extracted, tt 27 °C, the cell alone at
+  its operating point, read by an AC current into VREF at 10 to 100 MHz,
+  where the admittance is the capacitance's). T0 moves with VREF, and the
+  reference's settling share is 0.078 % of T0: the net charge the two
+  comparators leave on VREF over one conversion must stay under 0.078 % of
+  VREF times that capacitance. The comparator's limit `vref_charge`
+  (spec/cells/comparator.tcl, not yet measured: its kickback bench is the
+  comparator's redesign issue's, "The comparator brought to the budget")
+  holds each comparator to half of 0.27 fC, which that file derives from
+  VREF (0.81 V) and the 0.42 pF of db4a81b. A charge that flows in at a
+  crossing and out at the reset within an interval moves T0 only for that
+  time; the loop restores the rest within microseconds, longer than a
+  conversion. In the fourth attempt VREF carries its diode's gates and
+  1.8 pF of MIM, and its core restores it only over milliseconds: the
+  allowance there is larger in proportion to that capacitance (the fourth
+  attempt's README gives it as extracted at commit 510e102).
 - The bus sources on PB and PBC. While EN is low the reference pulls PB
   and PBC to VDD, which turns every unit off: a source needs no switch of
   its own for the idle time. While EN is high a source keeps the
@@ -135,10 +133,11 @@ rows at this stage.
   VDD and turn both steering switches off while EN is low (its
   `bench/standin.inc` has the pin EN for it), keep their bus branch's inner
   node up while steering to the dummy, and switch with as little charge as
-  they can: there a source's steering edge moved the held PB by 0.1 to
-  0.2 mV for about 10 ns with 10 pF on it, by 1 to 2 mV with none, and the
-  reference's replica is sized for two sources of nine units and the two
-  legs switching on at EN.
+  they can: there a source's steering edge moved the held PB (at commit
+  510e102, in one-off runs not remade since: by 0.1 to 0.2 mV for about
+  10 ns with 10 pF on it, by 1 to 2 mV with none), and the reference's
+  replica is sized for two sources of nine units and the two legs
+  switching on at EN.
 
 ## Limits and benches
 
@@ -167,22 +166,16 @@ why, and the budget key it is derived from.
   the bench requires the charge current above 20 nA (1 % of the budget's
   2 µA; a reference that runs, however low, is for the T0 limits to judge),
   or it prints an ERROR line and no figures for that supply, which fails
-  the check. The operating points agree with a
+  the check. In a one-off run recorded at commit dd7dfe6 (not kept, not
+  remade since, not the present figure) the operating points agreed with a
   transient read 60 µs and 80 µs after EN within 0.002 % (T0, VREF and the
-  currents, at the CI corners and the three supplies, in both views; a
-  one-off run, not kept).
-  Until CI was fitted into its hour this bench read every figure 20 µs after an EN edge in a
-  transient; the core had not settled by then, and its T0 read 0.4 to
-  1.8 % short of the operating point's over the CI corners and supplies
-  (tt 27 °C 1.8 V extracted: 3.900 ns then, 3.949 ns now; ff 85 °C: 3.794
-  and 3.858 ns). The T0 figures moved by that settling error, and so did
-  `t0_high_S`, `t0_low_S` and `t0_mim_1v80`; the supply currents fell by
-  0.6 to 1.7 %; the idle current fell to the cell's own leakage (ff 85 °C
-  extracted: 69 pA at the default gmin, 43 pA now). The extraction adds
-  only capacitance, which an operating point does not see: the extracted
-  and schematic dc figures now differ only where the devices are written
-  differently (the extraction gives each finger as a device of its own):
-  the same at tt 27 °C, up to 1.1 % in T0 at the other CI corners.
+  currents, at the CI corners and the three supplies, in both views).
+  Before commit eba612a this bench read every figure 20 µs after an EN edge
+  in a transient, before the core had settled. The extraction adds only
+  capacitance, which an operating point does not see: the extracted and
+  schematic dc figures differ only where the devices are written
+  differently (the extraction gives each finger as a device of its own);
+  the figure table gives both.
   Judged: `t0_high_S` <= 8 % and `t0_low_S` <= 10 % at every corner and
   supply (the budget's 10.43 % for the done edge: 8 % to corners and
   supply, 2.4 % to mismatch at one sigma), `ratio_spread` <= 1 % (the
@@ -207,12 +200,13 @@ why, and the budget key it is derived from.
   ERROR line if it is still outside 88 µs after EN); the intervals' T0 read
   on the buses against each bus's reading long after (`bus_error_s`,
   `bus_error_r`, `t0_first_s`, `t0_final`). Gear integration (the
-  trapezoidal rule rings after an enable edge), maximum step 2 ns (the
-  settling times agreed within 0.01 % between 0.5, 1, 2 and 5 ns; the bus
-  readings moved by up to 0.13 %). This bench replaced one that read
-  `settle_error`, whichever bus crossing fell in its window against a T0
-  "final" 15 µs after EN that was itself some 7 % short, and swung by up
-  to 50 % under changes that left the circuit alone.
+  trapezoidal rule rings after an enable edge), maximum step 2 ns (at
+  commit db4a81b, in one-off runs not remade since, the settling times
+  agreed within 0.01 % between 0.5, 1, 2 and 5 ns and the bus readings
+  moved by up to 0.13 %). At commit db4a81b this bench replaced one that
+  read `settle_error`, whichever bus crossing fell in its window against a
+  T0 "final" 15 µs after EN that had not settled itself, and that swung
+  under changes that left the circuit alone.
 - `mc`: 40 copies of the cell in one run, the kit's mismatch section,
   `.option seed=1`, at tt 27 °C (bench_corners), read at the operating
   point with EN high: `t0_sigma` <= 2.4 % (listed), `leg_sigma` <= 2 %,
@@ -242,19 +236,21 @@ samples (seed 2), one stand-in a copy, and times T0 on a ramp of 8 Cu
 from the operating point; its sigmas must lie within a factor 1.5 of the
 bench's.
 
-The bus-read T0 (`t0_final`) is about 10 % longer than VREF x Cu / I: the
-bus carries the comparator's input, the reset switch and the source's
-output besides its capacitors, and the source's current falls as the bus
-rises. That is for the capacitor bank and the source cells to take into
+The bus-read T0 (`t0_final`) is longer than VREF x Cu / I (`t0_1v80`; the
+figure table gives both): the bus carries the comparator's input, the reset
+switch and the source's output besides its capacitors, and the source's
+current falls as the bus rises. That is for the capacitor bank and the source cells to take into
 the weights; it does not move the limits here, which are read on the
 formula the budget uses.
 
 The kit's own MIM capacitor corners lie outside the specification's corner
 set and are not judged: `make capcorners` prints T0 at 1.8 V with a real
 cap_mim_m3_1 unit (W = L = 1.935 µm) in place of the budget's 8.68 fF, at tt
-and at the capacitor sections hh and ll (FETs at tt). The capacitor alone
-moves T0 by about +22 % (hh) and -19 % (ll): more than the whole budget for
-the done edge, for the capacitor bank's issue to weigh.
+and at the capacitor sections hh and ll (FETs at tt); it writes them into
+no document. As recorded at commit f725203 it printed the capacitor alone
+moving T0 by about +22 % (hh) and -19 % (ll), more than the whole budget
+for the done edge (not remade since, not the present figure): for the
+capacitor bank's issue to weigh.
 
 Not run: the kit's skewed corners (sf, fs), noise, a slow VDD ramp, EN
 toggled during a conversion.
@@ -268,7 +264,16 @@ triode pair and the diode stack), the channel tracks and the pins: EN on
 met2 at the left edge, VREF, PB, PBC, IBK1 and IBK2 on met2 at the right
 edge, VDD and VSS on the met1 rails; `row_cell` of `flow/magic/rows.tcl`
 draws it inside a p+ guard ring with the pfets in an n-well inside an n+
-ring. 164.9 x 23.2 µm.
+ring.
+
+`make readme` writes the layout figures (DRC counts, LVS result, extracted
+devices and capacitors, each net's total capacitance, the PEX check's
+result, for this cell VREF and IBK1 after EN rises) from the reports of
+`make drc`, `make lvs` and `make pex` into the generated block of layout
+figures below.
+
+<!-- layout: generated by make readme from the reports named below; do not edit -->
+<!-- end of the generated layout figures -->
 
 Faults from the fixed list (`tests/faults/list.tcl`): the EN gate held on
 (the idle gate must fail); the device that sets VREF, the long diode, at
