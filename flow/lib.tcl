@@ -138,3 +138,52 @@ proc split_sweep_run {text rc outroot bench proc temps} {
     }
     return $out
 }
+
+# The layout figures of a cell from the reports of make drc, make lvs and
+# make pex in DIR (drc.rpt, lvs.rpt, pex.rpt): a flat list {name value ...}
+# in the order a README prints them. A missing report, a missing line or a
+# report whose verdict line is missing is an error (never a blank figure).
+proc report_lines {path} {
+    set d {}
+    foreach l [split [read_file $path] \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w]} { continue }
+        dict lappend d [lindex $w 0] [lrange $w 1 end]
+    }
+    return $d
+}
+proc report_value {d key path} {
+    if {![dict exists $d $key]} { error "no '$key' line in $path" }
+    set v [dict get $d $key]
+    if {[llength $v] != 1} { error "'$key' given [llength $v] times in $path" }
+    return [join [lindex $v 0]]
+}
+proc layout_figures {cell dir} {
+    set out {}
+    set p [file join $dir drc.rpt]; set d [report_lines $p]
+    if {![dict exists $d DRC]} { error "no DRC verdict line in $p" }
+    lappend out "DRC verdict" [report_value $d DRC $p]
+    lappend out "Magic drc(full) errors" [report_value $d magic_drc_errors $p]
+    lappend out "KLayout sky130A_mr.drc errors" [report_value $d klayout_drc_errors $p]
+    lappend out "guard-ring check errors" [report_value $d guard_ring_errors $p]
+    set p [file join $dir lvs.rpt]; set d [report_lines $p]
+    if {![dict exists $d LVS]} { error "no LVS verdict line in $p" }
+    lappend out "LVS verdict" [report_value $d LVS $p]
+    lappend out "netgen result" [report_value $d netgen_result $p]
+    lappend out "port order" [report_value $d port_order $p]
+    set p [file join $dir pex.rpt]; set d [report_lines $p]
+    if {![dict exists $d PEX]} { error "no PEX verdict line in $p" }
+    lappend out "PEX verdict (the extraction and its check simulation)" [report_value $d PEX $p]
+    lappend out "extracted ports, in order" [report_value $d subckt_ports $p]
+    lappend out "extracted devices" [report_value $d devices $p]
+    lappend out "extracted capacitors" [report_value $d capacitors $p]
+    if {![dict exists $d cap_total_fF]} { error "no cap_total_fF lines in $p" }
+    set caps {}
+    foreach x [dict get $d cap_total_fF] {
+        lassign $x net v
+        if {![string is double -strict $v]} { error "cap_total_fF of $net in $p is '$v'" }
+        lappend caps "$net [format %.3f $v]"
+    }
+    lappend out "each net's total capacitance, fF" [join $caps {, }]
+    return $out
+}

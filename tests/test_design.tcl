@@ -386,8 +386,19 @@ proc checked_value {cell fig view c} {
     error "the check has no figure $fig"
 }
 
+# the cell's README held to this run (flow/readme_check.tcl): the figure
+# table, its verdict line, the loop table and the layout figures that make
+# readme wrote must be what this run measured, in the views it simulated
+proc readme_held {cell} {
+    test "${cell}_readme_figures_are_this_runs" [list apply {{cell} {
+        lassign [run_in $::ROOT [list tclsh flow/readme_check.tcl $cell]] rc out
+        assert {$rc == 0} [string range $out end-3000 end]
+    }} $cell]
+}
+
 # ======== the reference
 make_steps reference
+readme_held reference
 lassign [lindex [costed reference_independent_decks {run_indep reference}] 1] rc o
 test reference_independent_runs_finished [list apply {{rc o} { assert {$rc == 0} $o }} $rc $o]
 # each figure against the independent deck's at the corners the deck ran
@@ -454,6 +465,7 @@ foreach view $CI_VIEWS {
 # ======== the comparator
 set CELL comparator
 make_steps $CELL
+readme_held $CELL
 
 # the independent decks, on the netlists the sign-off just used
 set SIM [file join $ROOT build $CELL sim]

@@ -96,7 +96,7 @@ cell_limit comparator offset_sigma mc le 1.75e-3 V "Monte Carlo samples with no 
 # charge the comparators' inputs put on it; T0 moves with VREF, and the
 # reference's settling share is 0.078 % of T0 (budget key settle_error).
 cell_limit comparator vref_charge kickback le 1.35e-16 C "DNL" \
-    "The net charge one comparator leaves on its INN (VREF) over a full-scale conversion, every crossing and reset counted: the two comparators together at most 0.078 % x VREF (0.81 V) x C_VREF (0.42 pF, the present reference extracted) = 0.27 fC, half each, so that VREF and T0 stay within the reference's settling share. Its bench (kickback) is the comparator's redesign issue's; the figure moves with the reference's C_VREF (6.4 pF extracted in the fourth attempt, cells/reference/attempts/README.md: 2.0 fC each)." \
+    "The net charge one comparator leaves on its INN (VREF) over a full-scale conversion, every crossing and reset counted: the two comparators together at most 0.078 % x VREF (0.81 V) x C_VREF (0.42 pF, the reference extracted at commit db4a81b, a one-off reading) = 0.27 fC, half each, so that VREF and T0 stay within the reference's settling share. Its bench (kickback) is the comparator's redesign issue's; the limit moves with the reference's C_VREF (the fourth attempt's, at commit 510e102, is in cells/reference/attempts/README.md)." \
     -status unmeasured
 
 # ---- the request's bench of delay against overdrive (printed)

@@ -22,8 +22,9 @@
 #        the same CI run), not simulated again.
 # comparator_bias_diode_half was caught (must) while the comparator made its
 # own bias; with the bias now the reference's, the cell's supply current no
-# longer holds the bias branch (2.6 µA at tt) and its doubled tail stays
-# under the 5 µA share (4.6 µA): a listed miss, kept.
+# longer holds the bias branch and its doubled tail stays under the 5 µA
+# share (the fault table of each test run prints both figures): a listed
+# miss, kept.
 # comparator_mirror_cap_20f and comparator_sink2_half were found open by a
 # random fault draw. The mirror-node capacitance makes OUT
 # rise while the bus waits 50 mV below VREF: the figures of OUT before the
@@ -32,7 +33,8 @@
 # OUT's fall time, whose limits the design already misses (listed unmet): a
 # listed figure's own verdict cannot tell the fault apart; the ratchet, which
 # holds it to its best recorded value (spec/best/comparator.tcl), does: the
-# recovery delays read about 75 % worse than their best at tt 27 °C.
+# recovery delays read far worse than their best at tt 27 °C (the fault
+# table of each test run prints the figures).
 set FAULTS {
     reference_en_gate_on         reference  sim_sch {idle_current}                              must   dc     tt_27
     reference_vref_device_double reference  sim_pex {t0_high_1v62 t0_high_1v80 t0_high_1v98 t0_low_1v62 t0_low_1v80 t0_low_1v98} must dc tt_27

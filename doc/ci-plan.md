@@ -51,8 +51,10 @@ commit):
 
 **What one cell may cost.** A cell's share of a CI run is a count, held by
 `tests/run.tcl` from the cost log (`spec/ci.tcl`): its ngspice runs (the
-sign-off benches at the CI corners in both views, its independent decks,
-its planted faults) and the ngspice iterations they take. The shares of the
+sign-off benches at the CI corners in CI's views, `CI_VIEWS`: the
+extracted one; the operating-point benches over the temperature grid, one
+run a process; its independent decks, its planted faults and the cases
+that issues name) and the ngspice iterations they take. The shares of the
 reference and the comparator are what they spent in the two-core run of
 commit d77def8, with a margin for the numerical drift of the iteration
 count under harmless changes (its measurement is in `spec/ci.tcl`). The
