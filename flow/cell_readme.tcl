@@ -40,7 +40,7 @@ lappend t "Made by `[dict get $run command]` (`make check CELL=$cell`) at commit
 lappend t ""
 set sw [lsort -unique [lmap e [dict get $res figures] { expr {[dict exists $e swept] && [dict get $e swept] ? [dict get $e bench] : [continue]} }]]
 if {[llength $sw]} {
-    lappend t "The operating-point bench[expr {[llength $sw] > 1 ? {es} : {}}] ([join $sw {, }]) ran over the temperature grid ([lindex [temp_grid] 0] to [lindex [temp_grid] end] °C in $TEMP_STEP °C steps and 27 °C) at each process of those corners (spec/spec.tcl, bench_sweep): their figures are judged at every point of the grid, and the worst column names the point. The other benches ran at the corners alone."
+    lappend t "[expr {[llength $sw] > 1 ? {Each operating-point bench} : {The operating-point bench}}] ([join $sw {, }]) ran over the temperature grid ([lindex [temp_grid] 0] to [lindex [temp_grid] end] °C in $TEMP_STEP °C steps and 27 °C) at each process of those corners (spec/spec.tcl, bench_sweep): its figures are judged at every point of the grid, and the worst column names the point. The other benches ran at the corners alone."
     lappend t ""
 }
 set hdr "| figure | limit | status | [join $corners { | }] | worst ($judged) | verdict |"

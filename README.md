@@ -170,12 +170,17 @@ commit's, not the present ones.
 
 See the unmet list printed at the end of `make signoff` and of the test run:
 the converter, the SRAM and the views are not built yet. The reference cell
-is laid out, extracted and meets its limits at the CI corners but two: its
-settling after EN and the sigma of T0 over mismatch (listed limits, printed
-with their figures and held to their best recorded values). The comparator
+is laid out, extracted and meets its limits at the CI corners (its
+operating-point figures over the temperature grid) but two: its settling
+after EN and the sigma of T0 over mismatch (listed limits, printed with
+their figures and held to their best recorded values). Its active current
+at tt, judged over the grid, is closest to its limit at -40 °C (the figure
+table gives the margin). The comparator
 cell is laid out and extracted but not signed off: against the budget's
 limits its delay residual over corners, its k = 0 delay (alone and just
 after EN) and its recovery (delay and OUT's fall time) miss (listed limits,
 printed with their figures and held to their best recorded values), and its
-offset bench and its ramp bench over the supply are not built. The behavioural
+offset bench, its ramp bench over the supply and its kickback bench
+(`vref_charge`) are not built. The transient benches of both cells run at
+the five CI corners alone (Corners and temperatures, above). The behavioural
 model with its loop is in model/, the budget in doc/budget.md.
