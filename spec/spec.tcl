@@ -98,10 +98,12 @@ set DESIGN {
 # checker (flow/judge.tcl) fails a figure marked -leakage whose share passes
 # LEAKAGE share at any corner, or whose reading is not positive (a supply
 # current into an idle cell), or whose second reading is missing.
-# gmin 2e-15: over the temperature grid (below), extracted, the greatest
-# shares are at -40 °C, where the leakage is least: the reference 2.5 % at
-# ss -40 °C (1.94 pA), the comparator 1.5 % there (1.96 pA; the default
-# gmin's share was 84 %: 12.17 pA read against 1.94 pA). 1e-15 read half
+# gmin 2e-15: over the temperature grid (below), in make signoff at commit
+# 00d96a3 (both views; the check prints each leakage figure's share), the
+# greatest shares are at -40 °C, where the leakage is least: the reference
+# 2.5 % at ss -40 °C (1.94 pA), extracted, the comparator 1.5 % there
+# (1.96 pA; at 2939439 the default gmin's share was 84 %: 12.17 pA read
+# against 1.94 pA). 1e-15 read half
 # those shares at the CI corners, but over the grid the reference's
 # operating point with EN low failed at it (tt, ss and ff -30 °C: ngspice
 # reported convergence and read 25 pA against 2.4 pA on either side; other

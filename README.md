@@ -139,7 +139,11 @@ bench, view and corner. `doc/ci-time.md` gives the two-core time, the table,
 and the plan for the cells still to come. Its time and its table are those
 of the commit the file names, measured there by `make ci-time`; CI does
 not remake them, so after a later change to the tests they are that
-commit's, not the present ones.
+commit's, not the present ones. The file gives the machine's load during
+its run too: the time on two cores grows when the machine's other cores
+are busy (an issue measured 47 min 40 s at commit 2939439, pinned to two
+cores with the others busy, where that commit's file gave 26 min 50 s
+measured at 860819e).
 
 ## Layout of the repository
 
