@@ -158,25 +158,35 @@ proc report_value {d key path} {
     if {[llength $v] != 1} { error "'$key' given [llength $v] times in $path" }
     return [join [lindex $v 0]]
 }
+# each report: its file, its verdict key, and {label key} of its lines
+set LAYOUT_REPORTS {
+    drc.rpt DRC {
+        "DRC verdict" DRC
+        "Magic drc(full) errors" magic_drc_errors
+        "KLayout sky130A_mr.drc errors" klayout_drc_errors
+        "guard-ring check errors" guard_ring_errors
+    }
+    lvs.rpt LVS {
+        "LVS verdict" LVS
+        "netgen result" netgen_result
+        "port order" port_order
+    }
+    pex.rpt PEX {
+        "PEX verdict (the extraction and its check simulation)" PEX
+        "extracted ports, in order" subckt_ports
+        "extracted devices" devices
+        "extracted capacitors" capacitors
+    }
+}
 proc layout_figures {cell dir} {
     set out {}
-    set p [file join $dir drc.rpt]; set d [report_lines $p]
-    if {![dict exists $d DRC]} { error "no DRC verdict line in $p" }
-    lappend out "DRC verdict" [report_value $d DRC $p]
-    lappend out "Magic drc(full) errors" [report_value $d magic_drc_errors $p]
-    lappend out "KLayout sky130A_mr.drc errors" [report_value $d klayout_drc_errors $p]
-    lappend out "guard-ring check errors" [report_value $d guard_ring_errors $p]
-    set p [file join $dir lvs.rpt]; set d [report_lines $p]
-    if {![dict exists $d LVS]} { error "no LVS verdict line in $p" }
-    lappend out "LVS verdict" [report_value $d LVS $p]
-    lappend out "netgen result" [report_value $d netgen_result $p]
-    lappend out "port order" [report_value $d port_order $p]
+    foreach {f verdict lines} $::LAYOUT_REPORTS {
+        set p [file join $dir $f]; set d [report_lines $p]
+        if {![dict exists $d $verdict]} { error "no $verdict verdict line in $p" }
+        foreach {label key} $lines { lappend out $label [report_value $d $key $p] }
+    }
+    # the pex report's per-net capacitances
     set p [file join $dir pex.rpt]; set d [report_lines $p]
-    if {![dict exists $d PEX]} { error "no PEX verdict line in $p" }
-    lappend out "PEX verdict (the extraction and its check simulation)" [report_value $d PEX $p]
-    lappend out "extracted ports, in order" [report_value $d subckt_ports $p]
-    lappend out "extracted devices" [report_value $d devices $p]
-    lappend out "extracted capacitors" [report_value $d capacitors $p]
     if {![dict exists $d cap_total_fF]} { error "no cap_total_fF lines in $p" }
     set caps {}
     foreach x [dict get $d cap_total_fF] {

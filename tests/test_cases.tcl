@@ -47,16 +47,18 @@ proc case_copy {tag {patch ""}} {
     if {$rc} { error "make pex CELL=reference failed in the copy: [string range $out end-800 end]" }
     return $d
 }
-# The supply bench on c-001's netlist in copy D at the CI corners, then the
-# check of its figures; returns {simdir checkrc checkout}
-proc c001_run {d} {
-    set sim [file join $d build case-c001 sim]
-    set net [file join $::CASES c-001 comparator_extracted.spice]
-    lassign [run_in $d [list tclsh flow/sim.tcl comparator pex ci -only supply -dut $net -out $sim]] rc out
+# A cell's bench on a case's netlist NET in copy D at the CI corners, as
+# the extracted view, then the check of that bench's figures; returns
+# {simdir checkrc checkout}, the check's report and figures in build/TAG
+proc case_bench_run {d cell bench net tag} {
+    set sim [file join $d build $tag sim]
+    lassign [run_in $d [list tclsh flow/sim.tcl $cell pex ci -only $bench -dut $net -out $sim]] rc out
     if {$rc} { error "sim.tcl on the case's netlist failed: [string range $out end-800 end]" }
-    lassign [run_in $d [list tclsh flow/check.tcl comparator ci -views pex -judged pex -only supply -sim $sim -report [file join $d build case-c001 check.rpt]]] crc cout
+    lassign [run_in $d [list tclsh flow/check.tcl $cell ci -views pex -judged pex -only $bench -sim $sim -report [file join $d build $tag check.rpt]]] crc cout
     return [list $sim $crc $cout]
 }
+# The supply bench on c-001's netlist in copy D
+proc c001_run {d} { case_bench_run $d comparator supply [file join $::CASES c-001 comparator_extracted.spice] case-c001 }
 # The misses of c-001's figures in SIM against the expected values: a list
 # of texts, empty when every figure is within its tolerance
 proc c001_misses {sim} {
@@ -139,12 +141,8 @@ proc c002_expected {} {
 # of its figures; returns the check's figures of the reference (a dict
 # figure -> entry)
 proc c002_run {d} {
-    set sim [file join $d build case-c002 sim]
-    set net [file join $::CASES c-002 reference_extracted.spice]
-    lassign [run_in $d [list tclsh flow/sim.tcl reference pex ci -only dc -dut $net -out $sim]] rc out
-    if {$rc} { error "sim.tcl on the case's netlist failed: [string range $out end-800 end]" }
+    lassign [case_bench_run $d reference dc [file join $::CASES c-002 reference_extracted.spice] case-c002] sim crc cout
     set rd [file join $d build case-c002]
-    lassign [run_in $d [list tclsh flow/check.tcl reference ci -views pex -judged pex -only dc -sim $sim -report [file join $rd check.rpt]]] crc cout
     if {![regexp -line {^CHECK reference (PASS|FAIL|NOT SIGNED OFF)} $cout]} { error "no verdict from the check: [string range $cout end-800 end]" }
     if {[regexp -line {^PROBLEM (.*)$} $cout -> p]} { error "the check could not read the runs: $p" }
     source [file join $rd figures.tcl]
