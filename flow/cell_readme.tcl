@@ -27,11 +27,7 @@ if {[catch {source [dict get $o -figures]} e] || ![info exists FIGURES($cell)] |
 }
 set res $FIGURES($cell); set run $FIGURES_RUN($cell)
 # the commit make readme runs at (the layout reports name none)
-set commit "unknown (no git)"
-if {![catch {exec git -C $ROOT rev-parse --short HEAD} c]} {
-    set commit $c
-    if {![catch {exec git -C $ROOT status --porcelain -- cells/$cell spec flow} st] && [string trim $st] ne ""} { append commit " with uncommitted changes" }
-}
+set commit [source_commit $cell]
 set corners [dict get $run corners]; set judged [dict get $run judged]
 set t {}
 lappend t $BEGIN

@@ -48,11 +48,7 @@ write_file $report $text
 # the figures, for the unmet list and the datasheet
 # the run it names: commit (and whether the cell's sources or the spec had
 # uncommitted changes), corners, views
-set commit "unknown (no git)"
-if {![catch {exec git -C $ROOT rev-parse --short HEAD} c]} {
-    set commit $c
-    if {![catch {exec git -C $ROOT status --porcelain -- cells/$cell spec flow} st] && [string trim $st] ne ""} { append commit " with uncommitted changes" }
-}
+set commit [source_commit $cell]
 set run [dict create commit $commit corners $corners views $VIEWS judged $JUDGED_VIEW command "tclsh flow/check.tcl $cell $cornerset"]
 write_file [file join [file dirname $report] figures.tcl] "[list set FIGURES($cell) $res]\n[list set FIGURES_RUN($cell) $run]\n"
 exit [expr {[dict get $res pass] ? 0 : 1}]

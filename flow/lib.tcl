@@ -197,3 +197,11 @@ proc layout_figures {cell dir} {
     lappend out "each net's total capacitance, fF" [join $caps {, }]
     return $out
 }
+
+# The commit a run of CELL names: HEAD's short hash, with " with uncommitted
+# changes" when the cell's sources, the spec or the flow differ from it
+proc source_commit {cell} {
+    if {[catch {exec git -C $::ROOT rev-parse --short HEAD} c]} { return "unknown (no git)" }
+    if {![catch {exec git -C $::ROOT status --porcelain -- cells/$cell spec flow} st] && [string trim $st] ne ""} { append c " with uncommitted changes" }
+    return $c
+}

@@ -108,11 +108,12 @@ foreach view $views {
                 if {"$proc,$bench" in $swept_done} { continue }
                 lappend swept_done "$proc,$bench"
                 if {[regexp -line {^\*@mismatch\s*$} $body]} { puts stderr "$b: a mismatch bench is not swept over temperature"; exit 1 }
-                set label ${proc}_sweep; set temp 27
+                # the deck's own temperature before its loop sets each one
+                set label ${proc}_sweep; set dtemp 27
             } else {
                 # a bench restricted to some corners (spec: bench_corners) runs there alone
                 if {![bench_runs_at $cell $bench $corner]} { continue }
-                set label $corner
+                set label $corner; set dtemp $temp
             }
             set dir [file join $outdir $view $label $bench]
             file delete -force $dir; file mkdir $dir
@@ -128,7 +129,7 @@ foreach view $views {
                 set section ${proc}_mm
             }
             set head "* $bench for $cell, view $view, [expr {$swept ? "process $proc over the temperature grid [join $grid {, }] °C" : "corner $corner"}]: written by flow/sim.tcl\n"
-            append head ".lib \"$models\" $section\n.include \"$hdlib\"\n.include \"$dut\"\n.temp $temp\n"
+            append head ".lib \"$models\" $section\n.include \"$hdlib\"\n.include \"$dut\"\n.temp $dtemp\n"
             # after the bench's own control block, ngspice's count of its
             # iterations (flow/costs.tcl: the count CI holds each cell to)
             if {![regsub -nocase {\n\.end\s*$} [string trimright $body]\n "\n.control\nrusage totiter\n.endc\n.end\n" body]} {

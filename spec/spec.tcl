@@ -88,7 +88,9 @@ set DESIGN {
 # a few hundred nA) is the devices' leakage only where ngspice's gmin (a
 # conductance it puts across every junction, 1e-12 S by default: about
 # 1.8 pA a junction reverse-biased at 1.8 V) carries a negligible part of
-# it. A bench reads such a figure with the line
+# it. The figures read this way serve the row 'Idle supply current' (the
+# idle limits of spec/cells/*.tcl); the bound on gmin's share below is the
+# method's, not a limit of that row. A bench reads such a figure with the line
 #     *@leakage NAME EXPR
 # in its control block, which flow/sim.tcl writes out as two operating
 # points: EXPR at gmin = step x LEAKAGE gmin, then at LEAKAGE gmin (where the

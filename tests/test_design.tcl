@@ -84,8 +84,7 @@ proc indep_deck_of {cell fig bench} {
     return [dict get $::INDEP_DECKS $cell $bench]
 }
 # the independent decks of a cell, on the netlists the sign-off just used,
-# each at the corners of CORN that its bench runs at (spec: bench_corners),
-# or at those of INDEP_DECK_CORNERS; returns {rc output}
+# each at the corners indep_corners gives; returns {rc output}
 proc run_indep {cell} {
     set groups {}
     dict for {bench deck} [dict get $::INDEP_DECKS $cell] {

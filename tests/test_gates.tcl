@@ -112,6 +112,22 @@ test sim_mismatch_section_and_bench_corners {
     assert {[regexp -line {^\.lib "[^"]+" ss$} $deck]} "the dc bench does not read ss"
     assert {[string first [file join $d cells reference bench standin.inc] $deck] >= 0} "@CELLS@ not replaced by the cells folder"
     assert {![regexp {@[A-Z0-9_]+@} $deck]} "a token left in the deck"
+    # a bench that follows a swept one at the same corner runs at that
+    # corner's temperature (the dc bench's sweep once left the enable bench
+    # at ss -40 °C and ff -40 °C at 27 °C)
+    foreach c {tt_27 ss_85} {
+        set deck [read_file [file join $d build reference sim sch $c enable deck.spice]]
+        assert {[regexp -line "^\\.temp [lindex [split $c _] 1]\$" $deck]} "the enable bench at $c does not run at its temperature"
+    }
+}
+test sim_bench_after_a_swept_one_keeps_its_corner_temperature {
+    set d [repo_copy gate]
+    set b [fake_bin ngspice "exit 0"]
+    lassign [with_path $b { run_in $d [list tclsh flow/sim.tcl reference sch ss_-40,ff_-40,ss_85 -only dc,enable -jobs 2] }] rc out
+    foreach c {ss_-40 ff_-40 ss_85} {
+        set deck [read_file [file join $d build reference sim sch $c enable deck.spice]]
+        assert {[regexp -line "^\\.temp [lindex [split $c _] 1]\$" $deck]} "the enable bench at $c does not run at its temperature"
+    }
 }
 test sim_with_nothing_to_run_fails {
     set d [repo_copy gate]

@@ -437,7 +437,6 @@ test cell_readme_writes_between_its_markers_and_fails_without_them {
 proc readme_case {} {
     set f [base_figures]
     # the run's views: the extracted one alone, as CI's short form
-    set t [read_file $f]
     source $f
     set run $FIGURES_RUN(comparator); dict set run views pex
     write_file $f "[list set FIGURES(comparator) $FIGURES(comparator)]\n[list set FIGURES_RUN(comparator) $run]\n"
