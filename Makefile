@@ -93,7 +93,7 @@ FIXREFS = tests/fixtures/references
 # copied unchanged from the shared folder into tests/fixtures/cases/c-ID;
 # tests/test_cases.tcl runs them
 CASES ?= ../shared/cases
-CASE_IDS = c-001 c-002
+CASE_IDS = c-001 c-002 c-003
 fixtures:
 	mkdir -p $(FIXREFS)
 	install -m 644 $(REFS)/readout-request.md $(REFS)/clockless-stb-tdc-dissertation.txt $(FIXREFS)/

@@ -176,6 +176,9 @@ set LAYOUT_REPORTS {
         "extracted ports, in order" subckt_ports
         "extracted devices" devices
         "extracted capacitors" capacitors
+        "capacitance held (kept as found, and against the layout's estimate)" CAPS
+        "extracted over estimated, least (net, ratio)" cap_estimate_least
+        "extracted over estimated, greatest (net, ratio)" cap_estimate_greatest
     }
 }
 proc layout_figures {cell dir} {
@@ -195,6 +198,16 @@ proc layout_figures {cell dir} {
         lappend caps "$net [format %.3f $v]"
     }
     lappend out "each net's total capacitance, fF" [join $caps {, }]
+    # the estimate from the layout (flow/cap_estimate.drc), with the ratio
+    # of the extracted total to it; the supplies are not estimated
+    if {![dict exists $d cap_estimate_fF]} { error "no cap_estimate_fF lines in $p" }
+    set est {}
+    foreach x [dict get $d cap_estimate_fF] {
+        lassign $x net v r
+        if {![string is double -strict $v] || ![string is double -strict $r]} { error "cap_estimate_fF of $net in $p is '$v $r'" }
+        lappend est "$net [format %.3f $v] ([format %.3f $r])"
+    }
+    lappend out "each net's estimate from the layout, fF (extracted over estimated)" [join $est {, }]
     return $out
 }
 

@@ -17,12 +17,24 @@
 # against cells/CELL/CELL.spice's) and the devices as
 # sky130_fd_pr__ X calls.  It is then simulated in a tiny ngspice deck with
 # the kit's combined models (tt) to show it runs.
-# Writes build/CELL/pex.rpt (per-net total capacitance in fF, counts, the
-# simulation result, final `PEX PASS` / `PEX FAIL: reason`).
-# Exit 1 if the netlist is missing, has no devices, has the wrong ports, or
-# does not simulate.
+# The capacitance is then held (flow/capcheck.tcl, bounds spec/spec.tcl
+# PEX_CAP): each net's total in the netlist against the sum of what Magic's
+# extraction found (its .ext file), and against an estimate from KLayout's
+# reading of the same GDS with the kit's coefficients
+# (flow/cap_estimate.drc). In the rc mode the kept term fails: the netlist
+# holds some 84 % more on each signal net than the extraction found (the
+# substrate capacitance written again, above), at 3428457.
+# Writes build/CELL/pex.rpt (per-net total capacitance in fF, what the
+# extraction found and the estimate, counts, the simulation result, final
+# `PEX PASS` / `PEX FAIL: reason`).
+# Exit 1 if the netlist is missing, has no devices, has the wrong ports, does
+# not hold the capacitance (either term, or a check that can't run: no
+# klayout, no .ext, a garbled line), or does not simulate.
 
 source [file join [file dirname [file normalize [info script]]] magic batch.tcl]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] capcheck.tcl]
+load_spec
 
 if {[llength $argv] < 1 || [llength $argv] > 2} { puts stderr "usage: tclsh flow/pex.tcl CELL \[c|rc\]"; exit 2 }
 set cell [lindex $argv 0]
@@ -74,7 +86,7 @@ lassign [flow::magic_on_gds pex $cell [string map [list @NET@ $net @STEPS@ $step
 @STEPS@
 ext2spice -o {@NET@}
 puts "PEX_DONE"
-}]] problem text
+}]] problem text xdir
 if {$problem ne ""} { lappend reasons "extraction: $problem"; finish }
 if {![string match *PEX_DONE* $text]} { lappend reasons "magic extraction did not finish"; finish }
 if {[regexp -line {^.*(?:Error|error:).*$} $text m]} { lappend reasons "magic: [string trim $m]"; finish }
@@ -133,6 +145,45 @@ foreach n [lsort -dictionary [array names ctot]] {
 }
 if {!$found} { lappend reasons "no .subckt $cell in the netlist"; finish }
 if {$ndev == 0} { lappend reasons "no sky130_fd_pr__ devices in the netlist"; finish }
+
+# ------------------------------------------------------------ the capacitance held
+# (flow/capcheck.tcl; bounds spec/spec.tcl PEX_CAP): the netlist's totals
+# against what the extraction found (the .ext file) and against the estimate
+# that KLayout's reading of the same GDS gives (flow/cap_estimate.drc)
+set t0 [clock milliseconds]
+set kept [array get ctot]
+set capwhy {}
+# (a cell with subcells fails here: capcheck::found sums a flat .ext only)
+if {[catch {capcheck::found [file join $xdir $cell.ext]} capfound]} {
+    lappend capwhy "what the extraction found: $capfound"
+}
+set capest ""
+if {[auto_execok klayout] eq ""} {
+    lappend capwhy "klayout not found: the layout's capacitance estimate can't run"
+} else {
+    set elog [file join $out cap_estimate.log]
+    lassign [flow::run [list [flow::need klayout] -b -r [file join $root flow cap_estimate.drc] \
+        -rd input=[file join $out $cell.gds] -rd top_cell=$cell -rd halo=[dict get $PEX_CAP halo_um]] $elog] erc etext
+    if {$erc != 0} {
+        lappend capwhy "the estimate's KLayout run exited $erc (see [flow::rel $elog])"
+    } elseif {[catch {capcheck::estimate $etext [capcheck::coefficients [file join $pdk libs.tech magic sky130A.tech]]} capest]} {
+        lappend capwhy "the layout's capacitance estimate: $capest"; set capest ""
+    }
+}
+if {![llength $capwhy]} {
+    set v [capcheck::verdict $kept $capfound [dict get $capest nets] $PEX_CAP]
+    lappend lines {*}[dict get $v lines]
+    lassign [dict get $v least] ln lr
+    lassign [dict get $v greatest] gn gr
+    if {$ln ne ""} { lappend lines [format "cap_estimate_least %s %.3f" $ln $lr] [format "cap_estimate_greatest %s %.3f" $gn $gr] }
+    set capwhy [dict get $v reasons]
+}
+if {[llength $capwhy]} {
+    lappend lines "CAPS FAIL: [join $capwhy {; }]"
+    lappend reasons {*}[lmap r $capwhy { string cat "capacitance: " $r }]
+} else {
+    lappend lines "CAPS PASS" "caps_time_s [flow::since $t0]"
+}
 if {[file exists $sch]} {
     set st [flow::read_file $sch]
     regsub -all {\n\+} $st { } st

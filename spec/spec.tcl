@@ -119,6 +119,38 @@ set DESIGN {
 # greatest share seen (2.5 %).
 set LEAKAGE {gmin 2e-15 step 10 share 0.05}
 
+# ---- the extraction's parasitic capacitance ---------------------------------
+# Every row judged on the extracted view ('pex', JUDGED_VIEW below) reads its
+# figure from a netlist with the layout's parasitic capacitance; PEX_CAP holds
+# that capacitance. flow/pex.tcl judges two terms net by net (flow/capcheck.tcl
+# says how each is read); either failing fails make pex, so the sign-off:
+#  kept          the netlist keeps what Magic's extraction found (its .ext
+#                file's sums): within 0.1 %, or kept_floor_fF where that is
+#                more (the .ext and the netlist write 6 and 5 significant
+#                digits; the sums agreed to 0.001 fF on both cells at 3428457).
+#                A capacitor that ext2spice drops shows here on any net.
+#  estimate      each net's extracted total within 25 % either side of the
+#                estimate that KLayout's reading of the GDS gives with the
+#                kit's coefficients. On both cells at 3428457 the extracted
+#                totals were 0.853 (x1, the reference) to 1.180 (x2) times the
+#                estimate over the 35 judged nets. 25 %: the bound the
+#                estimate's own spread allows with room for another layout;
+#                it is the method's bound, not a row's limit. A loss in
+#                Magic's extraction itself spread evenly over a cell is
+#                caught past 12 % (the reference) and 19 % (the comparator)
+#                at 3428457; a smaller one on the design's layout is not,
+#                though it moves delays (README.md, Per-cell flow, says so
+#                with the figures); case c-003 holds the method to 2 %.
+#  supplies      not judged in the estimate term (the model has no
+#                well-to-substrate term and its fringe to the substrate does
+#                not see the supplies' wide rails: VDD's extraction was 2.0
+#                and 2.5 times its estimate, VSS's 0.87 and 0.73); a bench
+#                drives them with sources. Their kept term is judged.
+#  halo_um       how far an edge looks for a facing edge of another net (the
+#                estimate's sidewall term); beyond it the edge's fringe goes
+#                to the substrate.
+set PEX_CAP {kept 0.001 kept_floor_fF 0.002 estimate 0.25 supplies {VDD VSS} halo_um 2.0}
+
 # ---- cell-level limits derived from the rows -------------------------------
 # Each cell has its own limits file, spec/cells/CELL.tcl, read here; each
 # limit names the row it serves, why, and (where the budget derives it) the

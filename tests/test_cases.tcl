@@ -20,6 +20,16 @@
 #         names, and the points on the way within the same. With the dc
 #         bench judged at the CI corners alone (a planted patch,
 #         tests/cases/c002_no_sweep.patch) the case must fail.
+#  c-003: the extracted layout keeps its parasitic capacitance: the
+#         project's extraction (flow/pex.tcl, what make pex runs) on the
+#         case's GDS, put where flow/gds.tcl hands its GDS over; the device
+#         count of its report must be the case's exactly and each of the
+#         case's net totals (cap_total_fF) within its tolerance. The same
+#         with the capacitors under 0.5 fF dropped (a planted patch,
+#         tests/cases/c003_cthresh_half_fF.patch) must fail, INP and INN
+#         among the misses, and so must pex.tcl's own check of the
+#         capacitance (flow/capcheck.tcl); so must the GDS cut to half its bytes, and a
+#         copy of expected.txt with a line garbled must not parse.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set CASES [file join $TESTS_DIR fixtures cases]
@@ -199,4 +209,118 @@ test case_c002_fails_judged_at_the_ci_corners_alone {
     apply_patch $d tests/cases/c002_no_sweep.patch
     set miss [c002_misses [c002_run $d]]
     assert {[string match "*greatest T0 excess judged +3.2*" [join $miss |]]} "the case did not fail on the greatest excess: $miss"
+}
+
+# ---- c-003
+# The expected lines of c-003 (PATH, by default the case's expected.txt): a
+# dict of devices (the exact count) and nets (NET -> {value-fF tol}, tol a
+# fraction); any other line than a comment, a blank, `devices N` or
+# `cap_total_fF NET VALUE TOL%` is an error, as are a second devices line, a
+# net given twice, no devices line and fewer than 13 nets
+proc c003_expected {{path ""}} {
+    if {$path eq ""} { set path [file join $::CASES c-003 expected.txt] }
+    set out [dict create nets {}]
+    foreach l [split [read_file $path] \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} { continue }
+        if {[regexp {^devices\s+([0-9]+)$} $l -> n]} {
+            if {[dict exists $out devices]} { error "c-003 expected.txt: a second devices line: $l" }
+            dict set out devices [scan $n %d]; continue
+        }
+        if {[regexp {^cap_total_fF\s+(\S+)\s+([0-9]+(?:\.[0-9]+)?)\s+([0-9]+(?:\.[0-9]+)?)%$} $l -> net v tol]} {
+            if {[dict exists $out nets $net]} { error "c-003 expected.txt: net $net given twice" }
+            dict set out nets $net [list $v [expr {$tol / 100.0}]]; continue
+        }
+        error "c-003 expected.txt: a line does not parse: $l"
+    }
+    if {![dict exists $out devices]} { error "c-003 expected.txt: no devices line" }
+    if {[dict size [dict get $out nets]] < 13} { error "c-003 expected.txt: [dict size [dict get $out nets]] nets, not 13 or more" }
+    return $out
+}
+# The project's extraction of c-003's GDS (or of the file GDS) in a fresh
+# copy, optionally patched: the GDS at build/comparator/comparator.gds in the
+# copy, then `tclsh flow/pex.tcl comparator` there (what make pex runs on the
+# GDS it hands over); returns {rc output report-text}, the report "" when
+# pex.tcl wrote none
+proc c003_run {tag {patch ""} {gds ""}} {
+    if {$gds eq ""} { set gds [file join $::CASES c-003 comparator.gds] }
+    set d [repo_copy $tag]
+    if {$patch ne ""} { apply_patch $d $patch }
+    set b [file join $d build comparator]
+    file mkdir $b
+    file copy -force $gds [file join $b comparator.gds]
+    lassign [run_in $d [list tclsh flow/pex.tcl comparator]] rc out
+    set rpt [file join $b pex.rpt]
+    return [list $rc $out [expr {[file exists $rpt] ? [read_file $rpt] : ""}]]
+}
+# The misses of a pex.rpt's text against c-003: the device count exact, each
+# expected net's cap_total_fF present once and within its tolerance of the
+# expected value; a list of texts (no report, or a missing line, is a miss)
+proc c003_misses {rpt} {
+    set x [c003_expected]
+    if {[string trim $rpt] eq ""} { return [list "no pex.rpt"] }
+    set dev {}; set caps {}
+    foreach l [split $rpt \n] {
+        if {[regexp {^devices\s+(\S+)$} $l -> n]} { lappend dev $n }
+        if {[regexp {^cap_total_fF\s+(\S+)\s+(\S+)$} $l -> net v]} { dict lappend caps $net $v }
+    }
+    set miss {}
+    if {[llength $dev] != 1} {
+        lappend miss "devices: [llength $dev] lines in pex.rpt, not 1"
+    } elseif {![string is integer -strict [lindex $dev 0]] || [lindex $dev 0] != [dict get $x devices]} {
+        lappend miss "devices: [lindex $dev 0] against [dict get $x devices]"
+    }
+    dict for {net e} [dict get $x nets] {
+        lassign $e v tol
+        if {![dict exists $caps $net]} { lappend miss "cap_total_fF $net: no line in pex.rpt"; continue }
+        set g [dict get $caps $net]
+        if {[llength $g] != 1} { lappend miss "cap_total_fF $net: [llength $g] lines in pex.rpt"; continue }
+        set g [lindex $g 0]
+        if {![string is double -strict $g]} { lappend miss "cap_total_fF $net: '$g' is no number"; continue }
+        if {abs($g - $v) > $tol * abs($v)} { lappend miss "cap_total_fF $net: $g fF against $v fF (within [expr {100 * $tol}] %)" }
+    }
+    return $miss
+}
+
+test case_c003_expected_values_parse { c003_expected }
+
+test case_c003_extraction_keeps_the_capacitance {
+    lassign [c003_run c003] rc out rpt
+    set miss [c003_misses $rpt]
+    assert {![llength $miss]} [join $miss {; }]
+    assert {$rc == 0} "pex.tcl failed on the case's GDS: [string range $out end-1500 end]"
+}
+
+# the extraction with the capacitors under 0.5 fF dropped: the case must
+# fail on its totals, INP and INN among the misses
+test case_c003_fails_with_capacitors_under_half_fF_dropped {
+    lassign [c003_run c003ct tests/cases/c003_cthresh_half_fF.patch] rc out rpt
+    set miss [c003_misses $rpt]
+    assert {[llength $miss]} "the case passed with ext2spice cthresh 0.5"
+    foreach n {INP INN} {
+        assert {[lsearch -glob $miss "cap_total_fF $n: * against *"] >= 0} "$n's total is not among the misses: [join $miss {; }]"
+    }
+    # and the extraction's own check (flow/capcheck.tcl) fails the step
+    assert {$rc != 0 && [string match "*CAPS FAIL*the netlist keeps*" $rpt]} "pex.tcl passed with ext2spice cthresh 0.5 (rc $rc)"
+}
+
+# the case's GDS truncated to half its bytes: pex.tcl fails and so does the
+# comparison
+test case_c003_truncated_gds_fails {
+    set f [open [file join $::CASES c-003 comparator.gds] rb]; set g [read $f]; close $f
+    set half [file join [tmpdir c003half] comparator.gds]
+    set f [open $half wb]; puts -nonewline $f [string range $g 0 [expr {[string length $g] / 2 - 1}]]; close $f
+    lassign [c003_run c003half "" $half] rc out rpt
+    assert {$rc != 0} "pex.tcl exited 0 on a GDS cut to half its bytes: [string range $out end-800 end]"
+    assert {[llength [c003_misses $rpt]]} "the comparison passed on a GDS cut to half its bytes"
+}
+
+# a copy of expected.txt with one line garbled: the parse fails
+test case_c003_garbled_expected_fails {
+    set t [read_file [file join $::CASES c-003 expected.txt]]
+    assert {[regsub -line {^(cap_total_fF INP \S+) 2%$} $t {\1 two percent} t]} "no INP line in expected.txt"
+    set p [file join [tmpdir c003garbled] expected.txt]
+    write_file $p $t
+    assert {[catch {c003_expected $p} err]} "the garbled line parsed"
+    assert {[string match "*does not parse*" $err]} $err
 }

@@ -58,7 +58,7 @@ writes a cell's figures into its README from its last check.
     make gds   CELL=comparator   # Magic draws the layout from cells/comparator/layout.tcl
     make drc   CELL=comparator   # Magic drc(full) + the kit's KLayout deck + the guard-ring check
     make lvs   CELL=comparator   # netgen with the kit's setup + the port-order check
-    make pex   CELL=comparator   # Magic extraction with parasitic capacitance
+    make pex   CELL=comparator   # Magic extraction with parasitic capacitance, the capacitance held (below)
     make sim   CELL=comparator   # every bench, schematic and extracted, at the CI corners
     make check CELL=comparator   # figures against spec/spec.tcl, worst over corners
     make corners CELL=comparator # the nine corners (tt, ss, ff at -40, 27, 85 °C)
@@ -98,6 +98,45 @@ pin-purpose shape such as met1 68/16), in the order of the port index that
 `gds` writes on each pin text as a GDS property (attribute 61); other texts
 are plain labels. So a GDS that another tool (KLayout) has read and written
 back signs off the same; one whose pin texts lost that property fails.
+
+The extracted capacitance is held by `pex` itself (`flow/capcheck.tcl`;
+bounds in `spec/spec.tcl`, `PEX_CAP`), net by net, two ways. First, the
+netlist must keep what Magic's extraction found: each net's total in the
+netlist against the sum of the `.ext` file's capacitances on it, within
+0.1 % (or 0.002 fF). A capacitor that `ext2spice` leaves out, such as all
+those under a threshold (`ext2spice cthresh 0.5`), fails this on every net
+it touches. Second, each net's total must lie within 25 % of an estimate
+made another way: KLayout reads the same GDS (`flow/cap_estimate.drc`) and
+the estimate sums plates, fringe and sidewall coupling with the kit's
+coefficients from its Magic tech file. That catches a loss inside Magic's
+extraction (`extract no coupling` fails it on both cells). What it does
+not catch, said plainly:
+- A smaller loss inside the extraction itself. On both cells' GDS of
+  3428457 (`make pex`), the extracted totals lay at 0.85 to 1.18 times
+  the estimate; the layout figures of each cell's README give the present
+  least and greatest. A loss spread evenly over every capacitor would be
+  caught only past 12 % on the reference and past 19 % on the comparator.
+  Such a loss moves judged figures: with every capacitor of the
+  comparator's extraction at 75 % of its value, `od_delay_5mV` at tt
+  27 °C read 14.65 ns against 17.17 ns (-14.7 %), and at 125 % it read
+  19.69 ns. That was a one-off run of `flow/sim.tcl -dut` on scaled
+  netlists at 3428457, not a test. On the comparator's GDS of 3428457,
+  case c-003 (below) holds the method to 2 %.
+- Any change to the supplies' totals. VDD and VSS are not judged against
+  the estimate, whose simple model misses them by up to 2.5 times; the
+  first check still holds them.
+- The rc mode (`flow/pex.tcl CELL rc`) fails the first check. It writes
+  each signal net's substrate capacitance again (some 84 % more than the
+  extraction found), so it is not used.
+- A cell with subcells. Its `.ext` files are not summed, so it fails the
+  first check until they are.
+- A net that carries no label. It cannot be matched to the estimate, so
+  it fails the second check.
+
+Case c-003 (`tests/test_cases.tcl`) holds the method itself.
+Extracting the comparator's GDS of 3428457 must give its thirteen net
+totals within 2 %. A change to the method that moves any of them further
+fails CI, whatever the design's present layout.
 
 Everything is written under `build/` (never committed). `make sim` runs one
 ngspice thread a run and one run folder a worker, fanned out over the cores

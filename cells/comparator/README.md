@@ -354,16 +354,21 @@ What each step checks (`drc`, `lvs` and `pex` read
   index each pin text carries as a GDS property (written by `make gds`, kept
   by KLayout; see `flow/magic/gds_ports.tcl`), not the order of the elements
   in the file.
-- `pex` extracts capacitance only (`ext2spice cthresh 0`). It then simulates
-  the netlist in ngspice (tt): INP ramps through INN = 0.9 V, and OUT must
-  switch. `tclsh flow/pex.tcl comparator rc` adds resistance as well, but with
-  Magic 8.3.629 that pass counts each net's substrate capacitance again, so
-  it is not the default.
+- `pex` extracts capacitance only (`ext2spice cthresh 0`). It holds that
+  capacitance net by net (README.md, Per-cell flow). The netlist must keep
+  what the extraction found, within 0.1 %. Each signal net's total must lie
+  within 25 % of KLayout's estimate from the same GDS. The layout figures
+  below give that estimate with the ratio. It then simulates the netlist in
+  ngspice (tt): INP ramps through INN = 0.9 V, and OUT must switch.
+  `tclsh flow/pex.tcl comparator rc` adds resistance as well. With Magic
+  8.3.629 that pass counts each net's substrate capacitance again, so it is
+  not the default, and it fails the first of those checks.
 
 What was run:
 
 `make readme` writes the layout figures (the DRC counts, the LVS result
-and port order, the extracted ports, devices and capacitors, each net's
+and port order, the extracted ports, devices and capacitors, the verdict of
+the capacitance held with each net's estimate from the layout, each net's
 total capacitance, the verdict of the extraction and its check
 simulation) from the reports of `make drc`, `make lvs` and `make pex` into
 the block below; the test run compares them with its own reports

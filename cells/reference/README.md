@@ -267,7 +267,9 @@ draws it inside a p+ guard ring with the pfets in an n-well inside an n+
 ring.
 
 `make readme` writes the layout figures (the DRC counts, the LVS result
-and port order, the extracted ports, devices and capacitors, each net's
+and port order, the extracted ports, devices and capacitors, the verdict of
+the capacitance held with each net's estimate from the layout (README.md,
+Per-cell flow), each net's
 total capacitance, the verdict of the extraction and its check
 simulation) from the reports of `make drc`, `make lvs` and `make pex` into
 the block below; the test run compares them with its own reports
