@@ -55,17 +55,20 @@ proc capcheck::coefficients {techfile} {
             defaultareacap - defaultperimeter {
                 if {[llength $w] != 4} { continue }
                 lassign $w kw t - v
+                if {![string is double -strict $v]} { error "$techfile: a value does not parse: $line" }
                 set key [expr {$kw eq "defaultareacap" ? "area" : "perim"}]
                 dict set out $key,$t $v
             }
             defaultsidewall {
                 lassign $w - t - v off
                 if {$off eq ""} { set off 0 }
+                if {[llength $w] > 5 || ![string is double -strict $v] || ![string is double -strict $off]} { error "$techfile: a sidewall line does not parse: $line" }
                 dict set out side,$t [list $v $off]
             }
             defaultoverlap {
                 if {[llength $w] != 6} { continue }
                 lassign $w - t - ot - v
+                if {![string is double -strict $v]} { error "$techfile: a value does not parse: $line" }
                 if {[string match allactive* $ot]} { set ot active }
                 dict set out over,$t,$ot $v
             }
@@ -95,7 +98,7 @@ proc capcheck::coef {coefs key what} {
 #            coefficient, to the well's net or to the substrate's
 #  fringe    the part of a net's outline on a layer that faces no other net
 #            within the halo: the layer's perimeter coefficient, to the
-#            substrate's net
+#            substrate's net (none for the substrate's net itself)
 #  sidewall  an edge facing the nearest edge of another net on the same
 #            layer at distance d, over the length they face: cap / (d +
 #            offset) per unit length, with the layer's sidewall values
@@ -147,6 +150,8 @@ proc capcheck::estimate {text coefs} {
     if {$sub eq "" || $sub eq "?"} { error "the estimate found no substrate net (no p-tap)" }
     foreach p $perim {
         lassign $p n ly len
+        # the substrate's own fringe ends on itself: no capacitance
+        if {$n eq $sub} { continue }
         set t [dict get $TYPE $ly]
         set free [expr {$len - ([dict exists $face $n,$ly] ? [dict get $face $n,$ly] : 0.0)}]
         if {$free < 0} { set free 0.0 }

@@ -131,9 +131,10 @@ set LEAKAGE {gmin 2e-15 step 10 share 0.05}
 #                A capacitor that ext2spice drops shows here on any net.
 #  estimate      each net's extracted total within 25 % either side of the
 #                estimate that KLayout's reading of the GDS gives with the
-#                kit's coefficients. On both cells at 3428457 the extracted
-#                totals were 0.853 (x1, the reference) to 1.180 (x2) times the
-#                estimate over the 35 judged nets. 25 %: the bound the
+#                kit's coefficients. On both cells' GDS of 3428457 the
+#                extracted totals were 0.852 (the reference's x1) to 1.180
+#                (the reference's x2) times the estimate over the 35 judged
+#                nets; the comparator's 11 lay at 0.934 to 1.145. 25 %: the bound the
 #                estimate's own spread allows with room for another layout;
 #                it is the method's bound, not a row's limit. A loss in
 #                Magic's extraction itself spread evenly over a cell is
@@ -143,9 +144,10 @@ set LEAKAGE {gmin 2e-15 step 10 share 0.05}
 #                with the figures); case c-003 holds the method to 2 %.
 #  supplies      not judged in the estimate term (the model has no
 #                well-to-substrate term and its fringe to the substrate does
-#                not see the supplies' wide rails: VDD's extraction was 2.0
-#                and 2.5 times its estimate, VSS's 0.87 and 0.73); a bench
-#                drives them with sources. Their kept term is judged.
+#                not see the supplies' wide rails: VDD's extraction was 2.04
+#                (the comparator) and 2.51 (the reference) times its
+#                estimate, VSS's 1.68 and 1.03); a bench drives them with
+#                sources. Their kept term is judged.
 #  halo_um       how far an edge looks for a facing edge of another net (the
 #                estimate's sidewall term); beyond it the edge's fringe goes
 #                to the substrate.

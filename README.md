@@ -200,7 +200,9 @@ measured at 860819e).
 - `model/`: the behavioural model of the balancing algorithm (`stb.tcl`), its
   weights file (`weights.tcl`, `mkweights.tcl`), the loop (`loop.tcl`), the
   facts (`facts.tcl`) and the report (`report.tcl`, writing `README.md`).
-- `flow/`: the Tcl scripts behind the make targets.
+- `flow/`: the Tcl scripts behind the make targets, and two KLayout scripts
+  (`guard_ring.drc`, the guard-ring check; `cap_estimate.drc`, the layout's
+  geometry for the capacitance estimate).
 - `tests/`: `run.tcl` and the `test_*.tcl` files; `cases/` holds test inputs
   the project wrote, `fixtures/` files from elsewhere (among them copies of
   the request and the dissertation, made by `make fixtures`, so that a clone
