@@ -90,14 +90,18 @@ model-cases:
 REFS ?= ../shared/references
 FIXREFS = tests/fixtures/references
 # the cases that issues name (input, expected answer, where it comes from),
-# copied unchanged from the shared folder into tests/fixtures/cases/c-ID;
-# tests/test_cases.tcl runs them
+# copied unchanged from the shared folder into tests/fixtures/cases/c-ID,
+# except a GDS, of which only its digest is written (flow/fixture_digest.tcl:
+# a GDS is never committed; the test rebuilds it from the commit the case
+# names); tests/test_cases.tcl runs them
 CASES ?= ../shared/cases
 CASE_IDS = c-001 c-002 c-003
 fixtures:
 	mkdir -p $(FIXREFS)
 	install -m 644 $(REFS)/readout-request.md $(REFS)/clockless-stb-tdc-dissertation.txt $(FIXREFS)/
-	for c in $(CASE_IDS); do mkdir -p tests/fixtures/cases/$$c && install -m 644 $(CASES)/$$c/* tests/fixtures/cases/$$c/ || exit 1; done
+	for c in $(CASE_IDS); do mkdir -p tests/fixtures/cases/$$c && for f in $(CASES)/$$c/*; do \
+	  case $$f in *.gds) $(TCLSH) flow/fixture_digest.tcl $$f tests/fixtures/cases/$$c/$$(basename $$f).sha256 ;; \
+	  *) install -m 644 $$f tests/fixtures/cases/$$c/ ;; esac || exit 1; done; done
 	$(TCLSH) flow/fixture_copy.tcl $(FIXREFS)/clockless-stb-tdc-dissertation.txt tests/fixtures/dissertation-table-5-5.txt
 # copy the specification table out of the request (its copy in tests/fixtures), unchanged
 spec-copy:

@@ -218,3 +218,30 @@ proc source_commit {cell} {
     if {![catch {exec git -C $::ROOT status --porcelain -- cells/$cell spec flow} st] && [string trim $st] ne ""} { append c " with uncommitted changes" }
     return $c
 }
+
+# The SHA-256 of a GDS stream file with the time stamps of its BGNLIB and
+# BGNSTR records set to zero (the rest byte for byte): two writes of the same
+# layout at different times give the same digest. A file that is not a
+# sequence of whole records raises an error.
+proc gds_masked_digest {path} {
+    if {![file exists $path]} { error "no GDS $path" }
+    set f [open $path rb]; set d [read $f]; close $f
+    set n [string length $d]; set i 0; set out ""
+    while {$i + 4 <= $n} {
+        binary scan $d @${i}Sucu len type
+        if {$len < 4 || $i + $len > $n} { error "GDS $path: a record at byte $i does not fit ($len bytes)" }
+        set rec [string range $d $i [expr {$i + $len - 1}]]
+        # BGNLIB (1) and BGNSTR (5): two dates of six 2-byte integers
+        if {$type == 1 || $type == 5} { set rec "[string range $rec 0 3][string repeat \0 [expr {$len - 4}]]" }
+        append out $rec
+        incr i $len
+        if {$type == 4} { break }
+    }
+    append out [string range $d $i end]
+    set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] "uxbal-gds-[pid]-[clock clicks].bin"]
+    set f [open $tmp wb]; puts -nonewline $f $out; close $f
+    set rc [catch {exec sha256sum $tmp} o]
+    file delete $tmp
+    if {$rc} { error "sha256sum: $o" }
+    return [lindex $o 0]
+}

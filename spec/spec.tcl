@@ -120,9 +120,14 @@ set DESIGN {
 set LEAKAGE {gmin 2e-15 step 10 share 0.05}
 
 # ---- the extraction's parasitic capacitance ---------------------------------
-# Every row judged on the extracted view ('pex', JUDGED_VIEW below) reads its
-# figure from a netlist with the layout's parasitic capacitance; PEX_CAP holds
-# that capacitance. flow/pex.tcl judges two terms net by net (flow/capcheck.tcl
+# The rows served: every row whose cell limits are judged on the extracted
+# view ('pex', JUDGED_VIEW below): 'DNL', 'Done edge', 'Full-scale range
+# shift over 1.62–1.98 V' and 'Monte Carlo samples with no missing code'
+# through the comparator's delays and offset and the reference's settling
+# and T0, 'Energy per full-scale conversion at tt' and 'Idle supply current'
+# through the cells' currents (spec/cells/CELL.tcl names each limit's row). Each reads its
+# figure from a netlist with the layout's parasitic capacitance; PEX_CAP
+# holds that capacitance. flow/pex.tcl judges two terms net by net (flow/capcheck.tcl
 # says how each is read); either failing fails make pex, so the sign-off:
 #  kept          the netlist keeps what Magic's extraction found (its .ext
 #                file's sums): within 0.1 %, or kept_floor_fF where that is

@@ -22,7 +22,8 @@
 #         tests/cases/c002_no_sweep.patch) the case must fail.
 #  c-003: the extracted layout keeps its parasitic capacitance: the
 #         project's extraction (flow/pex.tcl, what make pex runs) on the
-#         case's GDS, put where flow/gds.tcl hands its GDS over; the device
+#         case's GDS (rebuilt from the commit the case names, its digest
+#         the case's), put where flow/gds.tcl hands its GDS over; the device
 #         count of its report must be the case's exactly and each of the
 #         case's net totals (cap_total_fF) within its tolerance. The same
 #         with the capacitors under 0.5 fF dropped (a planted patch,
@@ -237,13 +238,45 @@ proc c003_expected {{path ""}} {
     if {[dict size [dict get $out nets]] < 13} { error "c-003 expected.txt: [dict size [dict get $out nets]] nets, not 13 or more" }
     return $out
 }
+# The case's GDS is not in the repository (a GDS is never committed): its
+# README names the commit whose `make gds CELL=comparator` wrote it, and the
+# fixture holds its digest with the time stamps zeroed (comparator.gds.sha256,
+# written by make fixtures). The GDS is rebuilt from that commit's sources
+# (git archive, then flow/gds.tcl in a temp folder) and must have that
+# digest; a clone without that commit, a build that fails or another digest
+# is an error, never a pass.
+set C003_COMMIT 3428457
+proc c003_digest {{path ""}} {
+    if {$path eq ""} { set path [file join $::CASES c-003 comparator.gds.sha256] }
+    set t [string trim [read_file $path]]
+    if {![regexp {^([0-9a-f]{64})  comparator\.gds } $t -> dg]} { error "c-003 comparator.gds.sha256 does not parse: $t" }
+    return $dg
+}
+proc c003_rebuild {commit} {
+    if {[catch {exec git -C $::ROOT cat-file -e $commit^{commit}} e]} { error "commit $commit (the case's GDS) is not in this clone's history: $e" }
+    set d [tmpdir c003src]
+    if {[catch {exec sh -c "git -C '$::ROOT' archive $commit | tar -x -C '$d'"} e]} { error "git archive $commit: $e" }
+    lassign [run_in $d [list tclsh flow/gds.tcl comparator]] rc out
+    set g [file join $d build comparator comparator.gds]
+    if {$rc || ![file exists $g]} { error "flow/gds.tcl comparator at $commit failed: [string range $out end-600 end]" }
+    return $g
+}
+proc c003_gds {} {
+    if {[info exists ::C003_GDS]} { return $::C003_GDS }
+    set g [c003_rebuild $::C003_COMMIT]
+    set got [gds_masked_digest $g]
+    if {$got ne [c003_digest]} { error "the GDS rebuilt from $::C003_COMMIT is not the case's: digest $got, the case's [c003_digest]" }
+    set ::C003_GDS $g
+    return $g
+}
+
 # The project's extraction of c-003's GDS (or of the file GDS) in a fresh
 # copy, optionally patched: the GDS at build/comparator/comparator.gds in the
 # copy, then `tclsh flow/pex.tcl comparator` there (what make pex runs on the
 # GDS it hands over); returns {rc output report-text}, the report "" when
 # pex.tcl wrote none
 proc c003_run {tag {patch ""} {gds ""}} {
-    if {$gds eq ""} { set gds [file join $::CASES c-003 comparator.gds] }
+    if {$gds eq ""} { set gds [c003_gds] }
     set d [repo_copy $tag]
     if {$patch ne ""} { apply_patch $d $patch }
     set b [file join $d build comparator]
@@ -284,6 +317,33 @@ proc c003_misses {rpt} {
 
 test case_c003_expected_values_parse { c003_expected }
 
+# the case's input rebuilt from the commit it names has the case's digest;
+# the digest sees a changed coordinate and not a changed time stamp; a
+# commit not in the history, and a garbled digest file, are errors
+test case_c003_input_rebuilt_from_its_commit {
+    set g [c003_gds]
+    assert_eq [gds_masked_digest $g] [c003_digest]
+    set f [open $g rb]; set d [read $f]; close $f
+    # the first BOUNDARY's XY record: one coordinate byte changed
+    set i [string first "\x00\x2c\x10\x03" $d]
+    if {$i < 0} { set i [string first "\x10\x03" $d]; incr i -2 }
+    assert {$i > 0} "no XY record in the rebuilt GDS"
+    set k [expr {$i + 7}]
+    binary scan [string index $d $k] cu b
+    set x [file join [tmpdir c003byte] x.gds]
+    set f [open $x wb]; puts -nonewline $f "[string range $d 0 [expr {$k - 1}]][binary format c [expr {($b + 1) % 256}]][string range $d [expr {$k + 1}] end]"; close $f
+    assert {[gds_masked_digest $x] ne [c003_digest]} "a changed coordinate kept the digest"
+    # BGNLIB's first time stamp (bytes 4.. of the second record) changed
+    binary scan $d @0Su hl
+    set k [expr {$hl + 5}]
+    set f [open $x wb]; puts -nonewline $f "[string range $d 0 [expr {$k - 1}]]\x07[string range $d [expr {$k + 1}] end]"; close $f
+    assert_eq [gds_masked_digest $x] [c003_digest] "a changed time stamp moved the digest"
+    assert {[catch {c003_rebuild 0000000000000000000000000000000000000000} e]} "a commit not in the history was rebuilt"
+    set p [file join [tmpdir c003dg] comparator.gds.sha256]
+    write_file $p "3d4b60b4  comparator.gds\n"
+    assert {[catch {c003_digest $p} e] && [string match "*does not parse*" $e]} "a garbled digest parsed"
+}
+
 test case_c003_extraction_keeps_the_capacitance {
     lassign [c003_run c003] rc out rpt
     set miss [c003_misses $rpt]
@@ -307,7 +367,7 @@ test case_c003_fails_with_capacitors_under_half_fF_dropped {
 # the case's GDS truncated to half its bytes: pex.tcl fails and so does the
 # comparison
 test case_c003_truncated_gds_fails {
-    set f [open [file join $::CASES c-003 comparator.gds] rb]; set g [read $f]; close $f
+    set f [open [c003_gds] rb]; set g [read $f]; close $f
     set half [file join [tmpdir c003half] comparator.gds]
     set f [open $half wb]; puts -nonewline $f [string range $g 0 [expr {[string length $g] / 2 - 1}]]; close $f
     lassign [c003_run c003half "" $half] rc out rpt

@@ -135,7 +135,9 @@ not catch, said plainly:
 
 Case c-003 (`tests/test_cases.tcl`) holds the method itself.
 Extracting the comparator's GDS of 3428457 must give its thirteen net
-totals within 2 %. A change to the method that moves any of them further
+totals within 2 %. The test rebuilds that GDS from the commit's sources and
+checks it against the case's digest, so it needs the commit in the clone's
+history. A change to the method that moves any of them further
 fails CI, whatever the design's present layout.
 
 Everything is written under `build/` (never committed). `make sim` runs one
